@@ -1,0 +1,47 @@
+.subckt pi_comparator x vth_ctl_p vth_ctl_n polarity pwm vdd vss
+
+* input inverter, starved by the threshold loop
+Nhead head vth_ctl_p vdd vdd pmos_rvt l=20n nfin=4 nf=14 $ 56 fins each: offset sigma 1.7 mV over the four devices
+Nin_p first x head vdd pmos_rvt l=20n nfin=4 nf=14 $ 56 fins, see head
+Nin_n first x foot vss nmos_rvt l=20n nfin=4 nf=14 $ 56 fins, see head
+Nfoot foot vth_ctl_n vss vss nmos_rvt l=20n nfin=4 nf=14 $ 56 fins, see head
+
+* restoring stages
+Nsharp_p sharp first vdd vdd pmos_lvt l=20n nfin=2 $ minimum, light load on first
+Nsharp_n sharp first vss vss nmos_lvt l=20n nfin=2 $ minimum
+Nsplit_p split sharp vdd vdd pmos_lvt l=20n nfin=2 $ minimum
+Nsplit_n split sharp vss vss nmos_lvt l=20n nfin=2 $ minimum
+
+* true and complement with equal delay
+Ninv_p inverted split vdd vdd pmos_lvt l=20n nfin=2 $ minimum
+Ninv_n inverted split vss vss nmos_lvt l=20n nfin=2 $ minimum
+Npass_n passed vdd split vss nmos_lvt l=20n nfin=2 $ pass gate sized against the inverter delay
+Npass_p passed vss split vdd pmos_lvt l=20n nfin=2 $ pass gate sized against the inverter delay
+
+* polarity select, two tristate inverters
+Npol_p polarity_b polarity vdd vdd pmos_lvt l=20n nfin=2 $ static level
+Npol_n polarity_b polarity vss vss nmos_lvt l=20n nfin=2 $ static level
+Nrise_pe rise_p polarity vdd vdd pmos_lvt l=20n nfin=4 $ stacked pull-up, doubled
+Nrise_pi pwm passed rise_p vdd pmos_lvt l=20n nfin=4 $ stacked pull-up, doubled
+Nrise_ni pwm passed rise_n vss nmos_lvt l=20n nfin=4 $ stacked pull-down, doubled
+Nrise_ne rise_n polarity_b vss vss nmos_lvt l=20n nfin=4 $ stacked pull-down, doubled
+Nfall_pe fall_p polarity_b vdd vdd pmos_lvt l=20n nfin=4 $ as rise
+Nfall_pi pwm inverted fall_p vdd pmos_lvt l=20n nfin=4 $ as rise
+Nfall_ni pwm inverted fall_n vss nmos_lvt l=20n nfin=4 $ as rise
+Nfall_ne fall_n polarity vss vss nmos_lvt l=20n nfin=4 $ as rise
+
+* wire load
+Cw_head head vss {0.15f*cap_scale*pi_wire_scale}
+Cw_foot foot vss {0.15f*cap_scale*pi_wire_scale}
+Cw_first first vss {0.15f*cap_scale*pi_wire_scale}
+Cw_sharp sharp vss {0.15f*cap_scale*pi_wire_scale}
+Cw_split split vss {0.15f*cap_scale*pi_wire_scale}
+Cw_inverted inverted vss {0.15f*cap_scale*pi_wire_scale}
+Cw_passed passed vss {0.15f*cap_scale*pi_wire_scale}
+Cw_polarity_b polarity_b vss {0.15f*cap_scale*pi_wire_scale}
+Cw_rise_p rise_p vss {0.15f*cap_scale*pi_wire_scale}
+Cw_rise_n rise_n vss {0.15f*cap_scale*pi_wire_scale}
+Cw_fall_p fall_p vss {0.15f*cap_scale*pi_wire_scale}
+Cw_fall_n fall_n vss {0.15f*cap_scale*pi_wire_scale}
+Cw_pwm pwm vss {0.15f*cap_scale*pi_wire_scale}
+.ends pi_comparator

@@ -1,0 +1,110 @@
+.subckt pi_ring inj0 inj1 inj2 inj3 ring_bias band0 band1 run ph0 ph90 ph180 ph270 vdd vss
+
+.subckt pi_ring_starved in out vbp vbn vdd vss starve=2
+Nsp sp vbp vdd vdd pmos_lvt l=20n nfin={starve} $ 2 fins: 20 uA at tt, 1 fin for the cross pair
+Nip out in sp vdd pmos_lvt l=20n nfin=2 $ minimum, the starving device sets the speed
+Nin out in sn vss nmos_lvt l=20n nfin=2 $ minimum
+Nsn sn vbn vss vss nmos_lvt l=20n nfin={starve} $ as the pmos
+Cw_sp sp vss {0.15f*cap_scale*pi_wire_scale}
+Cw_sn sn vss {0.15f*cap_scale*pi_wire_scale}
+.ends pi_ring_starved
+
+.subckt pi_ring_stage in_a in_b out_a out_b vbp vbn vdd vss
+* main pair carries the ring, the weaker cross pair keeps a and b apart
+Xmain_a in_a out_a vbp vbn vdd vss pi_ring_starved starve=2
+Xmain_b in_b out_b vbp vbn vdd vss pi_ring_starved starve=2
+Xcross_a out_b out_a vbp vbn vdd vss pi_ring_starved starve=1
+Xcross_b out_a out_b vbp vbn vdd vss pi_ring_starved starve=1
+Cw_out_a out_a vss {0.15f*cap_scale*pi_wire_scale}
+Cw_out_b out_b vss {0.15f*cap_scale*pi_wire_scale}
+.ends pi_ring_stage
+
+.subckt pi_ring_tap node hold holdb out vdd vss
+* stop devices, or their dummies, and an output buffer on every ring node
+Nhold node hold vss vss nmos_lvt l=20n nfin=2 $ outruns a 20 uA stage several times over
+Nholdb node holdb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: holds ph180 high against an injection pulse
+Nb1p mid node vdd vdd pmos_lvt l=20n nfin=2 $ minimum load on the ring node
+Nb1n mid node vss vss nmos_lvt l=20n nfin=2 $ minimum
+Nb2p out mid vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: about 10 ps edges into 3 fF
+Nb2n out mid vss vss nmos_lvt l=20n nfin=4 $ as the pmos
+Cw_mid mid vss {0.15f*cap_scale*pi_wire_scale}
+Cw_out out vss {0.15f*cap_scale*pi_wire_scale}
+.ends pi_ring_tap
+
+.subckt pi_ring_latch d clk q qb vdd vss
+* transparent while clk is high, q = not d
+Nckp clkb clk vdd vdd pmos_lvt l=20n nfin=2 $ minimum
+Nckn clkb clk vss vss nmos_lvt l=20n nfin=2 $ minimum
+Nt1p t1p d vdd vdd pmos_lvt l=20n nfin=2 $ minimum
+Nt2p q clkb t1p vdd pmos_lvt l=20n nfin=2 $ minimum
+Nt2n q clk t1n vss nmos_lvt l=20n nfin=2 $ minimum
+Nt1n t1n d vss vss nmos_lvt l=20n nfin=2 $ minimum
+Nqbp qb q vdd vdd pmos_lvt l=20n nfin=2 $ minimum
+Nqbn qb q vss vss nmos_lvt l=20n nfin=2 $ minimum
+Nk1p k1p qb vdd vdd pmos_lvt l=20n nfin=1 $ weak keeper
+Nk2p q clk k1p vdd pmos_lvt l=20n nfin=1 $ weak keeper
+Nk2n q clkb k1n vss nmos_lvt l=20n nfin=1 $ weak keeper
+Nk1n k1n qb vss vss nmos_lvt l=20n nfin=1 $ weak keeper
+Cw_clkb clkb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_t1p t1p vss {0.15f*cap_scale*pi_wire_scale}
+Cw_t1n t1n vss {0.15f*cap_scale*pi_wire_scale}
+Cw_k1p k1p vss {0.15f*cap_scale*pi_wire_scale}
+Cw_k1n k1n vss {0.15f*cap_scale*pi_wire_scale}
+Cw_q q vss {0.15f*cap_scale*pi_wire_scale}
+Cw_qb qb vss {0.15f*cap_scale*pi_wire_scale}
+.ends pi_ring_latch
+
+* band bias
+Nleg0 p0 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=6 $ six 10 uA units, half the reference diode each
+Nsw0 vbp vdd p0 vss nmos_lvt l=20n nfin=2 nf=3 $ always on, matches the band switches
+Nleg1 p1 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=1 $ one unit, about 9% of speed a step
+Nsw1 vbp band0 p1 vss nmos_lvt l=20n nfin=2 nf=1 $ switch, 2 fins a unit
+Nleg2 p2 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=2 $ two units
+Nsw2 vbp band1 p2 vss nmos_lvt l=20n nfin=2 nf=2 $ switch, 2 fins a unit
+Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ 8 fins: a 2-fin stage device gets a quarter of the legs
+Npm vbn vbp vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ copies the leg current to the nmos side
+Nnd vbn vbn vss vss nmos_lvt l=20n nfin=2 nf=4 $ 8 fins, as the pmos diode
+Cbp vbp vdd {20f*cap_scale} $ holds the bias against stage kickback
+Cbn vbn vss {20f*cap_scale} $ as cbp
+Cw_p0 p0 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_p1 p1 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_p2 p2 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_vbp vbp vss {0.15f*cap_scale*pi_wire_scale}
+Cw_vbn vbn vss {0.15f*cap_scale*pi_wire_scale}
+
+* four stages, crossed at the return
+Xs1 b4 a4 a1 b1 vbp vbn vdd vss pi_ring_stage
+Xs2 a1 b1 a2 b2 vbp vbn vdd vss pi_ring_stage
+Xs3 a2 b2 a3 b3 vbp vbn vdd vss pi_ring_stage
+Xs4 a3 b3 a4 b4 vbp vbn vdd vss pi_ring_stage
+
+* stop latch and its dummies
+Xhold run inj0 hold holdb vdd vss pi_ring_latch
+Xdummy1 vss inj1 dq1 dqb1 vdd vss pi_ring_latch
+Xdummy2 vss inj2 dq2 dqb2 vdd vss pi_ring_latch
+Xdummy3 vss inj3 dq3 dqb3 vdd vss pi_ring_latch
+
+* injection
+* each pulse shorts its node pair to the crossing level, which advances a late ring and
+* retards an early one. The pulse alone cannot tell ph0 from ph180, so the ring must
+* start from a stop, whose release makes ph0 rise after inj0.
+Ninj0 a1 inj0 b1 vss nmos_lvt l=20n nfin=3 $ 3 fins: shorts the pair within the 30 ps pulse
+Ninj2 b1 inj2 a1 vss nmos_lvt l=20n nfin=3 $ 3 fins: shorts the pair within the 30 ps pulse
+Ninj1 a3 inj1 b3 vss nmos_lvt l=20n nfin=3 $ 3 fins: shorts the pair within the 30 ps pulse
+Ninj3 b3 inj3 a3 vss nmos_lvt l=20n nfin=3 $ 3 fins: shorts the pair within the 30 ps pulse
+Nda2 a2 vss b2 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
+Ndb2 b2 vss a2 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
+Nda4 a4 vss b4 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
+Ndb4 b4 vss a4 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
+
+* quadrature taps
+Xt_a1 a1 hold vdd ph0 vdd vss pi_ring_tap
+Xt_b1 b1 vss holdb ph180 vdd vss pi_ring_tap
+Xt_a3 a3 vss vdd ph90 vdd vss pi_ring_tap
+Xt_b3 b3 vss vdd ph270 vdd vss pi_ring_tap
+Xt_a2 a2 vss vdd oa2 vdd vss pi_ring_tap
+Xt_b2 b2 vss vdd ob2 vdd vss pi_ring_tap
+Xt_a4 a4 vss vdd oa4 vdd vss pi_ring_tap
+Xt_b4 b4 vss vdd ob4 vdd vss pi_ring_tap
+
+.ends pi_ring

@@ -1,0 +1,99 @@
+emmwritepath datasheet
+======================
+
+emmwritepath is the write path of one DQ bit of an LPDDR-style DRAM interface at 12 Gb/s on ASAP7 at 0.7 V ±5%, 0 to 105 °C. A DC-modulated ramp phase interpolator, after "An 8b 6-12GHz 0.18mW/GHz DC Modulated Ramp-Based Phase Interpolator in 65nm CMOS Process" (ISSCC, paper 7.9), sets the phase of the quarter-rate serialiser clocks from the 3 GHz quadrature input clocks, 256 codes over 360°. The serialiser is 8:1 CMOS, and the driver is a segmented source-series-terminated design with ZQ-coded legs and one post-cursor FFE tap. Every figure here is from the schematic (pre-layout) unless it says otherwise. ASAP7 has no layout step for analog blocks in this project, so no figure comes from an extracted layout.
+
+Operation
+---------
+
+The logic writes 8-bit words on each rising edge of ``clk_div2`` (1.5 GHz, the interpolated ``ph0`` divided by two) into its output registers. ``ser2to1`` turns them into four 3 Gb/s streams, and ``ser4to1`` retimes these onto the four ring phases and sends 12 Gb/s. Bit d0 of a word leaves the 4:1 stage in the ninth UI after the ``ph0`` edge that launched it, and d1 to d7 follow in order. A second 4:1 stage with its select phases rotated by 90° gives the post-cursor stream, which drives k of the twelve driver slices inverted.
+
+The interpolator's 8-bit code is split into a quadrant (code[7:6]) and a DAC tap. The tap is 63 - code[5:0] in even quadrants and code[5:0] in odd ones, so the tap does not change across a quadrant boundary, and the phase of ``ph0`` moves later as the code rises.
+
+Ports of the blocks
+-------------------
+
+Every block ends its port list with ``vdd vss``. Static controls are CMOS levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Ports
+     - Notes
+   * - ``interpolator``
+     - clk_i clk_q clk_ib clk_qb tap0..tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270
+     - level above the ``pi_*`` blocks; rst high holds the ring stopped with ph0 low and ph180 high
+   * - ``clock_divider``
+     - ph0 rst clk_div2
+     - rst forces clk_div2 low while the ring is stopped; the state holds while ph0 is static
+   * - ``ser2to1``
+     - d0..d7 clk_div2 s0..s3
+     - s_k carries d_k while clk_div2 is low and d_k+4 while it is high
+   * - ``ser4to1``
+     - s0..s3 ph0 ph90 ph180 ph270 rotate out
+     - rotate high sends each bit one UI later (post-cursor)
+   * - ``driver_slice``
+     - main post sel en zq_pu0..zq_pu6 zq_pd0..zq_pd6 pad
+     - sel high drives from the inverted post stream; en low pulls the pad low
+   * - ``pad``
+     - pad vss
+     - 150 fF of pad and ESD
+   * - ``channel``
+     - a1_near v_near a2_near a1_far v_far a2_far vss
+     - victim between two aggressors
+   * - ``channel_line``
+     - near far vss
+     - uncoupled line for DQS_t and DQS_c
+   * - ``dqs_receiver``
+     - dqs_t dqs_c clk_rise clk_fall
+     - PMOS input, common mode about 0.19 V
+   * - ``sampler``
+     - dq vref clk q qb
+     - StrongARM with SR latch, PMOS input, decides on the rising edge of clk
+
+Channel
+-------
+
+The channel is the project's own model: a coupled three-line RLGC ladder with skin and dielectric branches behind a lossless line for the bulk delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``python3 -m writepath.channel figures``)
+     - tt
+     - ss
+     - ff
+   * - insertion loss at 6 GHz
+     - 7.06 dB
+     - 7.04 dB
+     - 7.13 dB
+   * - FEXT from each aggressor at 6 GHz
+     - -30.3 dB
+     - -30.6 dB
+     - -29.7 dB
+   * - Z0 at 6 GHz
+     - 40.0 ohm
+     - 39.5 ohm
+     - 39.0 ohm
+   * - group delay at 6 GHz
+     - 300.6 ps
+     - 317.8 ps
+     - 282.0 ps
+
+.. image:: channel_loss.png
+
+Lane
+----
+
+LANE_TABLE
+
+Idle
+----
+
+Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator codes. The bias loops and the DAC stay on. The ring stops on a ph0-path pulse with ph0 low and ph180 high and is released by a later pulse of the same path, both chosen from one divide-by-four of clk_i. The idle-exit row has no bench yet, and a known ordering fault stands open: ``pi_ramp`` takes idle directly, so its pulses can stop before the ring has been told to stop (signoff/pending, ``idle-ramp-order``).
+
+Open items
+----------
+
+Every row of the specification that is not met yet, and every part not built yet, is listed with its reason in signoff/pending. The design failures met so far, with their causes and fixes, are in doc/failures/.

@@ -1,0 +1,1 @@
+"""emmwritepath: benches, model and measurements of the write path."""

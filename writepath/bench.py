@@ -1,0 +1,74 @@
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import spice
+
+UI = 1 / 12e9
+CLOCK_PERIOD = 4 * UI
+
+
+@dataclass
+class Environment:
+    """One corner of a signoff command bench."""
+
+    corner: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_signoff(cls):
+        missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER",
+                                     "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(
+            corner=os.environ["SIGNOFF_CORNER"],
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+        )
+
+    def includes(self, *circuits):
+        text = f".include {self.header}\n.include {self.netlist}\n"
+        return text + spice.circuit_includes(circuits)
+
+
+class Deck:
+    """A deck file in the bench folder, run once."""
+
+    def __init__(self, env, name, text):
+        self.path = env.folder / f"{name}.sp"
+        self.path.write_text(text)
+        self.cpu_seconds = 0.0
+
+    def run(self, timeout=5400, fallback=None):
+        """Run the deck; with fallback = (options, other options), retry once where the time step collapsed."""
+        before = child_cpu_seconds()
+        try:
+            text = spice.run(self.path, timeout=timeout)
+        except spice.SimulationError:
+            log = self.path.with_suffix(".log")
+            if not fallback or "Timestep too small" not in log.read_text(errors="replace"):
+                raise
+            print(f"{self.path.name}: time step collapsed, rerun with {fallback[1]}", file=sys.stderr, flush=True)
+            log.rename(self.path.with_suffix(".first.log"))
+            self.path.write_text(self.path.read_text().replace(f".options {fallback[0]}\n",
+                                                               f".options {fallback[1]}\n"))
+            text = spice.run(self.path, timeout=timeout)
+        self.cpu_seconds = child_cpu_seconds() - before
+        return text
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
