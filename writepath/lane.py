@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 from . import codes, eye, prbs, spice
@@ -327,18 +329,22 @@ def run_lane(env):
     first_edge = divided_edge(env, code)
     wire_bits = prbs.prbs7(SENT_BITS + 2 * 127)
 
+    # a second run, re-centred on the measured eye, only where the first one has errors
     for attempt in range(2):
         words_start = first_edge - np.floor((first_edge - WORDS_START) / DIVIDED_PERIOD) * DIVIDED_PERIOD
         stop = words_start + SENT_BITS * UI + FLIGHT_TIME
-        aggressor_start = words_start + codes.LAUNCH_TO_PAD.get(env.corner, 0.0)
+        aggressor_start = words_start + codes.LAUNCH_TO_PAD[env.corner]
         deck = Deck(env, f"lane{attempt}", lane_deck(env, code, zq, wire_bits, words_start,
                                                      aggressor_start, stop))
         deck.run(fallback=SOLVER_OPTIONS)
         waves = spice.read_wrdata(env.folder / "lane.dat", list(PROBES))
-        opening = eye.measure(waves["time"], waves["dq_far"], wire_bits, UI, waves["vref"], COMPARE_START)
+        result = compare_bits(waves, wire_bits, env.vdd)
+        opening = measure_eye(waves, wire_bits)
+        if opening is None:
+            break
         offset = strobe_offset(waves, opening, env.vdd)
         figure(f"lane{attempt}_strobe_offset_ui", offset)
-        if abs(offset) <= CENTRE_TOLERANCE_UI:
+        if result.errors == 0 or abs(offset) <= CENTRE_TOLERANCE_UI:
             break
         move = int(round(offset * UI / codes.STEP))
         code = (code + move) % 256
@@ -346,18 +352,31 @@ def run_lane(env):
 
     figure("dq_code", code)
     figure("dqs_code", DQS_CODE)
-    report(env, waves, wire_bits, opening, deck.cpu_seconds)
+    figure("errors", result.errors)
+    figure("bits", result.bits)
+    if opening is not None:
+        figure("eye_height_mv", opening.height_mv)
+        figure("eye_width_ui", opening.width_ui)
+    report_energy(env, waves)
+    figure("cpu_seconds_per_bit", deck.cpu_seconds / result.bits)
     return waves, opening
 
 
-def report(env, waves, wire_bits, opening, cpu_seconds):
-    _, received = sampler_strobes(waves, env.vdd, COMPARE_START)
-    result = prbs.compare(wire_bits, received, max_delay=0, min_delay=len(received) - len(wire_bits))
-    figure("errors", result.errors)
-    figure("bits", result.bits)
-    figure("eye_height_mv", opening.height_mv)
-    figure("eye_width_ui", opening.width_ui)
+def compare_bits(waves, wire_bits, vdd):
+    _, received = sampler_strobes(waves, vdd, COMPARE_START)
+    return prbs.compare(wire_bits, received, max_delay=0, min_delay=len(received) - len(wire_bits))
 
+
+def measure_eye(waves, wire_bits):
+    """The eye at the sampler input, or None (said on stderr) where it is closed."""
+    try:
+        return eye.measure(waves["time"], waves["dq_far"], wire_bits, UI, waves["vref"], COMPARE_START)
+    except eye.ClosedEyeError as error:
+        print(f"eye at the sampler input is closed: {error}", file=sys.stderr, flush=True)
+        return None
+
+
+def report_energy(env, waves):
     window = waves["time"] > COMPARE_START
     time = waves["time"][window]
     span = time[-1] - time[0]
@@ -366,4 +385,3 @@ def report(env, waves, wire_bits, opening, cpu_seconds):
     figure("energy_pj_bit", (dq_power + dqs_power / 8) * UI * 1e12)
     figure("dq_power_mw", dq_power * 1e3)
     figure("dqs_power_mw", dqs_power * 1e3)
-    figure("cpu_seconds_per_bit", cpu_seconds / result.bits)
