@@ -86,7 +86,36 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 Lane
 ----
 
-LANE_TABLE
+The lane bench (doc/lane.rst) ran on 2026-12-19 with the circuits of this revision, schematic, FFE k = 1, both aggressors active.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - PRBS7 bit errors, bits compared
+     - 0, 257
+     - 0, 258
+   * - eye height at the sampler input
+     - 150.8 mV
+     - 130.9 mV
+   * - eye width at the sampler input
+     - 0.696 UI
+     - 0.699 UI
+   * - energy, DQS at one eighth
+     - 0.472 pJ/bit
+     - 0.434 pJ/bit
+   * - ZQ codes found (pull-up, pull-down)
+     - 75, 78
+     - 123, 121
+   * - DQ code found (DQS at code 0)
+     - 50
+     - 57
+
+The lane at ff needs the gear fallback of the integrator and has not finished within the bench's time limit, so it has no figure yet.
+
+.. image:: eye_tt.png
 
 Idle
 ----

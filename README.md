@@ -23,7 +23,28 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-RESULTS_TABLE
+The lane figures below come from the lane bench, `python3 -m writepath lane`, run on 2026-12-19 with the signoff header of each corner on the circuits of this revision. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The bench chose its own codes (doc/lane.rst), not yet the logic's.
+
+| Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | Status |
+|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 of 257 | 0 of 258 | met at tt and ss; ff not finished (pending) |
+| eye height at the sampler input, aggressors active | 70 mV at ss | 150.8 mV | 130.9 mV | met |
+| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.696 UI | 0.699 UI | met |
+| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.472 pJ/bit | 0.434 pJ/bit | met (stretch 1.0 met) |
+| DQ supply power | | 4.59 mW | 4.19 mW | |
+| DQS supply power | | 8.68 mW | 8.16 mW | |
+| DQ code, ZQ pull-up / pull-down codes | | 50, 75 / 78 | 57, 123 / 121 | bench search |
+| CPU time of the PRBS run | | 19.2 s a bit | 16.5 s a bit | |
+
+The eye at tt (doc/eye_tt.png, drawn from the tt run above):
+
+![eye at tt](doc/eye_tt.png)
+
+The channel's insertion loss and crosstalk (doc/channel_loss.png, `python3 -m writepath.channel plot`, schematic at tt) are 7.06 dB and -30.3 dB from each aggressor at 6 GHz.
+
+![channel](doc/channel_loss.png)
+
+Rows with no bench yet (ZQ impedance, interpolator DNL and INL, skew drift, idle exit, the model's agreement and margin, the logic and its flow) are open in signoff/pending.
 
 ## Use
 
@@ -53,7 +74,7 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 | `benches/dev/` | development decks for single blocks, run with `python3 -m writepath.spice DECK --corner tt` |
 | `writepath/` | the bench entry point (`python3 -m writepath lane`), the lane deck, the eye extractor, PRBS7, the channel fit and the sizing-table generator |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | the datasheet, the design review, the sizing tables, design failure notes and plots |
+| `doc/` | the datasheet (datasheet.rst), the lane bench (lane.rst), the rules for the logic (logic.rst), the design review, the sizing tables, design failure notes and plots |
 | `tests/` | pytest tests, with inputs written by the project in `tests/cases/` |
 
 The logic (RTL, its cocotb bench and its flow), the statistical model and the block benches `zq`, `pi`, `drift`, `idle`, `sampler`, `blocks` and `mismatch` are not built yet. They stand in signoff/pending.
