@@ -46,4 +46,4 @@ Measurement
 
 The samplers' outputs are read 100 ps after each rising edge of their clocks, which is inside the window where q is valid at every corner (``benches/dev/rx_sampler.sp``). The bits of both samplers, in time order, are aligned with the sent stream by ``writepath.prbs.compare``, which reports the errors and the bits compared. The eye at the DRAM sampler input is measured by ``writepath.eye.measure`` against the VREF node, from 8 ns on, with both aggressors active. Energy per bit is the mean power of the DQ supply plus one eighth of the DQS supply's, over the compared window, divided by 12 Gb/s. A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-The run is about 29 ns of transient. Its CPU time is printed as ``cpu_seconds_per_bit``.
+The run is about 29 ns of transient, and its CPU time is printed as ``cpu_seconds_per_bit`` (19 s a bit at tt, 16.5 s at ss). At ff the trapezoidal run collapses and the gear rerun is about 2.5 times slower, so the ff lane does not finish within the bench's 100 minute limit and its rows stand in signoff/pending.

@@ -55,7 +55,7 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 | `make lane` | runs the whole transistor lane at the typical corner and prints its table |
 | `make test` | runs the unit tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`bash .ci/run` installs the pinned Python packages of requirements.txt and then runs `make test`.
+`bash .ci/run` installs the pinned Python packages of requirements.txt and then runs `make test`. The corners run in parallel, and a whole run takes about 100 minutes, because the lane at tt takes about 85 CPU minutes and the ff lane runs until the bench's 100 minute limit. The 30 minute aim of the specification is not met.
 
 ### Tools
 
