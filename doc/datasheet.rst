@@ -86,7 +86,7 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 Lane
 ----
 
-The lane bench (doc/lane.rst) ran on 2026-12-19 with the circuits of this revision, schematic, FFE k = 1, both aggressors active.
+The lane bench (doc/lane.rst) ran on 2026-12-20 with the circuits of this revision, schematic, FFE k = 1, both aggressors active.
 
 .. list-table::
    :header-rows: 1
@@ -94,26 +94,31 @@ The lane bench (doc/lane.rst) ran on 2026-12-19 with the circuits of this revisi
    * - Figure
      - tt
      - ss
+     - ff
    * - PRBS7 bit errors, bits compared
      - 0, 257
      - 0, 258
+     - 0, 256
    * - eye height at the sampler input
-     - 150.8 mV
-     - 130.9 mV
+     - 149.3 mV
+     - 130.2 mV
+     - 162.2 mV
    * - eye width at the sampler input
+     - 0.697 UI
      - 0.696 UI
-     - 0.699 UI
+     - 0.706 UI
    * - energy, DQS at one eighth
      - 0.472 pJ/bit
      - 0.434 pJ/bit
+     - 0.536 pJ/bit
    * - ZQ codes found (pull-up, pull-down)
      - 75, 78
      - 123, 121
+     - 52, 55
    * - DQ code found (DQS at code 0)
      - 50
      - 57
-
-The lane at ff needs the gear fallback of the integrator and has not finished within the bench's time limit, so it has no figure yet.
+     - 47
 
 .. image:: eye_tt.png
 

@@ -14,7 +14,7 @@ The deck is written by ``writepath/lane.py`` from ``$SIGNOFF_HEADER`` (models, t
    * - Part
      - Made of
    * - input clocks I, Q, Ib, Qb
-     - 3 GHz pulse sources with 15 ps edges through 50 ohm, shared by both interpolators
+     - 3 GHz square waves made of their odd harmonics up to the 11th with Lanczos weights (14 ps from 20 to 80 %, 1.2 % overshoot) through 50 ohm, shared by both interpolators
    * - static codes (taps, quadrant, band, ZQ codes, FFE selects, ties)
      - DC levels through kit inverters (``INVx1_ASAP7_75t_R``) on a bench supply
    * - reset and idle
@@ -28,9 +28,9 @@ The deck is written by ``writepath/lane.py`` from ``$SIGNOFF_HEADER`` (models, t
    * - supplies
      - the DQ path (interpolator, divider, output registers, serialisers, driver), the DQS path, the DRAM side and the bench each have their own source
 
-FFE is set to k = 1 (one slice on the post stream). The DQS interpolator is held at code 0, and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
+FFE is set to k = 1 (one slice on the post stream). Slices that share every input are in parallel, so each group is one ``driver_slice`` instance whose ``units`` parameter multiplies its fingers and wire loads and divides its resistors: eleven units on the main stream and one on the post stream for DQ, and twelve for each DQS line. This is exact without mismatch and saves 2800 devices. The DQS interpolator is held at code 0, and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
 
-The deck starts with ``uic``. The supplies are at VDD from time zero and the interpolators' slow bias loops (``ramp_bias``, ``ring_bias``, ``vth_ctl_p``, ``vth_ctl_n``) start near their settled levels (``BIAS_START`` in ``writepath/codes.py``), because the whole lane has no DC operating point and a loop started from zero slews for tens of nanoseconds. The ramps and couplers start at their means and each ring in its stopped state.
+The deck starts with ``uic``. The supplies are at VDD from time zero and the interpolators' slow bias loops (``ramp_bias``, ``ring_bias``, ``vth_ctl_p``, ``vth_ctl_n``) start near their settled levels (``BIAS_START`` in ``writepath/codes.py``), because the whole lane has no DC operating point and a loop started from zero slews for tens of nanoseconds. The ramps and couplers start at their means and each ring in its stopped state. The transient runs gear integration with KLU and a largest step of 2 ps. Where the step still collapses, the deck is run once more with trapezoidal integration (doc/failures/lane-timestep.rst).
 
 Code search
 -----------
@@ -46,4 +46,4 @@ Measurement
 
 The samplers' outputs are read 100 ps after each rising edge of their clocks, which is inside the window where q is valid at every corner (``benches/dev/rx_sampler.sp``). The bits of both samplers, in time order, are aligned with the sent stream by ``writepath.prbs.compare``, which reports the errors and the bits compared. The eye at the DRAM sampler input is measured by ``writepath.eye.measure`` against the VREF node, from 8 ns on, with both aggressors active. Energy per bit is the mean power of the DQ supply plus one eighth of the DQS supply's, over the compared window, divided by 12 Gb/s. A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-The run is about 29 ns of transient, and its CPU time is printed as ``cpu_seconds_per_bit`` (19 s a bit at tt, 16.5 s at ss). At ff the trapezoidal run collapses and the gear rerun is about 2.5 times slower, so the ff lane does not finish within the bench's 100 minute limit and its rows stand in signoff/pending.
+The run is about 29 ns of transient, and its CPU time is printed as ``cpu_seconds_per_bit`` (12.3 s a bit at tt, 10.5 s at ss and 13.8 s at ff, in the runs of 2026-12-20). doc/failures/lane-runtime.rst gives what the time is spent on.

@@ -88,3 +88,40 @@ def synthetic_strobes(offset_ui, centre_ui=0.5, delay=0.2e-9):
 def test_strobe_offset_has_the_sign_of_a_late_strobe(offset):
     waves, opening, vdd = synthetic_strobes(offset)
     assert lane.strobe_offset(waves, opening, vdd) == pytest.approx(offset, abs=0.01)
+
+
+@pytest.mark.parametrize("post, groups", [(0, [("tie_lo", 12)]), (1, [("tie_lo", 11), ("tie_hi", 1)]),
+                                          (3, [("tie_lo", 9), ("tie_hi", 3)])])
+def test_slice_groups_cover_twelve_slices_with_k_on_the_post_stream(post, groups):
+    assert lane.slice_groups(post) == groups
+    assert sum(units for _, units in lane.slice_groups(post)) == lane.SLICES
+
+
+def pad_current(folder, side, code, instances):
+    """DC pad current of a driver at VDD/2 with the given slice instance lines."""
+    from writepath import spice
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(spice.header("tt"))
+    data = 1 if side == "pu" else 0
+    lines = [f"* driver {side} {code}", f".include {folder / 'header.spice'}",
+             spice.circuit_includes(["driver_slice"]).rstrip(),
+             "vdd vdd 0 {vdd}", "vpad pad 0 {vdd/2}", f"vdata data 0 {data * 0.7}", "ven en 0 {vdd}",
+             "vsel sel 0 0", "vpost post 0 0"]
+    for bit in range(7):
+        on = (code >> bit) & 1
+        lines += [f"vpu{bit} pu{bit} 0 {on * data * 0.7}", f"vpd{bit} pd{bit} 0 {on * (1 - data) * 0.7}"]
+    pins = "data post sel en " + " ".join(f"pu{b}" for b in range(7)) + " " + " ".join(f"pd{b}" for b in range(7))
+    lines += [f"{name} {pins} pad vdd 0 driver_slice{units}" for name, units in instances]
+    lines += [".control", "op", "print i(vpad)", "echo DONE", ".endc", ".end"]
+    deck = folder / "driver.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return spice.measures(spice.run(deck))["i(vpad)"]
+
+
+@pytest.mark.parametrize("side, code", [("pu", 75), ("pd", 5)])
+def test_one_slice_instance_of_twelve_units_draws_what_twelve_slices_draw(tmp_path, side, code):
+    separate = pad_current(tmp_path / "separate", side, code, [(f"xslice{n}", "") for n in range(12)])
+    merged = pad_current(tmp_path / "merged", side, code, [("xslices", " units=12")])
+    single = pad_current(tmp_path / "single", side, code, [("xslice", "")])
+    assert merged == pytest.approx(separate, rel=1e-3)
+    assert abs(single) < abs(merged) / 10

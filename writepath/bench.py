@@ -48,19 +48,25 @@ class Deck:
         self.cpu_seconds = 0.0
 
     def run(self, timeout=5400, fallback=None):
-        """Run the deck; with fallback = (options, other options), retry once where the time step collapsed."""
+        """Run the deck; with fallback = (options, other options, ...), where the time step collapses
+        under one set of options, run it again under the next."""
         before = child_cpu_seconds()
-        try:
-            text = spice.run(self.path, timeout=timeout)
-        except spice.SimulationError:
-            log = self.path.with_suffix(".log")
-            if not fallback or "Timestep too small" not in log.read_text(errors="replace"):
-                raise
-            print(f"{self.path.name}: time step collapsed, rerun with {fallback[1]}", file=sys.stderr, flush=True)
-            log.rename(self.path.with_suffix(".first.log"))
-            self.path.write_text(self.path.read_text().replace(f".options {fallback[0]}\n",
-                                                               f".options {fallback[1]}\n"))
-            text = spice.run(self.path, timeout=timeout)
+        options = list(fallback or [])
+        attempt = 0
+        while True:
+            try:
+                text = spice.run(self.path, timeout=timeout)
+                break
+            except spice.SimulationError:
+                log = self.path.with_suffix(".log")
+                if attempt + 1 >= len(options) or "Timestep too small" not in log.read_text(errors="replace"):
+                    raise
+                print(f"{self.path.name}: time step collapsed under '{options[attempt]}', "
+                      f"rerun with '{options[attempt + 1]}'", file=sys.stderr, flush=True)
+                log.rename(self.path.with_suffix(f".attempt{attempt}.log"))
+                self.path.write_text(self.path.read_text().replace(f".options {options[attempt]}\n",
+                                                                   f".options {options[attempt + 1]}\n"))
+                attempt += 1
         self.cpu_seconds = child_cpu_seconds() - before
         return text
 

@@ -12,9 +12,10 @@ DQS_CODE = 0
 DIVIDED_PERIOD = 2 * CLOCK_PERIOD
 RESET_RELEASE = 1.0e-9
 IDLE_RELEASE = 2.0e-9
-MAX_STEP = 4e-12
-# trapezoidal with a tight truncation error first; gear with a tighter reltol where trap's step collapses
-SOLVER_OPTIONS = ("trtol=1", "method=gear trtol=1 reltol=1e-4")
+MAX_STEP = 2e-12
+# option sets tried in turn where the time step collapses (doc/failures/lane-timestep.rst); KLU, because
+# the lane's matrix is large and sparse
+SOLVER_OPTIONS = ("method=gear klu", "trtol=1 klu")
 WORDS_START = 3e-9
 COMPARE_START = 8e-9
 CLOCK_RUN_STOP = 8e-9
@@ -22,8 +23,9 @@ SENT_BITS = 300
 FLIGHT_TIME = 1.3e-9
 CENTRE_TOLERANCE_UI = 0.15
 AGGRESSOR_SEEDS = (0x25, 0x5A)
-EDGE = 15e-12
 SOURCE_EDGE = 20e-12
+
+CLOCK_HARMONICS = (1, 3, 5, 7, 9, 11)
 
 # kit cells: VSS VDD A Y and VSS VDD CLK D QN
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -63,14 +65,24 @@ class Netlist:
                  f"xstep_{net} 0 vdd_bench step_{net} {net} {INVERTER}")
 
     def clocks(self):
-        # bench quadrature clocks through 50 ohm, the complements starting high
-        for name, delay, low, high in (("i", 0, 0, self.vdd), ("q", CLOCK_PERIOD / 4, 0, self.vdd),
-                                       ("ib", 0, self.vdd, 0), ("qb", CLOCK_PERIOD / 4, self.vdd, 0)):
-            width = CLOCK_PERIOD / 2 - EDGE
-            self.add(f"vclk_{name} clk_src_{name} 0 pulse({low} {high} {delay:.5e} {EDGE:.1e} {EDGE:.1e} "
-                     f"{width:.5e} {CLOCK_PERIOD:.5e})",
-                     f"rclk_{name} clk_src_{name} clk_{name} 50",
-                     f".ic v(clk_{name})={low}")
+        """Bench quadrature clocks I, Q, Ib, Qb through 50 ohm.
+
+        Each is a 3 GHz square wave of its odd harmonics up to the 11th with Lanczos weights (14 ps
+        from 20 to 80 %, 1.2 % overshoot), as series sine sources, so the clocks set no breakpoints.
+        """
+        for name, delay, sign in (("i", 0.0, 1), ("q", CLOCK_PERIOD / 4, 1), ("ib", 0.0, -1),
+                                  ("qb", CLOCK_PERIOD / 4, -1)):
+            node = f"clk_src_{name}"
+            start = self.vdd / 2
+            for order, amplitude in clock_harmonics(self.vdd):
+                after = f"clk_src_{name}_h{order}" if order != CLOCK_HARMONICS[-1] else "0"
+                phase = -360.0 * order * delay / CLOCK_PERIOD
+                offset = self.vdd / 2 if order == 1 else 0
+                self.add(f"vclk_{name}_h{order} {node} {after} sin({offset:.4f} {sign * amplitude:.6f} "
+                         f"{order / CLOCK_PERIOD:.6e} 0 0 {phase:.4f})")
+                start += sign * amplitude * np.sin(np.radians(phase))
+                node = after
+            self.add(f"rclk_{name} clk_src_{name} clk_{name} 50", f".ic v(clk_{name})={start:.4f}")
 
     def controls(self):
         self.supply("bench")
@@ -115,6 +127,12 @@ class Netlist:
 
     def text(self):
         return "\n".join(self.lines) + "\n"
+
+
+def clock_harmonics(vdd):
+    """(order, amplitude) of the bench clocks' odd harmonics, a square wave from 0 to vdd with Lanczos weights."""
+    top = CLOCK_HARMONICS[-1] + 2
+    return [(order, vdd / 2 * 4 / (np.pi * order) * float(np.sinc(order / top))) for order in CLOCK_HARMONICS]
 
 
 def pwl_levels(changes, vdd, invert=False):
@@ -163,8 +181,6 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop):
     for bit in range(7):
         deck.static(f"zq_pu{bit}", (zq[0] >> bit) & 1)
         deck.static(f"zq_pd{bit}", (zq[1] >> bit) & 1)
-    for index in range(SLICES):
-        deck.static(f"post_sel{index}", int(index >= SLICES - FFE_POST_SLICES))
 
     # dq path, output registers fed by the bench through 1 kohm, QN carries the bit
     phases = deck.interpolator("dq", dq_code, "vdd_dq")
@@ -177,14 +193,14 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop):
     deck.add(f"xdq_ser2 {launches} clk_div2 stream0 stream1 stream2 stream3 vdd_dq 0 ser2to1",
              f"xdq_main stream0 stream1 stream2 stream3 {phases} tie_lo dq_main vdd_dq 0 ser4to1",
              f"xdq_post stream0 stream1 stream2 stream3 {phases} tie_hi dq_post vdd_dq 0 ser4to1")
-    slices(deck, "dq", "dq_main", "dq_post", "post_sel", "dq_near", "vdd_dq")
+    slices(deck, "dq", "dq_main", "dq_post", FFE_POST_SLICES, "dq_near", "vdd_dq")
 
     # dqs path, 1010 and 0101 from the same interpolator design at a fixed code
     phases = deck.interpolator("dqs", DQS_CODE, "vdd_dqs")
     deck.add(f"xdqs_ser_t tie_hi tie_lo tie_hi tie_lo {phases} tie_lo dqs_t_data vdd_dqs 0 ser4to1",
              f"xdqs_ser_c tie_lo tie_hi tie_lo tie_hi {phases} tie_lo dqs_c_data vdd_dqs 0 ser4to1")
-    slices(deck, "dqs_t", "dqs_t_data", "tie_lo", None, "dqs_t_near", "vdd_dqs")
-    slices(deck, "dqs_c", "dqs_c_data", "tie_lo", None, "dqs_c_near", "vdd_dqs")
+    slices(deck, "dqs_t", "dqs_t_data", "tie_lo", 0, "dqs_t_near", "vdd_dqs")
+    slices(deck, "dqs_c", "dqs_c_data", "tie_lo", 0, "dqs_c_near", "vdd_dqs")
 
     # aggressors, bench PRBS through 40 ohm on the victim's bit grid
     count = int(stop / UI) + 2
@@ -211,13 +227,23 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop):
     return deck.text()
 
 
-def slices(deck, prefix, main, post, select, pad, supply):
+def slice_groups(post_slices):
+    """(select level, units) of the slice instances: the slices on the main stream, then those on the post stream.
+
+    Slices with the same inputs are in parallel, so each group is one driver_slice instance whose units
+    parameter multiplies its fingers and wire loads and divides its resistors; without mismatch this is
+    the same circuit as that many separate slices (a DC check in tests/test_lane.py compares both).
+    """
+    groups = [("tie_lo", SLICES - post_slices), ("tie_hi", post_slices)]
+    return [(select, units) for select, units in groups if units]
+
+
+def slices(deck, prefix, main, post, post_slices, pad, supply):
     pull_up = " ".join(f"zq_pu{bit}" for bit in range(7))
     pull_down = " ".join(f"zq_pd{bit}" for bit in range(7))
-    for index in range(SLICES):
-        chosen = f"{select}{index}" if select else "tie_lo"
-        deck.add(f"x{prefix}_slice{index} {main} {post} {chosen} tie_hi {pull_up} {pull_down} "
-                 f"{pad} {supply} 0 driver_slice")
+    for select, units in slice_groups(post_slices):
+        deck.add(f"x{prefix}_slices_{select} {main} {post} {select} tie_hi {pull_up} {pull_down} "
+                 f"{pad} {supply} 0 driver_slice units={units}")
     deck.add(f"x{prefix}_pad_near {pad} 0 pad")
 
 
@@ -258,8 +284,7 @@ class ZqSearch:
             on = (code >> bit) & 1
             lines += [f"vpu{bit} pu{bit} 0 {on * data * env.vdd}",
                       f"vpd{bit} pd{bit} 0 {on * (1 - data) * env.vdd}"]
-        for index in range(SLICES):
-            lines.append(f"xslice{index} data post sel en {pull_up} {pull_down} pad vdd 0 driver_slice")
+        lines.append(f"xslices data post sel en {pull_up} {pull_down} pad vdd 0 driver_slice units={SLICES}")
         lines += [".control", "op", "print i(vpad)", "echo DONE", ".endc", ".end"]
         values = spice.measures(Deck(env, f"zq_{side}_{code}", "\n".join(lines) + "\n").run())
         if not values.get("i(vpad)"):
@@ -328,7 +353,7 @@ def run_lane(env):
     zq = ZqSearch(env).run()
     code = codes.initial_dq_code(DQS_CODE, env.corner)
     first_edge = divided_edge(env, code)
-    wire_bits = prbs.prbs7(SENT_BITS + 2 * 127)
+    wire_bits = sent_bits()
 
     # a second run, re-centred on the measured eye, only where the first one has errors
     for attempt in range(2):
@@ -394,11 +419,17 @@ def plot_eye(corner, opening, path, generator="python3 -m writepath lane"):
                                   f"generated by {generator}")
 
 
+def sent_bits():
+    """The PRBS7 stream of the lane's output registers, longer than the run so no word runs short."""
+    return prbs.prbs7(SENT_BITS + 2 * 127)
+
+
 def plot_recorded(folder, corner, path):
     """Eye plot of a finished lane run folder, as the bench draws it."""
     waves = spice.read_wrdata(Path(folder) / "lane.dat", list(PROBES))
-    wire_bits = prbs.prbs7(SENT_BITS + 2 * 127)
-    opening = eye.measure(waves["time"], waves["dq_far"], wire_bits, UI, waves["vref"], COMPARE_START)
+    opening = measure_eye(waves, sent_bits())
+    if opening is None:
+        raise SystemExit(f"{folder}: the eye is closed, nothing to plot")
     plot_eye(corner, opening, path, generator="python3 -m writepath.lane from a lane run folder")
 
 

@@ -21,7 +21,9 @@ pulses caught it at the opposite polarity (see pi_ring-half-period-relock.rst).
 Fix
 ---
 
-Open. The current that pi_bias delivers into ring_bias must be measured at each
-corner and the band chosen from the assembled ring's free-running speed (band 0
-is likely at ff). Until then the ff figures of the assembled interpolator are not
-valid.
+The lane takes band 0 at ff. The lane bench's clock run at ff (the assembled DQ
+interpolator from a stopped ring) gives clk_div2 within 2 % of 666.7 ps, and the
+ff lane of 2026-12-20 carried 256 bits without error with its strobes 0.034 UI
+from where the code puts them. The current that pi_bias delivers into ring_bias
+is still not measured at each corner, and the band is still chosen from block
+runs rather than by the logic's band search (signoff/pending, lane-band-from-bench).

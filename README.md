@@ -23,18 +23,18 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The lane figures below come from the lane bench, `python3 -m writepath lane`, run on 2026-12-19 with the signoff header of each corner on the circuits of this revision. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The bench chose its own codes (doc/lane.rst), not yet the logic's.
+The lane figures below come from the lane bench, `python3 -m writepath lane`, run on 2026-12-20 outside signoff with the header that signoff writes for each corner and the blocks of this revision. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The bench chose its own codes (doc/lane.rst), not yet the logic's.
 
-| Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | Status |
-|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 of 257 | 0 of 258 | met at tt and ss; ff not finished (pending) |
-| eye height at the sampler input, aggressors active | 70 mV at ss | 150.8 mV | 130.9 mV | met |
-| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.696 UI | 0.699 UI | met |
-| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.472 pJ/bit | 0.434 pJ/bit | met (stretch 1.0 met) |
-| DQ supply power | | 4.59 mW | 4.19 mW | |
-| DQS supply power | | 8.68 mW | 8.16 mW | |
-| DQ code, ZQ pull-up / pull-down codes | | 50, 75 / 78 | 57, 123 / 121 | bench search |
-| CPU time of the PRBS run | | 19.2 s a bit | 16.5 s a bit | |
+| Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
+|---|---|---|---|---|---|
+| PRBS7 bit errors | 0 | 0 of 257 | 0 of 258 | 0 of 256 | met |
+| eye height at the sampler input, aggressors active | 70 mV at ss | 149.3 mV | 130.2 mV | 162.2 mV | met |
+| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.697 UI | 0.696 UI | 0.706 UI | met |
+| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.472 pJ/bit | 0.434 pJ/bit | 0.536 pJ/bit | met (stretch 1.0 met) |
+| DQ supply power | | 4.58 mW | 4.19 mW | 5.20 mW | |
+| DQS supply power | | 8.69 mW | 8.17 mW | 9.85 mW | |
+| DQ code, ZQ pull-up / pull-down codes | | 50, 75 / 78 | 57, 123 / 121 | 47, 52 / 55 | bench search |
+| CPU time of the PRBS run | | 12.3 s a bit | 10.5 s a bit | 13.8 s a bit | |
 
 The eye at tt (doc/eye_tt.png, drawn from the tt run above):
 
@@ -55,7 +55,7 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 | `make lane` | runs the whole transistor lane at the typical corner and prints its table |
 | `make test` | runs the unit tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`bash .ci/run` installs the pinned Python packages of requirements.txt and then runs `make test`. The corners run in parallel, and a whole run takes about 100 minutes, because the lane at tt takes about 85 CPU minutes and the ff lane runs until the bench's 100 minute limit. The 30 minute aim of the specification is not met.
+`bash .ci/run` installs the pinned Python packages of requirements.txt and then runs `make test`. The corners run in parallel, and a whole run takes about an hour, because the lane at tt takes about 53 CPU minutes after a few minutes of ZQ search and clock run. The 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
 
 ### Tools
 
