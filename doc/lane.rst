@@ -28,7 +28,7 @@ The deck is written by ``writepath/lane.py`` from ``$SIGNOFF_HEADER`` (models, t
    * - supplies
      - the DQ path (interpolator, divider, output registers, serialisers, driver), the DQS path, the DRAM side and the bench each have their own source
 
-FFE is set to k = 1 (one slice on the post stream). Slices that share every input are in parallel, so each group is one ``driver_slice`` instance whose ``units`` parameter multiplies its fingers and wire loads and divides its resistors: eleven units on the main stream and one on the post stream for DQ, and twelve for each DQS line. This is exact without mismatch and saves 2800 devices. The DQS interpolator is held at code 0, and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
+FFE is set to k = 1 (one slice on the post stream). Slices that share every input are in parallel, so each group is one ``driver_slice`` instance whose ``units`` parameter multiplies its fingers and wire loads and divides its resistors: eleven units on the main stream and one on the post stream for DQ, and twelve for each DQS line. Without mismatch the twelve-unit instance draws the DC pad current of twelve separate slices to within 0.02 % (at tt, codes 75 and 78), and it saves 2800 devices. The DQS interpolator is held at code 0, and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
 
 The deck starts with ``uic``. The supplies are at VDD from time zero and the interpolators' slow bias loops (``ramp_bias``, ``ring_bias``, ``vth_ctl_p``, ``vth_ctl_n``) start near their settled levels (``BIAS_START`` in ``writepath/codes.py``), because the whole lane has no DC operating point and a loop started from zero slews for tens of nanoseconds. The ramps and couplers start at their means and each ring in its stopped state. The transient runs gear integration with KLU and a largest step of 2 ps. Where the step still collapses, the deck is run once more with trapezoidal integration (doc/failures/lane-timestep.rst).
 

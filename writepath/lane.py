@@ -231,8 +231,8 @@ def slice_groups(post_slices):
     """(select level, units) of the slice instances: the slices on the main stream, then those on the post stream.
 
     Slices with the same inputs are in parallel, so each group is one driver_slice instance whose units
-    parameter multiplies its fingers and wire loads and divides its resistors; without mismatch this is
-    the same circuit as that many separate slices (a DC check in tests/test_lane.py compares both).
+    parameter multiplies its fingers and wire loads and divides its resistors; without mismatch it draws
+    what that many separate slices draw (a DC check in tests/test_lane.py compares both to 0.1 %).
     """
     groups = [("tie_lo", SLICES - post_slices), ("tie_hi", post_slices)]
     return [(select, units) for select, units in groups if units]

@@ -36,6 +36,6 @@ Removing both aggressors' breakpoints saved only 7 % of the steps, so they stay.
 Fix
 ---
 
-Slices with the same inputs are one ``driver_slice`` instance with a ``units`` parameter, which multiplies its fingers and wire loads and divides its resistors. Without mismatch this is the same circuit, and a test compares the DC pad current of twelve slices with that of one instance of twelve units (``tests/test_lane.py``). The clocks are the odd harmonics of a 3 GHz square wave up to the 11th with Lanczos weights, 14 ps from 20 to 80 %, so they set no breakpoints. The lane runs gear with KLU. The largest step then had to come down from 4 ps to 2 ps for the Newton iterations (``lane-timestep.rst``), which gives back part of the gain.
+Slices with the same inputs are one ``driver_slice`` instance with a ``units`` parameter, which multiplies its fingers and wire loads and divides its resistors. Without mismatch this is the same circuit but for how the model scales fingers, and a test compares the DC pad current of twelve slices with that of one instance of twelve units to 0.1 % (``tests/test_lane.py``). The two differed by 0.011 and 0.013 % at tt for codes 75 and 78. The clocks are the odd harmonics of a 3 GHz square wave up to the 11th with Lanczos weights, 14 ps from 20 to 80 %, so they set no breakpoints. The lane runs gear with KLU. The largest step then had to come down from 4 ps to 2 ps for the Newton iterations (``lane-timestep.rst``), which gives back part of the gain.
 
 After these changes the lanes of 2026-12-20 took 12.3 CPU seconds a bit at tt (53 minutes), 10.5 at ss and 13.8 at ff. That is still over the 30 minute aim of CI, which stays open in signoff/pending (``ci-time``). The remaining cost is the devices themselves: 3600 BSIM-CMG instances, two thirds of them in the two interpolators, each evaluated in every Newton iteration at about 2 ps steps.
