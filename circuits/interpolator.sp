@@ -1,10 +1,9 @@
-.subckt interpolator clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 vdd vss
+.subckt interpolator_core clk_i clk_q clk_ib clk_qb dac quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd vss
 
-* bias, ramps and dac
+* bias and ramps
 Xbias clk_i clk_ib idle ramp_bias ring_bias vdd vss pi_bias
 Xramp_i clk_i clk_ib ramp_bias idle ramp0 ramp2 vdd vss pi_ramp
 Xramp_q clk_q clk_qb ramp_bias idle ramp1 ramp3 vdd vss pi_ramp
-Xdac tap0 tap1 tap2 tap3 tap4 tap5 dac vdd vss pi_dac
 
 * dc-modulated ramps and comparators, k = 0 to 3 on I, Q, Ib, Qb
 Xcouple0 ramp0 dac x0 vdd vss pi_coupler
@@ -32,7 +31,6 @@ Cw_ramp0 ramp0 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_ramp1 ramp1 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_ramp2 ramp2 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_ramp3 ramp3 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_dac dac vss {0.15f*cap_scale*pi_wire_scale}
 Cw_x0 x0 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_x1 x1 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_x2 x2 vss {0.15f*cap_scale*pi_wire_scale}
@@ -53,4 +51,12 @@ Cw_inj1 inj1 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_inj2 inj2 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_inj3 inj3 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_run run vss {0.15f*cap_scale*pi_wire_scale}
+* no wrong-polarity check yet
+Rfault fault vss 1k
+.ends interpolator_core
+
+.subckt interpolator clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd vss
+Xdac tap0 tap1 tap2 tap3 tap4 tap5 dac vdd vss pi_dac
+Xcore clk_i clk_q clk_ib clk_qb dac quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd vss interpolator_core
+Cw_dac dac vss {0.15f*cap_scale*pi_wire_scale}
 .ends interpolator

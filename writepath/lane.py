@@ -5,17 +5,12 @@ import numpy as np
 
 from . import codes, eye, prbs, spice
 from .bench import CLOCK_PERIOD, UI, Deck, figure
+from .deck import REGISTER, SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 
 SLICES = 12
 FFE_POST_SLICES = 1
 DQS_CODE = 0
 DIVIDED_PERIOD = 2 * CLOCK_PERIOD
-RESET_RELEASE = 1.0e-9
-IDLE_RELEASE = 2.0e-9
-MAX_STEP = 2e-12
-# option sets tried in turn where the time step collapses (doc/failures/lane-timestep.rst); KLU, because
-# the lane's matrix is large and sparse
-SOLVER_OPTIONS = ("method=gear klu", "trtol=1 klu")
 WORDS_START = 3e-9
 COMPARE_START = 8e-9
 CLOCK_RUN_STOP = 8e-9
@@ -23,13 +18,7 @@ SENT_BITS = 300
 FLIGHT_TIME = 1.3e-9
 CENTRE_TOLERANCE_UI = 0.15
 AGGRESSOR_SEEDS = (0x25, 0x5A)
-SOURCE_EDGE = 20e-12
 
-CLOCK_HARMONICS = (1, 3, 5, 7, 9, 11)
-
-# kit cells: VSS VDD A Y and VSS VDD CLK D QN
-INVERTER = "INVx1_ASAP7_75t_R"
-REGISTER = "DFFHQNx1_ASAP7_75t_R"
 
 PROBES = {
     "dq_far": "v(dq_far)", "vref": "v(vref)", "clk_rise": "v(clk_rise)", "clk_fall": "v(clk_fall)",
@@ -37,102 +26,6 @@ PROBES = {
     "i_dq": "i(vdq)", "i_dqs": "i(vdqs)",
 }
 CLOCK_PROBES = {"clk_div2": "v(clk_div2)", "dq_ph0": "v(dq_ph0)"}
-
-
-class Netlist:
-    """Lines of a bench deck, with the bench's sources and static levels."""
-
-    def __init__(self, env, title):
-        self.env = env
-        self.vdd = env.vdd
-        self.lines = [title, env.includes("interpolator").rstrip()]
-
-    def add(self, *lines):
-        self.lines.extend(lines)
-
-    def supply(self, name):
-        # held at vdd from time zero, so no capacitor to a rail carries a supply step onto a bias net
-        self.add(f"v{name} vdd_{name} 0 {self.vdd}", f".ic v(vdd_{name})={self.vdd}")
-
-    def static(self, net, level):
-        """A static code bit, driven by a kit inverter from the bench supply."""
-        self.add(f"vstatic_{net} static_{net} 0 {0.0 if level else self.vdd}",
-                 f"xstatic_{net} 0 vdd_bench static_{net} {net} {INVERTER}")
-
-    def released(self, net, release):
-        """A control level held high until release, through a kit inverter."""
-        self.add(f"vstep_{net} step_{net} 0 pwl(0 0 {release:.4e} 0 {release + SOURCE_EDGE:.4e} {self.vdd})",
-                 f"xstep_{net} 0 vdd_bench step_{net} {net} {INVERTER}")
-
-    def clocks(self):
-        """Bench quadrature clocks I, Q, Ib, Qb through 50 ohm.
-
-        Each is a 3 GHz square wave of its odd harmonics up to the 11th with Lanczos weights (14 ps
-        from 20 to 80 %, 1.2 % overshoot), as series sine sources, so the clocks set no breakpoints.
-        """
-        for name, delay, sign in (("i", 0.0, 1), ("q", CLOCK_PERIOD / 4, 1), ("ib", 0.0, -1),
-                                  ("qb", CLOCK_PERIOD / 4, -1)):
-            node = f"clk_src_{name}"
-            start = self.vdd / 2
-            for order, amplitude in clock_harmonics(self.vdd):
-                after = f"clk_src_{name}_h{order}" if order != CLOCK_HARMONICS[-1] else "0"
-                phase = -360.0 * order * delay / CLOCK_PERIOD
-                offset = self.vdd / 2 if order == 1 else 0
-                self.add(f"vclk_{name}_h{order} {node} {after} sin({offset:.4f} {sign * amplitude:.6f} "
-                         f"{order / CLOCK_PERIOD:.6e} 0 0 {phase:.4f})")
-                start += sign * amplitude * np.sin(np.radians(phase))
-                node = after
-            self.add(f"rclk_{name} clk_src_{name} clk_{name} 50", f".ic v(clk_{name})={start:.4f}")
-
-    def controls(self):
-        self.supply("bench")
-        self.clocks()
-        self.released("rst", RESET_RELEASE)
-        self.released("idle", IDLE_RELEASE)
-        self.static("tie_hi", 1)
-        self.static("tie_lo", 0)
-
-    def interpolator(self, prefix, code, supply):
-        quad, tap = codes.split(code)
-        for bit in range(6):
-            self.static(f"{prefix}_tap{bit}", (tap >> bit) & 1)
-        for bit in range(2):
-            self.static(f"{prefix}_quad{bit}", (quad >> bit) & 1)
-            self.static(f"{prefix}_band{bit}", (codes.band(self.env.corner) >> bit) & 1)
-        taps = " ".join(f"{prefix}_tap{bit}" for bit in range(6))
-        phases = f"{prefix}_ph0 {prefix}_ph90 {prefix}_ph180 {prefix}_ph270"
-        self.add(f"x{prefix}_pi clk_i clk_q clk_ib clk_qb {taps} {prefix}_quad0 {prefix}_quad1 "
-                 f"{prefix}_band0 {prefix}_band1 idle rst {phases} {supply} 0 interpolator")
-        self.interpolator_start(f"x{prefix}_pi", tap)
-        return phases
-
-    def interpolator_start(self, instance, tap):
-        """Bias loops near their levels, ramps and couplers at their means, ring stopped."""
-        half = self.vdd / 2
-        level = codes.dac_level(tap, self.vdd)
-        values = dict(codes.BIAS_START[self.env.corner])
-        values.update({"xbias.va": half, "xbias.vref": half, "xthreshold.control": values["vth_ctl_p"],
-                       "xthreshold.mid": half, "xramp_i.cm": half, "xramp_q.cm": half, "dac": level,
-                       "xring.a1": 0.0, "xring.b1": self.vdd, "xring.hold": self.vdd, "xring.holdb": 0.0})
-        values.update({f"ramp{k}": half for k in range(4)})
-        values.update({f"x{k}": level for k in range(4)})
-        self.add(".ic " + " ".join(f"v({instance}.{node})={value:.4f}" for node, value in values.items()))
-
-    def transient(self, stop, probes, data_file):
-        vectors = " ".join(probes.values())
-        self.add(f".options {SOLVER_OPTIONS[0]}",
-                 ".control", "set wr_singlescale", f"save {vectors}",
-                 f"tran 1p {stop:.5e} 0 {MAX_STEP:.1e} uic",
-                 f"wrdata {data_file} {vectors}", "echo DONE", ".endc", ".end")
-
-    def text(self):
-        return "\n".join(self.lines) + "\n"
-
-
-def clock_harmonics(vdd):
-    """(order, amplitude) of the bench clocks' odd harmonics, a square wave from 0 to vdd with Lanczos weights."""
-    top = CLOCK_HARMONICS[-1] + 2
-    return [(order, vdd / 2 * 4 / (np.pi * order) * float(np.sinc(order / top))) for order in CLOCK_HARMONICS]
 
 
 def pwl_levels(changes, vdd, invert=False):
