@@ -1,17 +1,19 @@
 import argparse
+import importlib
 import sys
 
 from .bench import Environment
 
+BENCHES = ("lane", "pi", "mismatch", "drift", "idle")
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m writepath", description="write-path benches")
-    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("bench", choices=BENCHES)
     args = parser.parse_args(argv)
     env = Environment.from_signoff()
-    if args.bench == "lane":
-        from .lane import run_lane
-        run_lane(env)
+    module = importlib.import_module(f"writepath.{args.bench}")
+    module.run(env)
     return 0
 
 

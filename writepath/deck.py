@@ -70,31 +70,27 @@ class Netlist:
         self.static("tie_hi", 1)
         self.static("tie_lo", 0)
 
-    def interpolator(self, prefix, code, supply):
+    def interpolator(self, prefix, code, supply, start):
+        """One interpolator at a static code, started from start (a startup.StartPoint)."""
         quad, tap = codes.split(code)
         for bit in range(6):
             self.static(f"{prefix}_tap{bit}", (tap >> bit) & 1)
         for bit in range(2):
             self.static(f"{prefix}_quad{bit}", (quad >> bit) & 1)
-            self.static(f"{prefix}_band{bit}", (codes.band(self.env.corner) >> bit) & 1)
+            self.static(f"{prefix}_band{bit}", (start.band >> bit) & 1)
         taps = " ".join(f"{prefix}_tap{bit}" for bit in range(6))
         phases = f"{prefix}_ph0 {prefix}_ph90 {prefix}_ph180 {prefix}_ph270"
         self.add(f"x{prefix}_pi clk_i clk_q clk_ib clk_qb {taps} {prefix}_quad0 {prefix}_quad1 "
                  f"{prefix}_band0 {prefix}_band1 idle rst {phases} {prefix}_fault {supply} 0 interpolator")
-        self.interpolator_start(f"x{prefix}_pi", tap)
+        self.interpolator_start(f"x{prefix}_pi", tap, start)
         return phases
 
-    def interpolator_start(self, instance, tap):
-        """Bias loops near their levels, ramps and couplers at their means, ring stopped."""
-        half = self.vdd / 2
+    def interpolator_start(self, instance, tap, start):
+        """Loops at their start levels, couplers at the tap's level, ring stopped."""
         level = codes.dac_level(tap, self.vdd)
-        values = {f"xcore.{node}": value for node, value in codes.BIAS_START[self.env.corner].items()}
-        values.update({"xcore.xbias.va": half, "xcore.xbias.vref": half,
-                       "xcore.xthreshold.control": codes.BIAS_START[self.env.corner]["vth_ctl_p"],
-                       "xcore.xthreshold.mid": half, "xcore.xramp_i.cm": half, "xcore.xramp_q.cm": half,
-                       "dac": level, "xcore.xring.a1": 0.0, "xcore.xring.b1": self.vdd,
+        values = dict(start.nodes)
+        values.update({"dac": level, "xcore.xring.a1": 0.0, "xcore.xring.b1": self.vdd,
                        "xcore.xring.hold": self.vdd, "xcore.xring.holdb": 0.0})
-        values.update({f"xcore.ramp{k}": half for k in range(4)})
         values.update({f"xcore.x{k}": level for k in range(4)})
         self.add(".ic " + " ".join(f"v({instance}.{node})={value:.4f}" for node, value in values.items()))
 

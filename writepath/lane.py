@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import codes, eye, prbs, spice
+from . import codes, eye, prbs, spice, startup
 from .bench import CLOCK_PERIOD, UI, Deck, figure
 from .deck import REGISTER, SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 
@@ -53,12 +53,12 @@ def register_schedule(first_edge, wire_bits):
     return schedule
 
 
-def clock_deck(env, dq_code):
+def clock_deck(env, dq_code, start):
     """DQ interpolator, divider and the serialisers' phase loads, from a stopped ring."""
     deck = Netlist(env, f"* interpolator and divider start, {env.corner}")
     deck.controls()
     deck.supply("dq")
-    phases = deck.interpolator("dq", dq_code, "vdd_dq")
+    phases = deck.interpolator("dq", dq_code, "vdd_dq", start)
     deck.add("xdq_divider dq_ph0 rst clk_div2 vdd_dq 0 clock_divider",
              f"xdq_main tie_lo tie_lo tie_lo tie_lo {phases} tie_lo dq_main vdd_dq 0 ser4to1",
              f"xdq_post tie_lo tie_lo tie_lo tie_lo {phases} tie_hi dq_post vdd_dq 0 ser4to1")
@@ -66,7 +66,7 @@ def clock_deck(env, dq_code):
     return deck.text()
 
 
-def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop):
+def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, start):
     deck = Netlist(env, f"* whole write lane, {env.corner}")
     deck.controls()
     for name in ("dq", "dqs", "rx"):
@@ -76,7 +76,7 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop):
         deck.static(f"zq_pd{bit}", (zq[1] >> bit) & 1)
 
     # dq path, output registers fed by the bench through 1 kohm, QN carries the bit
-    phases = deck.interpolator("dq", dq_code, "vdd_dq")
+    phases = deck.interpolator("dq", dq_code, "vdd_dq", start)
     deck.add("xdq_divider dq_ph0 rst clk_div2 vdd_dq 0 clock_divider")
     for register, changes in register_schedule(first_edge, wire_bits).items():
         deck.add(f"vword{register} word_src{register} 0 pwl({pwl_levels(changes, env.vdd, invert=True)})",
@@ -89,7 +89,7 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop):
     slices(deck, "dq", "dq_main", "dq_post", FFE_POST_SLICES, "dq_near", "vdd_dq")
 
     # dqs path, 1010 and 0101 from the same interpolator design at a fixed code
-    phases = deck.interpolator("dqs", DQS_CODE, "vdd_dqs")
+    phases = deck.interpolator("dqs", DQS_CODE, "vdd_dqs", start)
     deck.add(f"xdqs_ser_t tie_hi tie_lo tie_hi tie_lo {phases} tie_lo dqs_t_data vdd_dqs 0 ser4to1",
              f"xdqs_ser_c tie_lo tie_hi tie_lo tie_hi {phases} tie_lo dqs_c_data vdd_dqs 0 ser4to1")
     slices(deck, "dqs_t", "dqs_t_data", "tie_lo", 0, "dqs_t_near", "vdd_dqs")
@@ -218,9 +218,9 @@ def sampler_strobes(waves, vdd, start):
     return times[order], bits[order]
 
 
-def divided_edge(env, dq_code):
+def divided_edge(env, dq_code, start):
     """First clk_div2 rising edge after the clock run has settled."""
-    deck = Deck(env, "clock", clock_deck(env, dq_code))
+    deck = Deck(env, "clock", clock_deck(env, dq_code, start))
     deck.run(fallback=SOLVER_OPTIONS)
     waves = spice.read_wrdata(env.folder / "clock.dat", list(CLOCK_PROBES))
     edges = crossings(waves["time"], waves["clk_div2"], env.vdd / 2)
@@ -242,10 +242,11 @@ def strobe_offset(waves, opening, vdd):
     return float(np.angle(np.mean(np.exp(2j * np.pi * offset))) / (2 * np.pi))
 
 
-def run_lane(env):
+def run(env):
     zq = ZqSearch(env).run()
+    start = startup.operating_point(env)
     code = codes.initial_dq_code(DQS_CODE, env.corner)
-    first_edge = divided_edge(env, code)
+    first_edge = divided_edge(env, code, start)
     wire_bits = sent_bits()
 
     # a second run, re-centred on the measured eye, only where the first one has errors
@@ -254,7 +255,7 @@ def run_lane(env):
         stop = words_start + SENT_BITS * UI + FLIGHT_TIME
         aggressor_start = words_start + codes.LAUNCH_TO_PAD[env.corner]
         deck = Deck(env, f"lane{attempt}", lane_deck(env, code, zq, wire_bits, words_start,
-                                                     aggressor_start, stop))
+                                                     aggressor_start, stop, start))
         deck.run(fallback=SOLVER_OPTIONS)
         waves = spice.read_wrdata(env.folder / "lane.dat", list(PROBES))
         result = compare_bits(waves, wire_bits, env.vdd)
