@@ -1,18 +1,32 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES := build/packages.stamp
+DEV_DECKS := $(wildcard benches/dev/*.sp)
 
-.PHONY: lane test unit signoff pending tables channel-plot clean
+export PIP_DISABLE_PIP_VERSION_CHECK = 1
+export PIP_ROOT_USER_ACTION = ignore
 
-lane:
+.PHONY: lane test unit signoff pending tables channel-plot dev-decks clean
+
+# pinned python packages, installed once per build folder
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	mkdir -p build
+	touch $@
+
+lane: $(PACKAGES)
 	signoff sim signoff/writepath.toml lane --corner tt
 	cat build/signoff/writepath.sim.lane/spec/table.md
 
-test: unit signoff pending
+test: $(PACKAGES)
+	$(MAKE) unit
+	$(MAKE) signoff
+	$(MAKE) pending
 
-unit:
+unit: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(PACKAGES)
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -22,11 +36,18 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-tables:
+tables: $(PACKAGES)
 	$(PYTHON) -m writepath.sizing
 
-channel-plot:
+channel-plot: $(PACKAGES)
 	$(PYTHON) -m writepath.channel plot
+
+# every development deck once at tt, each in its own folder under build/dev
+dev-decks: $(PACKAGES)
+	@failed=0; for deck in $(DEV_DECKS); do \
+		if $(PYTHON) -m writepath.spice $$deck --corner tt > /dev/null; then echo "ran    $$deck"; \
+		else echo "FAILED $$deck"; failed=1; fi; \
+	done; exit $$failed
 
 clean:
 	rm -rf build

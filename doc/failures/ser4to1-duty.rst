@@ -1,7 +1,7 @@
 Rise and fall delay at the 4:1 output
 =====================================
 
-The first ser4to1 used equal 3-fin devices in the inverter after the branch node. benches/dev/tx.sp at tt (schematic) showed rising crossings at the output 2.6 ps later than falling ones for the main stream and 3.0 ps for the post stream, and benches/dev/tx_ser4to1.sp at tt showed 2.0 ps with static streams.
+The first ser4to1 used equal 3-fin devices in the inverter after the branch node. benches/dev/tx.sp (since removed) at tt (schematic) showed rising crossings at the output 2.6 ps later than falling ones for the main stream and 3.0 ps for the post stream, and benches/dev/tx_ser4to1.sp at tt showed 2.0 ps with static streams.
 
 The branch node rises through three p devices in series and falls through three n devices, and the p stack is the slower one at the same fin count.
 

@@ -48,14 +48,16 @@ Rows with no bench yet (ZQ impedance, interpolator DNL and INL, skew drift, idle
 
 ## Use
 
-Two commands set up and run everything on a fresh machine of this kind (Debian with the tools below on PATH):
+Two commands set up and run everything on a fresh machine of this kind (Debian with the tools below on PATH). Each first installs the pinned Python packages of requirements.txt (once per build folder) and then runs:
 
 | Command | Does |
 |---|---|
 | `make lane` | runs the whole transistor lane at the typical corner and prints its table |
 | `make test` | runs the unit tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`bash .ci/run` installs the pinned Python packages of requirements.txt and then runs `make test`. The corners run in parallel, and a whole run takes about an hour, because the lane at tt takes about 53 CPU minutes after a few minutes of ZQ search and clock run. The 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
+`bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
+
+Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt.
 
 ### Tools
 
