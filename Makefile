@@ -6,7 +6,7 @@ DEV_DECKS := $(wildcard benches/dev/*.sp)
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 export PIP_ROOT_USER_ACTION = ignore
 
-.PHONY: lane test unit signoff pending tables channel-plot dev-decks clean
+.PHONY: lane test unit signoff pending tables channel-plot dev-decks drift mismatch clean
 
 # pinned python packages, installed once per build folder
 $(PACKAGES): requirements.txt
@@ -48,6 +48,15 @@ dev-decks: $(PACKAGES)
 		if $(PYTHON) -m writepath.spice $$deck --corner tt > /dev/null; then echo "ran    $$deck"; \
 		else echo "FAILED $$deck"; failed=1; fi; \
 	done; exit $$failed
+
+# benches whose CPU time does not fit in CI yet, run at the locked corners and recorded in doc/
+drift: $(PACKAGES)
+	for corner in tt ss ff; do \
+		signoff sim benches/long.toml drift --corner $$corner --out build/signoff/long.drift.$$corner || exit 1; \
+	done
+
+mismatch: $(PACKAGES)
+	signoff sim benches/long.toml mismatch --corner tt
 
 clean:
 	rm -rf build

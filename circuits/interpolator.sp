@@ -2,8 +2,8 @@
 
 * bias and ramps
 Xbias clk_i clk_ib idle ramp_bias ring_bias vdd vss pi_bias
-Xramp_i clk_i clk_ib ramp_bias idle ramp0 ramp2 vdd vss pi_ramp
-Xramp_q clk_q clk_qb ramp_bias idle ramp1 ramp3 vdd vss pi_ramp
+Xramp_i clk_i clk_ib ramp_bias ramp_stop ramp0 ramp2 vdd vss pi_ramp
+Xramp_q clk_q clk_qb ramp_bias ramp_stop ramp1 ramp3 vdd vss pi_ramp
 
 * dc-modulated ramps and comparators, k = 0 to 3 on I, Q, Ib, Qb
 Xcouple0 ramp0 dac x0 vdd vss pi_coupler
@@ -21,8 +21,8 @@ Xpulse2 pwm2 pulse2 vdd vss pi_pulse
 Xpulse3 pwm3 pulse3 vdd vss pi_pulse
 
 * rotation and ring
-Xquadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 clk_i clk_ib idle rst ph0 ph90 ph180 ph270 inj0 inj1 inj2 inj3 polarity run vdd vss pi_quadrant
-Xring inj0 inj1 inj2 inj3 ring_bias band0 band1 run ph0 ph90 ph180 ph270 vdd vss pi_ring
+Xquadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle rst ph0 ph90 ph180 ph270 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss pi_quadrant
+Xring inj0 inj1 inj2 inj3 raw0 raw0b rst ring_bias band0 band1 run ph0 ph90 ph180 ph270 vdd vss pi_ring
 
 * wire load
 Cw_ramp_bias ramp_bias vss {0.15f*cap_scale*pi_wire_scale}
@@ -50,9 +50,6 @@ Cw_inj0 inj0 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_inj1 inj1 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_inj2 inj2 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_inj3 inj3 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_run run vss {0.15f*cap_scale*pi_wire_scale}
-* no wrong-polarity check yet
-Rfault fault vss 1k
 .ends interpolator_core
 
 .subckt interpolator clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd vss

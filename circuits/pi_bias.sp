@@ -15,9 +15,9 @@ Nsw_b_p sw_b clk_i va vdd pmos_lvt l=20n nfin=4 nf=2 $ as phase a
 Nsw_b_dump sw_b clk_i vss vss nmos_lvt l=20n nfin=4 $ as phase a
 
 * feed current, a copy of one ramp source unit with its switch
-Nfeed_top vdd ramp_bias feed_mid vdd pmos_lvt l=20n nfin=4 nf=4 $ unit: 20 uA in 16 fins, low gate drive for headroom, stacked for output resistance
-Nfeed_bottom feed_mid ramp_bias feed_sw vdd pmos_lvt l=20n nfin=4 nf=4 $ second half of the stack
-Nfeed_switch feed_sw vss va vdd pmos_lvt l=20n nfin=2 $ the ramp steering switch at the same current density, always on
+Nfeed_top vdd ramp_bias feed_mid vdd pmos_lvt l=20n nfin=4 nf=8 $ unit: 20 uA in 32 fins, the ramp source's density
+Nfeed_bottom feed_mid ramp_bias feed_sw vdd pmos_slvt l=20n nfin=4 nf=8 $ cascode half, as in the ramp source
+Nfeed_switch feed_sw vss va vdd pmos_slvt l=20n nfin=2 $ the ramp steering switch at the same current density, always on
 Chold va vss {100f*cap_scale}
 * dc path for the operating point, 35 nA against 20 uA
 Rleak va vss {10meg*res_scale}
@@ -33,8 +33,8 @@ Nload ramp_bias load vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
 Ccomp ramp_bias vdd {1p*cap_scale}
 
 * ring reference, 20 uA into its diode at the typical corner
-Nring_top vdd ramp_bias ring_mid vdd pmos_lvt l=20n nfin=4 nf=4 $ one unit
-Nring_bottom ring_mid ramp_bias ring_sw vdd pmos_lvt l=20n nfin=4 nf=4 $ one unit
+Nring_top vdd ramp_bias ring_mid vdd pmos_lvt l=20n nfin=4 nf=8 $ one unit, as the feed
+Nring_bottom ring_mid ramp_bias ring_sw vdd pmos_slvt l=20n nfin=4 nf=8 $ one unit, as the feed
 Nring_switch ring_sw vss ring_bias vdd pmos_lvt l=20n nfin=2 $ switch replica
 Nring_diode ring_bias ring_bias vss vss nmos_lvt l=20n nfin=2 $ reference diode that the ring mirrors
 

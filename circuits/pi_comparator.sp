@@ -1,10 +1,10 @@
 .subckt pi_comparator x vth_ctl_p vth_ctl_n polarity pwm vdd vss
 
 * input inverter, starved by the threshold loop
-Nhead head vth_ctl_p vdd vdd pmos_rvt l=20n nfin=4 nf=14 $ 56 fins each: offset sigma 1.7 mV over the four devices
-Nin_p first x head vdd pmos_rvt l=20n nfin=4 nf=14 $ 56 fins, see head
-Nin_n first x foot vss nmos_rvt l=20n nfin=4 nf=14 $ 56 fins, see head
-Nfoot foot vth_ctl_n vss vss nmos_rvt l=20n nfin=4 nf=14 $ 56 fins, see head
+Nhead head vth_ctl_p vdd vdd pmos_rvt l=20n nfin=4 nf=28 $ 112 fins: twice the input, more current and less offset, no load on x
+Nin_p first x head vdd pmos_rvt l=20n nfin=4 nf=14 $ 56 fins each: offset sigma about 1.6 mV with head and foot, 9.5 fF at x
+Nin_n first x foot vss nmos_rvt l=20n nfin=4 nf=14 $ 56 fins, see in_p
+Nfoot foot vth_ctl_n vss vss nmos_rvt l=20n nfin=4 nf=28 $ 112 fins, see head
 
 * restoring stages
 Nsharp_p sharp first vdd vdd pmos_lvt l=20n nfin=2 $ minimum, light load on first

@@ -1,71 +1,71 @@
 .subckt pi_dac code0 code1 code2 code3 code4 code5 dac vdd vss
 
-* string: 64 taps over 0.195 vdd centred on half the supply
-Rbottom vss tap0 {1300.4*res_scale}
-Rstep0 tap0 tap1 {10*res_scale}
-Rstep1 tap1 tap2 {10*res_scale}
-Rstep2 tap2 tap3 {10*res_scale}
-Rstep3 tap3 tap4 {10*res_scale}
-Rstep4 tap4 tap5 {10*res_scale}
-Rstep5 tap5 tap6 {10*res_scale}
-Rstep6 tap6 tap7 {10*res_scale}
-Rstep7 tap7 tap8 {10*res_scale}
-Rstep8 tap8 tap9 {10*res_scale}
-Rstep9 tap9 tap10 {10*res_scale}
-Rstep10 tap10 tap11 {10*res_scale}
-Rstep11 tap11 tap12 {10*res_scale}
-Rstep12 tap12 tap13 {10*res_scale}
-Rstep13 tap13 tap14 {10*res_scale}
-Rstep14 tap14 tap15 {10*res_scale}
-Rstep15 tap15 tap16 {10*res_scale}
-Rstep16 tap16 tap17 {10*res_scale}
-Rstep17 tap17 tap18 {10*res_scale}
-Rstep18 tap18 tap19 {10*res_scale}
-Rstep19 tap19 tap20 {10*res_scale}
-Rstep20 tap20 tap21 {10*res_scale}
-Rstep21 tap21 tap22 {10*res_scale}
-Rstep22 tap22 tap23 {10*res_scale}
-Rstep23 tap23 tap24 {10*res_scale}
-Rstep24 tap24 tap25 {10*res_scale}
-Rstep25 tap25 tap26 {10*res_scale}
-Rstep26 tap26 tap27 {10*res_scale}
-Rstep27 tap27 tap28 {10*res_scale}
-Rstep28 tap28 tap29 {10*res_scale}
-Rstep29 tap29 tap30 {10*res_scale}
-Rstep30 tap30 tap31 {10*res_scale}
-Rstep31 tap31 tap32 {10*res_scale}
-Rstep32 tap32 tap33 {10*res_scale}
-Rstep33 tap33 tap34 {10*res_scale}
-Rstep34 tap34 tap35 {10*res_scale}
-Rstep35 tap35 tap36 {10*res_scale}
-Rstep36 tap36 tap37 {10*res_scale}
-Rstep37 tap37 tap38 {10*res_scale}
-Rstep38 tap38 tap39 {10*res_scale}
-Rstep39 tap39 tap40 {10*res_scale}
-Rstep40 tap40 tap41 {10*res_scale}
-Rstep41 tap41 tap42 {10*res_scale}
-Rstep42 tap42 tap43 {10*res_scale}
-Rstep43 tap43 tap44 {10*res_scale}
-Rstep44 tap44 tap45 {10*res_scale}
-Rstep45 tap45 tap46 {10*res_scale}
-Rstep46 tap46 tap47 {10*res_scale}
-Rstep47 tap47 tap48 {10*res_scale}
-Rstep48 tap48 tap49 {10*res_scale}
-Rstep49 tap49 tap50 {10*res_scale}
-Rstep50 tap50 tap51 {10*res_scale}
-Rstep51 tap51 tap52 {10*res_scale}
-Rstep52 tap52 tap53 {10*res_scale}
-Rstep53 tap53 tap54 {10*res_scale}
-Rstep54 tap54 tap55 {10*res_scale}
-Rstep55 tap55 tap56 {10*res_scale}
-Rstep56 tap56 tap57 {10*res_scale}
-Rstep57 tap57 tap58 {10*res_scale}
-Rstep58 tap58 tap59 {10*res_scale}
-Rstep59 tap59 tap60 {10*res_scale}
-Rstep60 tap60 tap61 {10*res_scale}
-Rstep61 tap61 tap62 {10*res_scale}
-Rstep62 tap62 tap63 {10*res_scale}
-Rtop tap63 vdd {1300.4*res_scale}
+* string: 64 taps over 0.195 vdd centred on half the supply, 43 uA at tt
+Rbottom vss tap0 {6502*res_scale}
+Rstep0 tap0 tap1 {50*res_scale}
+Rstep1 tap1 tap2 {50*res_scale}
+Rstep2 tap2 tap3 {50*res_scale}
+Rstep3 tap3 tap4 {50*res_scale}
+Rstep4 tap4 tap5 {50*res_scale}
+Rstep5 tap5 tap6 {50*res_scale}
+Rstep6 tap6 tap7 {50*res_scale}
+Rstep7 tap7 tap8 {50*res_scale}
+Rstep8 tap8 tap9 {50*res_scale}
+Rstep9 tap9 tap10 {50*res_scale}
+Rstep10 tap10 tap11 {50*res_scale}
+Rstep11 tap11 tap12 {50*res_scale}
+Rstep12 tap12 tap13 {50*res_scale}
+Rstep13 tap13 tap14 {50*res_scale}
+Rstep14 tap14 tap15 {50*res_scale}
+Rstep15 tap15 tap16 {50*res_scale}
+Rstep16 tap16 tap17 {50*res_scale}
+Rstep17 tap17 tap18 {50*res_scale}
+Rstep18 tap18 tap19 {50*res_scale}
+Rstep19 tap19 tap20 {50*res_scale}
+Rstep20 tap20 tap21 {50*res_scale}
+Rstep21 tap21 tap22 {50*res_scale}
+Rstep22 tap22 tap23 {50*res_scale}
+Rstep23 tap23 tap24 {50*res_scale}
+Rstep24 tap24 tap25 {50*res_scale}
+Rstep25 tap25 tap26 {50*res_scale}
+Rstep26 tap26 tap27 {50*res_scale}
+Rstep27 tap27 tap28 {50*res_scale}
+Rstep28 tap28 tap29 {50*res_scale}
+Rstep29 tap29 tap30 {50*res_scale}
+Rstep30 tap30 tap31 {50*res_scale}
+Rstep31 tap31 tap32 {50*res_scale}
+Rstep32 tap32 tap33 {50*res_scale}
+Rstep33 tap33 tap34 {50*res_scale}
+Rstep34 tap34 tap35 {50*res_scale}
+Rstep35 tap35 tap36 {50*res_scale}
+Rstep36 tap36 tap37 {50*res_scale}
+Rstep37 tap37 tap38 {50*res_scale}
+Rstep38 tap38 tap39 {50*res_scale}
+Rstep39 tap39 tap40 {50*res_scale}
+Rstep40 tap40 tap41 {50*res_scale}
+Rstep41 tap41 tap42 {50*res_scale}
+Rstep42 tap42 tap43 {50*res_scale}
+Rstep43 tap43 tap44 {50*res_scale}
+Rstep44 tap44 tap45 {50*res_scale}
+Rstep45 tap45 tap46 {50*res_scale}
+Rstep46 tap46 tap47 {50*res_scale}
+Rstep47 tap47 tap48 {50*res_scale}
+Rstep48 tap48 tap49 {50*res_scale}
+Rstep49 tap49 tap50 {50*res_scale}
+Rstep50 tap50 tap51 {50*res_scale}
+Rstep51 tap51 tap52 {50*res_scale}
+Rstep52 tap52 tap53 {50*res_scale}
+Rstep53 tap53 tap54 {50*res_scale}
+Rstep54 tap54 tap55 {50*res_scale}
+Rstep55 tap55 tap56 {50*res_scale}
+Rstep56 tap56 tap57 {50*res_scale}
+Rstep57 tap57 tap58 {50*res_scale}
+Rstep58 tap58 tap59 {50*res_scale}
+Rstep59 tap59 tap60 {50*res_scale}
+Rstep60 tap60 tap61 {50*res_scale}
+Rstep61 tap61 tap62 {50*res_scale}
+Rstep62 tap62 tap63 {50*res_scale}
+Rtop tap63 vdd {6502*res_scale}
 
 * code complements
 Ncode0_p code0_b code0 vdd vdd pmos_lvt l=20n nfin=2 $ static level
@@ -81,288 +81,168 @@ Ncode4_n code4_b code4 vss vss nmos_lvt l=20n nfin=2 $ static level
 Ncode5_p code5_b code5 vdd vdd pmos_lvt l=20n nfin=2 $ static level
 Ncode5_n code5_b code5 vss vss nmos_lvt l=20n nfin=2 $ static level
 
-* low predecoder, one-hot
-Nlow0_p0 low0_b code0_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow0_p1 low0_b code1_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow0_p2 low0_b code2_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow0_n0 low0_b code0_b low0_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow0_n1 low0_m0 code1_b low0_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow0_n2 low0_m1 code2_b vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow0_ip low0 low0_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nlow0_in low0 low0_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nlow1_p0 low1_b code0 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow1_p1 low1_b code1_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow1_p2 low1_b code2_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow1_n0 low1_b code0 low1_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow1_n1 low1_m0 code1_b low1_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow1_n2 low1_m1 code2_b vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow1_ip low1 low1_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nlow1_in low1 low1_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nlow2_p0 low2_b code0_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow2_p1 low2_b code1 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow2_p2 low2_b code2_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow2_n0 low2_b code0_b low2_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow2_n1 low2_m0 code1 low2_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow2_n2 low2_m1 code2_b vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow2_ip low2 low2_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nlow2_in low2 low2_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nlow3_p0 low3_b code0 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow3_p1 low3_b code1 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow3_p2 low3_b code2_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow3_n0 low3_b code0 low3_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow3_n1 low3_m0 code1 low3_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow3_n2 low3_m1 code2_b vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow3_ip low3 low3_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nlow3_in low3 low3_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nlow4_p0 low4_b code0_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow4_p1 low4_b code1_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow4_p2 low4_b code2 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow4_n0 low4_b code0_b low4_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow4_n1 low4_m0 code1_b low4_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow4_n2 low4_m1 code2 vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow4_ip low4 low4_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nlow4_in low4 low4_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nlow5_p0 low5_b code0 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow5_p1 low5_b code1_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow5_p2 low5_b code2 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow5_n0 low5_b code0 low5_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow5_n1 low5_m0 code1_b low5_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow5_n2 low5_m1 code2 vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow5_ip low5 low5_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nlow5_in low5 low5_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nlow6_p0 low6_b code0_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow6_p1 low6_b code1 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow6_p2 low6_b code2 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow6_n0 low6_b code0_b low6_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow6_n1 low6_m0 code1 low6_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow6_n2 low6_m1 code2 vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow6_ip low6 low6_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nlow6_in low6 low6_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nlow7_p0 low7_b code0 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow7_p1 low7_b code1 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow7_p2 low7_b code2 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nlow7_n0 low7_b code0 low7_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow7_n1 low7_m0 code1 low7_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow7_n2 low7_m1 code2 vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nlow7_ip low7 low7_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nlow7_in low7 low7_b vss vss nmos_lvt l=20n nfin=2 $ static level
+* tap tree, minimum switches because the buffer input draws no current
+Nhalf_low taps0_31 code5_b select vss nmos_slvt l=20n nfin=2 $ nmos where the lower half sits
+Nhalf_high taps32_63 code5_b select vdd pmos_slvt l=20n nfin=2 $ pmos where the upper half sits
+* both half switches share a gate, so their charge adds on select at the middle code. The dummy takes it back.
+Nhalf_dummy select code5 select vss nmos_slvt l=20n nfin=2 $ channel and overlap of one half switch pair
 
-* high predecoder, one-hot
-Nhigh0_p0 high0_b code3_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh0_p1 high0_b code4_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh0_p2 high0_b code5_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh0_n0 high0_b code3_b high0_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh0_n1 high0_m0 code4_b high0_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh0_n2 high0_m1 code5_b vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh0_ip high0 high0_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nhigh0_in high0 high0_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nhigh1_p0 high1_b code3 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh1_p1 high1_b code4_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh1_p2 high1_b code5_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh1_n0 high1_b code3 high1_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh1_n1 high1_m0 code4_b high1_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh1_n2 high1_m1 code5_b vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh1_ip high1 high1_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nhigh1_in high1 high1_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nhigh2_p0 high2_b code3_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh2_p1 high2_b code4 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh2_p2 high2_b code5_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh2_n0 high2_b code3_b high2_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh2_n1 high2_m0 code4 high2_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh2_n2 high2_m1 code5_b vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh2_ip high2 high2_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nhigh2_in high2 high2_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nhigh3_p0 high3_b code3 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh3_p1 high3_b code4 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh3_p2 high3_b code5_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh3_n0 high3_b code3 high3_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh3_n1 high3_m0 code4 high3_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh3_n2 high3_m1 code5_b vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh3_ip high3 high3_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nhigh3_in high3 high3_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nhigh4_p0 high4_b code3_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh4_p1 high4_b code4_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh4_p2 high4_b code5 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh4_n0 high4_b code3_b high4_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh4_n1 high4_m0 code4_b high4_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh4_n2 high4_m1 code5 vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh4_ip high4 high4_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nhigh4_in high4 high4_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nhigh5_p0 high5_b code3 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh5_p1 high5_b code4_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh5_p2 high5_b code5 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh5_n0 high5_b code3 high5_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh5_n1 high5_m0 code4_b high5_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh5_n2 high5_m1 code5 vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh5_ip high5 high5_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nhigh5_in high5 high5_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nhigh6_p0 high6_b code3_b vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh6_p1 high6_b code4 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh6_p2 high6_b code5 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh6_n0 high6_b code3_b high6_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh6_n1 high6_m0 code4 high6_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh6_n2 high6_m1 code5 vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh6_ip high6 high6_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nhigh6_in high6 high6_b vss vss nmos_lvt l=20n nfin=2 $ static level
-Nhigh7_p0 high7_b code3 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh7_p1 high7_b code4 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh7_p2 high7_b code5 vdd vdd pmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh7_n0 high7_b code3 high7_m0 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh7_n1 high7_m0 code4 high7_m1 vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh7_n2 high7_m1 code5 vss vss nmos_lvt l=20n nfin=2 $ nand3, static
-Nhigh7_ip high7 high7_b vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nhigh7_in high7 high7_b vss vss nmos_lvt l=20n nfin=2 $ static level
+* lower half, complementary gates so that the kicks cancel
+Nsw0_31_low taps0_15 code4_b taps0_31 vss nmos_slvt l=20n nfin=2
+Nsw0_31_high taps16_31 code4 taps0_31 vss nmos_slvt l=20n nfin=2
+Nsw0_15_low taps0_7 code3_b taps0_15 vss nmos_slvt l=20n nfin=2
+Nsw0_15_high taps8_15 code3 taps0_15 vss nmos_slvt l=20n nfin=2
+Nsw0_7_low taps0_3 code2_b taps0_7 vss nmos_slvt l=20n nfin=2
+Nsw0_7_high taps4_7 code2 taps0_7 vss nmos_slvt l=20n nfin=2
+Nsw0_3_low taps0_1 code1_b taps0_3 vss nmos_slvt l=20n nfin=2
+Nsw0_3_high taps2_3 code1 taps0_3 vss nmos_slvt l=20n nfin=2
+Nsw0_1_low tap0 code0_b taps0_1 vss nmos_slvt l=20n nfin=2
+Nsw0_1_high tap1 code0 taps0_1 vss nmos_slvt l=20n nfin=2
+Nsw2_3_low tap2 code0_b taps2_3 vss nmos_slvt l=20n nfin=2
+Nsw2_3_high tap3 code0 taps2_3 vss nmos_slvt l=20n nfin=2
+Nsw4_7_low taps4_5 code1_b taps4_7 vss nmos_slvt l=20n nfin=2
+Nsw4_7_high taps6_7 code1 taps4_7 vss nmos_slvt l=20n nfin=2
+Nsw4_5_low tap4 code0_b taps4_5 vss nmos_slvt l=20n nfin=2
+Nsw4_5_high tap5 code0 taps4_5 vss nmos_slvt l=20n nfin=2
+Nsw6_7_low tap6 code0_b taps6_7 vss nmos_slvt l=20n nfin=2
+Nsw6_7_high tap7 code0 taps6_7 vss nmos_slvt l=20n nfin=2
+Nsw8_15_low taps8_11 code2_b taps8_15 vss nmos_slvt l=20n nfin=2
+Nsw8_15_high taps12_15 code2 taps8_15 vss nmos_slvt l=20n nfin=2
+Nsw8_11_low taps8_9 code1_b taps8_11 vss nmos_slvt l=20n nfin=2
+Nsw8_11_high taps10_11 code1 taps8_11 vss nmos_slvt l=20n nfin=2
+Nsw8_9_low tap8 code0_b taps8_9 vss nmos_slvt l=20n nfin=2
+Nsw8_9_high tap9 code0 taps8_9 vss nmos_slvt l=20n nfin=2
+Nsw10_11_low tap10 code0_b taps10_11 vss nmos_slvt l=20n nfin=2
+Nsw10_11_high tap11 code0 taps10_11 vss nmos_slvt l=20n nfin=2
+Nsw12_15_low taps12_13 code1_b taps12_15 vss nmos_slvt l=20n nfin=2
+Nsw12_15_high taps14_15 code1 taps12_15 vss nmos_slvt l=20n nfin=2
+Nsw12_13_low tap12 code0_b taps12_13 vss nmos_slvt l=20n nfin=2
+Nsw12_13_high tap13 code0 taps12_13 vss nmos_slvt l=20n nfin=2
+Nsw14_15_low tap14 code0_b taps14_15 vss nmos_slvt l=20n nfin=2
+Nsw14_15_high tap15 code0 taps14_15 vss nmos_slvt l=20n nfin=2
+Nsw16_31_low taps16_23 code3_b taps16_31 vss nmos_slvt l=20n nfin=2
+Nsw16_31_high taps24_31 code3 taps16_31 vss nmos_slvt l=20n nfin=2
+Nsw16_23_low taps16_19 code2_b taps16_23 vss nmos_slvt l=20n nfin=2
+Nsw16_23_high taps20_23 code2 taps16_23 vss nmos_slvt l=20n nfin=2
+Nsw16_19_low taps16_17 code1_b taps16_19 vss nmos_slvt l=20n nfin=2
+Nsw16_19_high taps18_19 code1 taps16_19 vss nmos_slvt l=20n nfin=2
+Nsw16_17_low tap16 code0_b taps16_17 vss nmos_slvt l=20n nfin=2
+Nsw16_17_high tap17 code0 taps16_17 vss nmos_slvt l=20n nfin=2
+Nsw18_19_low tap18 code0_b taps18_19 vss nmos_slvt l=20n nfin=2
+Nsw18_19_high tap19 code0 taps18_19 vss nmos_slvt l=20n nfin=2
+Nsw20_23_low taps20_21 code1_b taps20_23 vss nmos_slvt l=20n nfin=2
+Nsw20_23_high taps22_23 code1 taps20_23 vss nmos_slvt l=20n nfin=2
+Nsw20_21_low tap20 code0_b taps20_21 vss nmos_slvt l=20n nfin=2
+Nsw20_21_high tap21 code0 taps20_21 vss nmos_slvt l=20n nfin=2
+Nsw22_23_low tap22 code0_b taps22_23 vss nmos_slvt l=20n nfin=2
+Nsw22_23_high tap23 code0 taps22_23 vss nmos_slvt l=20n nfin=2
+Nsw24_31_low taps24_27 code2_b taps24_31 vss nmos_slvt l=20n nfin=2
+Nsw24_31_high taps28_31 code2 taps24_31 vss nmos_slvt l=20n nfin=2
+Nsw24_27_low taps24_25 code1_b taps24_27 vss nmos_slvt l=20n nfin=2
+Nsw24_27_high taps26_27 code1 taps24_27 vss nmos_slvt l=20n nfin=2
+Nsw24_25_low tap24 code0_b taps24_25 vss nmos_slvt l=20n nfin=2
+Nsw24_25_high tap25 code0 taps24_25 vss nmos_slvt l=20n nfin=2
+Nsw26_27_low tap26 code0_b taps26_27 vss nmos_slvt l=20n nfin=2
+Nsw26_27_high tap27 code0 taps26_27 vss nmos_slvt l=20n nfin=2
+Nsw28_31_low taps28_29 code1_b taps28_31 vss nmos_slvt l=20n nfin=2
+Nsw28_31_high taps30_31 code1 taps28_31 vss nmos_slvt l=20n nfin=2
+Nsw28_29_low tap28 code0_b taps28_29 vss nmos_slvt l=20n nfin=2
+Nsw28_29_high tap29 code0 taps28_29 vss nmos_slvt l=20n nfin=2
+Nsw30_31_low tap30 code0_b taps30_31 vss nmos_slvt l=20n nfin=2
+Nsw30_31_high tap31 code0 taps30_31 vss nmos_slvt l=20n nfin=2
 
-* fine select, eight taps to each group
-Nfine0_n tap0 low0 group0 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine0_p tap0 low0_b group0 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine1_n tap1 low1 group0 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine1_p tap1 low1_b group0 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine2_n tap2 low2 group0 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine2_p tap2 low2_b group0 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine3_n tap3 low3 group0 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine3_p tap3 low3_b group0 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine4_n tap4 low4 group0 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine4_p tap4 low4_b group0 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine5_n tap5 low5 group0 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine5_p tap5 low5_b group0 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine6_n tap6 low6 group0 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine6_p tap6 low6_b group0 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine7_n tap7 low7 group0 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine7_p tap7 low7_b group0 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine8_n tap8 low0 group1 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine8_p tap8 low0_b group1 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine9_n tap9 low1 group1 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine9_p tap9 low1_b group1 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine10_n tap10 low2 group1 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine10_p tap10 low2_b group1 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine11_n tap11 low3 group1 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine11_p tap11 low3_b group1 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine12_n tap12 low4 group1 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine12_p tap12 low4_b group1 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine13_n tap13 low5 group1 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine13_p tap13 low5_b group1 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine14_n tap14 low6 group1 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine14_p tap14 low6_b group1 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine15_n tap15 low7 group1 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine15_p tap15 low7_b group1 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine16_n tap16 low0 group2 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine16_p tap16 low0_b group2 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine17_n tap17 low1 group2 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine17_p tap17 low1_b group2 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine18_n tap18 low2 group2 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine18_p tap18 low2_b group2 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine19_n tap19 low3 group2 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine19_p tap19 low3_b group2 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine20_n tap20 low4 group2 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine20_p tap20 low4_b group2 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine21_n tap21 low5 group2 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine21_p tap21 low5_b group2 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine22_n tap22 low6 group2 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine22_p tap22 low6_b group2 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine23_n tap23 low7 group2 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine23_p tap23 low7_b group2 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine24_n tap24 low0 group3 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine24_p tap24 low0_b group3 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine25_n tap25 low1 group3 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine25_p tap25 low1_b group3 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine26_n tap26 low2 group3 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine26_p tap26 low2_b group3 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine27_n tap27 low3 group3 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine27_p tap27 low3_b group3 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine28_n tap28 low4 group3 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine28_p tap28 low4_b group3 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine29_n tap29 low5 group3 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine29_p tap29 low5_b group3 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine30_n tap30 low6 group3 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine30_p tap30 low6_b group3 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine31_n tap31 low7 group3 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine31_p tap31 low7_b group3 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine32_n tap32 low0 group4 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine32_p tap32 low0_b group4 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine33_n tap33 low1 group4 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine33_p tap33 low1_b group4 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine34_n tap34 low2 group4 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine34_p tap34 low2_b group4 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine35_n tap35 low3 group4 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine35_p tap35 low3_b group4 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine36_n tap36 low4 group4 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine36_p tap36 low4_b group4 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine37_n tap37 low5 group4 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine37_p tap37 low5_b group4 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine38_n tap38 low6 group4 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine38_p tap38 low6_b group4 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine39_n tap39 low7 group4 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine39_p tap39 low7_b group4 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine40_n tap40 low0 group5 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine40_p tap40 low0_b group5 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine41_n tap41 low1 group5 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine41_p tap41 low1_b group5 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine42_n tap42 low2 group5 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine42_p tap42 low2_b group5 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine43_n tap43 low3 group5 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine43_p tap43 low3_b group5 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine44_n tap44 low4 group5 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine44_p tap44 low4_b group5 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine45_n tap45 low5 group5 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine45_p tap45 low5_b group5 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine46_n tap46 low6 group5 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine46_p tap46 low6_b group5 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine47_n tap47 low7 group5 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine47_p tap47 low7_b group5 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine48_n tap48 low0 group6 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine48_p tap48 low0_b group6 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine49_n tap49 low1 group6 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine49_p tap49 low1_b group6 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine50_n tap50 low2 group6 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine50_p tap50 low2_b group6 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine51_n tap51 low3 group6 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine51_p tap51 low3_b group6 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine52_n tap52 low4 group6 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine52_p tap52 low4_b group6 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine53_n tap53 low5 group6 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine53_p tap53 low5_b group6 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine54_n tap54 low6 group6 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine54_p tap54 low6_b group6 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine55_n tap55 low7 group6 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine55_p tap55 low7_b group6 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine56_n tap56 low0 group7 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine56_p tap56 low0_b group7 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine57_n tap57 low1 group7 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine57_p tap57 low1_b group7 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine58_n tap58 low2 group7 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine58_p tap58 low2_b group7 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine59_n tap59 low3 group7 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine59_p tap59 low3_b group7 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine60_n tap60 low4 group7 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine60_p tap60 low4_b group7 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine61_n tap61 low5 group7 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine61_p tap61 low5_b group7 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine62_n tap62 low6 group7 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine62_p tap62 low6_b group7 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
-Nfine63_n tap63 low7 group7 vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: about 0.4 kohm with its pmos at mid-rail
-Nfine63_p tap63 low7_b group7 vdd pmos_lvt l=20n nfin=4 nf=2 $ pairs with the nmos
+* upper half
+Nsw32_63_low taps32_47 code4 taps32_63 vdd pmos_slvt l=20n nfin=2
+Nsw32_63_high taps48_63 code4_b taps32_63 vdd pmos_slvt l=20n nfin=2
+Nsw32_47_low taps32_39 code3 taps32_47 vdd pmos_slvt l=20n nfin=2
+Nsw32_47_high taps40_47 code3_b taps32_47 vdd pmos_slvt l=20n nfin=2
+Nsw32_39_low taps32_35 code2 taps32_39 vdd pmos_slvt l=20n nfin=2
+Nsw32_39_high taps36_39 code2_b taps32_39 vdd pmos_slvt l=20n nfin=2
+Nsw32_35_low taps32_33 code1 taps32_35 vdd pmos_slvt l=20n nfin=2
+Nsw32_35_high taps34_35 code1_b taps32_35 vdd pmos_slvt l=20n nfin=2
+Nsw32_33_low tap32 code0 taps32_33 vdd pmos_slvt l=20n nfin=2
+Nsw32_33_high tap33 code0_b taps32_33 vdd pmos_slvt l=20n nfin=2
+Nsw34_35_low tap34 code0 taps34_35 vdd pmos_slvt l=20n nfin=2
+Nsw34_35_high tap35 code0_b taps34_35 vdd pmos_slvt l=20n nfin=2
+Nsw36_39_low taps36_37 code1 taps36_39 vdd pmos_slvt l=20n nfin=2
+Nsw36_39_high taps38_39 code1_b taps36_39 vdd pmos_slvt l=20n nfin=2
+Nsw36_37_low tap36 code0 taps36_37 vdd pmos_slvt l=20n nfin=2
+Nsw36_37_high tap37 code0_b taps36_37 vdd pmos_slvt l=20n nfin=2
+Nsw38_39_low tap38 code0 taps38_39 vdd pmos_slvt l=20n nfin=2
+Nsw38_39_high tap39 code0_b taps38_39 vdd pmos_slvt l=20n nfin=2
+Nsw40_47_low taps40_43 code2 taps40_47 vdd pmos_slvt l=20n nfin=2
+Nsw40_47_high taps44_47 code2_b taps40_47 vdd pmos_slvt l=20n nfin=2
+Nsw40_43_low taps40_41 code1 taps40_43 vdd pmos_slvt l=20n nfin=2
+Nsw40_43_high taps42_43 code1_b taps40_43 vdd pmos_slvt l=20n nfin=2
+Nsw40_41_low tap40 code0 taps40_41 vdd pmos_slvt l=20n nfin=2
+Nsw40_41_high tap41 code0_b taps40_41 vdd pmos_slvt l=20n nfin=2
+Nsw42_43_low tap42 code0 taps42_43 vdd pmos_slvt l=20n nfin=2
+Nsw42_43_high tap43 code0_b taps42_43 vdd pmos_slvt l=20n nfin=2
+Nsw44_47_low taps44_45 code1 taps44_47 vdd pmos_slvt l=20n nfin=2
+Nsw44_47_high taps46_47 code1_b taps44_47 vdd pmos_slvt l=20n nfin=2
+Nsw44_45_low tap44 code0 taps44_45 vdd pmos_slvt l=20n nfin=2
+Nsw44_45_high tap45 code0_b taps44_45 vdd pmos_slvt l=20n nfin=2
+Nsw46_47_low tap46 code0 taps46_47 vdd pmos_slvt l=20n nfin=2
+Nsw46_47_high tap47 code0_b taps46_47 vdd pmos_slvt l=20n nfin=2
+Nsw48_63_low taps48_55 code3 taps48_63 vdd pmos_slvt l=20n nfin=2
+Nsw48_63_high taps56_63 code3_b taps48_63 vdd pmos_slvt l=20n nfin=2
+Nsw48_55_low taps48_51 code2 taps48_55 vdd pmos_slvt l=20n nfin=2
+Nsw48_55_high taps52_55 code2_b taps48_55 vdd pmos_slvt l=20n nfin=2
+Nsw48_51_low taps48_49 code1 taps48_51 vdd pmos_slvt l=20n nfin=2
+Nsw48_51_high taps50_51 code1_b taps48_51 vdd pmos_slvt l=20n nfin=2
+Nsw48_49_low tap48 code0 taps48_49 vdd pmos_slvt l=20n nfin=2
+Nsw48_49_high tap49 code0_b taps48_49 vdd pmos_slvt l=20n nfin=2
+Nsw50_51_low tap50 code0 taps50_51 vdd pmos_slvt l=20n nfin=2
+Nsw50_51_high tap51 code0_b taps50_51 vdd pmos_slvt l=20n nfin=2
+Nsw52_55_low taps52_53 code1 taps52_55 vdd pmos_slvt l=20n nfin=2
+Nsw52_55_high taps54_55 code1_b taps52_55 vdd pmos_slvt l=20n nfin=2
+Nsw52_53_low tap52 code0 taps52_53 vdd pmos_slvt l=20n nfin=2
+Nsw52_53_high tap53 code0_b taps52_53 vdd pmos_slvt l=20n nfin=2
+Nsw54_55_low tap54 code0 taps54_55 vdd pmos_slvt l=20n nfin=2
+Nsw54_55_high tap55 code0_b taps54_55 vdd pmos_slvt l=20n nfin=2
+Nsw56_63_low taps56_59 code2 taps56_63 vdd pmos_slvt l=20n nfin=2
+Nsw56_63_high taps60_63 code2_b taps56_63 vdd pmos_slvt l=20n nfin=2
+Nsw56_59_low taps56_57 code1 taps56_59 vdd pmos_slvt l=20n nfin=2
+Nsw56_59_high taps58_59 code1_b taps56_59 vdd pmos_slvt l=20n nfin=2
+Nsw56_57_low tap56 code0 taps56_57 vdd pmos_slvt l=20n nfin=2
+Nsw56_57_high tap57 code0_b taps56_57 vdd pmos_slvt l=20n nfin=2
+Nsw58_59_low tap58 code0 taps58_59 vdd pmos_slvt l=20n nfin=2
+Nsw58_59_high tap59 code0_b taps58_59 vdd pmos_slvt l=20n nfin=2
+Nsw60_63_low taps60_61 code1 taps60_63 vdd pmos_slvt l=20n nfin=2
+Nsw60_63_high taps62_63 code1_b taps60_63 vdd pmos_slvt l=20n nfin=2
+Nsw60_61_low tap60 code0 taps60_61 vdd pmos_slvt l=20n nfin=2
+Nsw60_61_high tap61 code0_b taps60_61 vdd pmos_slvt l=20n nfin=2
+Nsw62_63_low tap62 code0 taps62_63 vdd pmos_slvt l=20n nfin=2
+Nsw62_63_high tap63 code0_b taps62_63 vdd pmos_slvt l=20n nfin=2
 
-* coarse select
-Ncoarse0_n group0 high0 dac vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: about 0.2 kohm with its pmos
-Ncoarse0_p group0 high0_b dac vdd pmos_lvt l=20n nfin=4 nf=4 $ pairs with the nmos
-Ncoarse1_n group1 high1 dac vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: about 0.2 kohm with its pmos
-Ncoarse1_p group1 high1_b dac vdd pmos_lvt l=20n nfin=4 nf=4 $ pairs with the nmos
-Ncoarse2_n group2 high2 dac vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: about 0.2 kohm with its pmos
-Ncoarse2_p group2 high2_b dac vdd pmos_lvt l=20n nfin=4 nf=4 $ pairs with the nmos
-Ncoarse3_n group3 high3 dac vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: about 0.2 kohm with its pmos
-Ncoarse3_p group3 high3_b dac vdd pmos_lvt l=20n nfin=4 nf=4 $ pairs with the nmos
-Ncoarse4_n group4 high4 dac vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: about 0.2 kohm with its pmos
-Ncoarse4_p group4 high4_b dac vdd pmos_lvt l=20n nfin=4 nf=4 $ pairs with the nmos
-Ncoarse5_n group5 high5 dac vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: about 0.2 kohm with its pmos
-Ncoarse5_p group5 high5_b dac vdd pmos_lvt l=20n nfin=4 nf=4 $ pairs with the nmos
-Ncoarse6_n group6 high6 dac vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: about 0.2 kohm with its pmos
-Ncoarse6_p group6 high6_b dac vdd pmos_lvt l=20n nfin=4 nf=4 $ pairs with the nmos
-Ncoarse7_n group7 high7 dac vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: about 0.2 kohm with its pmos
-Ncoarse7_p group7 high7_b dac vdd pmos_lvt l=20n nfin=4 nf=4 $ pairs with the nmos
+* buffer bias
+Rbias vdd bias {20k*res_scale}
+Nbias bias bias vss vss nmos_lvt l=20n nfin=4 nf=2 $ 20 uA at tt
+
+* first stage
+Ntail tail bias vss vss nmos_lvt l=20n nfin=4 nf=8 $ 77 uA, wide for headroom at the bottom tap
+Nin_fb mirror lead tail vss nmos_slvt l=20n nfin=4 nf=8 $ slvt and wide, so the tail keeps its current at the bottom tap
+Nin_sel first select tail vss nmos_slvt l=20n nfin=4 nf=8 $ matches in_fb
+Nload_diode mirror mirror vdd vdd pmos_slvt l=20n nfin=2 nf=4 $ same fin current as out
+Nload first mirror vdd vdd pmos_slvt l=20n nfin=2 nf=4 $ same fin current as out
+
+* output stage, miller compensated
+Nout dac first vdd vdd pmos_slvt l=20n nfin=4 nf=18 $ 72 fins centre the systematic offset
+Nsink dac bias vss vss nmos_lvt l=20n nfin=4 nf=32 $ 340 uA at tt
+Rzero first comp {500*res_scale}
+Ccomp comp dac {10f*cap_scale}
+
+* feedback lead
+* The zero, (Rlead_top + Rlead_bottom) times both lead capacitors, is 0.40 ns and sits near R_dc C_series of the couplers.
+* A step therefore overshoots at dac for about 0.16 ns, and x settles faster than the coupler alone allows. Move the zero with the coupler.
+* The capacitor is split between the rails so that a run with uic starts it near mid-rail.
+Rlead_top dac lead {4.8k*res_scale}
+Rlead_bottom lead lead_cap {3.2k*res_scale}
+Clead_top lead_cap vdd {25f*cap_scale}
+Clead_bottom lead_cap vss {25f*cap_scale}
 
 * the couplers' ripple currents cancel in pairs, and this capacitor takes the rest
-Cdecouple dac vss {100f*cap_scale}
+Cdecouple dac vss {50f*cap_scale}
 
 * wire load
 Cw_tap0 tap0 vss {0.15f*cap_scale*pi_wire_scale}
@@ -435,77 +315,75 @@ Cw_code2_b code2_b vss {0.15f*cap_scale*pi_wire_scale}
 Cw_code3_b code3_b vss {0.15f*cap_scale*pi_wire_scale}
 Cw_code4_b code4_b vss {0.15f*cap_scale*pi_wire_scale}
 Cw_code5_b code5_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low0 low0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low0_b low0_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low0_m0 low0_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low0_m1 low0_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low1 low1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low1_b low1_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low1_m0 low1_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low1_m1 low1_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low2 low2 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low2_b low2_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low2_m0 low2_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low2_m1 low2_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low3 low3 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low3_b low3_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low3_m0 low3_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low3_m1 low3_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low4 low4 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low4_b low4_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low4_m0 low4_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low4_m1 low4_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low5 low5 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low5_b low5_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low5_m0 low5_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low5_m1 low5_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low6 low6 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low6_b low6_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low6_m0 low6_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low6_m1 low6_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low7 low7 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low7_b low7_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low7_m0 low7_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_low7_m1 low7_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high0 high0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high0_b high0_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high0_m0 high0_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high0_m1 high0_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high1 high1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high1_b high1_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high1_m0 high1_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high1_m1 high1_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high2 high2 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high2_b high2_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high2_m0 high2_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high2_m1 high2_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high3 high3 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high3_b high3_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high3_m0 high3_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high3_m1 high3_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high4 high4 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high4_b high4_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high4_m0 high4_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high4_m1 high4_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high5 high5 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high5_b high5_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high5_m0 high5_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high5_m1 high5_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high6 high6 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high6_b high6_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high6_m0 high6_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high6_m1 high6_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high7 high7 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high7_b high7_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high7_m0 high7_m0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_high7_m1 high7_m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_group0 group0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_group1 group1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_group2 group2 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_group3 group3 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_group4 group4 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_group5 group5 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_group6 group6 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_group7 group7 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps0_31 taps0_31 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_select select vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps32_63 taps32_63 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps0_15 taps0_15 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps16_31 taps16_31 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps0_7 taps0_7 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps8_15 taps8_15 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps0_3 taps0_3 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps4_7 taps4_7 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps0_1 taps0_1 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps2_3 taps2_3 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps4_5 taps4_5 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps6_7 taps6_7 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps8_11 taps8_11 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps12_15 taps12_15 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps8_9 taps8_9 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps10_11 taps10_11 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps12_13 taps12_13 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps14_15 taps14_15 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps16_23 taps16_23 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps24_31 taps24_31 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps16_19 taps16_19 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps20_23 taps20_23 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps16_17 taps16_17 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps18_19 taps18_19 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps20_21 taps20_21 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps22_23 taps22_23 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps24_27 taps24_27 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps28_31 taps28_31 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps24_25 taps24_25 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps26_27 taps26_27 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps28_29 taps28_29 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps30_31 taps30_31 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps32_47 taps32_47 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps48_63 taps48_63 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps32_39 taps32_39 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps40_47 taps40_47 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps32_35 taps32_35 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps36_39 taps36_39 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps32_33 taps32_33 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps34_35 taps34_35 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps36_37 taps36_37 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps38_39 taps38_39 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps40_43 taps40_43 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps44_47 taps44_47 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps40_41 taps40_41 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps42_43 taps42_43 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps44_45 taps44_45 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps46_47 taps46_47 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps48_55 taps48_55 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps56_63 taps56_63 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps48_51 taps48_51 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps52_55 taps52_55 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps48_49 taps48_49 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps50_51 taps50_51 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps52_53 taps52_53 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps54_55 taps54_55 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps56_59 taps56_59 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps60_63 taps60_63 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps56_57 taps56_57 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps58_59 taps58_59 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps60_61 taps60_61 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_taps62_63 taps62_63 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_bias bias vss {0.15f*cap_scale*pi_wire_scale}
+Cw_tail tail vss {0.15f*cap_scale*pi_wire_scale}
+Cw_mirror mirror vss {0.15f*cap_scale*pi_wire_scale}
+Cw_lead lead vss {0.15f*cap_scale*pi_wire_scale}
+Cw_first first vss {0.15f*cap_scale*pi_wire_scale}
+Cw_comp comp vss {0.15f*cap_scale*pi_wire_scale}
+Cw_lead_cap lead_cap vss {0.15f*cap_scale*pi_wire_scale}
 Cw_dac dac vss {0.15f*cap_scale*pi_wire_scale}
 .ends pi_dac

@@ -1,16 +1,16 @@
 .subckt pi_pulse pwm pulse vdd vss
 
-* delayed complement, five inverters
-Nd1_p d1 pwm vdd vdd pmos_lvt l=20n nfin=1 $ one fin: slow stage, about 4 ps
-Nd1_n d1 pwm vss vss nmos_lvt l=20n nfin=1 $ one fin
-Nd2_p d2 d1 vdd vdd pmos_lvt l=20n nfin=1 $ one fin
-Nd2_n d2 d1 vss vss nmos_lvt l=20n nfin=1 $ one fin
-Nd3_p d3 d2 vdd vdd pmos_lvt l=20n nfin=1 $ one fin
-Nd3_n d3 d2 vss vss nmos_lvt l=20n nfin=1 $ one fin
-Nd4_p d4 d3 vdd vdd pmos_lvt l=20n nfin=1 $ one fin
-Nd4_n d4 d3 vss vss nmos_lvt l=20n nfin=1 $ one fin
-Nd5_p late_b d4 vdd vdd pmos_lvt l=20n nfin=1 $ one fin
-Nd5_n late_b d4 vss vss nmos_lvt l=20n nfin=1 $ one fin
+* delayed complement, five slvt inverters
+Nd1_p d1 pwm vdd vdd pmos_slvt l=20n nfin=1 $ one fin, slvt: five stages make about 30 ps at tt
+Nd1_n d1 pwm vss vss nmos_slvt l=20n nfin=1 $ one fin
+Nd2_p d2 d1 vdd vdd pmos_slvt l=20n nfin=1 $ one fin
+Nd2_n d2 d1 vss vss nmos_slvt l=20n nfin=1 $ one fin
+Nd3_p d3 d2 vdd vdd pmos_slvt l=20n nfin=1 $ one fin
+Nd3_n d3 d2 vss vss nmos_slvt l=20n nfin=1 $ one fin
+Nd4_p d4 d3 vdd vdd pmos_slvt l=20n nfin=1 $ one fin
+Nd4_n d4 d3 vss vss nmos_slvt l=20n nfin=1 $ one fin
+Nd5_p late_b d4 vdd vdd pmos_slvt l=20n nfin=1 $ one fin
+Nd5_n late_b d4 vss vss nmos_slvt l=20n nfin=1 $ one fin
 
 * pulse while pwm is high and its delayed complement still high
 Ngate_p1 gate_b pwm vdd vdd pmos_lvt l=20n nfin=2 $ nand2

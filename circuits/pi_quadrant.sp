@@ -1,6 +1,6 @@
-.subckt pi_quadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 clk_i clk_ib idle rst ph0 ph90 ph180 ph270 inj0 inj1 inj2 inj3 polarity run vdd vss
+.subckt pi_quadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle rst ph0 ph90 ph180 ph270 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss
 .subckt pi_quadrant_inv a y vdd vss fins=2
-Np y a vdd vdd pmos_lvt l=20n nfin={fins} $ 2 fins by default, 1 in delay chains, more where a line is driven
+Np y a vdd vdd pmos_lvt l=20n nfin={fins} $ 2 fins by default, more where a line is driven
 Nn y a vss vss nmos_lvt l=20n nfin={fins} $ fins set per use
 .ends pi_quadrant_inv
 
@@ -20,235 +20,206 @@ Nnb y b vss vss nmos_lvt l=20n nfin=2 $ minimum
 Cw_mid mid vss {0.15f*cap_scale*pi_wire_scale}
 .ends pi_quadrant_nor2
 
-.subckt pi_quadrant_nor3 a b c y vdd vss
-Npa m1 a vdd vdd pmos_lvt l=20n nfin=6 $ tripled for the stack
-Npb m2 b m1 vdd pmos_lvt l=20n nfin=6 $ tripled for the stack
-Npc y c m2 vdd pmos_lvt l=20n nfin=6 $ tripled for the stack
-Nna y a vss vss nmos_lvt l=20n nfin=2 $ minimum
-Nnb y b vss vss nmos_lvt l=20n nfin=2 $ minimum
-Nnc y c vss vss nmos_lvt l=20n nfin=2 $ minimum
-Cw_m1 m1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_m2 m2 vss {0.15f*cap_scale*pi_wire_scale}
-.ends pi_quadrant_nor3
-
-.subckt pi_quadrant_nand4 a b c d y vdd vss
+.subckt pi_quadrant_nand3 a b c y vdd vss
 Npa y a vdd vdd pmos_lvt l=20n nfin=2 $ minimum
 Npb y b vdd vdd pmos_lvt l=20n nfin=2 $ minimum
 Npc y c vdd vdd pmos_lvt l=20n nfin=2 $ minimum
-Npd y d vdd vdd pmos_lvt l=20n nfin=2 $ minimum
-Nna y a m1 vss nmos_lvt l=20n nfin=6 $ tripled for the four-high stack
-Nnb m1 b m2 vss nmos_lvt l=20n nfin=6 $ tripled for the four-high stack
-Nnc m2 c m3 vss nmos_lvt l=20n nfin=6 $ tripled for the four-high stack
-Nnd m3 d vss vss nmos_lvt l=20n nfin=6 $ tripled for the four-high stack
+Nna y a m1 vss nmos_lvt l=20n nfin=6 $ tripled for the stack
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=6 $ tripled for the stack
+Nnc m2 c vss vss nmos_lvt l=20n nfin=6 $ tripled for the stack
 Cw_m1 m1 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_m2 m2 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_m3 m3 vss {0.15f*cap_scale*pi_wire_scale}
-.ends pi_quadrant_nand4
+.ends pi_quadrant_nand3
 
-.subckt pi_quadrant_latch d en q qb vdd vss
-* transparent while en is high, q = not d
-Nenp enb en vdd vdd pmos_lvt l=20n nfin=2 $ minimum
-Nenn enb en vss vss nmos_lvt l=20n nfin=2 $ minimum
-Nt1p t1p d vdd vdd pmos_lvt l=20n nfin=2 $ minimum
-Nt2p q enb t1p vdd pmos_lvt l=20n nfin=2 $ minimum
-Nt2n q en t1n vss nmos_lvt l=20n nfin=2 $ minimum
-Nt1n t1n d vss vss nmos_lvt l=20n nfin=2 $ minimum
-Nqbp qb q vdd vdd pmos_lvt l=20n nfin=2 $ minimum
-Nqbn qb q vss vss nmos_lvt l=20n nfin=2 $ minimum
-Nk1p k1p qb vdd vdd pmos_lvt l=20n nfin=1 $ weak keeper
-Nk2p q en k1p vdd pmos_lvt l=20n nfin=1 $ weak keeper
-Nk2n q enb k1n vss nmos_lvt l=20n nfin=1 $ weak keeper
-Nk1n k1n qb vss vss nmos_lvt l=20n nfin=1 $ weak keeper
-Cw_enb enb vss {0.15f*cap_scale*pi_wire_scale}
-Cw_t1p t1p vss {0.15f*cap_scale*pi_wire_scale}
-Cw_t1n t1n vss {0.15f*cap_scale*pi_wire_scale}
-Cw_k1p k1p vss {0.15f*cap_scale*pi_wire_scale}
-Cw_k1n k1n vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q q vss {0.15f*cap_scale*pi_wire_scale}
-Cw_qb qb vss {0.15f*cap_scale*pi_wire_scale}
-.ends pi_quadrant_latch
-
-.subckt pi_quadrant_flop d ck rst q qb vdd vss
-* reset opens both latches, so q follows d while rst is high
-Xrstb rst rstb vdd vss pi_quadrant_inv
-Xenm ck rstb enm vdd vss pi_quadrant_nand2
-Xnck ck rst nck vdd vss pi_quadrant_nor2
-Xens nck ens vdd vss pi_quadrant_inv
-Xmaster d enm m mb vdd vss pi_quadrant_latch
-Xslave m ens q qb vdd vss pi_quadrant_latch
-Cw_rstb rstb vss {0.15f*cap_scale*pi_wire_scale}
-Cw_enm enm vss {0.15f*cap_scale*pi_wire_scale}
-Cw_nck nck vss {0.15f*cap_scale*pi_wire_scale}
-Cw_ens ens vss {0.15f*cap_scale*pi_wire_scale}
+.subckt pi_quadrant_aoi21 a b c y vdd vss
+* y = not (a and b or c)
+Npa m a vdd vdd pmos_lvt l=20n nfin=4 $ doubled for the stack
+Npb m b vdd vdd pmos_lvt l=20n nfin=4 $ doubled for the stack
+Npc y c m vdd pmos_lvt l=20n nfin=4 $ doubled for the stack
+Nna y a n vss nmos_lvt l=20n nfin=4 $ doubled for the stack
+Nnb n b vss vss nmos_lvt l=20n nfin=4 $ doubled for the stack
+Nnc y c vss vss nmos_lvt l=20n nfin=2 $ minimum
 Cw_m m vss {0.15f*cap_scale*pi_wire_scale}
-Cw_mb mb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_n n vss {0.15f*cap_scale*pi_wire_scale}
+.ends pi_quadrant_aoi21
+
+.subckt pi_quadrant_flop d ck ckb q qb vdd vss
+* qb is d taken at the rising edge of ck, q its complement on the slave's storage node
+Xmaster d ckb ck m mb vdd vss pi_latch
+Xslave mb ck ckb q qb vdd vss pi_latch
 .ends pi_quadrant_flop
 
-.subckt pi_quadrant_path p0 p1 p2 p3 s0 s1 s2 s3 inj vdd vss
-* pulse k reaches this output when select (j - k) mod 4 is high; the ports are wired per output
-Xa p0 s0 n0 vdd vss pi_quadrant_nand2
-Xb p1 s1 n1 vdd vss pi_quadrant_nand2
-Xc p2 s2 n2 vdd vss pi_quadrant_nand2
-Xd p3 s3 n3 vdd vss pi_quadrant_nand2
-Xor n0 n1 n2 n3 sum vdd vss pi_quadrant_nand4
-Xb1 sum sumb vdd vss pi_quadrant_inv fins=2
-Xb2 sumb inj vdd vss pi_quadrant_inv fins=6
-Cw_n0 n0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_n1 n1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_n2 n2 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_n3 n3 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_sum sum vss {0.15f*cap_scale*pi_wire_scale}
-Cw_sumb sumb vss {0.15f*cap_scale*pi_wire_scale}
-Cw_inj inj vss {0.15f*cap_scale*pi_wire_scale}
+.subckt pi_quadrant_path p0 p1 p2 p3 s0 s1 s2 s3 sb0 sb1 sb2 sb3 open_a open_b raw rawb inj vdd vss
+* pulse k passes while select (j - k) mod 4 is high; the ports are wired per output
+Nt0n p0 s0 raw vss nmos_lvt l=20n nfin=2 $ 2 fins: passes a 30 ps pulse with little loss
+Nt0p p0 sb0 raw vdd pmos_lvt l=20n nfin=2 $ pairs with the nmos
+Nt1n p1 s1 raw vss nmos_lvt l=20n nfin=2 $ as t0
+Nt1p p1 sb1 raw vdd pmos_lvt l=20n nfin=2 $ as t0
+Nt2n p2 s2 raw vss nmos_lvt l=20n nfin=2 $ as t0
+Nt2p p2 sb2 raw vdd pmos_lvt l=20n nfin=2 $ as t0
+Nt3n p3 s3 raw vss nmos_lvt l=20n nfin=2 $ as t0
+Nt3p p3 sb3 raw vdd pmos_lvt l=20n nfin=2 $ as t0
+Xrawb raw rawb vdd vss pi_quadrant_inv
+
+* window of the node's own quarter of the ring period
+Xopen raw open_a open_b injb vdd vss pi_quadrant_nand3
+Xdrive injb inj vdd vss pi_quadrant_inv fins=6
+Cw_raw raw vss {0.15f*cap_scale*pi_wire_scale}
+Cw_rawb rawb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_injb injb vss {0.15f*cap_scale*pi_wire_scale}
 .ends pi_quadrant_path
 
-* quadrant register on a late ring phase
-* ph0 is delayed by an 18-stage chain, so that the selects and the polarity move about
-* 160 ps after ph0 rises, between the ph180-path and ph270-path pulses at tt
-Xdelay1 ph0 late1 vdd vss pi_quadrant_inv fins=1
-Xdelay2 late1 late2 vdd vss pi_quadrant_inv fins=1
-Xdelay3 late2 late3 vdd vss pi_quadrant_inv fins=1
-Xdelay4 late3 late4 vdd vss pi_quadrant_inv fins=1
-Xdelay5 late4 late5 vdd vss pi_quadrant_inv fins=1
-Xdelay6 late5 late6 vdd vss pi_quadrant_inv fins=1
-Xdelay7 late6 late7 vdd vss pi_quadrant_inv fins=1
-Xdelay8 late7 late8 vdd vss pi_quadrant_inv fins=1
-Xdelay9 late8 late9 vdd vss pi_quadrant_inv fins=1
-Xdelay10 late9 late10 vdd vss pi_quadrant_inv fins=1
-Xdelay11 late10 late11 vdd vss pi_quadrant_inv fins=1
-Xdelay12 late11 late12 vdd vss pi_quadrant_inv fins=1
-Xdelay13 late12 late13 vdd vss pi_quadrant_inv fins=1
-Xdelay14 late13 late14 vdd vss pi_quadrant_inv fins=1
-Xdelay15 late14 late15 vdd vss pi_quadrant_inv fins=1
-Xdelay16 late15 late16 vdd vss pi_quadrant_inv fins=1
-Xdelay17 late16 late17 vdd vss pi_quadrant_inv fins=1
-Xdelay18 late17 late18 vdd vss pi_quadrant_inv fins=1
-Xrst_top rst rstb_top vdd vss pi_quadrant_inv
-Xq0 quad0 late18 rst q0 q0b vdd vss pi_quadrant_flop
-Xq1 quad1 late18 rst q1 q1b vdd vss pi_quadrant_flop
-
-* blanking after a quadrant change
-* the comparators' outputs toggle when the polarity flips, and each rising one makes a
-* pulse, so every select is held low for about 65 ps after q0 moves. A real pulse that
-* falls in the window is lost once, which the ring rides through.
-Xblank_delay1 q0 q0_d1 vdd vss pi_quadrant_inv fins=1
-Xblank_delay2 q0_d1 q0_d2 vdd vss pi_quadrant_inv fins=1
-Xblank_delay3 q0_d2 q0_d3 vdd vss pi_quadrant_inv fins=1
-Xblank_delay4 q0_d3 q0_d4 vdd vss pi_quadrant_inv fins=1
-Xblank_delay5 q0_d4 q0_d5 vdd vss pi_quadrant_inv fins=1
-Xblank_delay6 q0_d5 q0_d6 vdd vss pi_quadrant_inv fins=1
-Xblank_delay7 q0_d6 q0_d7 vdd vss pi_quadrant_inv fins=1
-Xblank_delay8 q0_d7 q0_d8 vdd vss pi_quadrant_inv fins=1
-Xblank_delay9 q0_d8 q0_d9 vdd vss pi_quadrant_inv fins=1
-Xblank_delay10 q0_d9 q0_d10 vdd vss pi_quadrant_inv fins=1
-Xblank_a q0 q0_d10 blank_a vdd vss pi_quadrant_nand2
-Xblank_b q0 blank_a blank_b vdd vss pi_quadrant_nand2
-Xblank_c q0_d10 blank_a blank_c vdd vss pi_quadrant_nand2
-Xblank blank_b blank_c blank vdd vss pi_quadrant_nand2
+* quadrant register on the ph0 tap; the polarity must change after one pulse has left its
+* comparator and before the next comparator crosses, which is about 57 ps after ph0 at tt.
+* Both latches are open while run is low, so a stopped ring starts with the held code.
+Xtap_b ph0 ph0b vdd vss pi_quadrant_inv
+Xen_qm ph0 run en_qm vdd vss pi_quadrant_nand2
+Xen_qmb en_qm en_qmb vdd vss pi_quadrant_inv
+Xen_qs ph0b run en_qs vdd vss pi_quadrant_nand2
+Xen_qsb en_qs en_qsb vdd vss pi_quadrant_inv
+Xm_q0 quad0 en_qm en_qmb q0_m q0_mb vdd vss pi_latch
+Xs_q0 q0_mb en_qs en_qsb q0b q0 vdd vss pi_latch
+Xm_q1 quad1 en_qm en_qmb q1_m q1_mb vdd vss pi_latch
+Xs_q1 q1_mb en_qs en_qsb q1b q1 vdd vss pi_latch
 
 * one-hot selects
-Xsel0 q1 q0 blank sel0 vdd vss pi_quadrant_nor3
-Xsel1 q1 q0b blank sel1 vdd vss pi_quadrant_nor3
-Xsel2 q1b q0 blank sel2 vdd vss pi_quadrant_nor3
-Xsel3 q1b q0b blank sel3 vdd vss pi_quadrant_nor3
+Xsel0 q1 q0 sel0 vdd vss pi_quadrant_nor2
+Xsel1 q1 q0b sel1 vdd vss pi_quadrant_nor2
+Xsel2 q1b q0 sel2 vdd vss pi_quadrant_nor2
+Xsel3 q1b q0b sel3 vdd vss pi_quadrant_nor2
+Xselb0 sel0 selb0 vdd vss pi_quadrant_inv
+Xselb1 sel1 selb1 vdd vss pi_quadrant_inv
+Xselb2 sel2 selb2 vdd vss pi_quadrant_inv
+Xselb3 sel3 selb3 vdd vss pi_quadrant_inv
 
 * rotation, inj (k + q) mod 4 = pulse k
-Xinj0 pulse0 pulse1 pulse2 pulse3 sel0 sel3 sel2 sel1 inj0 vdd vss pi_quadrant_path
-Xinj1 pulse0 pulse1 pulse2 pulse3 sel1 sel0 sel3 sel2 inj1 vdd vss pi_quadrant_path
-Xinj2 pulse0 pulse1 pulse2 pulse3 sel2 sel1 sel0 sel3 inj2 vdd vss pi_quadrant_path
-Xinj3 pulse0 pulse1 pulse2 pulse3 sel3 sel2 sel1 sel0 inj3 vdd vss pi_quadrant_path
+* a pulse reaches its node only inside that node's quarter period, between the two phases
+* before it, so the pulses that a polarity change makes on the other three paths are dropped
+Xinj0 pulse0 pulse1 pulse2 pulse3 sel0 sel3 sel2 sel1 selb0 selb3 selb2 selb1 ph180 ph270 raw0 raw0b inj0 vdd vss pi_quadrant_path
+Xinj1 pulse0 pulse1 pulse2 pulse3 sel1 sel0 sel3 sel2 selb1 selb0 selb3 selb2 ph270 ph0 raw1 raw1b inj1 vdd vss pi_quadrant_path
+Xinj2 pulse0 pulse1 pulse2 pulse3 sel2 sel1 sel0 sel3 selb2 selb1 selb0 selb3 ph0 ph90 raw2 raw2b inj2 vdd vss pi_quadrant_path
+Xinj3 pulse0 pulse1 pulse2 pulse3 sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 ph90 ph180 raw3 raw3b inj3 vdd vss pi_quadrant_path
 
 * comparators fire on the falling segment in odd quadrants
-Xpol1 q0 polb vdd vss pi_quadrant_inv fins=2
-Xpol2 polb polarity vdd vss pi_quadrant_inv fins=4
+Xpolb q0 polb vdd vss pi_quadrant_inv
+Xpolarity polb polarity vdd vss pi_quadrant_inv fins=4
 
-* divide by four of clk_i
-Xdiv_a div_da clk_i rst div_a div_ab vdd vss pi_quadrant_flop
-Xdiv_b div_a clk_i rst div_b div_bb vdd vss pi_quadrant_flop
-Xdiv_gate div_bb rstb_top div_dan vdd vss pi_quadrant_nand2
-Xdiv_inv div_dan div_da vdd vss pi_quadrant_inv
+* divide by four of clk_i, held at zero by reset
+Xcki_b clk_i cki_b vdd vss pi_quadrant_inv
+Xcki cki_b cki vdd vss pi_quadrant_inv
+Xdiv_a div_d cki cki_b div_ab div_a vdd vss pi_quadrant_flop
+Xdiv_b div_a cki cki_b div_bb div_b vdd vss pi_quadrant_flop
+Xdiv_d div_b rst div_d vdd vss pi_quadrant_nor2
 
-* idle sampled in the divided domain, held high by reset
-Xidle_gate idle_b_in rstb_top idle_set vdd vss pi_quadrant_nand2
-Xidle_inv idle idle_b_in vdd vss pi_quadrant_inv
-Xidle_s idle_set div_a rst idle_s idle_sb vdd vss pi_quadrant_flop
+* divided clock; reset opens every latch below, so each flop passes its input
+Xrstb rst rstb vdd vss pi_quadrant_inv
+Xen_m div_a rstb en_m vdd vss pi_quadrant_nand2
+Xen_mb en_m en_mb vdd vss pi_quadrant_inv
+Xen_sb div_a rst en_sb vdd vss pi_quadrant_nor2
+Xen_s en_sb en_s vdd vss pi_quadrant_inv
 
-* run retimed on the input edge away from the ph0-path pulse
-Xck_i clk_i quad1_b ck_in_i vdd vss pi_quadrant_nand2
-Xck_ib clk_ib quad1 ck_in_ib vdd vss pi_quadrant_nand2
-Xck_q1 quad1 quad1_b vdd vss pi_quadrant_inv
-Xck_sum ck_in_i ck_in_ib ck_run vdd vss pi_quadrant_nand2
-Xrun_gate idle_sb rstb_top run_dn vdd vss pi_quadrant_nand2
-Xrun_inv run_dn run_d vdd vss pi_quadrant_inv
-Xrun run_d ck_run rst run run_b vdd vss pi_quadrant_flop
+* idle and check requests in the divided domain
+Xidleb idle idleb vdd vss pi_quadrant_inv
+Xreq idleb rstb failb request vdd vss pi_quadrant_nand3
+Xm_idle request en_m en_mb idle_m idle_mb vdd vss pi_latch
+Xs_idle idle_mb en_s en_sb idle_sb idle_s vdd vss pi_latch
+Xm_delay idle_s en_m en_mb delay_m delay_mb vdd vss pi_latch
+Xs_delay delay_mb en_s en_sb delay_b delay vdd vss pi_latch
 
-* loads that keep the four phases alike
-Xload90 ph90 load90 vdd vss pi_quadrant_inv fins=1
-Xload180 ph180 load180 vdd vss pi_quadrant_inv fins=1
-Xload270 ph270 load270 vdd vss pi_quadrant_inv fins=1
+* ring stopped from the first divided cycle of idle, ramps from the second
+Xrun_cmd idle_s delay run_cmd vdd vss pi_quadrant_nor2
+Xramp_b idle_s delay ramp_b vdd vss pi_quadrant_nand2
+Xramp ramp_b ramp_stop vdd vss pi_quadrant_inv fins=4
 
-Cw_late1 late1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late2 late2 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late3 late3 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late4 late4 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late5 late5 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late6 late6 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late7 late7 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late8 late8 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late9 late9 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late10 late10 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late11 late11 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late12 late12 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late13 late13 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late14 late14 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late15 late15 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late16 late16 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late17 late17 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_late18 late18 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_rstb_top rstb_top vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0 q0 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0b q0b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q1 q1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q1b q1b vss {0.15f*cap_scale*pi_wire_scale}
+* upper half of the quadrant's taps, from the dac level
+Nupper_p dac_low dac vdd vdd pmos_lvt l=20n nfin=1 $ minimum: draws little while dac sits at its trip point
+Nupper_n dac_low dac vss vss nmos_lvt l=20n nfin=1 $ minimum
+Xm_upper dac_low en_m en_mb upper_m upper_mb vdd vss pi_latch
+Xs_upper upper_mb en_s en_sb upper lower vdd vss pi_latch
+
+* run retimed on the input clock farthest from the ph0-path pulse: Qb early in quadrant 0,
+* then I, Q, Ib and Qb again at each eighth of the period
+Xswap q0 lower swap vdd vss pi_quadrant_nor2
+Xswapb swap swapb vdd vss pi_quadrant_inv
+Npick_an q1 swapb pick vss nmos_lvt l=20n nfin=2 $ 2 fins: static select
+Npick_ap q1 swap pick vdd pmos_lvt l=20n nfin=2 $ pairs with the nmos
+Npick_bn q1b swap pick vss nmos_lvt l=20n nfin=2 $ as pick_a
+Npick_bp q1b swapb pick vdd pmos_lvt l=20n nfin=2 $ as pick_a
+Xpickb pick pickb vdd vss pi_quadrant_inv
+Nck_a0n clk_i lower ck_a vss nmos_lvt l=20n nfin=2 $ 2 fins: tg mux, one input clock's share of load
+Nck_a0p clk_i upper ck_a vdd pmos_lvt l=20n nfin=2 $ pairs with the nmos
+Nck_a1n clk_q upper ck_a vss nmos_lvt l=20n nfin=2 $ as a0
+Nck_a1p clk_q lower ck_a vdd pmos_lvt l=20n nfin=2 $ as a0
+Nck_b0n clk_ib lower ck_b vss nmos_lvt l=20n nfin=2 $ as a0
+Nck_b0p clk_ib upper ck_b vdd pmos_lvt l=20n nfin=2 $ as a0
+Nck_b1n clk_qb upper ck_b vss nmos_lvt l=20n nfin=2 $ as a0
+Nck_b1p clk_qb lower ck_b vdd pmos_lvt l=20n nfin=2 $ as a0
+Nck_an ck_a pickb ck_run vss nmos_lvt l=20n nfin=2 $ as a0
+Nck_ap ck_a pick ck_run vdd pmos_lvt l=20n nfin=2 $ as a0
+Nck_bn ck_b pick ck_run vss nmos_lvt l=20n nfin=2 $ as a0
+Nck_bp ck_b pickb ck_run vdd pmos_lvt l=20n nfin=2 $ as a0
+Xck_runb ck_run ck_runb vdd vss pi_quadrant_inv
+Xck_runt ck_runb ck_runt vdd vss pi_quadrant_inv
+Xrun run_cmd ck_runt ck_runb run_b run vdd vss pi_quadrant_flop
+
+* polarity check, ph0 must be high at the ph90-path pulse; a fault needs two divided cycles
+* in a row, so the extra pulse of a quadrant change cannot raise it
+Xwrong ph0 raw1 raw1b ph0_seen wrong vdd vss pi_latch
+Xm_wrong wrong en_m en_mb wrong_m wrong_mb vdd vss pi_latch
+Xs_wrong wrong_mb en_s en_sb wrong_lastb wrong_last vdd vss pi_latch
+Xm_armed run_cmd en_m en_mb armed_m armed_mb vdd vss pi_latch
+Xs_armed armed_mb en_s en_sb armedb armed vdd vss pi_latch
+Xfailb wrong wrong_last armed failb vdd vss pi_quadrant_nand3
+
+* fault held until reset
+Xfault_d faultb failb rst fault_d vdd vss pi_quadrant_aoi21
+Xm_fault fault_d en_m en_mb fault_m fault_mb vdd vss pi_latch
+Xs_fault fault_mb en_s en_sb faultb fault vdd vss pi_latch
+
+* loads that keep the four paths alike
+Nraw2_n vss raw2 vss vss nmos_lvt l=20n nfin=2 $ as the latch pass device on raw0 and raw1
+Nraw2_p vdd raw2b vdd vdd pmos_lvt l=20n nfin=2 $ as the latch pass device
+Nraw3_n vss raw3 vss vss nmos_lvt l=20n nfin=2 $ as raw2
+Nraw3_p vdd raw3b vdd vdd pmos_lvt l=20n nfin=2 $ as raw2
+
+* wire load
+Cw_ph0b ph0b vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_qm en_qm vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_qmb en_qmb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_qs en_qs vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_qsb en_qsb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_dac_low dac_low vss {0.15f*cap_scale*pi_wire_scale}
+Cw_polb polb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_swap swap vss {0.15f*cap_scale*pi_wire_scale}
+Cw_swapb swapb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_pick pick vss {0.15f*cap_scale*pi_wire_scale}
+Cw_pickb pickb vss {0.15f*cap_scale*pi_wire_scale}
 Cw_sel0 sel0 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_sel1 sel1 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_sel2 sel2 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_sel3 sel3 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_polb polb vss {0.15f*cap_scale*pi_wire_scale}
-Cw_polarity polarity vss {0.15f*cap_scale*pi_wire_scale}
-Cw_div_a div_a vss {0.15f*cap_scale*pi_wire_scale}
-Cw_div_ab div_ab vss {0.15f*cap_scale*pi_wire_scale}
-Cw_div_b div_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_div_bb div_bb vss {0.15f*cap_scale*pi_wire_scale}
-Cw_div_dan div_dan vss {0.15f*cap_scale*pi_wire_scale}
-Cw_div_da div_da vss {0.15f*cap_scale*pi_wire_scale}
-Cw_idle_b_in idle_b_in vss {0.15f*cap_scale*pi_wire_scale}
-Cw_idle_set idle_set vss {0.15f*cap_scale*pi_wire_scale}
-Cw_idle_s idle_s vss {0.15f*cap_scale*pi_wire_scale}
-Cw_idle_sb idle_sb vss {0.15f*cap_scale*pi_wire_scale}
-Cw_quad1_b quad1_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_ck_in_i ck_in_i vss {0.15f*cap_scale*pi_wire_scale}
-Cw_ck_in_ib ck_in_ib vss {0.15f*cap_scale*pi_wire_scale}
+Cw_selb0 selb0 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_selb1 selb1 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_selb2 selb2 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_selb3 selb3 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_cki_b cki_b vss {0.15f*cap_scale*pi_wire_scale}
+Cw_cki cki vss {0.15f*cap_scale*pi_wire_scale}
+Cw_div_d div_d vss {0.15f*cap_scale*pi_wire_scale}
+Cw_rstb rstb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_m en_m vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_mb en_mb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_s en_s vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_sb en_sb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_idleb idleb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_request request vss {0.15f*cap_scale*pi_wire_scale}
+Cw_run_cmd run_cmd vss {0.15f*cap_scale*pi_wire_scale}
+Cw_ramp_b ramp_b vss {0.15f*cap_scale*pi_wire_scale}
+Cw_ramp_stop ramp_stop vss {0.15f*cap_scale*pi_wire_scale}
+Cw_ck_a ck_a vss {0.15f*cap_scale*pi_wire_scale}
+Cw_ck_b ck_b vss {0.15f*cap_scale*pi_wire_scale}
 Cw_ck_run ck_run vss {0.15f*cap_scale*pi_wire_scale}
-Cw_run_dn run_dn vss {0.15f*cap_scale*pi_wire_scale}
-Cw_run_d run_d vss {0.15f*cap_scale*pi_wire_scale}
-Cw_run run vss {0.15f*cap_scale*pi_wire_scale}
-Cw_run_b run_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_load90 load90 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_load180 load180 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_load270 load270 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d1 q0_d1 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d2 q0_d2 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d3 q0_d3 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d4 q0_d4 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d5 q0_d5 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d6 q0_d6 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d7 q0_d7 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d8 q0_d8 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d9 q0_d9 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q0_d10 q0_d10 vss {0.15f*cap_scale*pi_wire_scale}
-Cw_blank_a blank_a vss {0.15f*cap_scale*pi_wire_scale}
-Cw_blank_b blank_b vss {0.15f*cap_scale*pi_wire_scale}
-Cw_blank_c blank_c vss {0.15f*cap_scale*pi_wire_scale}
-Cw_blank blank vss {0.15f*cap_scale*pi_wire_scale}
+Cw_ck_runb ck_runb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_ck_runt ck_runt vss {0.15f*cap_scale*pi_wire_scale}
+Cw_failb failb vss {0.15f*cap_scale*pi_wire_scale}
+Cw_fault_d fault_d vss {0.15f*cap_scale*pi_wire_scale}
 .ends pi_quadrant

@@ -1,4 +1,4 @@
-.subckt pi_ring inj0 inj1 inj2 inj3 ring_bias band0 band1 run ph0 ph90 ph180 ph270 vdd vss
+.subckt pi_ring inj0 inj1 inj2 inj3 raw0 raw0b rst ring_bias band0 band1 run ph0 ph90 ph180 ph270 vdd vss
 
 .subckt pi_ring_starved in out vbp vbn vdd vss starve=2
 Nsp sp vbp vdd vdd pmos_lvt l=20n nfin={starve} $ 2 fins: 20 uA at tt, 1 fin for the cross pair
@@ -31,39 +31,32 @@ Cw_mid mid vss {0.15f*cap_scale*pi_wire_scale}
 Cw_out out vss {0.15f*cap_scale*pi_wire_scale}
 .ends pi_ring_tap
 
-.subckt pi_ring_latch d clk q qb vdd vss
-* transparent while clk is high, q = not d
-Nckp clkb clk vdd vdd pmos_lvt l=20n nfin=2 $ minimum
-Nckn clkb clk vss vss nmos_lvt l=20n nfin=2 $ minimum
-Nt1p t1p d vdd vdd pmos_lvt l=20n nfin=2 $ minimum
-Nt2p q clkb t1p vdd pmos_lvt l=20n nfin=2 $ minimum
-Nt2n q clk t1n vss nmos_lvt l=20n nfin=2 $ minimum
-Nt1n t1n d vss vss nmos_lvt l=20n nfin=2 $ minimum
-Nqbp qb q vdd vdd pmos_lvt l=20n nfin=2 $ minimum
-Nqbn qb q vss vss nmos_lvt l=20n nfin=2 $ minimum
-Nk1p k1p qb vdd vdd pmos_lvt l=20n nfin=1 $ weak keeper
-Nk2p q clk k1p vdd pmos_lvt l=20n nfin=1 $ weak keeper
-Nk2n q clkb k1n vss nmos_lvt l=20n nfin=1 $ weak keeper
-Nk1n k1n qb vss vss nmos_lvt l=20n nfin=1 $ weak keeper
-Cw_clkb clkb vss {0.15f*cap_scale*pi_wire_scale}
-Cw_t1p t1p vss {0.15f*cap_scale*pi_wire_scale}
-Cw_t1n t1n vss {0.15f*cap_scale*pi_wire_scale}
-Cw_k1p k1p vss {0.15f*cap_scale*pi_wire_scale}
-Cw_k1n k1n vss {0.15f*cap_scale*pi_wire_scale}
-Cw_q q vss {0.15f*cap_scale*pi_wire_scale}
-Cw_qb qb vss {0.15f*cap_scale*pi_wire_scale}
-.ends pi_ring_latch
+.subckt pi_ring_inverter a y vdd vss
+Np y a vdd vdd pmos_lvt l=20n nfin=2 $ minimum
+Nn y a vss vss nmos_lvt l=20n nfin=2 $ minimum
+Cw_y y vss {0.15f*cap_scale*pi_wire_scale}
+.ends pi_ring_inverter
 
-* band bias
-Nleg0 p0 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=6 $ six 10 uA units, half the reference diode each
-Nsw0 vbp vdd p0 vss nmos_lvt l=20n nfin=2 nf=3 $ always on, matches the band switches
-Nleg1 p1 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=1 $ one unit, about 9% of speed a step
-Nsw1 vbp band0 p1 vss nmos_lvt l=20n nfin=2 nf=1 $ switch, 2 fins a unit
-Nleg2 p2 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=2 $ two units
-Nsw2 vbp band1 p2 vss nmos_lvt l=20n nfin=2 nf=2 $ switch, 2 fins a unit
-Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ 8 fins: a 2-fin stage device gets a quarter of the legs
-Npm vbn vbp vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ copies the leg current to the nmos side
-Nnd vbn vbn vss vss nmos_lvt l=20n nfin=2 nf=4 $ 8 fins, as the pmos diode
+.subckt pi_ring_load node vdd vss
+* the node load of a tap, for the 45 degree nodes that drive nothing
+Nhold node vss vss vss nmos_lvt l=20n nfin=2 $ as the tap's stop device
+Nholdb node vdd vdd vdd pmos_lvt l=20n nfin=4 $ as the tap's stop device
+Nb1p mid node vdd vdd pmos_lvt l=20n nfin=2 $ as the tap's first stage
+Nb1n mid node vss vss nmos_lvt l=20n nfin=2 $ as the tap's first stage
+Cw_mid mid vss {0.15f*cap_scale*pi_wire_scale}
+.ends pi_ring_load
+
+
+* band bias in half units of 10 uA of stage current: 7, 7.5, 8.5 and 9 units for bands 0 to 3
+Nleg0 p0 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=14 $ fourteen half units, half the reference diode each
+Nsw0 vbp vdd p0 vss nmos_lvt l=20n nfin=2 nf=7 $ always on, matches the band switches
+Nleg1 p1 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=1 $ one half unit, about 4% of speed
+Nsw1 vbp band0 p1 vss nmos_lvt l=20n nfin=1 nf=1 $ switch, a fin a half unit
+Nleg2 p2 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=3 $ three half units
+Nsw2 vbp band1 p2 vss nmos_lvt l=20n nfin=1 nf=3 $ switch, a fin a half unit
+Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=2 nf=8 $ 16 fins: a 2-fin stage device gets an eighth of the legs
+Npm vbn vbp vdd vdd pmos_lvt l=20n nfin=2 nf=8 $ copies the leg current to the nmos side
+Nnd vbn vbn vss vss nmos_lvt l=20n nfin=2 nf=8 $ 16 fins, as the pmos diode
 Cbp vbp vdd {20f*cap_scale} $ holds the bias against stage kickback
 Cbn vbn vss {20f*cap_scale} $ as cbp
 Cw_p0 p0 vss {0.15f*cap_scale*pi_wire_scale}
@@ -78,16 +71,18 @@ Xs2 a1 b1 a2 b2 vbp vbn vdd vss pi_ring_stage
 Xs3 a2 b2 a3 b3 vbp vbn vdd vss pi_ring_stage
 Xs4 a3 b3 a4 b4 vbp vbn vdd vss pi_ring_stage
 
-* stop latch and its dummies
-Xhold run inj0 hold holdb vdd vss pi_ring_latch
-Xdummy1 vss inj1 dq1 dqb1 vdd vss pi_ring_latch
-Xdummy2 vss inj2 dq2 dqb2 vdd vss pi_ring_latch
-Xdummy3 vss inj3 dq3 dqb3 vdd vss pi_ring_latch
+* stop latch, set and cleared only at a ph0-path pulse, and set by reset, because no pulse
+* comes while reset holds the ramps; 4-fin pass devices, because the pulse is the latch's
+* only write window (a 2-fin pair failed to release the ring at ss)
+Xhold run raw0 raw0b holdb hold vdd vss pi_latch pass=4
+Xhold_drive hold holdb_gate vdd vss pi_ring_inverter
+Nreset holdb rst vss vss nmos_lvt l=20n nfin=2 $ 2 fins: outruns the latch's 1-fin keeper
 
 * injection
 * each pulse shorts its node pair to the crossing level, which advances a late ring and
-* retards an early one. The pulse alone cannot tell ph0 from ph180, so the ring must
-* start from a stop, whose release makes ph0 rise after inj0.
+* retards an early one. The pulse alone cannot tell ph0 from ph180: the release from a stop
+* makes ph0 rise after inj0, and pi_quadrant passes a pulse only inside its node's quarter
+* period, so a ring half a period off sees no pulses and slides back.
 Ninj0 a1 inj0 b1 vss nmos_lvt l=20n nfin=3 $ 3 fins: shorts the pair within the 30 ps pulse
 Ninj2 b1 inj2 a1 vss nmos_lvt l=20n nfin=3 $ 3 fins: shorts the pair within the 30 ps pulse
 Ninj1 a3 inj1 b3 vss nmos_lvt l=20n nfin=3 $ 3 fins: shorts the pair within the 30 ps pulse
@@ -97,14 +92,14 @@ Ndb2 b2 vss a2 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
 Nda4 a4 vss b4 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
 Ndb4 b4 vss a4 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
 
-* quadrature taps
+* quadrature taps, and equal loads on the 45 degree nodes
 Xt_a1 a1 hold vdd ph0 vdd vss pi_ring_tap
-Xt_b1 b1 vss holdb ph180 vdd vss pi_ring_tap
+Xt_b1 b1 vss holdb_gate ph180 vdd vss pi_ring_tap
 Xt_a3 a3 vss vdd ph90 vdd vss pi_ring_tap
 Xt_b3 b3 vss vdd ph270 vdd vss pi_ring_tap
-Xt_a2 a2 vss vdd oa2 vdd vss pi_ring_tap
-Xt_b2 b2 vss vdd ob2 vdd vss pi_ring_tap
-Xt_a4 a4 vss vdd oa4 vdd vss pi_ring_tap
-Xt_b4 b4 vss vdd ob4 vdd vss pi_ring_tap
+Xl_b2 b2 vdd vss pi_ring_load
+Xl_a2 a2 vdd vss pi_ring_load
+Xl_a4 a4 vdd vss pi_ring_load
+Xl_b4 b4 vdd vss pi_ring_load
 
 .ends pi_ring

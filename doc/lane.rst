@@ -22,7 +22,7 @@ The deck is written by ``writepath/lane.py`` from ``$SIGNOFF_HEADER`` (models, t
    * - output registers of the logic
      - eight ``DFFHQNx1_ASAP7_75t_R`` on ``clk_div2``, fed through 1 kohm with the complement of each bit (QN carries the bit), changing half a ``clk_div2`` period before the edge that launches the word
    * - aggressors
-     - two PRBS7 streams of other seeds at 12 Gb/s through 40 ohm, on the victim's bit grid at the near end
+     - two PRBS7 streams of other seeds (0x25 and 0x5A) at 12 Gb/s through 40 ohm, switching at the phase chosen below, and held low in the centring run
    * - terminations and reference
      - 48 ohm to ground at the far end of every line, VREF at 0.273 VDD through 1 kohm with 2 pF
    * - supplies
@@ -30,20 +30,86 @@ The deck is written by ``writepath/lane.py`` from ``$SIGNOFF_HEADER`` (models, t
 
 FFE is set to k = 1 (one slice on the post stream). Slices that share every input are in parallel, so each group is one ``driver_slice`` instance whose ``units`` parameter multiplies its fingers and wire loads and divides its resistors: eleven units on the main stream and one on the post stream for DQ, and twelve for each DQS line. Without mismatch the twelve-unit instance draws the DC pad current of twelve separate slices to within 0.02 % (at tt, codes 75 and 78), and it saves 2800 devices. The DQS interpolator is held at code 0, and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
 
-The deck starts with ``uic``. The supplies are at VDD from time zero and the interpolators' slow bias loops (``ramp_bias``, ``ring_bias``, ``vth_ctl_p``, ``vth_ctl_n``) start near their settled levels (``BIAS_START`` in ``writepath/codes.py``), because the whole lane has no DC operating point and a loop started from zero slews for tens of nanoseconds. The ramps and couplers start at their means and each ring in its stopped state. The transient runs gear integration with KLU and a largest step of 2 ps. Where the step still collapses, the deck is run once more with trapezoidal integration (doc/failures/lane-timestep.rst).
+The deck starts with ``uic``. The supplies are at VDD from time zero and the interpolators' slow bias loops (``ramp_bias``, ``ring_bias``, ``vth_ctl_p``, ``vth_ctl_n``) start at the levels that ``startup.operating_point`` measures at the corner in the bench's own run, because the whole lane has no DC operating point and a loop started from zero slews for tens of nanoseconds. The ramps and couplers start at their means and each ring in its stopped state. Every filter of the bench starts at its level by ``.ic``: VREF at 0.273 VDD, each output register's 1 kohm input at its first bit and each aggressor's near pad at its first level. Under ``uic`` VREF would otherwise still be 3.5 mV low at 8 ns (doc/failures/lane-filter-start.rst). The transient runs gear integration with KLU and a largest step of 2 ps. Where the step still collapses, the deck is run once more with trapezoidal integration (doc/failures/lane-timestep.rst).
 
-Code search
------------
+Codes and timing
+----------------
 
-Until the logic exists, the bench chooses its own codes. These codes are not yet the logic's, and signoff/pending says so.
+Until the logic exists, the bench chooses its own codes. These codes are not yet the logic's, and signoff/pending says so. No value of the bench is looked up by corner name, so the same bench serves a crossed corner and an ``--at`` run (doc/failures/lane-corner-values.rst).
 
 - ZQ: each side's 7-bit code is found by bisection for 40 ohm, with twelve slices in parallel and the pad held at VDD/2 (DC runs, impedance (VDD - V)/I for the pull-up and V/I for the pull-down).
-- Ring band: the band whose free-running speed lies nearest 3 GHz at the corner, from the block runs (``BANDS`` in ``writepath/codes.py``).
-- DQ code: the start value places the sampler strobes half a UI after the DQ transitions, from the DQS code, half a UI and the receiver's delay at the corner. A short run of the DQ interpolator and divider from a stopped ring gives the ``clk_div2`` phase that times the output registers' data. After the PRBS run, the strobes' mean position against the measured eye centre is printed (``lane0_strobe_offset_ui``). Where it is more than 0.15 UI, the code moves by that offset and the PRBS run is made once more.
+- Ring band: the band whose free-running speed lies nearest 3 GHz, measured by ``startup.operating_point`` at the corner.
+- ``clk_div2`` phase: a short run of the DQ interpolator and divider from a stopped ring (8 ns) gives the ``clk_div2`` edge that times the output registers' data. It is run again whenever the DQ code changes.
+- DQ code: the centring run starts at the DQS code plus half a UI. Its strobes' mean position against the measured eye centre moves the code by that offset, so the strobes of the counted run fall mid-eye whatever the receiver delay. The counted run is made at the new code, which is the one reported.
+
+The centring run is the whole lane with the aggressors held low and 84 bits sent. Besides the strobe offset it gives the time from the ``clk_div2`` edge that launches word 0 to the start of bit 0 at the near pad. The UI fraction comes from the near pad's edges, and the whole UIs from aligning the bits sampled mid-UI, from 2 ns after the launch on, with the sent stream.
+
+Aggressor phase
+---------------
+
+The aggressors switch at the phase that closes the eye height most. Before the lane runs, the channel with the lane's pads, 40 ohm sources and 48 ohm terminations is stepped from each source (``writepath.channel.lane_steps``, a linear transient at the corner). The victim's and both aggressors' PRBS7 streams are superposed from these step responses, and the eye height of the sum is found with each aggressor bit n switching 0 to 15/16 UI after the victim's bit n at the near end, in sixteenths of a UI. The phase of the lowest height is used, and the earliest of equal ones. It is about 0.69 UI at tt and ss (doc/failures/lane-aggressor-phase.rst).
+
+In the counted run bit 0 of each aggressor leaves its source at the launch-to-pad time plus the phase, less the 15 ps that a 40 ohm source with 20 ps edges takes to bring its pad to half level (from the same step responses).
 
 Measurement
 -----------
 
-The samplers' outputs are read 100 ps after each rising edge of their clocks, which is inside the window where q is valid at every corner (``benches/dev/rx_sampler.sp``). The bits of both samplers, in time order, are aligned with the sent stream by ``writepath.prbs.compare``, which reports the errors and the bits compared. The eye at the DRAM sampler input is measured by ``writepath.eye.measure`` against the VREF node, from 8 ns on, with both aggressors active. Energy per bit is the mean power of the DQ supply plus one eighth of the DQS supply's, over the compared window, divided by 12 Gb/s. A short run proves no low error rate, and ngspice's devices are silent in transient.
+The counted run sends about 180 bits (15 ns of words from the launch of word 0, plus 1.3 ns of flight). The samplers' outputs are read 100 ps after each rising edge of their clocks, which is inside the window where q is valid at every corner (``benches/dev/rx_sampler.sp``). The bits of both samplers from 8 ns on, in time order, are aligned with the sent stream by ``writepath.prbs.compare``, which reports the errors and the bits compared (at least 127). The eye at the DRAM sampler input is measured by ``writepath.eye.measure`` against the VREF node, from 8 ns on, with both aggressors at the chosen phase. Energy per bit is the mean power of the DQ supply plus one eighth of the DQS supply's, over the compared window, divided by 12 Gb/s. A short run proves no low error rate, and ngspice's devices are silent in transient.
 
-The run is about 29 ns of transient, and its CPU time is printed as ``cpu_seconds_per_bit`` (12.3 s a bit at tt, 10.5 s at ss and 13.8 s at ff, in the runs of 2026-12-20). doc/failures/lane-runtime.rst gives what the time is spent on.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``errors``, ``bits``
+     - bit errors and bits compared in the counted run
+   * - ``eye_height_mv``, ``eye_width_ui``
+     - eye at the sampler input in the counted run
+   * - ``energy_pj_bit``, ``dq_power_mw``, ``dqs_power_mw``
+     - energy per bit and the two supplies' mean power
+   * - ``dq_code``, ``dqs_code``
+     - interpolator codes of the counted run
+   * - ``centring_dq_code``, ``centring_strobe_offset_ui``
+     - code of the centring run and its strobes' offset from the eye centre (positive: late)
+   * - ``strobe_offset_ui``
+     - the same offset in the counted run
+   * - ``launch_to_pad_ps``, ``receiver_delay_ps``
+     - from the centring run, launch of word 0 to bit 0 at the near pad, and DQS crossing at the far pads to ``clk_rise``
+   * - ``aggressor_phase_ui``
+     - aggressor phase after the victim at the near end
+   * - ``model_eye_height_aligned_mv``, ``model_eye_height_worst_mv``
+     - linear model's eye height with aligned aggressors and at the chosen phase, scaled to VDD
+   * - ``cpu_seconds``, ``cpu_seconds_per_bit``
+     - CPU time of the whole bench, and of the counted run per compared bit
+
+The bench runs the ZQ search, the start point, the channel's step responses, two 8 ns clock runs, the centring run (about 11.5 ns) and the counted run (about 19.5 ns). At tt and ss, with other jobs sharing the machine, the whole bench took 72 and 68 CPU minutes, of which the counted run took 36 and 34 (15.8 and 14.7 CPU s per compared bit). doc/failures/lane-runtime.rst gives what the time is spent on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Bits
+     - Eye height (mV)
+     - Eye width (UI)
+     - Energy (pJ/bit)
+     - DQ code
+     - Aggressor phase (UI)
+   * - tt
+     - 0
+     - 137
+     - 138.6
+     - 0.765
+     - 0.477
+     - 49
+     - 0.6875
+   * - ss
+     - 0
+     - 138
+     - 120.0
+     - 0.664
+     - 0.439
+     - 53
+     - 0.6875
+
+These are schematic results of ``signoff sim signoff/writepath.toml lane`` at each corner, DQS code 0 in both.

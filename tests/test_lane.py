@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from writepath import codes, lane
+from writepath import codes, lane, prbs
 from writepath.bench import UI
 
 
@@ -125,3 +125,145 @@ def test_one_slice_instance_of_twelve_units_draws_what_twelve_slices_draw(tmp_pa
     single = pad_current(tmp_path / "single", side, code, [("xslice", "")])
     assert merged == pytest.approx(separate, rel=1e-3)
     assert abs(single) < abs(merged) / 10
+
+
+@pytest.mark.parametrize("heights, worst", [([3.0, 1.0, 2.0], 0.25), ([1.0, 3.0, 2.0], 0.0), ([2.0, 3.0, 1.0], 0.5)])
+def test_worst_phase_takes_the_lowest_height_in_any_order(heights, worst):
+    assert lane.worst_phase([0.0, 0.25, 0.5], heights) == worst
+
+
+def test_worst_phase_takes_the_earliest_on_a_tie_and_fails_when_empty():
+    assert lane.worst_phase([0.0, 0.25, 0.5], [2.0, 1.0, 1.0]) == 0.25
+    with pytest.raises(ValueError):
+        lane.worst_phase([], [])
+    with pytest.raises(ValueError):
+        lane.worst_phase([0.0, 0.5], [1.0])
+
+
+def test_superpose_adds_a_step_at_each_change():
+    time = np.array([0.0, 1e-15, 1e-9])
+    step = np.array([0.0, 1.0, 1.0])
+    wave = lane.superpose(time, step, [1, 1, 0, 1], 2, 6 * lane.MODEL_SAMPLES)
+    samples = wave[2 + np.arange(5) * lane.MODEL_SAMPLES + lane.MODEL_SAMPLES // 2]
+    assert samples == pytest.approx([1.0, 1.0, 0.0, 1.0, 1.0], abs=1e-9)
+    assert wave[1] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("time, step", [([0.0, 1e-9], [0.0, np.nan]), ([1e-9, 0.0], [0.0, 1.0]), ([0.0], [1.0])])
+def test_superpose_fails_on_a_garbled_step(time, step):
+    with pytest.raises(ValueError):
+        lane.superpose(time, step, [1, 0], 0, 256)
+
+
+def known_steps(bump_delay_ui, bump=0.05, second=1.0):
+    """Victim ramp over exactly one UI from 0.3 UI, so its eye peaks at one phase, and a narrow FEXT bump."""
+    time = np.arange(0, 1.5e-9, 0.25e-12)
+    victim = np.clip((time / UI - 0.3), 0.0, 1.0)
+    fext = bump * np.clip(1 - np.abs(time / UI - bump_delay_ui) / 0.2, 0.0, None)
+    return {"time": time, "victim": victim, "a1": fext, "a2": second * fext}
+
+
+def test_aggressor_phase_lands_its_crosstalk_on_the_victim_eye_peak():
+    bits = lane.sent_bits()
+    aggressors = [prbs.prbs7(len(bits), seed=seed) for seed in lane.AGGRESSOR_SEEDS]
+    heights = lane.aggressor_phases(known_steps(0.675, second=0.0), bits, aggressors)
+    worst = lane.worst_phase(list(heights), list(heights.values()))
+    assert worst == pytest.approx(0.625)
+    # the eye peaks at one phase, so the fold's phase grid costs up to 16 mV of either height
+    assert heights[worst] == pytest.approx(900, abs=20)
+    assert heights[0.125] == pytest.approx(1000, abs=20)
+    assert heights[0.125] - heights[worst] == pytest.approx(100, abs=20)
+    both = lane.aggressor_phases(known_steps(0.675), bits, aggressors)
+    assert lane.worst_phase(list(both), list(both.values())) == pytest.approx(0.625)
+
+
+def test_aggressor_phase_follows_the_crosstalk_delay():
+    bits = lane.sent_bits()
+    aggressors = [prbs.prbs7(len(bits), seed=seed) for seed in lane.AGGRESSOR_SEEDS]
+    heights = lane.aggressor_phases(known_steps(0.55), bits, aggressors)
+    assert lane.worst_phase(list(heights), list(heights.values())) == pytest.approx(0.75)
+
+
+def test_pad_lag_is_the_half_level_crossing():
+    time = np.linspace(-20e-12, 200e-12, 2201)
+    near = 0.5 * np.clip(time / 30e-12, 0.0, 1.0)
+    assert lane.pad_lag({"time": time, "near": near}) == pytest.approx(15e-12, abs=0.2e-12)
+
+
+def near_pad(delay_ui, launch=3.1e-9, stop=12e-9, bits=None):
+    """Near-pad NRZ of the sent stream with bit 0 delay_ui after launch, noise before it."""
+    sent = lane.sent_bits()
+    bits = sent if bits is None else bits
+    time = np.arange(0, stop, 0.5e-12)
+    start = launch + delay_ui * UI
+    index = np.floor((time - start) / UI).astype(int)
+    noise = np.random.default_rng(7).integers(0, 2, 200)
+    level = np.where(index >= 0, bits[np.clip(index, 0, len(bits) - 1)], noise[np.abs(index) % 200])
+    edge = int(10e-12 / 0.5e-12)
+    near = 0.35 * np.convolve(level, np.ones(edge) / edge)[:time.size]
+    return time, near, sent, launch
+
+
+@pytest.mark.parametrize("delay_ui", [8.37, 10.98, 0.2])
+def test_launch_to_pad_finds_bit_zero_at_the_near_pad(delay_ui):
+    time, near, sent, launch = near_pad(delay_ui)
+    edge_middle = 5e-12
+    assert lane.launch_to_pad(time, near, sent, launch) == pytest.approx(delay_ui * UI + edge_middle, abs=1e-12)
+
+
+def test_launch_to_pad_fails_on_another_pattern_or_a_missing_wave():
+    time, near, sent, launch = near_pad(8.37, bits=np.random.default_rng(3).integers(0, 2, 500))
+    with pytest.raises(ValueError):
+        lane.launch_to_pad(time, near, sent, launch)
+    with pytest.raises(ValueError):
+        lane.launch_to_pad(time, np.zeros_like(time), sent, launch)
+    with pytest.raises(ValueError):
+        lane.launch_to_pad([], [], sent, launch)
+
+
+def test_receiver_delay_from_the_dqs_crossing_to_clk_rise():
+    time = np.arange(0, 4e-9, 0.5e-12)
+    dqs = np.where(np.floor(time / UI) % 2 == 0, 0.3, 0.1)
+    late = np.where(np.floor((time - 25e-12) / UI) % 2 == 0, 0.7, 0.0)
+    late[time < 25e-12] = 0.0
+    waves = {"time": time, "dqs_t_far": dqs, "dqs_c_far": 0.4 - dqs, "clk_rise": late}
+    assert lane.receiver_delay(waves, 0.7, 1e-9) == pytest.approx(25e-12, abs=1e-12)
+    waves["dqs_t_far"], waves["dqs_c_far"] = np.full_like(time, 0.3), np.full_like(time, 0.1)
+    with pytest.raises(ValueError):
+        lane.receiver_delay(waves, 0.7, 1e-9)
+
+
+def test_lane_deck_starts_every_bench_filter_at_its_level(tmp_path):
+    from writepath.bench import Environment
+    from writepath.startup import StartPoint
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    bits = lane.sent_bits()
+    text = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, 3.9e-9, 6e-9, StartPoint(1, {}))
+    assert f".ic v(vref)={0.273 * 0.7:.4f}" in text
+    for register in range(8):
+        assert f".ic v(word{register})={0.7 * (1 - bits[codes.WIRE_SLOT[register]]):.4f}" in text
+    for index, seed in enumerate(lane.AGGRESSOR_SEEDS, start=1):
+        assert f".ic v(a{index}_near)={0.7 * prbs.prbs7(1, seed=seed)[0]:.4f}" in text
+    quiet = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, None, 6e-9, StartPoint(1, {}))
+    assert "vaggr1 aggr_src1 0 0\n" in quiet and ".ic v(a2_near)=0.0000" in quiet
+
+
+def test_circular_mean_wraps_at_the_ui_boundary():
+    for positions in ([0.98, 0.02, 0.99, 0.01], [1.9, 2.1]):
+        mean = lane.circular_mean(positions)
+        assert min(mean, 1 - mean) == pytest.approx(0.0, abs=1e-9)
+    assert lane.circular_mean([0.3, 0.4]) == pytest.approx(0.35)
+    assert lane.circular_mean([0.95, 1.05, 1.15]) == pytest.approx(0.05)
+
+
+def test_words_start_is_the_first_divided_edge_after_the_words_time():
+    for first_edge in (5.1e-9, 6.4e-9, lane.WORDS_START + 3 * lane.DIVIDED_PERIOD):
+        launch = lane.words_start(first_edge)
+        assert lane.WORDS_START <= launch < lane.WORDS_START + lane.DIVIDED_PERIOD + 1e-18
+        assert ((first_edge - launch) / lane.DIVIDED_PERIOD) == pytest.approx(round((first_edge - launch)
+                                                                                     / lane.DIVIDED_PERIOD))
+
+
+def test_initial_dq_code_is_half_a_ui_after_dqs():
+    assert codes.initial_dq_code(0) * codes.STEP == pytest.approx(UI / 2, abs=codes.STEP / 2)
+    assert codes.initial_dq_code(250) == (250 + codes.initial_dq_code(0)) % 256

@@ -110,6 +110,60 @@ def pulse_deck():
     return "\n".join(rows) + "\n"
 
 
+STEP_DELAY = 20e-12
+STEP_EDGE = 20e-12
+STEP_STOP = 3e-9
+NEAR_OHMS = 40.0
+FAR_OHMS = 48.0
+LINES = ("a1", "v", "a2")
+
+
+def lane_step_deck(includes, edge=STEP_EDGE):
+    """One channel copy a driven line, each line loaded as in the lane: 40 ohm source and a pad at the
+    near end, a pad and 48 ohm at the far end. The driven source steps from 0 to 1 V."""
+    rows = ["channel steps in the lane's loads", includes.rstrip()]
+    for driven in LINES:
+        copy = f"s{driven}"
+        for line in LINES:
+            near, far = f"{copy}_{line}_near", f"{copy}_{line}_far"
+            if line == driven:
+                rows.append(f"V{copy} {copy}_src 0 pwl(0 0 {STEP_DELAY:g} 0 {STEP_DELAY + edge:g} 1)")
+                rows.append(f"R{copy}_{line} {copy}_src {near} {NEAR_OHMS}")
+            else:
+                rows.append(f"R{copy}_{line} {near} 0 {NEAR_OHMS}")
+            rows += [f"X{copy}_{line}_near_pad {near} 0 pad", f"X{copy}_{line}_far_pad {far} 0 pad",
+                     f"R{copy}_{line}_term {far} 0 {FAR_OHMS}"]
+        ends = " ".join(f"{copy}_{line}_{end}" for end in ("near", "far") for line in LINES)
+        rows.append(f"X{copy} {ends} 0 channel")
+    rows += [
+        ".control",
+        "set wr_singlescale",
+        f"tran {TRAN_STEP:g} {STEP_STOP:g} 0 {TRAN_STEP:g}",
+        "linearize v(sv_v_far) v(sa1_v_far) v(sa2_v_far) v(sv_v_near)",
+        "wrdata steps.txt v(sv_v_far) v(sa1_v_far) v(sa2_v_far) v(sv_v_near)",
+        "echo DONE",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(rows) + "\n"
+
+
+def lane_steps(folder, includes, edge=STEP_EDGE):
+    """Responses at the victim's pads to a 1 V step of each source in the lane's loads, time from the step.
+
+    Keys: victim (far end, victim driven), a1 and a2 (far end, that aggressor driven), near (near end,
+    victim driven).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "steps.sp"
+    deck.write_text(lane_step_deck(includes, edge))
+    spice.run(deck)
+    data = spice.read_wrdata(folder / "steps.txt", ["victim", "a1", "a2", "near"])
+    data["time"] = data["time"] - STEP_DELAY
+    return data
+
+
 def _prepare(folder, corner):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -1,6 +1,6 @@
 import numpy as np
 
-from . import codes
+from . import codes, startup
 from .bench import CLOCK_PERIOD
 
 MAX_STEP = 2e-12
@@ -62,11 +62,15 @@ class Netlist:
                 node = after
             self.add(f"rclk_{name} clk_src_{name} clk_{name} 50", f".ic v(clk_{name})={start:.4f}")
 
-    def controls(self):
+    def controls(self, running=False):
+        """Bench supply, clocks, rst released at 1 ns and idle at 2 ns, or never asserted where running."""
         self.supply("bench")
         self.clocks()
         self.released("rst", RESET_RELEASE)
-        self.released("idle", IDLE_RELEASE)
+        if running:
+            self.static("idle", 0)
+        else:
+            self.released("idle", IDLE_RELEASE)
         self.static("tie_hi", 1)
         self.static("tie_lo", 0)
 
@@ -85,14 +89,35 @@ class Netlist:
         self.interpolator_start(f"x{prefix}_pi", tap, start)
         return phases
 
-    def interpolator_start(self, instance, tap, start):
+    def interpolator_start(self, instance, tap, start, level=None):
         """Loops at their start levels, couplers at the tap's level, ring stopped."""
-        level = codes.dac_level(tap, self.vdd)
+        level = codes.dac_level(tap, self.vdd) if level is None else level
         values = dict(start.nodes)
-        values.update({"dac": level, "xcore.xring.a1": 0.0, "xcore.xring.b1": self.vdd,
-                       "xcore.xring.hold": self.vdd, "xcore.xring.holdb": 0.0})
-        values.update({f"xcore.x{k}": level for k in range(4)})
-        self.add(".ic " + " ".join(f"v({instance}.{node})={value:.4f}" for node, value in values.items()))
+        values.update(startup.ring_stop(self.vdd))
+        values["dac"] = level
+        values.update(startup.coupler_nodes(level, start))
+        self.add(".ic " + " ".join(f"v({instance}.{node})={value:.5f}" for node, value in values.items()))
+
+    def controls_free(self):
+        """Bench supply and clocks with idle low and no reset, for the replica decks."""
+        self.supply("bench")
+        self.clocks()
+        self.static("idle", 0)
+        self.static("tie_hi", 1)
+        self.static("tie_lo", 0)
+
+    def stepped(self, net, changes):
+        """A control level that takes each (time, level) of changes with a source edge, through a kit inverter."""
+        points, level = [], None
+        for time_at, bit in changes:
+            value = 0.0 if bit else self.vdd
+            if level is None:
+                points.append(f"0 {value:.4f}")
+            else:
+                points += [f"{time_at:.5e} {level:.4f}", f"{time_at + SOURCE_EDGE:.5e} {value:.4f}"]
+            level = value
+        self.add(f"vstep_{net} step_{net} 0 pwl({' '.join(points)})",
+                 f"xstep_{net} 0 vdd_bench step_{net} {net} {INVERTER}")
 
     def transient(self, stop, probes, data_file):
         vectors = " ".join(probes.values())
@@ -100,6 +125,13 @@ class Netlist:
                  ".control", "set wr_singlescale", f"save {vectors}",
                  f"tran 1p {stop:.5e} 0 {MAX_STEP:.1e} uic",
                  f"wrdata {data_file} {vectors}", "echo DONE", ".endc", ".end")
+
+    def raw_transient(self, stop, window, raw_file):
+        """Every node over the last stretch of the run, as an ascii raw file."""
+        self.add(f".options {SOLVER_OPTIONS[0]}",
+                 ".control", "set filetype=ascii",
+                 f"tran 1p {stop:.5e} {window:.5e} {MAX_STEP:.1e} uic",
+                 f"write {raw_file}", "echo DONE", ".endc", ".end")
 
     def text(self):
         return "\n".join(self.lines) + "\n"

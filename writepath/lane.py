@@ -1,10 +1,12 @@
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.signal import fftconvolve
 
-from . import codes, eye, prbs, spice, startup
-from .bench import CLOCK_PERIOD, UI, Deck, figure
+from . import channel, codes, eye, prbs, spice, startup
+from .bench import CLOCK_PERIOD, UI, Deck, child_cpu_seconds, figure
 from .deck import REGISTER, SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 
 SLICES = 12
@@ -14,16 +16,27 @@ DIVIDED_PERIOD = 2 * CLOCK_PERIOD
 WORDS_START = 3e-9
 COMPARE_START = 8e-9
 CLOCK_RUN_STOP = 8e-9
-SENT_BITS = 300
+SENT_BITS = 180
+CENTRING_BITS = 84
+CENTRING_EYE_BITS = 32
 FLIGHT_TIME = 1.3e-9
-CENTRE_TOLERANCE_UI = 0.15
 AGGRESSOR_SEEDS = (0x25, 0x5A)
+
+# near-pad alignment, bits sampled from LATENCY_LIMIT after the launching edge
+LATENCY_LIMIT = 2e-9
+ALIGNED_BITS = 48
+NEAR_ERROR_FRACTION = 0.02
+
+# aggressor phase model
+MODEL_SAMPLES = 64
+PHASE_STEPS = 16
+MODEL_SETTLE = 1e-9
 
 
 PROBES = {
     "dq_far": "v(dq_far)", "vref": "v(vref)", "clk_rise": "v(clk_rise)", "clk_fall": "v(clk_fall)",
     "q_rise": "v(q_rise)", "q_fall": "v(q_fall)", "clk_div2": "v(clk_div2)", "dq_near": "v(dq_near)",
-    "i_dq": "i(vdq)", "i_dqs": "i(vdqs)",
+    "i_dq": "i(vdq)", "i_dqs": "i(vdqs)", "dqs_t_far": "v(dqs_t_far)", "dqs_c_far": "v(dqs_c_far)",
 }
 CLOCK_PROBES = {"clk_div2": "v(clk_div2)", "dq_ph0": "v(dq_ph0)"}
 
@@ -66,7 +79,8 @@ def clock_deck(env, dq_code, start):
     return deck.text()
 
 
-def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, start):
+def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, start, data_file="lane.dat"):
+    """The whole lane; with aggressor_start None both aggressors are held low."""
     deck = Netlist(env, f"* whole write lane, {env.corner}")
     deck.controls()
     for name in ("dq", "dqs", "rx"):
@@ -81,6 +95,7 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, st
     for register, changes in register_schedule(first_edge, wire_bits).items():
         deck.add(f"vword{register} word_src{register} 0 pwl({pwl_levels(changes, env.vdd, invert=True)})",
                  f"rword{register} word_src{register} word{register} 1k",
+                 f".ic v(word{register})={env.vdd * (1 - changes[0][1]):.4f}",
                  f"xregister{register} 0 vdd_dq clk_div2 word{register} launch{register} {REGISTER}")
     launches = " ".join(f"launch{register}" for register in range(8))
     deck.add(f"xdq_ser2 {launches} clk_div2 stream0 stream1 stream2 stream3 vdd_dq 0 ser2to1",
@@ -95,13 +110,18 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, st
     slices(deck, "dqs_t", "dqs_t_data", "tie_lo", 0, "dqs_t_near", "vdd_dqs")
     slices(deck, "dqs_c", "dqs_c_data", "tie_lo", 0, "dqs_c_near", "vdd_dqs")
 
-    # aggressors, bench PRBS through 40 ohm on the victim's bit grid
+    # aggressors, bench PRBS through 40 ohm, aggressor_start sets bit 0's source edge
     count = int(stop / UI) + 2
     for index, seed in enumerate(AGGRESSOR_SEEDS, start=1):
-        bits = prbs.prbs7(count, seed=seed)
-        changes = [(aggressor_start + n * UI, int(bit)) for n, bit in enumerate(bits)]
-        deck.add(f"vaggr{index} aggr_src{index} 0 pwl({pwl_levels(changes, env.vdd)})",
+        if aggressor_start is None:
+            source, level = "0", 0.0
+        else:
+            bits = prbs.prbs7(count, seed=seed)
+            changes = [(aggressor_start + n * UI, int(bit)) for n, bit in enumerate(bits)]
+            source, level = f"pwl({pwl_levels(changes, env.vdd)})", env.vdd * int(bits[0])
+        deck.add(f"vaggr{index} aggr_src{index} 0 {source}",
                  f"raggr{index} aggr_src{index} a{index}_near 40",
+                 f".ic v(a{index}_near)={level:.4f}",
                  f"xaggr{index}_pad_near a{index}_near 0 pad")
 
     # channel, pads and 48 ohm terminations
@@ -113,10 +133,11 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, st
 
     # dram side
     deck.add("vvref vref_src 0 {0.273*vdd}", "rvref vref_src vref 1k", "cvref vref 0 2p",
+             f".ic v(vref)={0.273 * env.vdd:.4f}",
              "xdqs_rx dqs_t_far dqs_c_far clk_rise clk_fall vdd_rx 0 dqs_receiver",
              "xsampler_rise dq_far vref clk_rise q_rise qb_rise vdd_rx 0 sampler",
              "xsampler_fall dq_far vref clk_fall q_fall qb_fall vdd_rx 0 sampler")
-    deck.transient(stop, PROBES, "lane.dat")
+    deck.transient(stop, PROBES, data_file)
     return deck.text()
 
 
@@ -218,69 +239,214 @@ def sampler_strobes(waves, vdd, start):
     return times[order], bits[order]
 
 
-def divided_edge(env, dq_code, start):
+def divided_edge(env, dq_code, start, name):
     """First clk_div2 rising edge after the clock run has settled."""
-    deck = Deck(env, "clock", clock_deck(env, dq_code, start))
+    deck = Deck(env, name, clock_deck(env, dq_code, start))
     deck.run(fallback=SOLVER_OPTIONS)
     waves = spice.read_wrdata(env.folder / "clock.dat", list(CLOCK_PROBES))
     edges = crossings(waves["time"], waves["clk_div2"], env.vdd / 2)
     edges = edges[edges > CLOCK_RUN_STOP - 2e-9]
     if len(edges) < 2:
-        raise spice.SimulationError("clock run: clk_div2 does not toggle after start-up")
+        raise spice.SimulationError(f"{name} run: clk_div2 does not toggle after start-up")
     period = float(np.median(np.diff(edges)))
     if abs(period - DIVIDED_PERIOD) > 0.02 * DIVIDED_PERIOD:
-        raise spice.SimulationError(f"clock run: clk_div2 period {period * 1e12:.1f} ps, ring not locked")
-    figure("clock_run_cpu_seconds", deck.cpu_seconds)
+        raise spice.SimulationError(f"{name} run: clk_div2 period {period * 1e12:.1f} ps, ring not locked")
+    figure(f"{name}_cpu_seconds", deck.cpu_seconds)
     return float(edges[0])
+
+
+def words_start(first_edge):
+    """The clk_div2 edge that launches word 0, the first one after WORDS_START."""
+    return first_edge - np.floor((first_edge - WORDS_START) / DIVIDED_PERIOD) * DIVIDED_PERIOD
+
+
+def circular_mean(position):
+    """Mean of positions in UI modulo one UI, in [0, 1)."""
+    return float(np.angle(np.mean(np.exp(2j * np.pi * np.asarray(position)))) / (2 * np.pi)) % 1.0
 
 
 def strobe_offset(waves, opening, vdd):
     """Mean position of the strobes against the eye centre, in UI (positive: strobes late)."""
     times, _ = sampler_strobes(waves, vdd, COMPARE_START)
-    position = (times - opening.delay_s) / UI
-    offset = position - opening.centre_ui
-    return float(np.angle(np.mean(np.exp(2j * np.pi * offset))) / (2 * np.pi))
+    offset = (times - opening.delay_s) / UI - opening.centre_ui
+    return (circular_mean(offset) + 0.5) % 1.0 - 0.5
+
+
+def launch_to_pad(time, near, wire_bits, launch, min_compared=ALIGNED_BITS):
+    """Time from the edge that launches word 0 to the start of bit 0 at the near pad.
+
+    The UI fraction comes from the pad's edges and the whole UIs from aligning the bits sampled
+    mid-UI with the sent stream, from LATENCY_LIMIT on, where every sample carries sent data.
+    """
+    time, near = np.asarray(time, dtype=float), np.asarray(near, dtype=float)
+    if time.size != near.size or time.size < 2 or not np.all(np.isfinite(near)):
+        raise ValueError("near-pad waveform missing or malformed")
+    window = time > launch + LATENCY_LIMIT
+    if not window.any():
+        raise ValueError("near-pad waveform ends before the latency limit")
+    low, high = np.percentile(near[window], [5, 95])
+    middle = (low + high) / 2
+    edges = np.concatenate([crossings(time[window], near[window], middle, rising)
+                            for rising in (True, False)])
+    if edges.size < 16:
+        raise ValueError(f"{edges.size} edges at the near pad, the driver does not switch")
+    fraction = circular_mean((edges - launch) / UI)
+
+    first = int(np.ceil(LATENCY_LIMIT / UI))
+    last = int(np.floor((time[-1] - launch) / UI - fraction - 1))
+    slots = np.arange(first, last + 1)
+    sampled = np.interp(launch + (slots + fraction + 0.5) * UI, time, near) > middle
+    try:
+        found = prbs.compare(wire_bits, sampled.astype(int), max_delay=0, min_delay=-first,
+                             min_compared=min_compared)
+    except prbs.BitStreamError as error:
+        raise ValueError(f"near pad: {error}") from None
+    if found.errors > NEAR_ERROR_FRACTION * found.bits:
+        raise ValueError(f"near pad: {found.errors} of {found.bits} bits differ from the sent stream "
+                         f"at the best alignment")
+    return (first + found.delay + fraction) * UI
+
+
+def receiver_delay(waves, vdd, start):
+    """Median time from the last DQS differential crossing at the far pads to each rising edge of clk_rise."""
+    time = waves["time"]
+    difference = waves["dqs_t_far"] - waves["dqs_c_far"]
+    strobes = np.sort(np.concatenate([crossings(time, difference, 0.0, rising) for rising in (True, False)]))
+    clocks = crossings(time, waves["clk_rise"], vdd / 2)
+    clocks = clocks[clocks > start]
+    if strobes.size == 0 or not np.any(clocks > strobes[0]):
+        raise ValueError("no clk_rise edge after a DQS crossing")
+    clocks = clocks[clocks > strobes[0]]
+    before = strobes[np.searchsorted(strobes, clocks) - 1]
+    return float(np.median(clocks - before))
+
+
+def superpose(step_time, step, bits, offset, length):
+    """Response on the model grid (MODEL_SAMPLES a UI) to a 0/1 source taking bits each UI from sample offset."""
+    step_time, step = np.asarray(step_time, dtype=float), np.asarray(step, dtype=float)
+    if step_time.size != step.size or step.size < 2 or not np.all(np.isfinite(step)):
+        raise ValueError("step response missing or malformed")
+    if np.any(np.diff(step_time) <= 0):
+        raise ValueError("step response time does not increase")
+    grid = np.arange(length) * UI / MODEL_SAMPLES
+    response = np.interp(grid, step_time, step, left=0.0, right=step[-1])
+    levels = np.asarray(bits, dtype=float)
+    index = offset + np.arange(levels.size) * MODEL_SAMPLES
+    keep = index < length
+    changes = np.zeros(length)
+    changes[index[keep]] = np.diff(np.concatenate([[0.0], levels]))[keep]
+    return fftconvolve(changes, response)[:length]
+
+
+def worst_phase(phases, heights):
+    """The phase of the lowest height, the earliest on a tie."""
+    if len(phases) != len(heights) or not len(phases):
+        raise ValueError("phases and heights differ in length or are empty")
+    return phases[int(np.argmin(heights))]
+
+
+def aggressor_phases(steps, victim_bits, aggressor_bits, phase_steps=PHASE_STEPS):
+    """Model eye height (mV, 1 V sources) at each aggressor phase from 0 to 1 UI after the victim.
+
+    The victim and both aggressors are superposed from the channel's step responses in the lane's loads,
+    each aggressor's bit n switching phase UI after the victim's bit n at the near end.
+    """
+    length = (len(victim_bits) + 1) * MODEL_SAMPLES
+    time = np.arange(length) * UI / MODEL_SAMPLES
+    victim = superpose(steps["time"], steps["victim"], victim_bits, 0, length)
+    reference = steps["victim"][-1] / 2
+    heights = {}
+    for step in range(phase_steps):
+        shift = step * MODEL_SAMPLES // phase_steps
+        total = victim + sum(superpose(steps["time"], steps[name], bits, shift, length)
+                             for name, bits in zip(("a1", "a2"), aggressor_bits))
+        heights[shift / MODEL_SAMPLES] = eye.measure(time, total, victim_bits, UI, reference,
+                                                     MODEL_SETTLE).height_mv
+    return heights
+
+
+def pad_lag(steps):
+    """Delay from a source's step to its near pad crossing half the pad's settled level."""
+    edges = crossings(steps["time"], steps["near"], steps["near"][-1] / 2)
+    if edges.size == 0:
+        raise ValueError("the near-pad step does not cross half its level")
+    return float(edges[0])
+
+
+def model_aggressor_phase(env, victim_bits):
+    """Aggressor phase that closes the model eye most, and the near-pad lag of a 40 ohm source."""
+    steps = channel.lane_steps(env.folder / "channel", env.includes(), SOURCE_EDGE)
+    aggressor_bits = [prbs.prbs7(len(victim_bits), seed=seed) for seed in AGGRESSOR_SEEDS]
+    heights = aggressor_phases(steps, victim_bits, aggressor_bits)
+    phase = worst_phase(list(heights), list(heights.values()))
+    figure("model_eye_height_aligned_mv", heights[0.0] * env.vdd)
+    figure("model_eye_height_worst_mv", heights[phase] * env.vdd)
+    return phase, pad_lag(steps)
+
+
+def lane_run(env, name, code, zq, wire_bits, launch, aggressor_start, stop, start):
+    deck = Deck(env, name, lane_deck(env, code, zq, wire_bits, launch, aggressor_start, stop, start,
+                                     f"{name}.dat"))
+    deck.run(fallback=SOLVER_OPTIONS)
+    figure(f"{name}_cpu_seconds", deck.cpu_seconds)
+    return deck, spice.read_wrdata(env.folder / f"{name}.dat", list(PROBES))
 
 
 def run(env):
     zq = ZqSearch(env).run()
     start = startup.operating_point(env)
-    code = codes.initial_dq_code(DQS_CODE, env.corner)
-    first_edge = divided_edge(env, code, start)
     wire_bits = sent_bits()
+    phase, lag = model_aggressor_phase(env, wire_bits)
 
-    # a second run, re-centred on the measured eye, only where the first one has errors
-    for attempt in range(2):
-        words_start = first_edge - np.floor((first_edge - WORDS_START) / DIVIDED_PERIOD) * DIVIDED_PERIOD
-        stop = words_start + SENT_BITS * UI + FLIGHT_TIME
-        aggressor_start = words_start + codes.LAUNCH_TO_PAD[env.corner]
-        deck = Deck(env, f"lane{attempt}", lane_deck(env, code, zq, wire_bits, words_start,
-                                                     aggressor_start, stop, start))
-        deck.run(fallback=SOLVER_OPTIONS)
-        waves = spice.read_wrdata(env.folder / "lane.dat", list(PROBES))
-        result = compare_bits(waves, wire_bits, env.vdd)
-        opening = measure_eye(waves, wire_bits)
-        if opening is None:
-            break
-        offset = strobe_offset(waves, opening, env.vdd)
-        figure(f"lane{attempt}_strobe_offset_ui", offset)
-        if result.errors == 0 or abs(offset) <= CENTRE_TOLERANCE_UI:
-            break
-        move = int(round(offset * UI / codes.STEP))
+    # centring run, aggressors held low
+    code = codes.initial_dq_code(DQS_CODE)
+    first_edge = divided_edge(env, code, start, "clock0")
+    launch = words_start(first_edge)
+    stop = launch + CENTRING_BITS * UI + FLIGHT_TIME
+    _, waves = lane_run(env, "centring", code, zq, wire_bits, launch, None, stop, start)
+    pad_delay = launch_to_pad(waves["time"], waves["dq_near"], wire_bits, launch)
+    try:
+        opening = eye.measure(waves["time"], waves["dq_far"], wire_bits, UI, waves["vref"], COMPARE_START,
+                              min_bits=CENTRING_EYE_BITS)
+    except eye.EyeError as error:
+        raise spice.SimulationError(f"centring run: {error}") from None
+    offset = strobe_offset(waves, opening, env.vdd)
+    figure("centring_dq_code", code)
+    figure("centring_strobe_offset_ui", offset)
+    figure("launch_to_pad_ps", pad_delay * 1e12)
+    figure("receiver_delay_ps", receiver_delay(waves, env.vdd, COMPARE_START) * 1e12)
+
+    # counted run, re-centred, aggressors at the model's worst phase
+    move = int(round(offset * UI / codes.STEP))
+    if move:
         code = (code + move) % 256
-        first_edge += move * codes.STEP
+        first_edge = divided_edge(env, code, start, "clock1")
+    launch = words_start(first_edge)
+    stop = launch + SENT_BITS * UI + FLIGHT_TIME
+    aggressor_start = launch + pad_delay - lag + phase * UI
+    deck, waves = lane_run(env, "lane", code, zq, wire_bits, launch, aggressor_start, stop, start)
+    result = compare_bits(waves, wire_bits, env.vdd)
+    opening = measure_eye(waves, wire_bits)
 
     figure("dq_code", code)
     figure("dqs_code", DQS_CODE)
+    figure("aggressor_phase_ui", phase)
     figure("errors", result.errors)
     figure("bits", result.bits)
     if opening is not None:
+        figure("strobe_offset_ui", strobe_offset(waves, opening, env.vdd))
         figure("eye_height_mv", opening.height_mv)
         figure("eye_width_ui", opening.width_ui)
-        plot_eye(env.corner, opening, env.folder / "eye.png")
+        plot_eye(env.corner, phase, opening, env.folder / "eye.png")
     report_energy(env, waves)
     figure("cpu_seconds_per_bit", deck.cpu_seconds / result.bits)
+    figure("cpu_seconds", own_cpu_seconds())
     return waves, opening
+
+
+def own_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
 
 
 def compare_bits(waves, wire_bits, vdd):
@@ -308,8 +474,9 @@ def report_energy(env, waves):
     figure("dqs_power_mw", dqs_power * 1e3)
 
 
-def plot_eye(corner, opening, path, generator="python3 -m writepath lane"):
-    eye.plot(opening, path, title=f"Lane at {corner}, DRAM sampler input, aggressors active, schematic\n"
+def plot_eye(corner, phase, opening, path, generator="python3 -m writepath lane"):
+    aggressors = "aggressors active" if phase is None else f"aggressors {phase:.3f} UI late"
+    eye.plot(opening, path, title=f"Lane at {corner}, DRAM sampler input, {aggressors}, schematic\n"
                                   f"generated by {generator}")
 
 
@@ -324,7 +491,7 @@ def plot_recorded(folder, corner, path):
     opening = measure_eye(waves, sent_bits())
     if opening is None:
         raise SystemExit(f"{folder}: the eye is closed, nothing to plot")
-    plot_eye(corner, opening, path, generator="python3 -m writepath.lane from a lane run folder")
+    plot_eye(corner, None, opening, path, generator="python3 -m writepath.lane from a lane run folder")
 
 
 if __name__ == "__main__":

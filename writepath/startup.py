@@ -1,6 +1,24 @@
+import sys
 from dataclasses import dataclass, field
 
-from . import codes
+import numpy as np
+
+from . import spice
+from .bench import CLOCK_PERIOD, Deck
+
+# front-end instances whose settled nodes are loaded into every interpolator deck
+FRONT_INSTANCES = ("xbias", "xthreshold", "xramp_i", "xramp_q")
+FRONT_NETS = ("ramp_bias", "ring_bias", "vth_ctl_p", "vth_ctl_n", "ramp0", "ramp1", "ramp2", "ramp3")
+COUPLER_NETS = ("x0", "x1", "x2", "x3")
+CORE = "xcore"
+BANDS = 4
+TARGET_FREQUENCY = 3e9
+
+# the loops slew a few mV a ns from the start guess, so the replica runs this long before its levels are read
+FRONT_CYCLES = 90
+FRONT_WINDOW_CYCLES = 6
+SETTLED_VOLTS = 0.5e-3
+BAND_CYCLES = 10
 
 
 @dataclass
@@ -9,13 +27,196 @@ class StartPoint:
 
     band: int
     nodes: dict = field(default_factory=dict)
+    band_frequencies: tuple = ()
+    couplers: dict = field(default_factory=dict)
+
+
+def ring_stop(vdd):
+    """The ring stopped with ph0 low and ph180 high, as a release from rst and idle expects."""
+    return {f"{CORE}.xring.a1": 0.0, f"{CORE}.xring.b1": vdd, f"{CORE}.xring.hold": vdd,
+            f"{CORE}.xring.holdb": 0.0, f"{CORE}.xring.holdb_gate": 0.0}
+
+
+def coupler_nodes(level, start=None):
+    """Comparator inputs of one interpolator at a DAC level, with the ramps' share at the clocks' phase of time zero."""
+    offsets = start.couplers if start is not None else {}
+    return {f"{CORE}.{net}": level + offsets.get(net, 0.0) for net in COUPLER_NETS}
+
+
+def coupler_probes(instance):
+    return {net: f"v({instance}.{CORE}.{net})" for net in COUPLER_NETS}
+
+
+def core_coupler_probes(instance):
+    """The same nodes where a deck instantiates interpolator_core directly."""
+    return {net: f"v({instance}.{net})" for net in COUPLER_NETS}
+
+
+def start_guess(vdd):
+    """Where the replica starts: rough fractions of the supply, refined by the replica's own run."""
+    half = vdd / 2
+    nodes = {"ramp_bias": 0.62 * vdd, "ring_bias": 0.57 * vdd, "vth_ctl_p": 0.488 * vdd,
+             "vth_ctl_n": 0.488 * vdd, "xbias.va": half, "xbias.vref": half,
+             "xthreshold.control": 0.488 * vdd, "xthreshold.mid": half,
+             "xramp_i.cm": 0.47 * vdd, "xramp_q.cm": 0.47 * vdd}
+    nodes.update({f"ramp{k}": half for k in range(4)})
+    return nodes
+
+
+def cell(env, instance, name):
+    """The subcircuit that an instance of the core uses, where a bench gives each instance its own copy."""
+    return getattr(env, "cells", {}).get(f"{CORE}.{instance}", name)
+
+
+def front_deck(env, stop, window):
+    from .deck import Netlist
+
+    deck = Netlist(env, f"* interpolator front end, settled levels, {env.corner}")
+    deck.add(f"vfront vdd_front 0 {env.vdd}", f".ic v(vdd_front)={env.vdd}")
+    deck.controls_free()
+    half = env.vdd / 2
+    deck.add(f"vdac dac_src 0 {half:.4f}", "rdac dac_src dac 1k", f".ic v(dac)={half:.4f}",
+             f"xbias clk_i clk_ib idle ramp_bias ring_bias vdd_front 0 {cell(env, 'xbias', 'pi_bias')}",
+             f"xramp_i clk_i clk_ib ramp_bias idle ramp0 ramp2 vdd_front 0 {cell(env, 'xramp_i', 'pi_ramp')}",
+             f"xramp_q clk_q clk_qb ramp_bias idle ramp1 ramp3 vdd_front 0 {cell(env, 'xramp_q', 'pi_ramp')}",
+             f"xthreshold vth_ctl_p vth_ctl_n vdd_front 0 {cell(env, 'xthreshold', 'pi_threshold')}")
+    for k in range(4):
+        deck.add(f"xcouple{k} ramp{k} dac x{k} vdd_front 0 {cell(env, f'xcouple{k}', 'pi_coupler')}",
+                 f".ic v(x{k})={half:.4f}")
+    for net in FRONT_NETS + COUPLER_NETS:
+        deck.add(f"cw_{net} {net} 0 {{0.15f*cap_scale*pi_wire_scale}}")
+    deck.add(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in start_guess(env.vdd).items()))
+    deck.raw_transient(stop, window, "front.raw")
+    return deck.text()
+
+
+def band_deck(env, levels, stop):
+    """pi_bias and one ring for each band, injection blocked, from the front end's settled levels."""
+    from .deck import Netlist
+
+    deck = Netlist(env, f"* ring free-running speed in each band, {env.corner}")
+    deck.add(f"vfront vdd_front 0 {env.vdd}", f".ic v(vdd_front)={env.vdd}")
+    deck.controls_free()
+    deck.add(f"xbias clk_i clk_ib idle ramp_bias ring_bias vdd_front 0 {cell(env, 'xbias', 'pi_bias')}",
+             "cw_ramp_bias ramp_bias 0 {0.15f*cap_scale*pi_wire_scale}",
+             "cw_ring_bias ring_bias 0 {0.15f*cap_scale*pi_wire_scale}")
+    for band in range(BANDS):
+        deck.static(f"band{band}_0", band & 1)
+        deck.static(f"band{band}_1", (band >> 1) & 1)
+        deck.add(f"xring{band} tie_lo tie_lo tie_lo tie_lo tie_lo tie_hi tie_lo ring_bias band{band}_0 band{band}_1 "
+                 f"tie_hi ph0_{band} ph90_{band} ph180_{band} ph270_{band} vdd_front 0 {cell(env, 'xring', 'pi_ring')}")
+        for phase in ("ph0", "ph90", "ph180", "ph270"):
+            deck.add(f"cl_{phase}_{band} {phase}_{band} 0 {{3f*cap_scale}}")
+        deck.add(f".ic v(xring{band}.a1)=0 v(xring{band}.b1)={env.vdd} v(xring{band}.hold)=0 "
+                 f"v(xring{band}.holdb)={env.vdd} v(xring{band}.holdb_gate)={env.vdd}")
+    kept = {node: value for node, value in levels.items()
+            if node.split(".")[0] in ("ramp_bias", "ring_bias", "xbias") and ":" not in node}
+    deck.add(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in kept.items()))
+    probes = {f"ph0_{band}": f"v(ph0_{band})" for band in range(BANDS)}
+    deck.transient(stop, probes, "bands.dat")
+    return deck.text(), probes
+
+
+def settled_levels(raw, stop, window_cycles, tolerance):
+    """Front-end node levels at the end of the replica run, at the clock phase of time zero.
+
+    Levels are read one period apart over the window; a slow loop still moving by more than
+    the tolerance over the window is an error, because the decks that load it would inherit its drift.
+    """
+    time = raw["time"]
+    instants = stop - CLOCK_PERIOD * np.arange(window_cycles + 1)
+    if instants[-1] < time[0] - 1e-15:
+        raise spice.SimulationError("front-end replica: window starts before the saved points")
+    levels, drift = {}, {}
+    for name, values in raw.items():
+        node = front_node(name)
+        if node is None:
+            continue
+        samples = np.interp(instants, time, values)
+        levels[node] = float(samples[0])
+        drift[node] = float(samples[0] - samples[-1])
+    for net in COUPLER_NETS:
+        if f"v({net})" in raw and "v(dac)" in raw:
+            levels[f"coupler:{net}"] = float(np.interp(stop, time, raw[f"v({net})"]) - np.interp(stop, time, raw["v(dac)"]))
+    missing = [net for net in FRONT_NETS if net not in levels]
+    if missing:
+        raise spice.SimulationError(f"front-end replica: no level for {', '.join(missing)}")
+    for net in ("ramp_bias", "ring_bias", "vth_ctl_p", "vth_ctl_n"):
+        if abs(drift[net]) > tolerance:
+            raise spice.SimulationError(f"front-end replica: {net} still moves {drift[net] * 1e3:.2f} mV over "
+                                        f"the last {window_cycles} cycles, not settled")
+    return levels, drift
+
+
+def front_node(vector):
+    """The node under the interpolator core that a replica vector stands for, or None."""
+    name = vector.lower()
+    if not (name.startswith("v(") and name.endswith(")")):
+        return None
+    name = name[2:-1]
+    if name in FRONT_NETS or name.split(".")[0] in FRONT_INSTANCES:
+        return name
+    return None
+
+
+def nearest_band(frequencies, target=TARGET_FREQUENCY):
+    if len(frequencies) != BANDS or not all(np.isfinite(frequencies)) or min(frequencies) <= 0:
+        raise ValueError(f"band speeds {frequencies} are not {BANDS} positive numbers")
+    return int(np.argmin(np.abs(np.asarray(frequencies) - target)))
+
+
+def free_frequency(time, volts, level, start):
+    from .lane import crossings
+
+    edges = crossings(time, volts, level)
+    edges = edges[edges > start]
+    if len(edges) < 4:
+        raise spice.SimulationError("band deck: a ring does not run free")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def operating_point(env):
-    half = env.vdd / 2
-    bias = codes.BIAS_START[env.corner]
-    nodes = {f"xcore.{node}": value for node, value in bias.items()}
-    nodes.update({"xcore.xbias.va": half, "xcore.xbias.vref": half, "xcore.xthreshold.control": bias["vth_ctl_p"],
-                  "xcore.xthreshold.mid": half, "xcore.xramp_i.cm": half, "xcore.xramp_q.cm": half})
-    nodes.update({f"xcore.ramp{k}": half for k in range(4)})
-    return StartPoint(band=codes.band(env.corner), nodes=nodes)
+    """Ring band nearest 3 GHz and the front end's settled levels, both measured at this corner."""
+    stop = FRONT_CYCLES * CLOCK_PERIOD
+    window = stop - (FRONT_WINDOW_CYCLES + 1) * CLOCK_PERIOD
+    front = Deck(env, "front", front_deck(env, stop, window))
+    front.run()
+    raw = read_raw(env.folder / "front.raw")
+    levels, drift = settled_levels(raw, stop, FRONT_WINDOW_CYCLES, SETTLED_VOLTS)
+
+    band_stop = BAND_CYCLES * CLOCK_PERIOD
+    text, probes = band_deck(env, levels, band_stop)
+    bands = Deck(env, "bands", text)
+    bands.run()
+    waves = spice.read_wrdata(env.folder / "bands.dat", list(probes))
+    frequencies = tuple(free_frequency(waves["time"], waves[name], env.vdd / 2, band_stop / 3) for name in probes)
+    band = nearest_band(frequencies)
+    print(f"start point: band {band}, free-running " + ", ".join(f"{f / 1e9:.3f}" for f in frequencies)
+          + f" GHz; ramp_bias {levels['ramp_bias']:.4f} V, vth_ctl_p {levels['vth_ctl_p']:.4f} V "
+          f"({front.cpu_seconds + bands.cpu_seconds:.0f} CPU s)", file=sys.stderr, flush=True)
+
+    couplers = {node.split(":")[1]: value for node, value in levels.items() if node.startswith("coupler:")}
+    nodes = {f"{CORE}.{node}": value for node, value in levels.items() if not node.startswith("coupler:")}
+    nodes.update(ring_stop(env.vdd))
+    return StartPoint(band=band, nodes=nodes, band_frequencies=frequencies, couplers=couplers)
+
+
+def read_raw(path):
+    """Vectors of an ngspice ascii raw file of one real analysis."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError:
+        raise spice.SimulationError(f"{path} was not written") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names_at = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise spice.SimulationError(f"{path}: not an ascii raw file") from None
+    names = [lines[names_at + k].split()[1] for k in range(count)]
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1):
+        raise spice.SimulationError(f"{path}: {len(numbers)} numbers for {points} points of {count} vectors")
+    table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    return {("time" if name == "time" else name): table[:, k] for k, name in enumerate(names)}

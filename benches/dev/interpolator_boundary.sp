@@ -1,5 +1,6 @@
-interpolator phase step across the quadrant 0 to 1 boundary
+interpolator steps across a quadrant boundary and back
 .include header.spice
+.include $ROOT/circuits/pi_latch.sp
 .include $ROOT/circuits/pi_bias.sp
 .include $ROOT/circuits/pi_ramp.sp
 .include $ROOT/circuits/pi_dac.sp
@@ -10,11 +11,11 @@ interpolator phase step across the quadrant 0 to 1 boundary
 .include $ROOT/circuits/pi_quadrant.sp
 .include $ROOT/circuits/pi_ring.sp
 .include $ROOT/circuits/interpolator.sp
+.include $ROOT/circuits/clock_divider.sp
 
-* run with --at band_code=N, the band nearest 3 GHz at the corner
+* run with --at boundary=B,band_code=N,ramp_start=V,vth_start=V: the boundary between
+* quadrants B-1 and B (1 to 4), the band nearest 3 GHz and the loops' settled levels
 .param per=333.333p edge=15p
-* dac level of the first code, where the couplers start
-.param level={vdd*(0.5 + 0.195*(0 - 31.5)/63)}
 .param b0={band_code - 2*floor(band_code/2)}
 .param b1={floor(band_code/2)}
 
@@ -30,76 +31,78 @@ Rq q_src clk_q 100
 Rib ib_src clk_ib 100
 Rqb qb_src clk_qb 100
 
-* reset and idle at first, then reset released at 1 ns and idle at 2 ns
-Vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
-Vidle idle_src 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
+* reset released at 0.5 ns, idle as scheduled
+Vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+Vidle idle_src 0 pwl(0 {vdd} 1000p {1*vdd} 1020p {0*vdd})
 Rrst rst_src rst 200
 Ridle idle_src idle 200
 Vband0 band0 0 {b0*vdd}
 Vband1 band1 0 {b1*vdd}
 
-* code schedule: quadrant and tap, taps reversed in even quadrants
-Vtap0 tap0_src 0 pwl(0 {0*vdd} 9000p {0*vdd} 9020p {0*vdd})
+* code 64B-1 until 5 ns, 64B until 6.5 ns, then 64B-1 again; the tap stays put
+.param low={boundary - 1}
+.param high={boundary - 4*floor(boundary/4)}
+.param tap={63*(low - 2*floor(low/2))}
+.param level={vdd*(0.5 + 0.195*(tap - 31.5)/63)}
+.param tap_level={vdd*tap/63}
+.param q0_low={vdd*(low - 2*floor(low/2))} q1_low={vdd*floor(low/2)}
+.param q0_high={vdd*(high - 2*floor(high/2))} q1_high={vdd*floor(high/2)}
+Vtap0 tap0_src 0 {tap_level}
 Rtap0 tap0_src tap0 200
-Vtap1 tap1_src 0 pwl(0 {0*vdd} 9000p {0*vdd} 9020p {0*vdd})
+Vtap1 tap1_src 0 {tap_level}
 Rtap1 tap1_src tap1 200
-Vtap2 tap2_src 0 pwl(0 {0*vdd} 9000p {0*vdd} 9020p {0*vdd})
+Vtap2 tap2_src 0 {tap_level}
 Rtap2 tap2_src tap2 200
-Vtap3 tap3_src 0 pwl(0 {0*vdd} 9000p {0*vdd} 9020p {0*vdd})
+Vtap3 tap3_src 0 {tap_level}
 Rtap3 tap3_src tap3 200
-Vtap4 tap4_src 0 pwl(0 {0*vdd} 9000p {0*vdd} 9020p {0*vdd})
+Vtap4 tap4_src 0 {tap_level}
 Rtap4 tap4_src tap4 200
-Vtap5 tap5_src 0 pwl(0 {0*vdd} 9000p {0*vdd} 9020p {0*vdd})
+Vtap5 tap5_src 0 {tap_level}
 Rtap5 tap5_src tap5 200
-Vquad0 quad0_src 0 pwl(0 {0*vdd} 9000p {0*vdd} 9020p {1*vdd})
+Vquad0 quad0_src 0 pwl(0 {q0_low} 5000p {q0_low} 5020p {q0_high} 6500p {q0_high} 6520p {q0_low})
 Rquad0 quad0_src quad0 200
-Vquad1 quad1_src 0 pwl(0 {0*vdd} 9000p {0*vdd} 9020p {0*vdd})
+Vquad1 quad1_src 0 pwl(0 {q1_low} 5000p {q1_low} 5020p {q1_high} 6500p {q1_high} 6520p {q1_low})
 Rquad1 quad1_src quad1 200
 
-Xinterp clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 vdd 0 interpolator
-* serialiser and divider stand-in
+Xinterp clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd 0 interpolator
+Xdivider ph0 rst clk_div2 vdd 0 clock_divider
+* serialiser stand-in
 Cl0 ph0 0 {3f*cap_scale}
 Cl90 ph90 0 {3f*cap_scale}
 Cl180 ph180 0 {3f*cap_scale}
 Cl270 ph270 0 {3f*cap_scale}
+Cdiv clk_div2 0 {5f*cap_scale}
+Cfault fault 0 {1f*cap_scale}
 
-.options method=gear reltol=1e-4
+.options method=gear klu reltol=1e-4
 
 * start near the operating point; the bias and threshold loops are slow to slew, and a
 * capacitor to vdd would otherwise take the supply step at time zero
 .ic v(vdd)={vdd}
-.ic v(clk_ib)={vdd} v(clk_qb)={vdd} v(ib_src)={vdd} v(qb_src)={vdd}
-.ic v(xinterp.ramp_bias)=0.33 v(xinterp.ring_bias)=0.4 v(xinterp.xbias.va)={vdd/2} v(xinterp.xbias.vref)={vdd/2}
-.ic v(xinterp.vth_ctl_p)=0.3435 v(xinterp.vth_ctl_n)=0.3435 v(xinterp.xthreshold.control)=0.3435 v(xinterp.xthreshold.mid)={vdd/2}
-.ic v(xinterp.ramp0)={vdd/2} v(xinterp.ramp1)={vdd/2} v(xinterp.ramp2)={vdd/2} v(xinterp.ramp3)={vdd/2}
-.ic v(xinterp.xramp_i.cm)={vdd/2} v(xinterp.xramp_q.cm)={vdd/2} v(xinterp.dac)={level}
-.ic v(xinterp.x0)={level} v(xinterp.x1)={level} v(xinterp.x2)={level} v(xinterp.x3)={level}
+.ic v(clk_ib)={vdd} v(clk_qb)={vdd} v(ib_src)={vdd} v(qb_src)={vdd} v(rst)={vdd} v(idle)={vdd}
+.ic v(xinterp.xcore.ramp_bias)={ramp_start} v(xinterp.xcore.ring_bias)=0.41 v(xinterp.xcore.xbias.va)={vdd/2} v(xinterp.xcore.xbias.vref)={vdd/2}
+.ic v(xinterp.xcore.vth_ctl_p)={vth_start} v(xinterp.xcore.vth_ctl_n)={vth_start} v(xinterp.xcore.xthreshold.control)={vth_start} v(xinterp.xcore.xthreshold.mid)={vdd/2}
+.ic v(xinterp.xcore.ramp0)={vdd/2} v(xinterp.xcore.ramp1)={vdd/2} v(xinterp.xcore.ramp2)={vdd/2} v(xinterp.xcore.ramp3)={vdd/2}
+.ic v(xinterp.xcore.xramp_i.cm)={vdd/2} v(xinterp.xcore.xramp_q.cm)={vdd/2} v(xinterp.dac)={level}
+.ic v(xinterp.xcore.x0)={level} v(xinterp.xcore.x1)={level} v(xinterp.xcore.x2)={level} v(xinterp.xcore.x3)={level}
 * the ring starts stopped, ph0 low and ph180 high
-.ic v(xinterp.xring.a1)=0 v(xinterp.xring.b1)={vdd} v(xinterp.xring.hold)={vdd} v(xinterp.xring.holdb)=0
+.ic v(xinterp.xcore.xring.a1)=0 v(xinterp.xcore.xring.b1)={vdd} v(xinterp.xcore.xring.hold)={vdd} v(xinterp.xcore.xring.holdb)=0 v(xinterp.xcore.run)=0 v(xinterp.xcore.xquadrant.run_b)={vdd}
 
 .control
 set wr_singlescale
-tran 1p 13n 0 1p uic
+save v(clk_i) v(ph0) v(ph90) v(ph180) v(ph270) v(clk_div2) v(fault) v(xinterp.xcore.inj0) v(xinterp.xcore.inj1) v(xinterp.xcore.inj2) v(xinterp.xcore.inj3) v(xinterp.xcore.raw0) v(xinterp.xcore.run) v(xinterp.xcore.xring.hold) v(xinterp.xcore.ramp_stop) v(xinterp.xcore.polarity) v(xinterp.xcore.xquadrant.sel0) v(xinterp.xcore.pulse0) v(xinterp.xcore.pulse1) v(xinterp.xcore.pulse2) v(xinterp.xcore.pulse3) v(xinterp.xcore.xquadrant.wrong) v(xinterp.xcore.xquadrant.armed) v(xinterp.xcore.xquadrant.idle_s) v(xinterp.xcore.xquadrant.div_a) v(xinterp.dac) v(xinterp.xcore.ramp0) v(vdd)
+tran 1p 8000p 0 2p uic
+wrdata interpolator_boundary.dat v(clk_i) v(ph0) v(ph90) v(ph180) v(ph270) v(clk_div2) v(fault) v(xinterp.xcore.inj0) v(xinterp.xcore.inj1) v(xinterp.xcore.inj2) v(xinterp.xcore.inj3) v(xinterp.xcore.raw0) v(xinterp.xcore.run) v(xinterp.xcore.xring.hold) v(xinterp.xcore.ramp_stop) v(xinterp.xcore.polarity) v(xinterp.xcore.xquadrant.sel0) v(xinterp.xcore.pulse0) v(xinterp.xcore.pulse1) v(xinterp.xcore.pulse2) v(xinterp.xcore.pulse3) v(xinterp.xcore.xquadrant.wrong) v(xinterp.xcore.xquadrant.armed) v(xinterp.xcore.xquadrant.idle_s) v(xinterp.xcore.xquadrant.div_a) v(xinterp.dac) v(xinterp.xcore.ramp0) v(vdd)
 let vh = v(vdd)[1]/2
-wrdata interpolator_boundary.dat v(ph0) v(ph90) v(ph180) v(ph270) v(xinterp.inj0) v(xinterp.inj1) v(xinterp.inj2) v(xinterp.inj3) v(xinterp.polarity) v(xinterp.xquadrant.blank)
-meas tran r0_0 when v(ph0)=$&vh rise=1 td=8666.7p
-meas tran r0_1 when v(ph0)=$&vh rise=1 td=8333.3p
-meas tran r0_2 when v(ph0)=$&vh rise=1 td=7666.7p
-meas tran idd0 avg i(vdd) from=7666.7p to=9000p
-let phase0 = (r0_0 - 50p) - floor((r0_0 - 50p)/333.333p)*333.333p
-let residual0 = r0_0 - r0_1 - 333.333p
-let drift0 = r0_0 - r0_2 - 3*333.333p
-echo code 63
-print phase0 residual0 drift0 idd0
-meas tran r1_0 when v(ph0)=$&vh rise=1 td=12667p
-meas tran r1_1 when v(ph0)=$&vh rise=1 td=12333p
-meas tran r1_2 when v(ph0)=$&vh rise=1 td=11667p
-meas tran idd1 avg i(vdd) from=11667p to=13000p
-let phase1 = (r1_0 - 50p) - floor((r1_0 - 50p)/333.333p)*333.333p
-let residual1 = r1_0 - r1_1 - 333.333p
-let drift1 = r1_0 - r1_2 - 3*333.333p
-echo code 64
-print phase1 residual1 drift1 idd1
+meas tran i_before when v(clk_i)=$&vh rise=1 td=4.5n
+meas tran p_before when v(ph0)=$&vh rise=1 td=i_before
+meas tran i_up when v(clk_i)=$&vh rise=1 td=6.0n
+meas tran p_up when v(ph0)=$&vh rise=1 td=i_up
+meas tran i_down when v(clk_i)=$&vh rise=1 td=7.3n
+meas tran p_down when v(ph0)=$&vh rise=1 td=i_down
+let step_up = (p_up - i_up) - (p_before - i_before)
+let step_down = (p_down - i_down) - (p_up - i_up)
+print step_up step_down
 rusage
 echo DONE
 .endc

@@ -1,5 +1,6 @@
-interpolator start from a stopped ring at a held code
+interpolator start from a stopped ring, idle entry and exit at a held code
 .include header.spice
+.include $ROOT/circuits/pi_latch.sp
 .include $ROOT/circuits/pi_bias.sp
 .include $ROOT/circuits/pi_ramp.sp
 .include $ROOT/circuits/pi_dac.sp
@@ -10,10 +11,10 @@ interpolator start from a stopped ring at a held code
 .include $ROOT/circuits/pi_quadrant.sp
 .include $ROOT/circuits/pi_ring.sp
 .include $ROOT/circuits/interpolator.sp
+.include $ROOT/circuits/clock_divider.sp
 
-* run with --at band_code=N, the band nearest 3 GHz at the corner
+* run with --at band_code=N,ramp_start=V,vth_start=V: the band nearest 3 GHz and the loops' settled levels
 .param per=333.333p edge=15p
-* dac level of the first code, where the couplers start
 .param level={vdd*(0.5 + 0.195*(63 - 31.5)/63)}
 .param b0={band_code - 2*floor(band_code/2)}
 .param b1={floor(band_code/2)}
@@ -30,9 +31,9 @@ Rq q_src clk_q 100
 Rib ib_src clk_ib 100
 Rqb qb_src clk_qb 100
 
-* reset and idle at first, then reset released at 1 ns and idle at 2 ns
-Vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.02n 0)
-Vidle idle_src 0 pwl(0 {vdd} 2n {vdd} 2.02n 0)
+* reset released at 0.5 ns, idle as scheduled
+Vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
+Vidle idle_src 0 pwl(0 {vdd} 1000p {1*vdd} 1020p {0*vdd} 6000p {0*vdd} 6020p {1*vdd} 8500p {1*vdd} 8520p {0*vdd})
 Rrst rst_src rst 200
 Ridle idle_src idle 200
 Vband0 band0 0 {b0*vdd}
@@ -56,41 +57,48 @@ Rquad0 quad0_src quad0 200
 Vquad1 quad1_src 0 pwl(0 {0*vdd})
 Rquad1 quad1_src quad1 200
 
-Xinterp clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 vdd 0 interpolator
-* serialiser and divider stand-in
+Xinterp clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd 0 interpolator
+Xdivider ph0 rst clk_div2 vdd 0 clock_divider
+* serialiser stand-in
 Cl0 ph0 0 {3f*cap_scale}
 Cl90 ph90 0 {3f*cap_scale}
 Cl180 ph180 0 {3f*cap_scale}
 Cl270 ph270 0 {3f*cap_scale}
+Cdiv clk_div2 0 {5f*cap_scale}
+Cfault fault 0 {1f*cap_scale}
 
-.options method=gear reltol=1e-4
+.options method=gear klu reltol=1e-4
 
 * start near the operating point; the bias and threshold loops are slow to slew, and a
 * capacitor to vdd would otherwise take the supply step at time zero
 .ic v(vdd)={vdd}
-.ic v(clk_ib)={vdd} v(clk_qb)={vdd} v(ib_src)={vdd} v(qb_src)={vdd}
-.ic v(xinterp.ramp_bias)=0.33 v(xinterp.ring_bias)=0.4 v(xinterp.xbias.va)={vdd/2} v(xinterp.xbias.vref)={vdd/2}
-.ic v(xinterp.vth_ctl_p)=0.3435 v(xinterp.vth_ctl_n)=0.3435 v(xinterp.xthreshold.control)=0.3435 v(xinterp.xthreshold.mid)={vdd/2}
-.ic v(xinterp.ramp0)={vdd/2} v(xinterp.ramp1)={vdd/2} v(xinterp.ramp2)={vdd/2} v(xinterp.ramp3)={vdd/2}
-.ic v(xinterp.xramp_i.cm)={vdd/2} v(xinterp.xramp_q.cm)={vdd/2} v(xinterp.dac)={level}
-.ic v(xinterp.x0)={level} v(xinterp.x1)={level} v(xinterp.x2)={level} v(xinterp.x3)={level}
+.ic v(clk_ib)={vdd} v(clk_qb)={vdd} v(ib_src)={vdd} v(qb_src)={vdd} v(rst)={vdd} v(idle)={vdd}
+.ic v(xinterp.xcore.ramp_bias)={ramp_start} v(xinterp.xcore.ring_bias)=0.41 v(xinterp.xcore.xbias.va)={vdd/2} v(xinterp.xcore.xbias.vref)={vdd/2}
+.ic v(xinterp.xcore.vth_ctl_p)={vth_start} v(xinterp.xcore.vth_ctl_n)={vth_start} v(xinterp.xcore.xthreshold.control)={vth_start} v(xinterp.xcore.xthreshold.mid)={vdd/2}
+.ic v(xinterp.xcore.ramp0)={vdd/2} v(xinterp.xcore.ramp1)={vdd/2} v(xinterp.xcore.ramp2)={vdd/2} v(xinterp.xcore.ramp3)={vdd/2}
+.ic v(xinterp.xcore.xramp_i.cm)={vdd/2} v(xinterp.xcore.xramp_q.cm)={vdd/2} v(xinterp.dac)={level}
+.ic v(xinterp.xcore.x0)={level} v(xinterp.xcore.x1)={level} v(xinterp.xcore.x2)={level} v(xinterp.xcore.x3)={level}
 * the ring starts stopped, ph0 low and ph180 high
-.ic v(xinterp.xring.a1)=0 v(xinterp.xring.b1)={vdd} v(xinterp.xring.hold)={vdd} v(xinterp.xring.holdb)=0
+.ic v(xinterp.xcore.xring.a1)=0 v(xinterp.xcore.xring.b1)={vdd} v(xinterp.xcore.xring.hold)={vdd} v(xinterp.xcore.xring.holdb)=0 v(xinterp.xcore.run)=0 v(xinterp.xcore.xquadrant.run_b)={vdd}
 
 .control
 set wr_singlescale
-tran 1p 12n 0 1p uic
+save v(clk_i) v(ph0) v(ph90) v(ph180) v(ph270) v(clk_div2) v(fault) v(xinterp.xcore.inj0) v(xinterp.xcore.inj1) v(xinterp.xcore.inj2) v(xinterp.xcore.inj3) v(xinterp.xcore.raw0) v(xinterp.xcore.run) v(xinterp.xcore.xring.hold) v(xinterp.xcore.ramp_stop) v(xinterp.xcore.polarity) v(xinterp.xcore.xquadrant.sel0) v(xinterp.xcore.pulse0) v(xinterp.xcore.pulse1) v(xinterp.xcore.pulse2) v(xinterp.xcore.pulse3) v(xinterp.xcore.xquadrant.wrong) v(xinterp.xcore.xquadrant.armed) v(xinterp.xcore.xquadrant.idle_s) v(xinterp.xcore.xquadrant.div_a) v(xinterp.dac) v(xinterp.xcore.ramp0) v(vdd)
+tran 1p 23500p 0 2p uic
+wrdata interpolator_start.dat v(clk_i) v(ph0) v(ph90) v(ph180) v(ph270) v(clk_div2) v(fault) v(xinterp.xcore.inj0) v(xinterp.xcore.inj1) v(xinterp.xcore.inj2) v(xinterp.xcore.inj3) v(xinterp.xcore.raw0) v(xinterp.xcore.run) v(xinterp.xcore.xring.hold) v(xinterp.xcore.ramp_stop) v(xinterp.xcore.polarity) v(xinterp.xcore.xquadrant.sel0) v(xinterp.xcore.pulse0) v(xinterp.xcore.pulse1) v(xinterp.xcore.pulse2) v(xinterp.xcore.pulse3) v(xinterp.xcore.xquadrant.wrong) v(xinterp.xcore.xquadrant.armed) v(xinterp.xcore.xquadrant.idle_s) v(xinterp.xcore.xquadrant.div_a) v(xinterp.dac) v(xinterp.xcore.ramp0) v(vdd)
 let vh = v(vdd)[1]/2
-wrdata interpolator_start.dat v(ph0) v(ph90) v(ph180) v(ph270) v(xinterp.run) v(xinterp.inj0) v(xinterp.polarity) i(vdd)
-meas tran r0_0 when v(ph0)=$&vh rise=1 td=11666.7p
-meas tran r0_1 when v(ph0)=$&vh rise=1 td=11333.3p
-meas tran r0_2 when v(ph0)=$&vh rise=1 td=10666.7p
-meas tran idd0 avg i(vdd) from=10666.7p to=12000p
-let phase0 = (r0_0 - 50p) - floor((r0_0 - 50p)/333.333p)*333.333p
-let residual0 = r0_0 - r0_1 - 333.333p
-let drift0 = r0_0 - r0_2 - 3*333.333p
-echo code 0
-print phase0 residual0 drift0 idd0
+meas tran stop when v(xinterp.xcore.xring.hold)=$&vh rise=1 td=5.5n
+meas tran ramps_off when v(xinterp.xcore.ramp_stop)=$&vh rise=1 td=5.5n
+meas tran ramps_on when v(xinterp.xcore.ramp_stop)=$&vh fall=1 td=8.5n
+meas tran release when v(xinterp.xcore.xring.hold)=$&vh fall=1 td=8.5n
+meas tran div2_before when v(clk_div2)=$&vh rise=1 td=5.7n
+meas tran div2_after when v(clk_div2)=$&vh rise=1 td=23n
+meas tran fault_max max v(fault)
+let ring_first = ramps_off - stop
+let ramps_first = release - ramps_on
+let span = div2_after - div2_before
+let div2_error = span - 666.667p*floor(span/666.667p + 0.5)
+print ring_first ramps_first div2_error fault_max
 rusage
 echo DONE
 .endc

@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+from writepath import pi
+from writepath.bench import CLOCK_PERIOD
+
+PERIOD = CLOCK_PERIOD
+LSB = PERIOD / 256
+VDD = 0.7
+
+
+EDGE = 10e-12
+
+
+def clock_wave(time, delay):
+    """0 to VDD with linear 10 ps edges, crossing VDD/2 at delay + n*PERIOD."""
+    delay = np.broadcast_to(delay, time.shape)
+    into = np.mod(time - delay + EDGE / 2, PERIOD)
+    rising = np.clip(into / EDGE, 0, 1)
+    falling = np.clip((into - PERIOD / 2) / EDGE, 0, 1)
+    return VDD * (rising - falling)
+
+
+def square(time, delay):
+    return clock_wave(time, delay)
+
+
+def waves_with_phase(phase_of_cycle, cycles=20, points=400):
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    cycle = np.minimum(((time + 0.02 * PERIOD) // PERIOD).astype(int), cycles - 1)
+    delays = np.array([phase_of_cycle(n) for n in range(cycles)])
+    return {"time": time, "clk_i": clock_wave(time, 0.0), "ph0": clock_wave(time, delays[cycle])}
+
+
+def test_cycle_phases_known_delay():
+    waves = waves_with_phase(lambda n: 40e-12)
+    edges, phases = pi.cycle_phases(waves, VDD, 0.5 * PERIOD)
+    assert np.allclose(phases, 40e-12, atol=0.05e-12)
+    assert np.allclose(np.diff(edges), PERIOD, atol=0.05e-12)
+
+
+def test_cycle_phases_ramp_and_lock_loss():
+    waves = waves_with_phase(lambda n: 40e-12 + 3e-12 * n)
+    _, phases = pi.cycle_phases(waves, VDD, 0.5 * PERIOD)
+    assert np.allclose(np.diff(phases), 3e-12, atol=0.05e-12)
+    # half a period off after cycle 10
+    waves = waves_with_phase(lambda n: 40e-12 + (PERIOD / 2 if n >= 10 else 0))
+    with pytest.raises(pi.BenchFailure, match="lock lost"):
+        pi.cycle_phases(waves, VDD, 0.5 * PERIOD)
+
+
+def test_cycle_phases_stopped_ring():
+    time = np.linspace(0, 5 * PERIOD, 2001)
+    waves = {"time": time, "clk_i": square(time, 0.0), "ph0": np.zeros_like(time)}
+    with pytest.raises(Exception, match="ring did not start"):
+        pi.cycle_phases(waves, VDD, 0.0)
+
+
+def test_cycle_means_remove_the_ripple():
+    time = np.sort(np.concatenate([np.linspace(0, 10 * PERIOD, 3001), np.linspace(0, 10 * PERIOD, 777)]))
+    ripple = 0.1 * (2 * np.abs(2 * (time / PERIOD % 1) - 1) - 1)
+    waves = {"time": time, "x0": 0.30 + ripple, "x1": 0.32 - ripple}
+    edges = np.array([3.3, 5.7, 9.1]) * PERIOD
+    assert np.allclose(pi.cycle_means(waves, ["x0", "x1"], edges), 0.31, atol=1e-5)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 0.9])
+def test_settling_of_a_known_exponential(ratio):
+    n = np.arange(12)
+    step = 2.16e-3
+    samples = 0.35 - step * ratio ** n
+    final, residual, cycles = pi.settling(samples, step)
+    assert final == pytest.approx(0.35, abs=1e-7)
+    assert residual == pytest.approx(ratio ** 11, rel=0.05)
+    assert cycles == pytest.approx(np.log(0.005) / np.log(ratio), rel=0.03)
+
+
+def test_settling_falling_step_and_settled_hold():
+    n = np.arange(10)
+    final, residual, _ = pi.settling(0.30 + 1e-3 * 0.7 ** n, -1e-3)
+    assert final == pytest.approx(0.30, abs=1e-7) and residual == pytest.approx(0.7 ** 9, rel=0.05)
+    final, residual, cycles = pi.settling(np.full(8, 0.31), 2e-3)
+    assert residual < 1e-6 and cycles == 0
+
+
+def composite_waves(levels_of_cycle, phase_of_level, cycles):
+    """Ring phase and coupler level of a sweep whose phase follows the level one cycle late."""
+    points = 400
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    cycle = np.minimum((time // PERIOD).astype(int), cycles - 1)
+    edge_cycle = np.minimum(((time + 0.02 * PERIOD) // PERIOD).astype(int), cycles - 1)
+    level = np.array([levels_of_cycle(n) for n in range(cycles)])
+    delay = phase_of_level(np.concatenate([[level[0]], level[:-1]]))
+    return {"time": time, "clk_i": clock_wave(time, 0.0), "ph0": clock_wave(time, delay[edge_cycle]),
+            "x0": level[cycle], "x1": level[cycle], "x2": level[cycle], "x3": level[cycle]}
+
+
+def test_sweep_phase_of_a_repeated_tap(monkeypatch):
+    taps = np.arange(64)
+    levels = 0.28 + 2.16e-3 * taps
+    levels[40] = levels[39]
+    dac = pi.DacTable(levels, np.full(64, 2e3), np.full(4, 1e-13))
+    slope = LSB / 2.16e-3
+    up_cycles, margin = 20, 10
+    low, high = levels.min() - margin * 2.16e-3, levels.max() + margin * 2.16e-3
+
+    def level(n):
+        start = 14
+        if n < start:
+            return low
+        fraction = (n - start) / up_cycles
+        return low + (high - low) * (fraction if fraction <= 1 else 2 - fraction)
+
+    monkeypatch.setattr(pi, "SWEEP_START", 14 * PERIOD)
+    waves = composite_waves(level, lambda x: 50e-12 + (x - 0.28) * slope, 14 + 2 * up_cycles)
+    env = type("Environment", (), {"vdd": VDD})()
+    phases, lag, spread = pi.analyse_sweep(env, 1, waves, dac, (14 + up_cycles) * PERIOD + 1e-13)
+    # quadrant 1 runs the taps forwards, so code 64 + 40 repeats code 64 + 39
+    steps = np.diff(phases) / LSB
+    assert steps[39] == pytest.approx(0.0, abs=0.02)
+    assert steps[40] == pytest.approx(2.0, abs=0.02)
+    assert np.delete(steps, [39, 40]) == pytest.approx(np.ones(61), abs=0.02)
+    assert lag == pytest.approx(0.5 * (high - low) / up_cycles * slope, rel=0.05)
+    assert spread < 0.05 * LSB
+
+
+NETLIST = """
+.subckt leaf a b vdd vss starve=2
+Nwide a b vdd vdd pmos_lvt l=20n nfin=4 nf=4 $ wide
+Nnarrow a b vss vss nmos_lvt l=20n nfin={starve} $ starved
+.ends leaf
+.subckt interpolator_core a b vdd vss
+Xone a b vdd vss leaf
+Xtwo a b vdd vss leaf starve=1
+Cw a vss 1f
+.ends interpolator_core
+.subckt pi_dac a vdd vss
+Nswitch a vdd vss vss nmos_lvt l=20n nfin=1
+.ends pi_dac
+.subckt ser4to1 a vdd vss
+Nload a vdd vss vss nmos_lvt l=20n nfin=2
+.ends ser4to1
+"""
+
+
+def test_mismatch_on_every_device_by_its_own_name():
+    from writepath import mismatch
+
+    text, shifts = mismatch.seed_netlist(NETLIST, 1)
+    assert set(shifts) == {"xcore.xone.nwide", "xcore.xone.nnarrow", "xcore.xtwo.nwide", "xcore.xtwo.nnarrow",
+                           "xdac.nswitch"}
+    # each instance gets its own copy, the loads outside the interpolator none
+    assert "leaf__xcore_xone" in text and "leaf__xcore_xtwo" in text
+    assert "Nload a vdd vss vss nmos_lvt l=20n nfin=2\n" in text
+    assert text.count(".subckt leaf ") == 0
+    # the same seed draws the same shifts, another seed others
+    assert mismatch.seed_netlist(NETLIST, 1)[1] == shifts
+    assert mismatch.seed_netlist(NETLIST, 2)[1] != shifts
+
+
+def test_mismatch_sigma_scales_with_the_device():
+    from writepath import mismatch
+
+    _, shifts = mismatch.seed_netlist(NETLIST, 7)
+    for path, size in (("xcore.xone.nwide", 16), ("xcore.xone.nnarrow", 2), ("xcore.xtwo.nnarrow", 1),
+                       ("xdac.nswitch", 1)):
+        assert shifts[path] == pytest.approx(mismatch.SIGMA_VT / np.sqrt(size) * mismatch.draw(7, path))
+    draws = np.array([mismatch.draw(3, f"xcore.x{k}.n") for k in range(4000)])
+    assert draws.std() == pytest.approx(1.0, abs=0.05) and abs(draws.mean()) < 0.05
+
+
+def test_mismatch_netlist_garbled():
+    from writepath import mismatch
+
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.seed_netlist(NETLIST.replace(".ends pi_dac", ""), 1)
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.seed_netlist(NETLIST.replace("Xtwo a b vdd vss leaf", "Xtwo a b vdd vss nothing"), 1)
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.seed_netlist(NETLIST.replace(" starve=2", ""), 1)

@@ -1,0 +1,413 @@
+import dataclasses
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import interpolate, optimize
+
+from . import codes, inl, spice, startup
+from .bench import CLOCK_PERIOD, Deck, child_cpu_seconds, figure
+from .deck import SOLVER_OPTIONS, Netlist
+
+JOBS = 2
+PERIOD = CLOCK_PERIOD
+LSB = PERIOD / 256
+TAPS = 64
+SETTLED_FRACTION = 0.005
+DAC_TEST_CURRENT = 10e-6
+DAC_TEST_FREQUENCY = 3e9
+OUTPUT_TAPS = (0, 21, 42, 63)
+
+# composite sweep: the couplers' level runs up and down over the span and this many codes beyond,
+# at this many codes a cycle
+SWEEP_MARGIN_CODES = 8
+SWEEP_CODES_PER_CYCLE = 8
+SWEEP_START = 3.0e-9
+
+# direct boundary runs: the last code of a quadrant, the first of the next, then a one-code step
+FIRST_HOLD_END = 4.0e-9
+BOUNDARY_HOLD_CYCLES = 6
+STEP_HOLD_CYCLES = 10
+STEP_OFFSET = 0.5 * PERIOD
+
+# below this a phase step is numerical noise of the edge interpolation
+PHASE_FLOOR = 0.01e-12
+
+CORE_PROBES = {"clk_i": "v(clk_i)", "ph0": "v(pi_ph0)", "dac": "v(pi_dac)"}
+
+
+class BenchFailure(RuntimeError):
+    def __init__(self, message, result=None):
+        super().__init__(message)
+        self.result = result
+
+
+@dataclass
+class DacTable:
+    levels: np.ndarray
+    resistance: np.ndarray
+    capacitance: np.ndarray
+
+    @property
+    def step(self):
+        return float((self.levels[-1] - self.levels[0]) / (TAPS - 1))
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return child_cpu_seconds() + own.ru_utime + own.ru_stime
+
+
+def dac_deck(env, taps):
+    """pi_dac at each of taps by DC; at a few taps also loaded by a test current and by an ac current."""
+    deck = Netlist(env, f"* pi_dac taps {taps[0]} to {taps[-1]}, {env.corner}")
+    deck.supply("bench")
+    deck.add(f"vdac_supply vdd_dac 0 {env.vdd}")
+    for bit in range(6):
+        deck.static(f"code{bit}", 0)
+    deck.add("xdac code0 code1 code2 code3 code4 code5 dac vdd_dac 0 pi_dac",
+             "iload 0 dac dc 0 ac 1", ".options klu", ".control")
+    for tap in taps:
+        for bit in range(6):
+            deck.add(f"alter vstatic_code{bit} dc = {0.0 if (tap >> bit) & 1 else env.vdd}")
+        deck.add("op", f"let level{tap} = v(dac)", f"print level{tap}")
+        if tap in OUTPUT_TAPS:
+            deck.add(f"alter iload dc = {DAC_TEST_CURRENT}", "op", f"let loaded{tap} = v(dac)", f"print loaded{tap}",
+                     "alter iload dc = 0", f"ac lin 1 {DAC_TEST_FREQUENCY} {DAC_TEST_FREQUENCY}",
+                     f"let capacitance{tap} = imag(1 / v(dac)) / (2 * pi * {DAC_TEST_FREQUENCY})",
+                     f"print capacitance{tap}")
+    deck.add("echo DONE", ".endc", ".end")
+    return deck.text()
+
+
+def measure_dac(env):
+    """The 64 taps in four decks run side by side, because each operating point takes about a second."""
+    chunks = [list(range(start, TAPS, JOBS)) for start in range(JOBS)]
+    texts = run_jobs([lambda k=k, taps=taps: Deck(job_environment(env, f"dac{k}"), f"dac{k}", dac_deck(env, taps)).run()
+                      for k, taps in enumerate(chunks)])
+    values = {}
+    for text in texts:
+        values.update(spice.measures(text))
+
+    def table(name, taps):
+        found = [values.get(f"{name}{tap}") for tap in taps]
+        missing = [tap for tap, value in zip(taps, found) if value is None]
+        if missing:
+            raise spice.SimulationError(f"dac decks: no {name} printed for taps {missing[:8]}")
+        return np.array(found)
+
+    levels = table("level", range(TAPS))
+    resistance = (table("loaded", OUTPUT_TAPS) - levels[list(OUTPUT_TAPS)]) / DAC_TEST_CURRENT
+    return DacTable(levels, resistance, table("capacitance", OUTPUT_TAPS))
+
+
+def cycle_phases(waves, vdd, start):
+    """Rising ph0 edges after start, each with its phase against the last rising edge of clk_i."""
+    from .lane import crossings
+
+    clock = crossings(waves["time"], waves["clk_i"], vdd / 2)
+    edges = crossings(waves["time"], waves["ph0"], vdd / 2)
+    edges = edges[(edges > start) & (edges > clock[0])]
+    if len(edges) < 3:
+        raise spice.SimulationError("ph0 does not toggle: the ring did not start")
+    reference = clock[np.searchsorted(clock, edges) - 1]
+    phases = np.unwrap((edges - reference) * 2 * np.pi / PERIOD) * PERIOD / (2 * np.pi)
+    jumps = np.abs(np.diff(phases))
+    if jumps.size and jumps.max() > PERIOD / 8:
+        raise BenchFailure(f"ring phase jumps {jumps.max() * 1e12:.1f} ps in one cycle at "
+                           f"{edges[np.argmax(jumps) + 1] * 1e9:.2f} ns, lock lost")
+    return edges, phases
+
+
+def cycle_means(waves, names, edges):
+    """Mean over the cycle before each edge of the mean of the named waves."""
+    time = waves["time"]
+    wave = np.mean([waves[name] for name in names], axis=0)
+    total = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time))])
+    at = np.interp(edges, time, total)
+    before = np.interp(edges - PERIOD, time, total)
+    return (at - before) / PERIOD
+
+
+def geometric_fit(samples):
+    """samples[n] = final + amplitude * ratio**n, by least squares in final and amplitude for each ratio."""
+    samples = np.asarray(samples, dtype=float)
+    n = np.arange(samples.size)
+
+    def solve(ratio):
+        design = np.column_stack([np.ones(samples.size), ratio ** n])
+        solution, *_ = np.linalg.lstsq(design, samples, rcond=None)
+        return float(np.sum((design @ solution - samples) ** 2)), solution
+
+    grid = np.linspace(0.0, 0.995, 200)
+    errors = [solve(ratio)[0] for ratio in grid]
+    best = int(np.argmin(errors))
+    bracket = (grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)])
+    ratio = optimize.minimize_scalar(lambda r: solve(r)[0], bounds=bracket, method="bounded",
+                                     options={"xatol": 1e-9}).x
+    if solve(ratio)[0] > errors[best]:
+        ratio = grid[best]
+    final, amplitude = solve(ratio)[1]
+    return float(final), float(amplitude), float(ratio)
+
+
+def settling(samples, reference_step):
+    """Final value, residual at the last sample as a fraction of reference_step, and the cycles to 0.5 %."""
+    final, amplitude, ratio = geometric_fit(samples)
+    last = abs(amplitude) * ratio ** (len(samples) - 1)
+    residual = last / abs(reference_step)
+    if abs(amplitude) <= SETTLED_FRACTION * abs(reference_step) or ratio == 0:
+        cycles = 0.0
+    else:
+        cycles = float(np.log(SETTLED_FRACTION * abs(reference_step) / abs(amplitude)) / np.log(ratio))
+    return final, residual, cycles
+
+
+def core_start(start, level, vdd):
+    """.ic values for an interpolator_core instance at a DAC level."""
+    values = dict(start.nodes)
+    values.update(startup.ring_stop(vdd))
+    values.update(startup.coupler_nodes(level, start))
+    return {node.split(".", 1)[1]: value for node, value in values.items()}
+
+
+def phase_loads(deck, prefix, supply):
+    phases = f"{prefix}_ph0 {prefix}_ph90 {prefix}_ph180 {prefix}_ph270"
+    deck.add(f"x{prefix}_divider {prefix}_ph0 rst {prefix}_div2 {supply} 0 clock_divider",
+             f"x{prefix}_main tie_lo tie_lo tie_lo tie_lo {phases} tie_lo {prefix}_main {supply} 0 ser4to1",
+             f"x{prefix}_post tie_lo tie_lo tie_lo tie_lo {phases} tie_hi {prefix}_post {supply} 0 ser4to1")
+
+
+def sweep_deck(env, quadrant, start, dac, low, high, lag, stop_up, stop):
+    deck = Netlist(env, f"* interpolator core, quadrant {quadrant} swept over the dac span, {env.corner}")
+    deck.controls(running=True)
+    deck.supply("pi")
+    for bit in range(2):
+        deck.static(f"pi_quad{bit}", (quadrant >> bit) & 1)
+        deck.static(f"pi_band{bit}", (start.band >> bit) & 1)
+
+    # the source runs past each end by the couplers' lag, so the couplers reach both ends; a step in the
+    # source to lead them instead overshot by twice the sweep rate where the lag was misjudged
+    rate = (high - low) / (stop_up - SWEEP_START)
+    points = [(0.0, low), (SWEEP_START, low), (stop_up, high + rate * lag), (stop, low - rate * lag)]
+    deck.add("vsweep sweep_src 0 pwl(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in points) + ")",
+             f"rsweep sweep_src pi_dac {float(np.mean(dac.resistance)):.2f}")
+
+    # a buffered output looks inductive at 3 GHz, and a negative capacitor would not be a fair model of it
+    if np.mean(dac.capacitance) > 0:
+        deck.add(f"csweep pi_dac 0 {float(np.mean(dac.capacitance)):.4e}")
+    deck.add("xpi clk_i clk_q clk_ib clk_qb pi_dac pi_quad0 pi_quad1 pi_band0 pi_band1 idle rst "
+             "pi_ph0 pi_ph90 pi_ph180 pi_ph270 pi_fault vdd_pi 0 interpolator_core")
+    phase_loads(deck, "pi", "vdd_pi")
+    values = core_start(start, low, env.vdd)
+    deck.add(".ic " + " ".join(f"v(xpi.{node})={value:.5f}" for node, value in values.items()),
+             f".ic v(pi_dac)={low:.5f} v(sweep_src)={low:.5f}")
+    probes = dict(CORE_PROBES)
+    probes.update(startup.core_coupler_probes("xpi"))
+    deck.transient(stop, probes, f"sweep{quadrant}.dat")
+    return deck.text(), probes
+
+
+def boundary_codes(boundary):
+    last = 64 * boundary + 63
+    return last, (last + 1) % 256, (last + 2) % 256
+
+
+def boundary_times():
+    boundary_at = FIRST_HOLD_END + STEP_OFFSET
+    step_at = boundary_at + BOUNDARY_HOLD_CYCLES * PERIOD
+    stop = step_at + STEP_HOLD_CYCLES * PERIOD
+    return boundary_at, step_at, stop
+
+
+def boundary_deck(env, boundary, start, dac):
+    deck = Netlist(env, f"* interpolator across boundary {boundary}, then a one-code step, {env.corner}")
+    deck.controls(running=True)
+    deck.supply("pi")
+    sequence = boundary_codes(boundary)
+    boundary_at, step_at, stop = boundary_times()
+    times = (0.0, boundary_at, step_at)
+    splits = [codes.split(code) for code in sequence]
+    for bit in range(6):
+        deck.stepped(f"pi_tap{bit}", [(time, (tap >> bit) & 1) for time, (_, tap) in zip(times, splits)])
+    for bit in range(2):
+        deck.stepped(f"pi_quad{bit}", [(time, (quad >> bit) & 1) for time, (quad, _) in zip(times, splits)])
+        deck.static(f"pi_band{bit}", (start.band >> bit) & 1)
+    taps = " ".join(f"pi_tap{bit}" for bit in range(6))
+    deck.add(f"xpi clk_i clk_q clk_ib clk_qb {taps} pi_quad0 pi_quad1 pi_band0 pi_band1 idle rst "
+             "pi_ph0 pi_ph90 pi_ph180 pi_ph270 pi_fault vdd_pi 0 interpolator")
+    phase_loads(deck, "pi", "vdd_pi")
+    deck.interpolator_start("xpi", splits[0][1], start, level=float(dac.levels[splits[0][1]]))
+    probes = {"clk_i": "v(clk_i)", "ph0": "v(pi_ph0)", "dac": "v(xpi.dac)"}
+    probes.update(startup.coupler_probes("xpi"))
+    deck.transient(stop, probes, f"boundary{boundary}.dat")
+    return deck.text(), probes
+
+
+@dataclass
+class BoundaryResult:
+    codes: tuple
+    phases: tuple
+    step_lsb: float
+    crossing_error: float
+    settling_cycles: float
+    time_constant: float
+    residuals: dict
+
+
+def analyse_boundary(env, boundary, waves, dac):
+    boundary_at, step_at, stop = boundary_times()
+    edges, phases = cycle_phases(waves, env.vdd, 1.5e-9)
+    levels = cycle_means(waves, list(startup.COUPLER_NETS), edges)
+    first = (edges > FIRST_HOLD_END - 5 * PERIOD) & (edges < boundary_at)
+    crossing = (edges > boundary_at) & (edges < step_at)
+    stepped = edges > step_at + PERIOD
+    if first.sum() < 3 or crossing.sum() < 4 or stepped.sum() < 6:
+        raise spice.SimulationError(f"boundary {boundary}: too few ring cycles in a hold")
+    residuals = {}
+
+    # last code of the quadrant, held from the start
+    _, residual, _ = settling(levels[first], dac.step)
+    residuals["first_level"] = residual
+    old = float(np.mean(phases[first][-2:]))
+
+    # the boundary: the dac holds, the ring moves
+    new_phases = phases[crossing]
+    new, residual, _ = settling(new_phases, max(abs(new_phases[-1] - old), LSB))
+    spread = np.abs(np.diff(new_phases[-4:])).max()
+    residuals["boundary_phase"] = 0.0 if spread < PHASE_FLOOR else residual
+    _, residual, _ = settling(levels[crossing], dac.step)
+    residuals["boundary_level"] = residual
+    new = float(np.mean(new_phases[-2:]))
+    low, high = min(old, new), max(old, new)
+    excursion = np.maximum(new_phases - high, low - new_phases).max()
+
+    # one-code step within the next quadrant
+    before = float(levels[crossing][-1])
+    after = levels[stepped]
+    final, _, ratio = geometric_fit(after)
+    _, residual, cycles = settling(after, final - before)
+    residuals["step_level"] = residual
+    time_constant = -PERIOD / np.log(ratio) if 0 < ratio < 1 else 0.0
+    step_phases = phases[stepped]
+    return BoundaryResult(codes=boundary_codes(boundary), phases=(old, new, float(np.mean(step_phases[-2:]))),
+                          step_lsb=(new - old) / LSB, crossing_error=max(float(excursion), 0.0),
+                          settling_cycles=cycles + 1, time_constant=time_constant, residuals=residuals)
+
+
+def analyse_sweep(env, quadrant, waves, dac, stop_up):
+    edges, phases = cycle_phases(waves, env.vdd, SWEEP_START - 2 * PERIOD)
+    levels = cycle_means(waves, list(startup.COUPLER_NETS), edges)
+    up = (edges > SWEEP_START + PERIOD) & (edges <= stop_up)
+    down = edges > stop_up + PERIOD
+    taps = np.arange(TAPS)
+    curves = []
+    spread = 0.0
+    for select in (up, down):
+        order = np.argsort(levels[select])
+        x, y = levels[select][order], phases[select][order]
+        if x[0] > dac.levels.min() or x[-1] < dac.levels.max():
+            raise BenchFailure(f"quadrant {quadrant}: the sweep covers {x[0]:.4f} to {x[-1]:.4f} V, not the "
+                               f"taps' {dac.levels.min():.4f} to {dac.levels.max():.4f} V")
+        if np.any(np.diff(x) <= 0):
+            raise BenchFailure(f"quadrant {quadrant}: the coupler level does not move steadily")
+        curves.append(np.interp(dac.levels[taps], x, y))
+        smooth = interpolate.PchipInterpolator(x, y)(dac.levels[taps])
+        spread = max(spread, float(np.max(np.abs(smooth - curves[-1]))))
+    lag = 0.5 * float(np.max(np.abs(curves[0] - curves[1])))
+    by_tap = 0.5 * (curves[0] + curves[1])
+    phase = np.empty(64)
+    for step in range(64):
+        _, tap = codes.split(64 * quadrant + step)
+        phase[step] = by_tap[tap]
+    return phase, lag, spread
+
+
+def run_jobs(work):
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        return list(pool.map(lambda job: job(), work))
+
+
+def job_environment(env, name):
+    """A folder of its own for each job run side by side, because ngspice reads .spiceinit from its folder
+    while the next job is writing it."""
+    folder = env.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return dataclasses.replace(env, folder=folder)
+
+
+def simulate(env, name, text, probes):
+    job = job_environment(env, name)
+    Deck(job, name, text).run(fallback=SOLVER_OPTIONS)
+    return spice.read_wrdata(job.folder / f"{name}.dat", list(probes))
+
+
+def run(env, start=None, prefix=""):
+    before = cpu_seconds()
+    if start is None:
+        start = startup.operating_point(env)
+    dac = measure_dac(env)
+    figure(f"{prefix}dac_step_mv", dac.step * 1e3)
+    figure(f"{prefix}dac_resistance_ohm", float(np.mean(dac.resistance)))
+    figure(f"{prefix}dac_capacitance_ff", float(np.mean(dac.capacitance)) * 1e15)
+    figure(f"{prefix}band", start.band)
+
+    # direct boundaries on the whole interpolator, which also give the couplers' time constant
+    work = []
+    for boundary in range(4):
+        text, probes = boundary_deck(env, boundary, start, dac)
+        work.append(lambda b=boundary, t=text, p=probes: simulate(env, f"boundary{b}", t, p))
+    boundaries = [analyse_boundary(env, b, waves, dac) for b, waves in enumerate(run_jobs(work))]
+    lag = float(np.median([b.time_constant for b in boundaries]))
+    for index, result in enumerate(boundaries):
+        figure(f"{prefix}boundary_step_{index}_lsb", result.step_lsb)
+
+    # composite sweeps of the core
+    span = dac.levels.max() - dac.levels.min()
+    low = dac.levels.min() - SWEEP_MARGIN_CODES * dac.step
+    high = dac.levels.max() + SWEEP_MARGIN_CODES * dac.step
+    cycles = (span / dac.step + 2 * SWEEP_MARGIN_CODES) / SWEEP_CODES_PER_CYCLE
+    stop_up = SWEEP_START + np.ceil(cycles) * PERIOD
+    stop = stop_up + (stop_up - SWEEP_START)
+    work = []
+    for quadrant in range(4):
+        text, probes = sweep_deck(env, quadrant, start, dac, low, high, lag, stop_up, stop)
+        work.append(lambda q=quadrant, t=text, p=probes: simulate(env, f"sweep{q}", t, p))
+    sweeps = [analyse_sweep(env, q, waves, dac, stop_up) for q, waves in enumerate(run_jobs(work))]
+    phases = np.concatenate([sweep[0] for sweep in sweeps]) % PERIOD
+
+    return report(env, prefix, phases, boundaries, sweeps, dac, before)
+
+
+def report(env, prefix, phases, boundaries, sweeps, dac, before):
+    composite = inl.linearity(phases)
+    dnl = composite.dnl.copy()
+    disagreement = 0.0
+    for index, result in enumerate(boundaries):
+        dnl[inl.BOUNDARIES[index]] = result.step_lsb - 1
+        for code, phase in zip(result.codes, result.phases):
+            difference = (phase - phases[code] + PERIOD / 2) % PERIOD - PERIOD / 2
+            disagreement = max(disagreement, abs(difference))
+    inl.write_table(env.folder / f"{prefix}pi_phases.txt", phases, composite,
+                    f"interpolator code to phase at {env.corner}, composite method, schematic; "
+                    f"boundary steps direct: " + " ".join(f"{b.step_lsb:.3f}" for b in boundaries) + " LSB")
+
+    figure(f"{prefix}dnl_min_lsb", float(dnl.min()))
+    figure(f"{prefix}inl_max_lsb", composite.inl_max)
+    for index, step in enumerate(composite.boundary_steps):
+        figure(f"{prefix}composite_boundary_step_{index}_lsb", step)
+    figure(f"{prefix}composite_direct_max_ps", disagreement * 1e12)
+    figure(f"{prefix}crossing_error_max_ps", max(b.crossing_error for b in boundaries) * 1e12)
+    figure(f"{prefix}settling_cycles", max(b.settling_cycles for b in boundaries))
+    figure(f"{prefix}coupler_time_constant_ns", float(np.median([b.time_constant for b in boundaries])) * 1e9)
+    figure(f"{prefix}sweep_lag_max_ps", max(sweep[1] for sweep in sweeps) * 1e12)
+    figure(f"{prefix}sweep_interpolation_max_ps", max(sweep[2] for sweep in sweeps) * 1e12)
+    worst = max((value, name, index) for index, b in enumerate(boundaries) for name, value in b.residuals.items())
+    figure(f"{prefix}hold_residual_max_percent", worst[0] * 100)
+    figure(f"{prefix}cpu_seconds", cpu_seconds() - before)
+    if worst[0] > SETTLED_FRACTION:
+        raise BenchFailure(f"boundary run {worst[2]}: hold '{worst[1]}' left {worst[0] * 100:.2f} % of the step "
+                           f"unsettled, above {SETTLED_FRACTION * 100:.1f} %, so the phases above are not settled",
+                           result=(composite, dnl))
+    return composite, dnl
