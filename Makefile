@@ -42,10 +42,27 @@ tables: $(PACKAGES)
 channel-plot: $(PACKAGES)
 	$(PYTHON) -m writepath.channel plot
 
-# every development deck once at tt, each in its own folder under build/dev
+# every development deck once at tt, each in its own folder under build/dev; the interpolator
+# decks take the tt band and the loops' settled levels that the pi bench's start point measures
+TT_LOOPS := band_code=0,ramp_start=0.4377,vth_start=0.3387
+DEV_ARGS_interpolator_boundary := --at boundary=1,$(TT_LOOPS)
+DEV_ARGS_interpolator_polarity := --at $(TT_LOOPS)
+DEV_ARGS_interpolator_start := --at $(TT_LOOPS)
+DEV_ARGS_pi_ring_free := --at ramp_start=0.4377
+DEV_ARGS_pi_ring_lock := --at band_code=0,ramp_start=0.4377,fin=3e9
+
 dev-decks: $(PACKAGES)
 	@failed=0; for deck in $(DEV_DECKS); do \
-		if $(PYTHON) -m writepath.spice $$deck --corner tt > /dev/null; then echo "ran    $$deck"; \
+		name=$$(basename $$deck .sp); \
+		case $$name in \
+			interpolator_boundary) args="$(DEV_ARGS_interpolator_boundary)";; \
+			interpolator_polarity) args="$(DEV_ARGS_interpolator_polarity)";; \
+			interpolator_start) args="$(DEV_ARGS_interpolator_start)";; \
+			pi_ring_free) args="$(DEV_ARGS_pi_ring_free)";; \
+			pi_ring_lock) args="$(DEV_ARGS_pi_ring_lock)";; \
+			*) args="";; \
+		esac; \
+		if $(PYTHON) -m writepath.spice $$deck --corner tt $$args > /dev/null; then echo "ran    $$deck"; \
 		else echo "FAILED $$deck"; failed=1; fi; \
 	done; exit $$failed
 

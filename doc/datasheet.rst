@@ -22,8 +22,11 @@ Every block ends its port list with ``vdd vss``. Static controls are CMOS levels
      - Ports
      - Notes
    * - ``interpolator``
-     - clk_i clk_q clk_ib clk_qb tap0..tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270
-     - level above the ``pi_*`` blocks; rst high holds the ring stopped with ph0 low and ph180 high
+     - clk_i clk_q clk_ib clk_qb tap0..tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault
+     - ``pi_dac`` and ``interpolator_core``; rst high holds the ring stopped with ph0 low and ph180 high; fault is latched high after a wrong-polarity lock until rst
+   * - ``interpolator_core``
+     - clk_i clk_q clk_ib clk_qb dac quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault
+     - every ``pi_*`` block but the DAC, whose level arrives on dac; the ``pi`` bench drives dac from a source
    * - ``clock_divider``
      - ph0 rst clk_div2
      - rst forces clk_div2 low while the ring is stopped; the state holds while ph0 is static
@@ -125,7 +128,29 @@ The lane bench (doc/lane.rst) ran on 2026-12-20 with the circuits of this revisi
 Idle
 ----
 
-Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator codes. The bias loops and the DAC stay on. The ring stops on a ph0-path pulse with ph0 low and ph180 high and is released by a later pulse of the same path, both chosen from one divide-by-four of clk_i. The idle-exit row has no bench yet, and a known ordering fault stands open: ``pi_ramp`` takes idle directly, so its pulses can stop before the ring has been told to stop (signoff/pending, ``idle-ramp-order``).
+Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator codes. The bias loops and the DAC stay on. Idle is sampled by a divide-by-four of clk_i, which never stops. The ring stops first, on a ph0-path pulse with ph0 low and ph180 high, and ``ramp_stop`` stops the ramps one divided cycle later, so no pulse is missing while the ring still runs. On exit the ramps restart one divided cycle before ``run`` releases the ring. ``run`` is retimed on whichever of I, Q, Ib and Qb lands farthest from the ph0-path pulse, chosen from the quadrant bits and the upper half of the DAC level. ``clock_divider`` holds its state while the ring is stopped, so ``clk_div2`` returns at its old phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, ``benches/dev/interpolator_start.sp``)
+     - tt
+     - ss
+     - ff
+   * - ring stopped before the ramps
+     - 0.97 ns
+     - 0.97 ns
+     - 0.98 ns
+   * - ramps restarted before the release
+     - 1.69 ns
+     - 1.69 ns
+     - 1.69 ns
+   * - ``clk_div2`` 15 ns after exit against its last edge before idle
+     - +2.9 ps
+     - -3.2 ps
+     - +2.0 ps
+
+These runs were made with the present ring and quadrant logic but with the DAC and the front end (ramps, bias, comparators) as they were before this revision, so they show the order of events rather than the final figures. The ss figure also includes the drift of the loops, which had not settled before idle in that deck. The idle bench (``python3 -m writepath idle``) measures the row itself (signoff/pending, ``idle_exit``).
 
 Open items
 ----------

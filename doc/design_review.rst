@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation against the specification: once for ordinary operation, limits and mode changes and budgets (findings A1 to A7), and once more for the logic's sequences and the clocking at power-up (findings B1 to B6). No circuit was simulated for either review. Each finding has a test or run that covers it. Where that test does not exist yet, the finding stands on the pending list (signoff/pending) under the key given.
+The plan was reviewed twice before design work, by reading and hand calculation against the specification: once for ordinary operation, limits and mode changes and budgets (findings A1 to A7), and once more for the logic's sequences and the clocking at power-up (findings B1 to B6). No circuit was simulated for either review. The first landed lane was then rerun block by block at tt, ss and ff (findings C1 to C12), and the revised plan was reviewed once more by reading and hand calculation (findings R1 to R3). Each finding has a test or run that covers it. Where that test does not exist yet, the finding stands on the pending list (signoff/pending) under the key given.
 
 Architecture findings
 ---------------------
@@ -21,7 +21,7 @@ Architecture findings
      - serious
      - Span set from the ramp at x: 0.195 VDD, 2.16 mV a step, about 84 degrees a quadrant. C_series at least 30 C_x.
      - ``pi`` at every corner and at pi_wire_scale 2, printing the four boundary steps.
-     - no (``bench-pi``)
+     - yes (``pi``)
    * - A2
      - Quadrant rotation by switching the ramp clocks leaves a ramp node up to 150 mV off its new triangle, so a boundary crossing corrupts several UI of data.
      - serious
@@ -33,7 +33,7 @@ Architecture findings
      - serious
      - Boundary gap of about 4 LSB, tolerating 4.5 mV. Threshold loop error sigma at most 1 mV, slopes within 2 %, rise and fall delays within 2 ps.
      - ``pi`` at every corner, ``mismatch`` with 3 seeds, and a recorded ``pi`` run with 3 mV added to the threshold loop.
-     - no (``bench-pi``, ``bench-mismatch``)
+     - partly (``pi``; ``mismatch`` outside CI, ``bench-mismatch-ci``; the run with 3 mV on the threshold loop is not recorded)
    * - A4
      - Five binary ZQ legs give 4.8 to 5.7 % steps at ff, so the impedance can end at 44.7 ohm (pull-up) or 35.8 ohm (pull-down).
      - serious
@@ -45,13 +45,13 @@ Architecture findings
      - serious
      - Each code held at least 7 cycles and until the step residual is below 0.5 %, or the bench fails.
      - Extractor test with a repeated code (DNL -1), and a recorded ``pi`` run on a copy whose DAC repeats a tap.
-     - no (``bench-pi``)
+     - partly (the extractor test with a repeated code is in tests/test_inl.py; the run on a copy whose DAC repeats a tap is not recorded)
    * - A6
      - Forcing ph0 low alone latches the pseudo-differential ring. A stop and release at code-dependent instants can return ``clk_div2`` 4 UI off.
      - serious
      - Ring stopped with ph0 low and ph180 high. Stop and release both chosen from one divide-by-four of I, retimed on the I or Ib edge farther from the pulse.
      - ``idle`` at 8 codes over a turn, starting from a stopped ring. The lane starts from a stopped ring on every run.
-     - partly (lane start-up only; ``bench-idle``)
+     - yes (``idle``, at the two codes with the least retiming margin)
    * - A7
      - The eye-height split counted crosstalk once, where each of two aggressors closes top and bottom.
      - minor
@@ -89,7 +89,7 @@ Logic and clocking findings
      - serious
      - ``clock_divider`` and the divide-by-four in ``pi_quadrant`` have a reset, asserted while the ring is stopped. The divide-by-four must also be aligned to ``clk_core`` and every lane released on the same reference edge.
      - The lane asserts the reset on every run. A divider run from both power-up states and a byte case are still to come.
-     - partly (``byte-divider-release``)
+     - partly (``idle`` starts from both power-up states of ``clock_divider``; ``byte-divider-release``)
    * - B4
      - A code jump of 182 codes back after the sweep is taken by the injection-locked ring the short way, 74 codes forward, so the lane slips a whole turn (4 UI).
      - serious
@@ -108,3 +108,107 @@ Logic and clocking findings
      - A start-up mode blocks the injection pulses, counts ``clk_div2`` against ``clk_core`` in each band and keeps the closest. The benches use the band that this logic selects.
      - Logic case on the model with a slow and a fast ring, and the lane run with the band the logic found.
      - no (``logic-band-search``)
+
+Findings from the first landing and the revised plan
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - C1
+     - The 63-code span is 77 ps at tt and 87.8 ps at ss, so the tap-63 boundaries step back 9.4 ps at ss (DNL -8.2). The ramp's PMOS source runs out of headroom at 0.665 V, and the comparator delay depends on the input slope.
+     - serious
+     - Source and sink stacks with an slvt half beside the switch keep the source saturated over the whole swing. The span is held open loop, 71.8 to 79.4 ps over seven corners, and every boundary step is positive (+1.7 to +12.1 LSB) on the front-end deck. A span loop on a replica is still to come.
+     - ``pi`` at every corner, printing the four boundary steps. ``benches/dev/pi_front.sp`` at the seven corners.
+     - partly (``pi-span-loop``)
+   * - C2
+     - A one-code step settles with a 3.1 ns time constant (DAC tap about 3.3 kohm into four series capacitors), so 0.5 % takes about 48 cycles.
+     - serious
+     - Two-stage buffer on ``dac`` with a feedback lead, and R_dc of 1.8 kohm. x settles to 0.5 % in 1.5 to 2.7 ns with the ramps held. The ramp common-mode loop still leaves 1.6 % of a step after 10 cycles.
+     - ``pi`` prints the settling cycles of a one-code step. ``benches/dev/pi_dac_step.sp`` at seven corners.
+     - partly (``pi-settling``)
+   * - C3
+     - Idle lets the ring run free. ``pi_ramp`` takes idle directly, the pulses stop before ``run`` falls, and ``clk_div2`` returns 4 UI off.
+     - serious
+     - ``pi_quadrant`` stops the ring first and drives ``ramp_stop`` one divided cycle later. On exit the ramps restart one divided cycle before the release.
+     - ``idle`` at every corner. ``benches/dev/interpolator_start.sp``.
+     - yes (``idle``)
+   * - C4
+     - The first plan's benches need about 8,750 CPU minutes against 960 in CI.
+     - serious
+     - Composite ``pi``, start point settled once in a replica deck and loaded by ``.ic``, 854 interpolator devices instead of 1,166, ``drift`` and ``mismatch`` outside CI until they fit.
+     - Every bench prints ``cpu_seconds``. doc/benches.rst tables them from the CI run.
+     - yes
+   * - C5
+     - The band table is wrong at ff, and a ring locked half a period off is never detected.
+     - moderate
+     - Bands re-centred (one within 5 % at the seven corners of the ring deck). Each bench measures the bands in its own run. A wrong-polarity check stops and releases the ring and latches ``fault``.
+     - The start point of every interpolator bench prints the band speeds. ``benches/dev/interpolator_polarity.sp``. A logic case with a slow and a fast ring is still to come.
+     - partly (``pi-polarity-sequence``, ``logic-band-search``)
+   * - C6
+     - The lane looked up band, launch-to-pad, receiver delay and bias start by corner name, so a crossed corner or ``--at pi_wire_scale=2`` failed or reused tt values.
+     - moderate
+     - No value is keyed by corner name. A centring run gives launch-to-pad, the receiver delay and the code's correction, and the start point gives band and bias levels.
+     - The lane at the crossed corners and at ``pi_wire_scale=2``.
+     - partly (``crossed-corners``, ``report-pi-wire-scale-2``)
+   * - C7
+     - The aggressors always switched with the victim, the worst phase for width but not for height.
+     - moderate
+     - The lane finds the aggressor phase that closes the height most from a linear model of the channel and prints the eye there.
+     - ``lane`` at every corner, printing ``aggressor_phase_ui``.
+     - yes (``lane``)
+   * - C8
+     - VREF's filter started at 0 V under ``uic``.
+     - minor
+     - ``.ic`` on every bench filter.
+     - ``lane``
+     - yes (``lane``)
+   * - C9
+     - Comparator rise and fall delays differ by 2.9 ps at equal slope.
+     - minor
+     - Head and foot devices doubled and the threshold replica trips at a copy of the second stage. 0.5 to 1.4 ps at tt, but 3.5 to 4.1 ps with ss devices at 105 C.
+     - ``pi`` boundary steps. ``benches/dev/pi_front.sp``.
+     - partly (``pi-comparator-rise-fall``)
+   * - C10
+     - DQS duty at the DRAM side is 51 to 52 %.
+     - minor
+     - Not traced yet.
+     - ``lane`` with the DQS duty printed.
+     - no
+   * - C11
+     - The lane's ZQ search returns code 127 without a word when 40 ohm is out of reach.
+     - minor
+     - The ZQ logic's time-out flag.
+     - Logic case with the reference out of range.
+     - no (``bench-logic``)
+   * - C12
+     - Quadrant and polarity were retimed by an 18-stage inverter chain, and the blanking dropped a real pulse.
+     - moderate
+     - Both chains are gone. Each injection path passes a pulse only in its own node's quarter period, and the quadrant register is clocked from ph0. A boundary crossing still cuts or delays one pulse, because the polarity must change within about 10 ps at tt.
+     - ``pi`` direct boundary steps at every corner. ``benches/dev/interpolator_boundary.sp``.
+     - partly (``pi-boundary-pulse``)
+   * - R1
+     - A boundary step of +1 LSB nominal fails ``pi_dnl_mismatch`` in most three-seed runs once a common error of 1.2 mV is added.
+     - serious
+     - Nominal steps of +3 to +6 LSB (reached open loop at tt and ff, +12 at ss). The DAC buffer adds about 5 mV sigma of common offset, which a span loop that cancels the common error must absorb.
+     - ``mismatch`` with three seeds (``make mismatch``).
+     - partly (``pi-dac-mismatch-offset``, ``bench-mismatch-ci``)
+   * - R2
+     - Idle retiming measured its margin from the clock edge, not from where the retimed command lands.
+     - serious
+     - ``run`` is retimed on I, Q, Ib or Qb, chosen from the quadrant bits and the upper half of the DAC level, at least 132 ps from the ph0-path pulse at code 0 (tt, ss, ff).
+     - ``idle`` at every corner, printing the margin at the two codes with the least of it.
+     - yes (``idle``)
+   * - R3
+     - The budget was below its own floor and booked no settling for the span control.
+     - serious
+     - Start point settled once a bench in a replica deck and loaded by ``.ic``, ``minutes`` set for every bench, ``mismatch`` forked by the bench.
+     - CI time and each bench's ``cpu_seconds`` (doc/benches.rst).
+     - yes

@@ -1,8 +1,9 @@
 import argparse
 import importlib
+import resource
 import sys
 
-from .bench import Environment
+from .bench import Environment, child_cpu_seconds, figure
 
 BENCHES = ("lane", "pi", "mismatch", "drift", "idle")
 
@@ -13,7 +14,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
     env = Environment.from_signoff()
     module = importlib.import_module(f"writepath.{args.bench}")
-    module.run(env)
+    try:
+        module.run(env)
+    except BaseException:
+        # a bench that stops still says what it cost
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        figure("cpu_seconds", own.ru_utime + own.ru_stime + child_cpu_seconds())
+        raise
     return 0
 
 

@@ -58,12 +58,13 @@ class Deck:
                 text = spice.run(self.path, timeout=timeout)
                 break
             except spice.SimulationError:
-                log = self.path.with_suffix(".log")
-                if attempt + 1 >= len(options) or "Timestep too small" not in log.read_text(errors="replace"):
+                if attempt + 1 >= len(options) or "Timestep too small" not in spice.run_text(self.path):
                     raise
                 print(f"{self.path.name}: time step collapsed under '{options[attempt]}', "
                       f"rerun with '{options[attempt + 1]}'", file=sys.stderr, flush=True)
-                log.rename(self.path.with_suffix(f".attempt{attempt}.log"))
+                for suffix in (".log", ".err"):
+                    if self.path.with_suffix(suffix).exists():
+                        self.path.with_suffix(suffix).rename(self.path.with_suffix(f".attempt{attempt}{suffix}"))
                 self.path.write_text(self.path.read_text().replace(f".options {options[attempt]}\n",
                                                                    f".options {options[attempt + 1]}\n"))
                 attempt += 1

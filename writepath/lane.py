@@ -11,7 +11,8 @@ from .deck import REGISTER, SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 
 SLICES = 12
 FFE_POST_SLICES = 1
-DQS_CODE = 0
+# mid-tap, because a ring held at an end tap starts several ns late (doc/failures/interpolator-odd-quadrant-start.rst)
+DQS_CODE = 32
 DIVIDED_PERIOD = 2 * CLOCK_PERIOD
 WORDS_START = 3e-9
 COMPARE_START = 8e-9

@@ -48,25 +48,38 @@ def write_spiceinit(folder):
 
 
 def run(deck_path, timeout=3600):
-    """Run one deck in its own folder; fail on any sign that it did not finish."""
+    """Run one deck in its own folder; fail on any sign that it did not finish.
+
+    The deck's printed values go to NAME.log and ngspice's notes and warnings to NAME.err, because the
+    two streams interleave within a line when they share a file.
+    """
     deck_path = Path(deck_path)
     folder = deck_path.parent
     write_spiceinit(folder)
     log_path = folder / (deck_path.stem + ".log")
-    with open(log_path, "w") as log:
+    err_path = folder / (deck_path.stem + ".err")
+    with open(log_path, "w") as log, open(err_path, "w") as err:
         proc = subprocess.run(
             ["ngspice", "-b", deck_path.name],
-            cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=timeout,
+            cwd=folder, stdout=log, stderr=err, timeout=timeout,
         )
     text = log_path.read_text(errors="replace")
+    both = text + err_path.read_text(errors="replace")
     if proc.returncode != 0:
-        raise SimulationError(f"{deck_path}: ngspice exited {proc.returncode}, see {log_path}")
+        raise SimulationError(f"{deck_path}: ngspice exited {proc.returncode}, see {log_path} and {err_path}")
     for marker in ("simulation(s) aborted", "Error:", "error:", "Timestep too small", "run simulation(s) aborted"):
-        if marker in text:
-            raise SimulationError(f"{deck_path}: '{marker}' in {log_path}")
+        if marker in both:
+            raise SimulationError(f"{deck_path}: '{marker}' in {log_path} or {err_path}")
     if "DONE" not in text:
         raise SimulationError(f"{deck_path}: the control block did not reach its end, see {log_path}")
     return text
+
+
+def run_text(deck_path):
+    """Both streams of a deck's last run, for a search of ngspice's own messages."""
+    deck_path = Path(deck_path)
+    return "".join(deck_path.with_suffix(suffix).read_text(errors="replace")
+                   for suffix in (".log", ".err") if deck_path.with_suffix(suffix).exists())
 
 
 def read_wrdata(path, names):

@@ -27,3 +27,5 @@ clock was also moved to 160 ps after ph0 rises. In benches/dev/interpolator_boun
 at tt the step from code 63 to 64 shows no extra pulse on any inj output, one
 regular ph270-path pulse is lost inside the window, and ph0 reaches its new phase
 within one cycle.
+
+The blanking and both delay chains were later removed, because the chain's delay moves by a third over corners and the window dropped a real pulse. doc/failures/pi_quadrant-boundary-polarity.rst describes the injection windows that replaced them.
