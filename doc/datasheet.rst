@@ -89,7 +89,7 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 Lane
 ----
 
-The lane bench (doc/lane.rst) ran on 2026-12-20 with the circuits of this revision, schematic, FFE k = 1, both aggressors active.
+The lane bench (doc/lane.rst) ran in the clean-clone CI run of this revision, schematic, FFE k = 1, both aggressors active.
 
 .. list-table::
    :header-rows: 1
@@ -99,29 +99,33 @@ The lane bench (doc/lane.rst) ran on 2026-12-20 with the circuits of this revisi
      - ss
      - ff
    * - PRBS7 bit errors, bits compared
-     - 0, 257
-     - 0, 258
-     - 0, 256
+     - 0, 141
+     - 0, 138
+     - 0, 141
    * - eye height at the sampler input
-     - 149.3 mV
-     - 130.2 mV
-     - 162.2 mV
+     - 139.6 mV
+     - 124.5 mV
+     - 149.9 mV
    * - eye width at the sampler input
-     - 0.697 UI
-     - 0.696 UI
-     - 0.706 UI
+     - 0.735 UI
+     - 0.669 UI
+     - 0.762 UI
    * - energy, DQS at one eighth
-     - 0.472 pJ/bit
-     - 0.434 pJ/bit
-     - 0.536 pJ/bit
+     - 0.539 pJ/bit
+     - 0.495 pJ/bit
+     - 0.617 pJ/bit
    * - ZQ codes found (pull-up, pull-down)
      - 75, 78
      - 123, 121
      - 52, 55
-   * - DQ code found (DQS at code 0)
-     - 50
-     - 57
-     - 47
+   * - DQ code found (DQS at code 32)
+     - 79
+     - 76
+     - 71
+   * - aggressor phase after the victim
+     - 0.6875 UI
+     - 0.6875 UI
+     - 0.6875 UI
 
 .. image:: eye_tt.png
 

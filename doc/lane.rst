@@ -28,7 +28,7 @@ The deck is written by ``writepath/lane.py`` from ``$SIGNOFF_HEADER`` (models, t
    * - supplies
      - the DQ path (interpolator, divider, output registers, serialisers, driver), the DQS path, the DRAM side and the bench each have their own source
 
-FFE is set to k = 1 (one slice on the post stream). Slices that share every input are in parallel, so each group is one ``driver_slice`` instance whose ``units`` parameter multiplies its fingers and wire loads and divides its resistors: eleven units on the main stream and one on the post stream for DQ, and twelve for each DQS line. Without mismatch the twelve-unit instance draws the DC pad current of twelve separate slices to within 0.02 % (at tt, codes 75 and 78), and it saves 2800 devices. The DQS interpolator is held at code 0, and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
+FFE is set to k = 1 (one slice on the post stream). Slices that share every input are in parallel, so each group is one ``driver_slice`` instance whose ``units`` parameter multiplies its fingers and wire loads and divides its resistors: eleven units on the main stream and one on the post stream for DQ, and twelve for each DQS line. Without mismatch the twelve-unit instance draws the DC pad current of twelve separate slices to within 0.02 % (at tt, codes 75 and 78), and it saves 2800 devices. The DQS interpolator is held at code 32 (tap 31, mid-range), because an interpolator held at an end tap starts several nanoseconds late (doc/failures/interpolator-odd-quadrant-start.rst), and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
 
 The deck starts with ``uic``. The supplies are at VDD from time zero and the interpolators' slow bias loops (``ramp_bias``, ``ring_bias``, ``vth_ctl_p``, ``vth_ctl_n``) start at the levels that ``startup.operating_point`` measures at the corner in the bench's own run, because the whole lane has no DC operating point and a loop started from zero slews for tens of nanoseconds. The ramps and couplers start at their means and each ring in its stopped state. Every filter of the bench starts at its level by ``.ic``: VREF at 0.273 VDD, each output register's 1 kohm input at its first bit and each aggressor's near pad at its first level. Under ``uic`` VREF would otherwise still be 3.5 mV low at 8 ns (doc/failures/lane-filter-start.rst). The transient runs gear integration with KLU and a largest step of 2 ps. Where the step still collapses, the deck is run once more with trapezoidal integration (doc/failures/lane-timestep.rst).
 
@@ -82,7 +82,7 @@ The counted run sends about 180 bits (15 ns of words from the launch of word 0, 
    * - ``cpu_seconds``, ``cpu_seconds_per_bit``
      - CPU time of the whole bench, and of the counted run per compared bit
 
-The bench runs the ZQ search, the start point, the channel's step responses, two 8 ns clock runs, the centring run (about 11.5 ns) and the counted run (about 19.5 ns). At tt and ss, with other jobs sharing the machine, the whole bench took 72 and 68 CPU minutes, of which the counted run took 36 and 34 (15.8 and 14.7 CPU s per compared bit). doc/failures/lane-runtime.rst gives what the time is spent on.
+The bench runs the ZQ search, the start point, the channel's step responses, two 8 ns clock runs, the centring run (about 11.5 ns) and the counted run (about 19.5 ns). In the clean-clone CI run, with eight bench corners sharing the machine, the whole bench took 48, 44 and 52 CPU minutes at tt, ss and ff, and the counted run 10.7, 10.0 and 12.0 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
 
 .. list-table::
    :header-rows: 1
@@ -95,21 +95,33 @@ The bench runs the ZQ search, the start point, the channel's step responses, two
      - Energy (pJ/bit)
      - DQ code
      - Aggressor phase (UI)
+     - CPU (min)
    * - tt
      - 0
-     - 137
-     - 138.6
-     - 0.765
-     - 0.477
-     - 49
+     - 141
+     - 139.6
+     - 0.735
+     - 0.539
+     - 79
      - 0.6875
+     - 48
    * - ss
      - 0
      - 138
-     - 120.0
-     - 0.664
-     - 0.439
-     - 53
+     - 124.5
+     - 0.669
+     - 0.495
+     - 76
      - 0.6875
+     - 44
+   * - ff
+     - 0
+     - 141
+     - 149.9
+     - 0.762
+     - 0.617
+     - 71
+     - 0.6875
+     - 52
 
-These are schematic results of ``signoff sim signoff/writepath.toml lane`` at each corner, DQS code 0 in both.
+These are schematic results of the lane bench in the clean-clone CI run of this revision (``signoff run signoff/writepath.toml``), DQS code 32 at every corner.

@@ -23,20 +23,23 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The lane figures below come from the lane bench, `python3 -m writepath lane`, run on 2026-12-20 outside signoff with the header that signoff writes for each corner and the blocks of this revision. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The bench chose its own codes (doc/lane.rst), not yet the logic's.
+The figures below come from the clean-clone CI run of this revision (`bash .ci/run`, 2026-12-20), through `signoff` at each locked corner, with the blocks of this revision. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32.
 
 | Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 of 257 | 0 of 258 | 0 of 256 | met |
-| eye height at the sampler input, aggressors active | 70 mV at ss | 149.3 mV | 130.2 mV | 162.2 mV | met |
-| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.697 UI | 0.696 UI | 0.706 UI | met |
-| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.472 pJ/bit | 0.434 pJ/bit | 0.536 pJ/bit | met (stretch 1.0 met) |
-| DQ supply power | | 4.58 mW | 4.19 mW | 5.20 mW | |
-| DQS supply power | | 8.69 mW | 8.17 mW | 9.85 mW | |
-| DQ code, ZQ pull-up / pull-down codes | | 50, 75 / 78 | 57, 123 / 121 | 47, 52 / 55 | bench search |
-| CPU time of the PRBS run | | 12.3 s a bit | 10.5 s a bit | 13.8 s a bit | |
+| PRBS7 bit errors | 0 | 0 of 141 | 0 of 138 | 0 of 141 | met |
+| eye height at the sampler input, aggressors active | 70 mV at ss | 139.6 mV | 124.5 mV | 149.9 mV | met |
+| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.735 UI | 0.669 UI | 0.762 UI | met |
+| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.539 pJ/bit | 0.495 pJ/bit | 0.617 pJ/bit | met (stretch 1.0 met) |
+| DQ supply power |  | 5.30 mW | 4.84 mW | 6.08 mW |  |
+| DQS supply power |  | 9.30 mW | 8.75 mW | 10.59 mW |  |
+| DQ code, ZQ pull-up / pull-down codes |  | 79, 75 / 78 | 76, 123 / 121 | 71, 52 / 55 | bench search |
+| phase error 15 ns after idle exit | 3 ps | 0.32 ps | 2.89 ps | 0.65 ps | met |
+| idle retiming margin (least of the two codes) |  | 39.1 ps | 26.8 ps | 37.5 ps | below the 100 ps aim |
+| interpolator DNL and INL | above -1 LSB, at most 8 LSB | not measured | not measured | not measured | open: the pi bench stops at its boundary decks |
+| CPU time of the lane bench |  | 48 min | 44 min | 52 min |  |
 
-The eye at tt (doc/eye_tt.png, drawn from the tt run above):
+The eye at tt (doc/eye_tt.png, drawn by the lane bench in the tt run above):
 
 ![eye at tt](doc/eye_tt.png)
 
@@ -44,7 +47,7 @@ The channel's insertion loss and crosstalk (doc/channel_loss.png, `python3 -m wr
 
 ![channel](doc/channel_loss.png)
 
-Rows with no bench yet (ZQ impedance, interpolator DNL and INL, skew drift, idle exit, the model's agreement and margin, the logic and its flow) are open in signoff/pending.
+Rows with no bench yet or no complete run (ZQ impedance, interpolator DNL and INL, the mismatch rows, skew drift, the model's agreement and margin, the logic and its flow) are open in signoff/pending.
 
 ## Use
 
@@ -79,4 +82,4 @@ Longer runs are make targets whose results are recorded in doc/: `make dev-decks
 | `doc/` | the datasheet (datasheet.rst), the lane bench (lane.rst), the rules for the logic (logic.rst), the design review, the sizing tables, design failure notes and plots |
 | `tests/` | pytest tests, with inputs written by the project in `tests/cases/` |
 
-The logic (RTL, its cocotb bench and its flow), the statistical model and the block benches `zq`, `pi`, `drift`, `idle`, `sampler`, `blocks` and `mismatch` are not built yet. They stand in signoff/pending.
+The logic (RTL, its cocotb bench and its flow), the statistical model and the block benches `zq`, `sampler` and `blocks` are not built yet. The `pi`, `idle`, `drift` and `mismatch` benches are built; `drift` and `mismatch` run as make targets outside CI (doc/benches.rst). All of this stands in signoff/pending.
