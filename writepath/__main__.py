@@ -1,9 +1,8 @@
 import argparse
 import importlib
-import resource
 import sys
 
-from .bench import Environment, child_cpu_seconds, figure
+from .bench import Environment, figure, own_cpu_seconds
 
 BENCHES = ("lane", "pi", "mismatch", "drift", "idle")
 
@@ -18,8 +17,7 @@ def main(argv=None):
         module.run(env)
     except BaseException:
         # a bench that stops still says what it cost
-        own = resource.getrusage(resource.RUSAGE_SELF)
-        figure("cpu_seconds", own.ru_utime + own.ru_stime + child_cpu_seconds())
+        figure("cpu_seconds", own_cpu_seconds())
         raise
     return 0
 

@@ -72,6 +72,12 @@ class Deck:
         return text
 
 
+def own_cpu_seconds():
+    """CPU time of this process and of every simulation it has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
+
+
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

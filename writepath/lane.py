@@ -1,4 +1,3 @@
-import resource
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ import numpy as np
 from scipy.signal import fftconvolve
 
 from . import channel, codes, eye, prbs, spice, startup
-from .bench import CLOCK_PERIOD, UI, Deck, child_cpu_seconds, figure
+from .bench import CLOCK_PERIOD, UI, Deck, figure, own_cpu_seconds
 from .deck import REGISTER, SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 
 SLICES = 12
@@ -443,11 +442,6 @@ def run(env):
     figure("cpu_seconds_per_bit", deck.cpu_seconds / result.bits)
     figure("cpu_seconds", own_cpu_seconds())
     return waves, opening
-
-
-def own_cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_SELF)
-    return usage.ru_utime + usage.ru_stime + child_cpu_seconds()
 
 
 def compare_bits(waves, wire_bits, vdd):

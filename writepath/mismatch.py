@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import pi, spice
-from .bench import figure
+from .bench import figure, own_cpu_seconds
 
 SEEDS = (1, 2, 3)
 
@@ -223,7 +223,7 @@ def core_instances(text):
 def run(env, start=None):
     print(f"mismatch: delvtrand of sigma {SIGMA_VT * 1e3:.0f} mV/sqrt(nfin*nf) on every interpolator device, "
           f"seeds {', '.join(map(str, SEEDS))}", file=sys.stderr, flush=True)
-    before = pi.cpu_seconds()
+    before = own_cpu_seconds()
     results = []
     failures = []
     for seed in SEEDS:
@@ -240,6 +240,6 @@ def run(env, start=None):
     if results:
         figure("pi_dnl_min_lsb", min(value for value, _ in results))
         figure("pi_inl_max_lsb", max(value for _, value in results))
-    figure("cpu_seconds", pi.cpu_seconds() - before)
+    figure("cpu_seconds", own_cpu_seconds() - before)
     if failures or len(results) != len(SEEDS):
         raise SystemExit("mismatch: " + "; ".join(failures or ["a seed gave no phase table"]))

@@ -1,5 +1,4 @@
 import dataclasses
-import resource
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
@@ -7,7 +6,7 @@ import numpy as np
 from scipy import interpolate, optimize
 
 from . import codes, inl, spice, startup
-from .bench import CLOCK_PERIOD, Deck, child_cpu_seconds, figure
+from .bench import CLOCK_PERIOD, Deck, figure, own_cpu_seconds
 from .deck import SOLVER_OPTIONS, Netlist
 
 JOBS = 2
@@ -52,11 +51,6 @@ class DacTable:
     @property
     def step(self):
         return float((self.levels[-1] - self.levels[0]) / (TAPS - 1))
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return child_cpu_seconds() + own.ru_utime + own.ru_stime
 
 
 def dac_deck(env, taps):
@@ -344,7 +338,7 @@ def simulate(env, name, text, probes):
 
 
 def run(env, start=None, prefix=""):
-    before = cpu_seconds()
+    before = own_cpu_seconds()
     if start is None:
         start = startup.operating_point(env)
     dac = measure_dac(env)
@@ -405,7 +399,7 @@ def report(env, prefix, phases, boundaries, sweeps, dac, before):
     figure(f"{prefix}sweep_interpolation_max_ps", max(sweep[2] for sweep in sweeps) * 1e12)
     worst = max((value, name, index) for index, b in enumerate(boundaries) for name, value in b.residuals.items())
     figure(f"{prefix}hold_residual_max_percent", worst[0] * 100)
-    figure(f"{prefix}cpu_seconds", cpu_seconds() - before)
+    figure(f"{prefix}cpu_seconds", own_cpu_seconds() - before)
     if worst[0] > SETTLED_FRACTION:
         raise BenchFailure(f"boundary run {worst[2]}: hold '{worst[1]}' left {worst[0] * 100:.2f} % of the step "
                            f"unsettled, above {SETTLED_FRACTION * 100:.1f} %, so the phases above are not settled",
