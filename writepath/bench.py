@@ -4,6 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import spice
 
 UI = 1 / 12e9
@@ -85,3 +87,14 @@ def child_cpu_seconds():
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def crossings(time, volts, level, rising=True):
+    """Times at which a waveform crosses a level, by linear interpolation."""
+    volts = np.asarray(volts) - level
+    if rising:
+        index = np.nonzero((volts[:-1] < 0) & (volts[1:] >= 0))[0]
+    else:
+        index = np.nonzero((volts[:-1] > 0) & (volts[1:] <= 0))[0]
+    fraction = volts[index] / (volts[index] - volts[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])

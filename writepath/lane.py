@@ -5,7 +5,7 @@ import numpy as np
 from scipy.signal import fftconvolve
 
 from . import channel, codes, eye, prbs, spice, startup
-from .bench import CLOCK_PERIOD, UI, Deck, figure, own_cpu_seconds
+from .bench import CLOCK_PERIOD, UI, Deck, crossings, figure, own_cpu_seconds
 from .deck import REGISTER, SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 
 SLICES = 12
@@ -159,17 +159,6 @@ def slices(deck, prefix, main, post, post_slices, pad, supply):
         deck.add(f"x{prefix}_slices_{select} {main} {post} {select} tie_hi {pull_up} {pull_down} "
                  f"{pad} {supply} 0 driver_slice units={units}")
     deck.add(f"x{prefix}_pad_near {pad} 0 pad")
-
-
-def crossings(time, volts, level, rising=True):
-    """Times at which a waveform crosses a level, by linear interpolation."""
-    volts = np.asarray(volts) - level
-    if rising:
-        index = np.nonzero((volts[:-1] < 0) & (volts[1:] >= 0))[0]
-    else:
-        index = np.nonzero((volts[:-1] > 0) & (volts[1:] <= 0))[0]
-    fraction = volts[index] / (volts[index] - volts[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 class ZqSearch:

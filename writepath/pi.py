@@ -6,7 +6,7 @@ import numpy as np
 from scipy import interpolate, optimize
 
 from . import codes, inl, spice, startup
-from .bench import CLOCK_PERIOD, Deck, figure, own_cpu_seconds
+from .bench import CLOCK_PERIOD, Deck, crossings, figure, own_cpu_seconds
 from .deck import SOLVER_OPTIONS, Netlist
 
 JOBS = 2
@@ -98,8 +98,6 @@ def measure_dac(env):
 
 def cycle_phases(waves, vdd, start):
     """Rising ph0 edges after start, each with its phase against the last rising edge of clk_i."""
-    from .lane import crossings
-
     clock = crossings(waves["time"], waves["clk_i"], vdd / 2)
     edges = crossings(waves["time"], waves["ph0"], vdd / 2)
     edges = edges[(edges > start) & (edges > clock[0])]

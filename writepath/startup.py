@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import spice
-from .bench import CLOCK_PERIOD, Deck
+from .bench import CLOCK_PERIOD, Deck, crossings
 
 # front-end instances whose settled nodes are loaded into every interpolator deck
 FRONT_INSTANCES = ("xbias", "xthreshold", "xramp_i", "xramp_q")
@@ -166,8 +166,6 @@ def nearest_band(frequencies, target=TARGET_FREQUENCY):
 
 
 def free_frequency(time, volts, level, start):
-    from .lane import crossings
-
     edges = crossings(time, volts, level)
     edges = edges[edges > start]
     if len(edges) < 4:
