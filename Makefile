@@ -6,7 +6,7 @@ DEV_DECKS := $(wildcard benches/dev/*.sp)
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 export PIP_ROOT_USER_ACTION = ignore
 
-.PHONY: lane test unit signoff pending tables channel-plot dev-decks drift mismatch clean
+.PHONY: lane test unit signoff pending tables channel-plot dev-decks drift mismatch crossed clean
 
 # pinned python packages, installed once per build folder
 $(PACKAGES): requirements.txt
@@ -74,6 +74,18 @@ drift: $(PACKAGES)
 
 mismatch: $(PACKAGES)
 	signoff sim benches/long.toml mismatch --corner tt
+
+# the crossings of the specification's ranges, four runs side by side (two ngspice jobs each),
+# then the table in doc/crossed.rst
+crossed: $(PACKAGES)
+	@failed=0; \
+	signoff sim benches/crossed.toml crossed --corner ss --at temp=0 --out build/crossed/ss_cold > build/crossed.ss_cold.log 2>&1 & \
+	signoff sim benches/crossed.toml crossed --corner ff --at temp=105 --at vdd=0.665 --out build/crossed/ff_hot_low > build/crossed.ff_hot_low.log 2>&1 & \
+	signoff sim benches/crossed.toml crossed --corner ss --at res_scale=0.8 --at cap_scale=0.9 --out build/crossed/ss_fast_passives > build/crossed.ss_fast_passives.log 2>&1 & \
+	signoff sim benches/crossed.toml crossed --corner ff --at res_scale=1.2 --at cap_scale=1.1 --out build/crossed/ff_slow_passives > build/crossed.ff_slow_passives.log 2>&1 & \
+	wait; \
+	$(PYTHON) -m writepath.crossed build/crossed > doc/crossed_table.rst || failed=1; \
+	cat doc/crossed_table.rst; exit $$failed
 
 clean:
 	rm -rf build

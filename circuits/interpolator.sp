@@ -2,8 +2,8 @@
 
 * bias and ramps
 Xbias clk_i clk_ib idle ramp_bias ring_bias vdd vss pi_bias
-Xramp_i clk_i clk_ib ramp_bias ramp_stop ramp0 ramp2 vdd vss pi_ramp
-Xramp_q clk_q clk_qb ramp_bias ramp_stop ramp1 ramp3 vdd vss pi_ramp
+Xramp_i clk_i clk_ib clk_q clk_qb ramp_bias ramp_stop ramp0 ramp2 vdd vss pi_ramp
+Xramp_q clk_q clk_qb clk_ib clk_i ramp_bias ramp_stop ramp1 ramp3 vdd vss pi_ramp
 
 * dc-modulated ramps and comparators, k = 0 to 3 on I, Q, Ib, Qb
 Xcouple0 ramp0 dac x0 vdd vss pi_coupler

@@ -1,24 +1,44 @@
-.subckt pi_ramp clk clk_b ramp_bias idle ramp ramp_b vdd vss
+.subckt pi_ramp clk clk_b ret ret_b ramp_bias idle ramp ramp_b vdd vss
+
+* idle taken at the rising edge of ret, the clock a quarter period after clk. In idle both ramps sit at
+* cm, their running mean, so a restart at that edge starts each ramp halfway along its segment, where
+* the running ramp would be, and the swing is centred from the first cycle.
+Xidle_m idle ret_b ret idle_m pend vdd vss pi_latch
+Xidle_s pend ret ret_b rel rel_b vdd vss pi_latch
+* en = pend and ret or rel, and en_b its complement, each one gate from the clock: ret (or ret_b) itself
+* starts the ramps and rel holds them running after it, so the restart reaches the steering gates one
+* gate after ret instead of through the slave latch. Each drives 176 fins (steering gates, ties and the
+* idle switches), so the clock side of each stack is 48 fins
+Nen_na en_b pend en_nm vss nmos_lvt l=20n nfin=48 $ aoi21, stacked pull-down: the restart edge
+Nen_nb en_nm ret vss vss nmos_lvt l=20n nfin=48 $ as en_na
+Nen_nc en_b rel vss vss nmos_lvt l=20n nfin=24 $ holds en_b low once rel is set
+Nen_pa en_pm pend vdd vdd pmos_lvt l=20n nfin=24 $ pull-up for the stop, not timed
+Nen_pb en_pm ret vdd vdd pmos_lvt l=20n nfin=24 $ as en_pa
+Nen_pc en_b rel en_pm vdd pmos_lvt l=20n nfin=24 $ as en_pa
+Nen_qa en_qm idle_m vdd vdd pmos_lvt l=20n nfin=48 $ oai21, stacked pull-up: the restart edge
+Nen_qb en ret_b en_qm vdd pmos_lvt l=20n nfin=48 $ as en_qa
+Nen_qc en rel_b vdd vdd pmos_lvt l=20n nfin=24 $ holds en high once rel is set
+Nen_ra en_rm idle_m vss vss nmos_lvt l=20n nfin=24 $ pull-down for the stop, not timed
+Nen_rb en_rm ret_b vss vss nmos_lvt l=20n nfin=24 $ as en_ra
+Nen_rc en rel_b en_rm vss nmos_lvt l=20n nfin=24 $ as en_ra
 
 * steering drivers, all off in idle, sized for the 96-fin switch gates
-Nidle_p idle_b idle vdd vdd pmos_lvt l=20n nfin=2 $ static level
-Nidle_n idle_b idle vss vss nmos_lvt l=20n nfin=2 $ static level
 Ngpa_p1 gate_pa clk vdd vdd pmos_lvt l=20n nfin=12 $ nand2
-Ngpa_p2 gate_pa idle_b vdd vdd pmos_lvt l=20n nfin=12 $ nand2
+Ngpa_p2 gate_pa en vdd vdd pmos_lvt l=20n nfin=12 $ nand2
 Ngpa_n1 gate_pa clk gpa_mid vss nmos_lvt l=20n nfin=24 $ stacked pull-down, doubled
-Ngpa_n2 gpa_mid idle_b vss vss nmos_lvt l=20n nfin=24 $ stacked pull-down, doubled
+Ngpa_n2 gpa_mid en vss vss nmos_lvt l=20n nfin=24 $ stacked pull-down, doubled
 Ngpb_p1 gate_pb clk_b vdd vdd pmos_lvt l=20n nfin=12 $ as gate_pa
-Ngpb_p2 gate_pb idle_b vdd vdd pmos_lvt l=20n nfin=12 $ as gate_pa
+Ngpb_p2 gate_pb en vdd vdd pmos_lvt l=20n nfin=12 $ as gate_pa
 Ngpb_n1 gate_pb clk_b gpb_mid vss nmos_lvt l=20n nfin=24 $ as gate_pa
-Ngpb_n2 gpb_mid idle_b vss vss nmos_lvt l=20n nfin=24 $ as gate_pa
-Ngna_p1 gna_mid idle vdd vdd pmos_lvt l=20n nfin=24 $ nor2, stacked pull-up, doubled
+Ngpb_n2 gpb_mid en vss vss nmos_lvt l=20n nfin=24 $ as gate_pa
+Ngna_p1 gna_mid en_b vdd vdd pmos_lvt l=20n nfin=24 $ nor2, stacked pull-up, doubled
 Ngna_p2 gate_na clk gna_mid vdd pmos_lvt l=20n nfin=24 $ nor2, stacked pull-up, doubled
 Ngna_n1 gate_na clk vss vss nmos_lvt l=20n nfin=12 $ nor2
-Ngna_n2 gate_na idle vss vss nmos_lvt l=20n nfin=12 $ nor2
-Ngnb_p1 gnb_mid idle vdd vdd pmos_lvt l=20n nfin=24 $ as gate_na
+Ngna_n2 gate_na en_b vss vss nmos_lvt l=20n nfin=12 $ nor2
+Ngnb_p1 gnb_mid en_b vdd vdd pmos_lvt l=20n nfin=24 $ as gate_na
 Ngnb_p2 gate_nb clk_b gnb_mid vdd pmos_lvt l=20n nfin=24 $ as gate_na
 Ngnb_n1 gate_nb clk_b vss vss nmos_lvt l=20n nfin=12 $ as gate_na
-Ngnb_n2 gate_nb idle vss vss nmos_lvt l=20n nfin=12 $ as gate_na
+Ngnb_n2 gate_nb en_b vss vss nmos_lvt l=20n nfin=12 $ as gate_na
 
 * charging source, 19.5 bias units
 * the slvt half of each stack holds the lvt half in saturation, so the current holds up to the top of the swing
@@ -26,10 +46,12 @@ Nsrc_top vdd ramp_bias src_mid vdd pmos_lvt l=20n nfin=4 nf=156 $ 624 fins, 0.63
 Nsrc_bottom src_mid ramp_bias src vdd pmos_slvt l=20n nfin=4 nf=156 $ cascode half of the stack
 Nsw_pa ramp gate_pa src vdd pmos_slvt l=20n nfin=4 nf=24 $ 96 slvt fins: about 30 mV at the top of the swing
 Nsw_pb ramp_b gate_pb src vdd pmos_slvt l=20n nfin=4 nf=24 $ as sw_pa
+Nsw_pi cm en src vdd pmos_slvt l=20n nfin=4 nf=24 $ as sw_pa: in idle the source runs on into cm, so src and ramp_bias keep their levels
 
 * discharging sink, gate on the sensed common mode
 Nsw_na ramp gate_na snk vss nmos_slvt l=20n nfin=4 nf=24 $ 96 slvt fins, as sw_pa
 Nsw_nb ramp_b gate_nb snk vss nmos_slvt l=20n nfin=4 nf=24 $ as sw_na
+Nsw_ni cm en_b snk vss nmos_slvt l=20n nfin=4 nf=24 $ as sw_na: in idle the sink draws from cm, which settles where sink and source match, as it does running
 Nsnk_top snk cm snk_mid vss nmos_slvt l=20n nfin=4 nf=100 $ cascode half, slvt
 Nsnk_bottom snk_mid cm vss vss nmos_rvt l=20n nfin=4 nf=100 $ rvt: 360 uA near 0.33 V, so the common mode sits midway between the rails
 
@@ -45,12 +67,20 @@ Ccm_hold cm vss {1p*cap_scale}
 Cramp_a ramp vss {200f*cap_scale}
 Cramp_b ramp_b vss {200f*cap_scale}
 
-* idle ties the pair together, so both sit at their mean
-Nhold_n ramp idle ramp_b vss nmos_lvt l=20n nfin=2 $ 2 fins: equalises 100 fF in well under a cycle
-Nhold_p ramp idle_b ramp_b vdd pmos_lvt l=20n nfin=2 $ pairs with hold_n
+* idle ties both ramps to cm, the running mean, so a coupler or dac step in idle cannot move them
+Ntie_an ramp en_b cm vss nmos_slvt l=20n nfin=4 $ 4 slvt fins: about 2 kohm at cm, 0.4 ns on 200 fF
+Ntie_ap ramp en cm vdd pmos_slvt l=20n nfin=4 $ pairs with tie_an
+Ntie_bn ramp_b en_b cm vss nmos_slvt l=20n nfin=4 $ as tie_an
+Ntie_bp ramp_b en cm vdd pmos_slvt l=20n nfin=4 $ as tie_an
 
 * wire load
-Cw_idle_b idle_b vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en en vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_b en_b vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_pm en_pm vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_nm en_nm vss {0.15f*cap_scale*pi_wire_scale}
+Cw_rel rel vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_qm en_qm vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_rm en_rm vss {0.15f*cap_scale*pi_wire_scale}
 Cw_gate_pa gate_pa vss {0.15f*cap_scale*pi_wire_scale}
 Cw_gate_pb gate_pb vss {0.15f*cap_scale*pi_wire_scale}
 Cw_gate_na gate_na vss {0.15f*cap_scale*pi_wire_scale}

@@ -238,13 +238,15 @@ def test_lane_deck_starts_every_bench_filter_at_its_level(tmp_path):
     from writepath.startup import StartPoint
     env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
     bits = lane.sent_bits()
-    text = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, 3.9e-9, 6e-9, StartPoint(1, {}))
+    from writepath.deck import FORCED_NETS
+    start = StartPoint(1, {f"xcore.{net}": 0.3 for net in FORCED_NETS})
+    text = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, 3.9e-9, 6e-9, start)
     assert f".ic v(vref)={0.273 * 0.7:.4f}" in text
     for register in range(8):
         assert f".ic v(word{register})={0.7 * (1 - bits[codes.WIRE_SLOT[register]]):.4f}" in text
     for index, seed in enumerate(lane.AGGRESSOR_SEEDS, start=1):
         assert f".ic v(a{index}_near)={0.7 * prbs.prbs7(1, seed=seed)[0]:.4f}" in text
-    quiet = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, None, 6e-9, StartPoint(1, {}))
+    quiet = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, None, 6e-9, start)
     assert "vaggr1 aggr_src1 0 0\n" in quiet and ".ic v(a2_near)=0.0000" in quiet
 
 
@@ -267,3 +269,28 @@ def test_words_start_is_the_first_divided_edge_after_the_words_time():
 def test_initial_dq_code_is_half_a_ui_after_dqs():
     assert codes.initial_dq_code(0) * codes.STEP == pytest.approx(UI / 2, abs=codes.STEP / 2)
     assert codes.initial_dq_code(250) == (250 + codes.initial_dq_code(0)) % 256
+
+
+def test_interpolator_start_holds_each_slow_loop_node_until_release(tmp_path):
+    from writepath.bench import Environment
+    from writepath.deck import FORCE_RELEASE, FORCED_NETS, Netlist
+    from writepath.startup import StartPoint
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    deck = Netlist(env, "* test")
+    levels = {f"xcore.{net}": 0.3 + 0.01 * k for k, net in enumerate(FORCED_NETS)}
+    deck.interpolator("dq", 20, "vdd_dq", StartPoint(1, levels))
+    deck.interpolator("dqs", 32, "vdd_dqs", StartPoint(1, levels))
+    text = deck.text()
+    assert text.count("vforce_ctl ") == 1 and f"{FORCE_RELEASE:.4e} 1 " in text
+    for k, net in enumerate(FORCED_NETS):
+        assert f"sforce_xdq_pi_xcore_{k} xdq_pi.xcore.{net} force_xdq_pi_xcore_{k} force_ctl 0 swforce" in text
+        assert f"vforce_xdqs_pi_xcore_{k} force_xdqs_pi_xcore_{k} 0 {0.3 + 0.01 * k:.5f}" in text
+
+
+def test_interpolator_start_without_a_loop_level_fails(tmp_path):
+    from writepath.bench import Environment
+    from writepath.deck import Netlist
+    from writepath.startup import StartPoint
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    with pytest.raises(ValueError, match="ramp_bias"):
+        Netlist(env, "* test").interpolator("dq", 20, "vdd_dq", StartPoint(1, {"xcore.ring_bias": 0.3}))

@@ -4,7 +4,7 @@ import sys
 
 from .bench import Environment, figure, own_cpu_seconds
 
-BENCHES = ("lane", "pi", "mismatch", "drift", "idle")
+BENCHES = ("lane", "pi", "mismatch", "drift", "idle", "crossed")
 
 
 def main(argv=None):

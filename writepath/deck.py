@@ -12,6 +12,13 @@ IDLE_RELEASE = 2.0e-9
 SOURCE_EDGE = 20e-12
 CLOCK_HARMONICS = (1, 3, 5, 7, 9, 11)
 
+# nodes of the slow loops, held at their start levels through a switch until FORCE_RELEASE, because a
+# uic run loads a node's .ic only into the capacitors on it and the transistors' charge moves the rest
+# at the first step (doc/failures/bench-start-levels.rst); the release falls inside reset
+FORCED_NETS = ("ramp_bias", "ring_bias", "vth_ctl_p", "vth_ctl_n", "xbias.va", "xbias.load",
+               "xramp_i.cm", "xramp_q.cm", "xthreshold.control")
+FORCE_RELEASE = 0.3e-9
+
 # kit cells: VSS VDD A Y and VSS VDD CLK D QN
 INVERTER = "INVx1_ASAP7_75t_R"
 REGISTER = "DFFHQNx1_ASAP7_75t_R"
@@ -97,6 +104,23 @@ class Netlist:
         values["dac"] = level
         values.update(startup.coupler_nodes(level, start))
         self.add(".ic " + " ".join(f"v({instance}.{node})={value:.5f}" for node, value in values.items()))
+        self.force(f"{instance}.{startup.CORE}", {node.split(".", 1)[1]: value for node, value in values.items()
+                                                  if node.startswith(f"{startup.CORE}.")})
+
+    def force(self, core, values):
+        """Hold the slow loops' nodes of one interpolator core (instance path core) at their start levels
+        until FORCE_RELEASE."""
+        if not getattr(self, "forcing", False):
+            self.add(f"vforce_ctl force_ctl 0 pwl(0 1 {FORCE_RELEASE:.4e} 1 {FORCE_RELEASE + SOURCE_EDGE:.4e} 0)",
+                     ".model swforce sw vt=0.5 ron=10 roff=1e12")
+            self.forcing = True
+        missing = [net for net in FORCED_NETS if net not in values]
+        if missing:
+            raise ValueError(f"no start level for {', '.join(missing)}")
+        tag = core.replace(".", "_")
+        for k, net in enumerate(FORCED_NETS):
+            self.add(f"vforce_{tag}_{k} force_{tag}_{k} 0 {values[net]:.5f}",
+                     f"sforce_{tag}_{k} {core}.{net} force_{tag}_{k} force_ctl 0 swforce")
 
     def controls_free(self):
         """Bench supply and clocks with idle low and no reset, for the replica decks."""

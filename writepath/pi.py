@@ -195,6 +195,7 @@ def sweep_deck(env, quadrant, start, dac, low, high, lag, stop_up, stop):
     values = core_start(start, low, env.vdd)
     deck.add(".ic " + " ".join(f"v(xpi.{node})={value:.5f}" for node, value in values.items()),
              f".ic v(pi_dac)={low:.5f} v(sweep_src)={low:.5f}")
+    deck.force("xpi", values)
     probes = dict(CORE_PROBES)
     probes.update(startup.core_coupler_probes("xpi"))
     deck.transient(stop, probes, f"sweep{quadrant}.dat")

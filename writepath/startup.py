@@ -77,8 +77,8 @@ def front_deck(env, stop, window):
     half = env.vdd / 2
     deck.add(f"vdac dac_src 0 {half:.4f}", "rdac dac_src dac 1k", f".ic v(dac)={half:.4f}",
              f"xbias clk_i clk_ib idle ramp_bias ring_bias vdd_front 0 {cell(env, 'xbias', 'pi_bias')}",
-             f"xramp_i clk_i clk_ib ramp_bias idle ramp0 ramp2 vdd_front 0 {cell(env, 'xramp_i', 'pi_ramp')}",
-             f"xramp_q clk_q clk_qb ramp_bias idle ramp1 ramp3 vdd_front 0 {cell(env, 'xramp_q', 'pi_ramp')}",
+             f"xramp_i clk_i clk_ib clk_q clk_qb ramp_bias idle ramp0 ramp2 vdd_front 0 {cell(env, 'xramp_i', 'pi_ramp')}",
+             f"xramp_q clk_q clk_qb clk_ib clk_i ramp_bias idle ramp1 ramp3 vdd_front 0 {cell(env, 'xramp_q', 'pi_ramp')}",
              f"xthreshold vth_ctl_p vth_ctl_n vdd_front 0 {cell(env, 'xthreshold', 'pi_threshold')}")
     for k in range(4):
         deck.add(f"xcouple{k} ramp{k} dac x{k} vdd_front 0 {cell(env, f'xcouple{k}', 'pi_coupler')}",

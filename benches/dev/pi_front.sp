@@ -1,5 +1,6 @@
 interpolator front end, dac levels from a bench source
 .include header.spice
+.include $ROOT/circuits/pi_latch.sp
 .include $ROOT/circuits/pi_bias.sp
 .include $ROOT/circuits/pi_ramp.sp
 .include $ROOT/circuits/pi_coupler.sp
@@ -40,8 +41,8 @@ Xbias clk_i clk_ib idle ramp_bias ring_bias vdd_bias 0 pi_bias
 * one ring mirror device, its drain held at half the supply to read the ring current
 Vring ring_drain 0 {vdd/2}
 Nring_mirror ring_drain ring_bias 0 0 nmos_lvt l=20n nfin=2
-Xramp_i clk_i clk_ib ramp_bias idle ramp0 ramp2 vdd_ramp 0 pi_ramp
-Xramp_q clk_q clk_qb ramp_bias idle ramp1 ramp3 vdd_ramp 0 pi_ramp
+Xramp_i clk_i clk_ib clk_q clk_qb ramp_bias idle ramp0 ramp2 vdd_ramp 0 pi_ramp
+Xramp_q clk_q clk_qb clk_ib clk_i ramp_bias idle ramp1 ramp3 vdd_ramp 0 pi_ramp
 Xcouple0 ramp0 dac x0 vdd_dac 0 pi_coupler
 Xcouple1 ramp1 dac x1 vdd_dac 0 pi_coupler
 Xcouple2 ramp2 dac x2 vdd_dac 0 pi_coupler

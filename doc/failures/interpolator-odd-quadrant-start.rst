@@ -19,16 +19,31 @@ stopped.
 Cause
 -----
 
-After the stop the ramps restart from their held mean, and their swing grows with the common-mode
-loop's time constant of about 10 ns (doc/failures/pi_ramp-common-mode-settling.rst). Until it has
-grown, the end taps lie outside the ramp's reach at x. The x mean also stays about 30 mV above the tap
-level during that time. Both are worst at the extreme taps, and tap 63 on the falling segment is where
-the threshold is missed.
+Three causes, found in copies of the bench's code-127 deck at tt with more nodes saved:
+
+- The restart came at an arbitrary point of each ramp's segment. After a stop both ramps of a pair
+  sit at their mean; restarted at the start of a charging segment a ramp climbs a whole swing from
+  the mean, so the pair ran half a swing off centre and came back only through the common-mode
+  resistors (about 3 ns). The ramp_stop edge came shortly after a clk_i edge, which suited the I
+  pair and put the Q pair, which odd quadrants use for ph0, half a swing off.
+- The held ramps floated: the DAC output settling during reset moved x, and through the series
+  capacitors the held ramps, by up to 70 mV.
+- ``ramp_bias`` started 30 mV high, because the transistors' charge is not loaded by ``.ic``
+  (doc/failures/bench-start-levels.rst), and the bias loop took several ns to recover, so the swing
+  was 20 to 30 % short.
 
 Fix
 ---
 
-Not fixed in this revision. Candidates are a ramp hold level equal to the running mean with the
-common-mode loop kept active through idle, so that the full swing returns at once, or a release that
-does not wait for a ph0-path pulse at an end tap. Until then the ``pi`` bench stops at the boundary
-decks (signoff/pending, ``pi-odd-quadrant-start``).
+``pi_ramp`` takes its stop and restart at the rising edge of the clock a quarter period after its own
+(clk_q for the I pair, clk_ib for the Q pair), where a running ramp passes its mean; the restart
+edge reaches the steering gates one gate after that clock (an and-or gate of the latched request and
+the clock itself), so the restart is within about 15 ps of the mean crossing. In idle both ramps are
+tied to cm, and the source and sink run on into cm through switches of the steering switches' size,
+so cm settles where sink and source match, as it does running, and ``src`` and ``ramp_bias`` keep
+their levels. The benches hold the slow loops' nodes at their start levels until 0.3 ns.
+
+In the debug deck the first charging segment after the restart reached 0.448 V from 0.321 V
+(0.154 V is a full quarter period) and the pair was within 10 mV of its running levels after two
+cycles. In the pi bench rerun at tt and ff (schematic) the code-127 deck started the ring at 2.97 ns
+(tt) and 2.94 ns (ff) and every boundary deck started at tt, ss and ff.
