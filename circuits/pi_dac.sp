@@ -1,71 +1,73 @@
 .subckt pi_dac code0 code1 code2 code3 code4 code5 dac vdd vss
 
-* string: 64 taps over 0.195 vdd centred on half the supply, 43 uA at tt
-Rbottom vss tap0 {6502*res_scale}
-Rstep0 tap0 tap1 {50*res_scale}
-Rstep1 tap1 tap2 {50*res_scale}
-Rstep2 tap2 tap3 {50*res_scale}
-Rstep3 tap3 tap4 {50*res_scale}
-Rstep4 tap4 tap5 {50*res_scale}
-Rstep5 tap5 tap6 {50*res_scale}
-Rstep6 tap6 tap7 {50*res_scale}
-Rstep7 tap7 tap8 {50*res_scale}
-Rstep8 tap8 tap9 {50*res_scale}
-Rstep9 tap9 tap10 {50*res_scale}
-Rstep10 tap10 tap11 {50*res_scale}
-Rstep11 tap11 tap12 {50*res_scale}
-Rstep12 tap12 tap13 {50*res_scale}
-Rstep13 tap13 tap14 {50*res_scale}
-Rstep14 tap14 tap15 {50*res_scale}
-Rstep15 tap15 tap16 {50*res_scale}
-Rstep16 tap16 tap17 {50*res_scale}
-Rstep17 tap17 tap18 {50*res_scale}
-Rstep18 tap18 tap19 {50*res_scale}
-Rstep19 tap19 tap20 {50*res_scale}
-Rstep20 tap20 tap21 {50*res_scale}
-Rstep21 tap21 tap22 {50*res_scale}
-Rstep22 tap22 tap23 {50*res_scale}
-Rstep23 tap23 tap24 {50*res_scale}
-Rstep24 tap24 tap25 {50*res_scale}
-Rstep25 tap25 tap26 {50*res_scale}
-Rstep26 tap26 tap27 {50*res_scale}
-Rstep27 tap27 tap28 {50*res_scale}
-Rstep28 tap28 tap29 {50*res_scale}
-Rstep29 tap29 tap30 {50*res_scale}
-Rstep30 tap30 tap31 {50*res_scale}
-Rstep31 tap31 tap32 {50*res_scale}
-Rstep32 tap32 tap33 {50*res_scale}
-Rstep33 tap33 tap34 {50*res_scale}
-Rstep34 tap34 tap35 {50*res_scale}
-Rstep35 tap35 tap36 {50*res_scale}
-Rstep36 tap36 tap37 {50*res_scale}
-Rstep37 tap37 tap38 {50*res_scale}
-Rstep38 tap38 tap39 {50*res_scale}
-Rstep39 tap39 tap40 {50*res_scale}
-Rstep40 tap40 tap41 {50*res_scale}
-Rstep41 tap41 tap42 {50*res_scale}
-Rstep42 tap42 tap43 {50*res_scale}
-Rstep43 tap43 tap44 {50*res_scale}
-Rstep44 tap44 tap45 {50*res_scale}
-Rstep45 tap45 tap46 {50*res_scale}
-Rstep46 tap46 tap47 {50*res_scale}
-Rstep47 tap47 tap48 {50*res_scale}
-Rstep48 tap48 tap49 {50*res_scale}
-Rstep49 tap49 tap50 {50*res_scale}
-Rstep50 tap50 tap51 {50*res_scale}
-Rstep51 tap51 tap52 {50*res_scale}
-Rstep52 tap52 tap53 {50*res_scale}
-Rstep53 tap53 tap54 {50*res_scale}
-Rstep54 tap54 tap55 {50*res_scale}
-Rstep55 tap55 tap56 {50*res_scale}
-Rstep56 tap56 tap57 {50*res_scale}
-Rstep57 tap57 tap58 {50*res_scale}
-Rstep58 tap58 tap59 {50*res_scale}
-Rstep59 tap59 tap60 {50*res_scale}
-Rstep60 tap60 tap61 {50*res_scale}
-Rstep61 tap61 tap62 {50*res_scale}
-Rstep62 tap62 tap63 {50*res_scale}
-Rtop tap63 vdd {6502*res_scale}
+* string: 64 taps over 0.188 vdd centred on half the supply, 43 uA at tt; the span is 3.6 % short of the
+* ramp's, so every boundary steps about +2 LSB more than the taps' own step and the corners' spread of
+* the two kinds of boundary stays above -1 LSB DNL (doc/failures/pi_quadrant-boundary-asymmetry.rst)
+Rbottom vss tap0 {6558.5*res_scale}
+Rstep0 tap0 tap1 {48.2*res_scale}
+Rstep1 tap1 tap2 {48.2*res_scale}
+Rstep2 tap2 tap3 {48.2*res_scale}
+Rstep3 tap3 tap4 {48.2*res_scale}
+Rstep4 tap4 tap5 {48.2*res_scale}
+Rstep5 tap5 tap6 {48.2*res_scale}
+Rstep6 tap6 tap7 {48.2*res_scale}
+Rstep7 tap7 tap8 {48.2*res_scale}
+Rstep8 tap8 tap9 {48.2*res_scale}
+Rstep9 tap9 tap10 {48.2*res_scale}
+Rstep10 tap10 tap11 {48.2*res_scale}
+Rstep11 tap11 tap12 {48.2*res_scale}
+Rstep12 tap12 tap13 {48.2*res_scale}
+Rstep13 tap13 tap14 {48.2*res_scale}
+Rstep14 tap14 tap15 {48.2*res_scale}
+Rstep15 tap15 tap16 {48.2*res_scale}
+Rstep16 tap16 tap17 {48.2*res_scale}
+Rstep17 tap17 tap18 {48.2*res_scale}
+Rstep18 tap18 tap19 {48.2*res_scale}
+Rstep19 tap19 tap20 {48.2*res_scale}
+Rstep20 tap20 tap21 {48.2*res_scale}
+Rstep21 tap21 tap22 {48.2*res_scale}
+Rstep22 tap22 tap23 {48.2*res_scale}
+Rstep23 tap23 tap24 {48.2*res_scale}
+Rstep24 tap24 tap25 {48.2*res_scale}
+Rstep25 tap25 tap26 {48.2*res_scale}
+Rstep26 tap26 tap27 {48.2*res_scale}
+Rstep27 tap27 tap28 {48.2*res_scale}
+Rstep28 tap28 tap29 {48.2*res_scale}
+Rstep29 tap29 tap30 {48.2*res_scale}
+Rstep30 tap30 tap31 {48.2*res_scale}
+Rstep31 tap31 tap32 {48.2*res_scale}
+Rstep32 tap32 tap33 {48.2*res_scale}
+Rstep33 tap33 tap34 {48.2*res_scale}
+Rstep34 tap34 tap35 {48.2*res_scale}
+Rstep35 tap35 tap36 {48.2*res_scale}
+Rstep36 tap36 tap37 {48.2*res_scale}
+Rstep37 tap37 tap38 {48.2*res_scale}
+Rstep38 tap38 tap39 {48.2*res_scale}
+Rstep39 tap39 tap40 {48.2*res_scale}
+Rstep40 tap40 tap41 {48.2*res_scale}
+Rstep41 tap41 tap42 {48.2*res_scale}
+Rstep42 tap42 tap43 {48.2*res_scale}
+Rstep43 tap43 tap44 {48.2*res_scale}
+Rstep44 tap44 tap45 {48.2*res_scale}
+Rstep45 tap45 tap46 {48.2*res_scale}
+Rstep46 tap46 tap47 {48.2*res_scale}
+Rstep47 tap47 tap48 {48.2*res_scale}
+Rstep48 tap48 tap49 {48.2*res_scale}
+Rstep49 tap49 tap50 {48.2*res_scale}
+Rstep50 tap50 tap51 {48.2*res_scale}
+Rstep51 tap51 tap52 {48.2*res_scale}
+Rstep52 tap52 tap53 {48.2*res_scale}
+Rstep53 tap53 tap54 {48.2*res_scale}
+Rstep54 tap54 tap55 {48.2*res_scale}
+Rstep55 tap55 tap56 {48.2*res_scale}
+Rstep56 tap56 tap57 {48.2*res_scale}
+Rstep57 tap57 tap58 {48.2*res_scale}
+Rstep58 tap58 tap59 {48.2*res_scale}
+Rstep59 tap59 tap60 {48.2*res_scale}
+Rstep60 tap60 tap61 {48.2*res_scale}
+Rstep61 tap61 tap62 {48.2*res_scale}
+Rstep62 tap62 tap63 {48.2*res_scale}
+Rtop tap63 vdd {6558.5*res_scale}
 
 * code complements
 Ncode0_p code0_b code0 vdd vdd pmos_lvt l=20n nfin=2 $ static level

@@ -3,8 +3,18 @@
 * idle taken at the rising edge of ret, the clock a quarter period after clk. In idle both ramps sit at
 * cm, their running mean, so a restart at that edge starts each ramp halfway along its segment, where
 * the running ramp would be, and the swing is centred from the first cycle.
-Xidle_m idle ret_b ret idle_m pend vdd vss pi_latch
-Xidle_s pend ret ret_b rel rel_b vdd vss pi_latch
+Xidle_m idle ret_b ret idle_m pend_w vdd vss pi_latch
+Xidle_s pend_w ret ret_b rel_w rel_bw vdd vss pi_latch
+* the latches drive 72 and 48 fins of the gates below through inverters; loaded directly, the slave
+* could not set rel within a half period at ss (doc/failures/pi_ramp-restart.rst)
+Npend_bp pend_b pend_w vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins for 72 fins of gates and pend's inverter
+Npend_bn pend_b pend_w vss vss nmos_lvt l=20n nfin=8 $ as the pmos
+Npend_p pend pend_b vdd vdd pmos_lvt l=20n nfin=8 $ 72 fins, set a half period before it is used
+Npend_n pend pend_b vss vss nmos_lvt l=20n nfin=8 $ as the pmos
+Nrel_p rel rel_bw vdd vdd pmos_lvt l=20n nfin=8 $ 48 fins and rel_b's inverter
+Nrel_n rel rel_bw vss vss nmos_lvt l=20n nfin=8 $ as the pmos
+Nrel_bp rel_b rel vdd vdd pmos_lvt l=20n nfin=8 $ 48 fins
+Nrel_bn rel_b rel vss vss nmos_lvt l=20n nfin=8 $ as the pmos
 * en = pend and ret or rel, and en_b its complement, each one gate from the clock: ret (or ret_b) itself
 * starts the ramps and rel holds them running after it, so the restart reaches the steering gates one
 * gate after ret instead of through the slave latch. Each drives 176 fins (steering gates, ties and the
@@ -15,10 +25,10 @@ Nen_nc en_b rel vss vss nmos_lvt l=20n nfin=24 $ holds en_b low once rel is set
 Nen_pa en_pm pend vdd vdd pmos_lvt l=20n nfin=24 $ pull-up for the stop, not timed
 Nen_pb en_pm ret vdd vdd pmos_lvt l=20n nfin=24 $ as en_pa
 Nen_pc en_b rel en_pm vdd pmos_lvt l=20n nfin=24 $ as en_pa
-Nen_qa en_qm idle_m vdd vdd pmos_lvt l=20n nfin=48 $ oai21, stacked pull-up: the restart edge
+Nen_qa en_qm pend_b vdd vdd pmos_lvt l=20n nfin=48 $ oai21, stacked pull-up: the restart edge
 Nen_qb en ret_b en_qm vdd pmos_lvt l=20n nfin=48 $ as en_qa
 Nen_qc en rel_b vdd vdd pmos_lvt l=20n nfin=24 $ holds en high once rel is set
-Nen_ra en_rm idle_m vss vss nmos_lvt l=20n nfin=24 $ pull-down for the stop, not timed
+Nen_ra en_rm pend_b vss vss nmos_lvt l=20n nfin=24 $ pull-down for the stop, not timed
 Nen_rb en_rm ret_b vss vss nmos_lvt l=20n nfin=24 $ as en_ra
 Nen_rc en rel_b en_rm vss nmos_lvt l=20n nfin=24 $ as en_ra
 
@@ -79,6 +89,9 @@ Cw_en_b en_b vss {0.15f*cap_scale*pi_wire_scale}
 Cw_en_pm en_pm vss {0.15f*cap_scale*pi_wire_scale}
 Cw_en_nm en_nm vss {0.15f*cap_scale*pi_wire_scale}
 Cw_rel rel vss {0.15f*cap_scale*pi_wire_scale}
+Cw_rel_b rel_b vss {0.15f*cap_scale*pi_wire_scale}
+Cw_pend pend vss {0.15f*cap_scale*pi_wire_scale}
+Cw_pend_b pend_b vss {0.15f*cap_scale*pi_wire_scale}
 Cw_en_qm en_qm vss {0.15f*cap_scale*pi_wire_scale}
 Cw_en_rm en_rm vss {0.15f*cap_scale*pi_wire_scale}
 Cw_gate_pa gate_pa vss {0.15f*cap_scale*pi_wire_scale}

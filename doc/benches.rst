@@ -24,6 +24,9 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
    * - ``mismatch``
      - ``pi`` at three fixed seeds at tt with delvtrand on every interpolator device
      - no, ``make mismatch``
+   * - ``crossed``
+     - the shortest case of each interpolator bench (the pi bench's four boundary decks, the idle survey, one drift point) and the lane's clock run, at ss and 0 C, ff at 105 C and 0.665 V, and ss and ff devices with the other end's passives (doc/crossed.rst)
+     - no, ``make crossed``
 
 Benches that fork their own ngspice jobs run at most two at once, because signoff already runs up to eight bench corners side by side.
 

@@ -137,13 +137,13 @@ Findings from the first landing and the revised plan
    * - C3
      - Idle lets the ring run free. ``pi_ramp`` takes idle directly, the pulses stop before ``run`` falls, and ``clk_div2`` returns 4 UI off.
      - serious
-     - ``pi_quadrant`` stops the ring first and drives ``ramp_stop`` one divided cycle later. On exit the ramps restart one divided cycle before the release.
+     - ``pi_quadrant`` stops the ring first and drives ``ramp_stop`` one divided cycle later. On exit the ramps restart one divided cycle before the release. Each ramp pair takes ``ramp_stop`` at the clock a quarter period after its own, where a running ramp passes its mean, and sits at cm in idle with its source and sink running into cm, so it restarts centred (doc/failures/interpolator-odd-quadrant-start.rst, pi_ramp-restart.rst).
      - ``idle`` at every corner. ``benches/dev/interpolator_start.sp``.
      - yes (``idle``)
    * - C4
      - The first plan's benches need about 8,750 CPU minutes against 960 in CI.
      - serious
-     - Composite ``pi``, start point settled once in a replica deck and loaded by ``.ic``, 854 interpolator devices instead of 1,166, ``drift`` and ``mismatch`` outside CI until they fit.
+     - Composite ``pi``, start point settled once in a replica deck and loaded by ``.ic``, 922 interpolator devices instead of 1,166 (854 before the ramp restart of C3 added 68), ``drift`` and ``mismatch`` outside CI until they fit.
      - Every bench prints ``cpu_seconds``. doc/benches.rst tables them from the CI run.
      - yes
    * - C5

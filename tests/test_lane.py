@@ -29,7 +29,7 @@ def test_code_outside_range_fails():
 
 def test_dac_level_spans_0195_vdd_about_mid_supply():
     vdd = 0.7
-    assert codes.dac_level(63, vdd) - codes.dac_level(0, vdd) == pytest.approx(0.195 * vdd)
+    assert codes.dac_level(63, vdd) - codes.dac_level(0, vdd) == pytest.approx(0.188 * vdd)
     assert (codes.dac_level(31, vdd) + codes.dac_level(32, vdd)) / 2 == pytest.approx(vdd / 2)
 
 

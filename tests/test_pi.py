@@ -114,7 +114,7 @@ def test_sweep_phase_of_a_repeated_tap(monkeypatch):
     monkeypatch.setattr(pi, "SWEEP_START", 14 * PERIOD)
     waves = composite_waves(level, lambda x: 50e-12 + (x - 0.28) * slope, 14 + 2 * up_cycles)
     env = type("Environment", (), {"vdd": VDD})()
-    phases, lag, spread = pi.analyse_sweep(env, 1, waves, dac, (14 + up_cycles) * PERIOD + 1e-13)
+    phases, lag, spread = pi.analyse_sweep(env, 1, waves, dac)
     # quadrant 1 runs the taps forwards, so code 64 + 40 repeats code 64 + 39
     steps = np.diff(phases) / LSB
     assert steps[39] == pytest.approx(0.0, abs=0.02)
@@ -178,3 +178,35 @@ def test_mismatch_netlist_garbled():
         mismatch.seed_netlist(NETLIST.replace("Xtwo a b vdd vss leaf", "Xtwo a b vdd vss nothing"), 1)
     with pytest.raises(mismatch.NetlistError):
         mismatch.seed_netlist(NETLIST.replace(" starve=2", ""), 1)
+
+
+def test_sweep_split_where_the_level_is_highest(monkeypatch):
+    """With no stop time given, the rising and falling parts are split at the highest level."""
+    taps = np.arange(64)
+    levels = 0.28 + 2.16e-3 * taps
+    dac = pi.DacTable(levels, np.full(64, 2e3), np.full(4, 1e-13))
+    slope = LSB / 2.16e-3
+    up_cycles, margin = 20, 10
+    low, high = levels.min() - margin * 2.16e-3, levels.max() + margin * 2.16e-3
+
+    def level(n):
+        if n < 14:
+            return low
+        fraction = (n - 14) / up_cycles
+        return low + (high - low) * (fraction if fraction <= 1 else 2 - fraction)
+
+    monkeypatch.setattr(pi, "SWEEP_START", 14 * PERIOD)
+    waves = composite_waves(level, lambda x: 50e-12 + (x - 0.28) * slope, 14 + 2 * up_cycles)
+    env = type("Environment", (), {"vdd": VDD})()
+    phases, _, _ = pi.analyse_sweep(env, 1, waves, dac)
+    assert np.diff(phases) / LSB == pytest.approx(np.ones(63), abs=0.02)
+
+
+def test_sweep_without_a_falling_part_fails(monkeypatch):
+    levels = 0.28 + 2.16e-3 * np.arange(64)
+    dac = pi.DacTable(levels, np.full(64, 2e3), np.full(4, 1e-13))
+    monkeypatch.setattr(pi, "SWEEP_START", 14 * PERIOD)
+    waves = composite_waves(lambda n: 0.25 + 0.01 * max(n - 14, 0), lambda x: 50e-12 + x * 1e-10, 40)
+    env = type("Environment", (), {"vdd": VDD})()
+    with pytest.raises(pi.BenchFailure, match="too few"):
+        pi.analyse_sweep(env, 1, waves, dac)

@@ -20,5 +20,9 @@ def initial_dq_code(dqs_code):
     return (dqs_code + round(0.5 / 12e9 / STEP)) % 256
 
 
+# pi_dac's string spans this fraction of the supply over its 64 taps
+DAC_SPAN = 0.188
+
+
 def dac_level(tap, vdd):
-    return vdd / 2 + (tap - 31.5) * 0.195 * vdd / 63
+    return vdd / 2 + (tap - 31.5) * DAC_SPAN * vdd / 63

@@ -19,13 +19,20 @@ DAC_TEST_FREQUENCY = 3e9
 OUTPUT_TAPS = (0, 21, 42, 63)
 
 # composite sweep: the couplers' level runs up and down over the span and this many codes beyond,
-# at this many codes a cycle
+# at this many codes a cycle. The source runs past each end by the sweep rate times COUPLER_LAG, a bound
+# on the couplers' lag behind a source that has no buffer lead (R_dc times C_series, 0.45 ns at tt and
+# 0.6 ns with the slow passives); the time constant fitted to the boundary steps includes the DAC
+# buffer's lead, and left the top taps uncovered at tt and ff and sent the source to 2.2 V at ss
+# (doc/failures/pi-sweep-coverage.rst)
 SWEEP_MARGIN_CODES = 8
+COUPLER_LAG = 0.6e-9
 SWEEP_CODES_PER_CYCLE = 8
-SWEEP_START = 3.0e-9
+# the ring starts about 3 ns after reset, so the sweep starts at 4 ns
+SWEEP_START = 4.0e-9
 
-# direct boundary runs: the last code of a quadrant, the first of the next, then a one-code step
-FIRST_HOLD_END = 4.0e-9
+# direct boundary runs: the last code of a quadrant, the first of the next, then a one-code step; the
+# ring starts about 2 ns after reset, so the first code is held until 5 ns for its level and phase to settle
+FIRST_HOLD_END = 5.0e-9
 BOUNDARY_HOLD_CYCLES = 6
 STEP_HOLD_CYCLES = 10
 STEP_OFFSET = 0.5 * PERIOD
@@ -182,7 +189,10 @@ def sweep_deck(env, quadrant, start, dac, low, high, lag, stop_up, stop):
     # the source runs past each end by the couplers' lag, so the couplers reach both ends; a step in the
     # source to lead them instead overshot by twice the sweep rate where the lag was misjudged
     rate = (high - low) / (stop_up - SWEEP_START)
-    points = [(0.0, low), (SWEEP_START, low), (stop_up, high + rate * lag), (stop, low - rate * lag)]
+    # the source then holds its end while the couplers catch up, so the falling sweep reaches the low taps
+    end = stop + lag + 2 * PERIOD
+    points = [(0.0, low), (SWEEP_START, low), (stop_up, high + rate * lag), (stop, low - rate * lag),
+              (end, low - rate * lag)]
     deck.add("vsweep sweep_src 0 pwl(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in points) + ")",
              f"rsweep sweep_src pi_dac {float(np.mean(dac.resistance)):.2f}")
 
@@ -198,7 +208,7 @@ def sweep_deck(env, quadrant, start, dac, low, high, lag, stop_up, stop):
     deck.force("xpi", values)
     probes = dict(CORE_PROBES)
     probes.update(startup.core_coupler_probes("xpi"))
-    deck.transient(stop, probes, f"sweep{quadrant}.dat")
+    deck.transient(end, probes, f"sweep{quadrant}.dat")
     return deck.text(), probes
 
 
@@ -289,11 +299,20 @@ def analyse_boundary(env, boundary, waves, dac):
                           settling_cycles=cycles + 1, time_constant=time_constant, residuals=residuals)
 
 
-def analyse_sweep(env, quadrant, waves, dac, stop_up):
+def analyse_sweep(env, quadrant, waves, dac):
     edges, phases = cycle_phases(waves, env.vdd, SWEEP_START - 2 * PERIOD)
     levels = cycle_means(waves, list(startup.COUPLER_NETS), edges)
-    up = (edges > SWEEP_START + PERIOD) & (edges <= stop_up)
-    down = edges > stop_up + PERIOD
+    # the couplers turn a lag after the source, so the two sweeps are split at the highest level
+    # reached, not at the source's turn
+    index = np.arange(edges.size)
+    after = edges > SWEEP_START + PERIOD
+    if not after.any():
+        raise BenchFailure(f"quadrant {quadrant}: no ring edge after the sweep starts")
+    turn = int(index[after][np.argmax(levels[after])])
+    up = after & (index <= turn)
+    down = index > turn
+    if up.sum() < 4 or down.sum() < 4:
+        raise BenchFailure(f"quadrant {quadrant}: {up.sum()} edges rising and {down.sum()} falling, too few")
     taps = np.arange(TAPS)
     curves = []
     spread = 0.0
@@ -352,7 +371,7 @@ def run(env, start=None, prefix=""):
         text, probes = boundary_deck(env, boundary, start, dac)
         work.append(lambda b=boundary, t=text, p=probes: simulate(env, f"boundary{b}", t, p))
     boundaries = [analyse_boundary(env, b, waves, dac) for b, waves in enumerate(run_jobs(work))]
-    lag = float(np.median([b.time_constant for b in boundaries]))
+    lag = COUPLER_LAG
     for index, result in enumerate(boundaries):
         figure(f"{prefix}boundary_step_{index}_lsb", result.step_lsb)
 
@@ -367,7 +386,7 @@ def run(env, start=None, prefix=""):
     for quadrant in range(4):
         text, probes = sweep_deck(env, quadrant, start, dac, low, high, lag, stop_up, stop)
         work.append(lambda q=quadrant, t=text, p=probes: simulate(env, f"sweep{q}", t, p))
-    sweeps = [analyse_sweep(env, q, waves, dac, stop_up) for q, waves in enumerate(run_jobs(work))]
+    sweeps = [analyse_sweep(env, q, waves, dac) for q, waves in enumerate(run_jobs(work))]
     phases = np.concatenate([sweep[0] for sweep in sweeps]) % PERIOD
 
     return report(env, prefix, phases, boundaries, sweeps, dac, before)

@@ -43,7 +43,7 @@ Vband1 band1 0 {b1*vdd}
 .param low={boundary - 1}
 .param high={boundary - 4*floor(boundary/4)}
 .param tap={63*(low - 2*floor(low/2))}
-.param level={vdd*(0.5 + 0.195*(tap - 31.5)/63)}
+.param level={vdd*(0.5 + 0.188*(tap - 31.5)/63)}
 .param tap_level={vdd*tap/63}
 .param q0_low={vdd*(low - 2*floor(low/2))} q1_low={vdd*floor(low/2)}
 .param q0_high={vdd*(high - 2*floor(high/2))} q1_high={vdd*floor(high/2)}

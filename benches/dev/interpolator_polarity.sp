@@ -15,7 +15,7 @@ interpolator relock after a half-period code jump
 
 * run with --at band_code=N,ramp_start=V,vth_start=V: the band nearest 3 GHz and the loops' settled levels
 .param per=333.333p edge=15p
-.param level={vdd*(0.5 + 0.195*(63 - 31.5)/63)}
+.param level={vdd*(0.5 + 0.188*(63 - 31.5)/63)}
 .param b0={band_code - 2*floor(band_code/2)}
 .param b1={floor(band_code/2)}
 

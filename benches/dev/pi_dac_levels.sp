@@ -41,7 +41,7 @@ set num_threads=1
 op
 set results = $curplot
 let supply = v(vdd_dac)
-let step = 0.195*supply/63
+let step = 0.188*supply/63
 let level = vector(64)
 let offset = vector(64)
 let current = vector(64)

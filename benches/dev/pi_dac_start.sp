@@ -35,14 +35,14 @@ Cw_x2 x2 0 {0.15f*cap_scale*pi_wire_scale}
 Cw_x3 x3 0 {0.15f*cap_scale*pi_wire_scale}
 
 * only the nodes that the interpolator decks set
-.ic v(ramp)={vdd/2} v(dac)={vdd/2+(code-31.5)*0.195*vdd/63} v(x0)={vdd/2+(code-31.5)*0.195*vdd/63} v(x1)={vdd/2+(code-31.5)*0.195*vdd/63} v(x2)={vdd/2+(code-31.5)*0.195*vdd/63} v(x3)={vdd/2+(code-31.5)*0.195*vdd/63}
+.ic v(ramp)={vdd/2} v(dac)={vdd/2+(code-31.5)*0.188*vdd/63} v(x0)={vdd/2+(code-31.5)*0.188*vdd/63} v(x1)={vdd/2+(code-31.5)*0.188*vdd/63} v(x2)={vdd/2+(code-31.5)*0.188*vdd/63} v(x3)={vdd/2+(code-31.5)*0.188*vdd/63}
 .options klu method=gear
 .control
 set num_threads=1
 op
 let final = v(x0)
 set final_text = "$&final"
-let step = 0.195*v(vdd_dac)/63
+let step = 0.188*v(vdd_dac)/63
 set step_text = "$&step"
 destroy $curplot
 tran 1p 8n 0 2p uic

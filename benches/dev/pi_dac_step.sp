@@ -58,7 +58,7 @@ while index < length(starts)
   reset
   op
   let final = v(x0)
-  let step = 0.195*v(vdd_dac)/63
+  let step = 0.188*v(vdd_dac)/63
   set final_text = "$&final"
   set step_text = "$&step"
   destroy $curplot
@@ -86,7 +86,7 @@ alterparam second = 32
 reset
 op
 let final = v(x0)
-let step = 0.195*v(vdd_dac)/63
+let step = 0.188*v(vdd_dac)/63
 set final_text = "$&final"
 set step_text = "$&step"
 destroy $curplot

@@ -29,7 +29,7 @@ Rib ib_src clk_ib 100
 Rqb qb_src clk_qb 100
 
 * dac taps 0, 63 in turn, through about the new dac's output resistance
-Vdac_level dac_src 0 pwl(0 {vdd/2+(0-31.5)*0.195*vdd/63} 29974.137p {vdd/2+(0-31.5)*0.195*vdd/63} 29994.137p {vdd/2+(63-31.5)*0.195*vdd/63})
+Vdac_level dac_src 0 pwl(0 {vdd/2+(0-31.5)*0.188*vdd/63} 29974.137p {vdd/2+(0-31.5)*0.188*vdd/63} 29994.137p {vdd/2+(63-31.5)*0.188*vdd/63})
 Rdac dac_src dac 100
 
 * polarity 1 for the last cycles of every level
@@ -96,9 +96,9 @@ Cw_dac dac 0 {0.15f*cap_scale*pi_wire_scale}
 .options method=gear reltol=1e-4
 
 * no dc operating point for the whole set, so the loops start near their levels and settle at tap 0
-.param s_ramp_bias={vdd-0.30} s_ring_bias={0.4} s_vth_ctl_p={0.34} s_vth_ctl_n={0.34} s_dac={vdd/2-31.5*0.195*vdd/63} s_ramp0={0.33} s_ramp1={0.33} s_ramp2={0.33} s_ramp3={0.33} s_x0={vdd/2-31.5*0.195*vdd/63} s_x1={vdd/2-31.5*0.195*vdd/63} s_x2={vdd/2-31.5*0.195*vdd/63} s_x3={vdd/2-31.5*0.195*vdd/63} s_xbias_vref={vdd/2} s_xbias_va={vdd/2} s_xbias_sw_a={0} s_xbias_sw_b={vdd/2} s_xbias_feed_mid={vdd-0.05} s_xbias_feed_sw={vdd/2} s_xbias_tail_gate={0.3} s_xbias_tail={0.1} s_xbias_load={vdd-0.33} s_xbias_ring_mid={vdd-0.05} s_xbias_ring_sw={vdd/2} s_xramp_i_cm={0.33} s_xramp_i_src={vdd-0.2} s_xramp_i_src_mid={vdd-0.1} s_xramp_i_snk={0.15} s_xramp_i_snk_mid={0.07} s_xramp_i_idle_b={vdd} s_xramp_i_gate_pa={vdd/2} s_xramp_i_gate_pb={vdd/2} s_xramp_i_gate_na={vdd/2} s_xramp_i_gate_nb={vdd/2} s_xramp_i_gpa_mid={vdd/2} s_xramp_i_gpb_mid={vdd/2} s_xramp_i_gna_mid={vdd/2} s_xramp_i_gnb_mid={vdd/2} s_xramp_q_cm={0.33} s_xramp_q_src={vdd-0.2} s_xramp_q_src_mid={vdd-0.1} s_xramp_q_snk={0.15} s_xramp_q_snk_mid={0.07} s_xramp_q_idle_b={vdd} s_xramp_q_gate_pa={vdd/2} s_xramp_q_gate_pb={vdd/2} s_xramp_q_gate_na={vdd/2} s_xramp_q_gate_nb={vdd/2} s_xramp_q_gpa_mid={vdd/2} s_xramp_q_gpb_mid={vdd/2} s_xramp_q_gna_mid={vdd/2} s_xramp_q_gnb_mid={vdd/2} s_clk_i={0} s_clk_q={0} s_clk_ib={vdd} s_clk_qb={vdd} s_polarity={vdd/2} s_pwm0={vdd/2} s_pwm1={vdd/2} s_pwm2={vdd/2} s_pwm3={vdd/2} s_pulse0={vdd/2} s_pulse1={vdd/2} s_pulse2={vdd/2} s_pulse3={vdd/2} s_load0={vdd/2} s_load1={vdd/2} s_load2={vdd/2} s_load3={vdd/2} s_xcmp0_first={vdd/2} s_xcmp0_sharp={vdd/2} s_xcmp0_split={vdd/2} s_xcmp0_inverted={vdd/2} s_xcmp0_passed={vdd/2} s_xcmp0_rise_p={vdd/2} s_xcmp0_rise_n={vdd/2} s_xcmp0_fall_p={vdd/2} s_xcmp0_fall_n={vdd/2} s_xcmp1_first={vdd/2} s_xcmp1_sharp={vdd/2} s_xcmp1_split={vdd/2} s_xcmp1_inverted={vdd/2} s_xcmp1_passed={vdd/2} s_xcmp1_rise_p={vdd/2} s_xcmp1_rise_n={vdd/2} s_xcmp1_fall_p={vdd/2} s_xcmp1_fall_n={vdd/2} s_xcmp2_first={vdd/2} s_xcmp2_sharp={vdd/2} s_xcmp2_split={vdd/2} s_xcmp2_inverted={vdd/2} s_xcmp2_passed={vdd/2} s_xcmp2_rise_p={vdd/2} s_xcmp2_rise_n={vdd/2} s_xcmp2_fall_p={vdd/2} s_xcmp2_fall_n={vdd/2} s_xcmp3_first={vdd/2} s_xcmp3_sharp={vdd/2} s_xcmp3_split={vdd/2} s_xcmp3_inverted={vdd/2} s_xcmp3_passed={vdd/2} s_xcmp3_rise_p={vdd/2} s_xcmp3_rise_n={vdd/2} s_xcmp3_fall_p={vdd/2} s_xcmp3_fall_n={vdd/2} s_xpulse0_d1={vdd/2} s_xpulse0_d2={vdd/2} s_xpulse0_d3={vdd/2} s_xpulse0_d4={vdd/2} s_xpulse0_late_b={vdd/2} s_xpulse0_gate_b={vdd/2} s_xpulse0_gate_mid={vdd/2} s_xpulse1_d1={vdd/2} s_xpulse1_d2={vdd/2} s_xpulse1_d3={vdd/2} s_xpulse1_d4={vdd/2} s_xpulse1_late_b={vdd/2} s_xpulse1_gate_b={vdd/2} s_xpulse1_gate_mid={vdd/2} s_xpulse2_d1={vdd/2} s_xpulse2_d2={vdd/2} s_xpulse2_d3={vdd/2} s_xpulse2_d4={vdd/2} s_xpulse2_late_b={vdd/2} s_xpulse2_gate_b={vdd/2} s_xpulse2_gate_mid={vdd/2} s_xpulse3_d1={vdd/2} s_xpulse3_d2={vdd/2} s_xpulse3_d3={vdd/2} s_xpulse3_d4={vdd/2} s_xpulse3_late_b={vdd/2} s_xpulse3_gate_b={vdd/2} s_xpulse3_gate_mid={vdd/2} s_xthreshold_mid={vdd/2} s_xthreshold_trip={vdd/2} s_xthreshold_rep_head={vdd-0.05} s_xthreshold_rep_foot={0.05} s_xthreshold_replica={vdd/2} s_xthreshold_tail_gate={0.3} s_xthreshold_tail={0.1} s_xthreshold_load={vdd-0.33} s_xthreshold_control={0.34} s_xcmp0_polarity_b={vdd} s_xcmp0_head={vdd-0.1} s_xcmp0_foot={0.1} s_xcmp1_polarity_b={vdd} s_xcmp1_head={vdd-0.1} s_xcmp1_foot={0.1} s_xcmp2_polarity_b={vdd} s_xcmp2_head={vdd-0.1} s_xcmp2_foot={0.1} s_xcmp3_polarity_b={vdd} s_xcmp3_head={vdd-0.1} s_xcmp3_foot={0.1}
+.param s_ramp_bias={vdd-0.30} s_ring_bias={0.4} s_vth_ctl_p={0.34} s_vth_ctl_n={0.34} s_dac={vdd/2-31.5*0.188*vdd/63} s_ramp0={0.33} s_ramp1={0.33} s_ramp2={0.33} s_ramp3={0.33} s_x0={vdd/2-31.5*0.188*vdd/63} s_x1={vdd/2-31.5*0.188*vdd/63} s_x2={vdd/2-31.5*0.188*vdd/63} s_x3={vdd/2-31.5*0.188*vdd/63} s_xbias_vref={vdd/2} s_xbias_va={vdd/2} s_xbias_sw_a={0} s_xbias_sw_b={vdd/2} s_xbias_feed_mid={vdd-0.05} s_xbias_feed_sw={vdd/2} s_xbias_tail_gate={0.3} s_xbias_tail={0.1} s_xbias_load={vdd-0.33} s_xbias_ring_mid={vdd-0.05} s_xbias_ring_sw={vdd/2} s_xramp_i_cm={0.33} s_xramp_i_src={vdd-0.2} s_xramp_i_src_mid={vdd-0.1} s_xramp_i_snk={0.15} s_xramp_i_snk_mid={0.07} s_xramp_i_idle_b={vdd} s_xramp_i_gate_pa={vdd/2} s_xramp_i_gate_pb={vdd/2} s_xramp_i_gate_na={vdd/2} s_xramp_i_gate_nb={vdd/2} s_xramp_i_gpa_mid={vdd/2} s_xramp_i_gpb_mid={vdd/2} s_xramp_i_gna_mid={vdd/2} s_xramp_i_gnb_mid={vdd/2} s_xramp_q_cm={0.33} s_xramp_q_src={vdd-0.2} s_xramp_q_src_mid={vdd-0.1} s_xramp_q_snk={0.15} s_xramp_q_snk_mid={0.07} s_xramp_q_idle_b={vdd} s_xramp_q_gate_pa={vdd/2} s_xramp_q_gate_pb={vdd/2} s_xramp_q_gate_na={vdd/2} s_xramp_q_gate_nb={vdd/2} s_xramp_q_gpa_mid={vdd/2} s_xramp_q_gpb_mid={vdd/2} s_xramp_q_gna_mid={vdd/2} s_xramp_q_gnb_mid={vdd/2} s_clk_i={0} s_clk_q={0} s_clk_ib={vdd} s_clk_qb={vdd} s_polarity={vdd/2} s_pwm0={vdd/2} s_pwm1={vdd/2} s_pwm2={vdd/2} s_pwm3={vdd/2} s_pulse0={vdd/2} s_pulse1={vdd/2} s_pulse2={vdd/2} s_pulse3={vdd/2} s_load0={vdd/2} s_load1={vdd/2} s_load2={vdd/2} s_load3={vdd/2} s_xcmp0_first={vdd/2} s_xcmp0_sharp={vdd/2} s_xcmp0_split={vdd/2} s_xcmp0_inverted={vdd/2} s_xcmp0_passed={vdd/2} s_xcmp0_rise_p={vdd/2} s_xcmp0_rise_n={vdd/2} s_xcmp0_fall_p={vdd/2} s_xcmp0_fall_n={vdd/2} s_xcmp1_first={vdd/2} s_xcmp1_sharp={vdd/2} s_xcmp1_split={vdd/2} s_xcmp1_inverted={vdd/2} s_xcmp1_passed={vdd/2} s_xcmp1_rise_p={vdd/2} s_xcmp1_rise_n={vdd/2} s_xcmp1_fall_p={vdd/2} s_xcmp1_fall_n={vdd/2} s_xcmp2_first={vdd/2} s_xcmp2_sharp={vdd/2} s_xcmp2_split={vdd/2} s_xcmp2_inverted={vdd/2} s_xcmp2_passed={vdd/2} s_xcmp2_rise_p={vdd/2} s_xcmp2_rise_n={vdd/2} s_xcmp2_fall_p={vdd/2} s_xcmp2_fall_n={vdd/2} s_xcmp3_first={vdd/2} s_xcmp3_sharp={vdd/2} s_xcmp3_split={vdd/2} s_xcmp3_inverted={vdd/2} s_xcmp3_passed={vdd/2} s_xcmp3_rise_p={vdd/2} s_xcmp3_rise_n={vdd/2} s_xcmp3_fall_p={vdd/2} s_xcmp3_fall_n={vdd/2} s_xpulse0_d1={vdd/2} s_xpulse0_d2={vdd/2} s_xpulse0_d3={vdd/2} s_xpulse0_d4={vdd/2} s_xpulse0_late_b={vdd/2} s_xpulse0_gate_b={vdd/2} s_xpulse0_gate_mid={vdd/2} s_xpulse1_d1={vdd/2} s_xpulse1_d2={vdd/2} s_xpulse1_d3={vdd/2} s_xpulse1_d4={vdd/2} s_xpulse1_late_b={vdd/2} s_xpulse1_gate_b={vdd/2} s_xpulse1_gate_mid={vdd/2} s_xpulse2_d1={vdd/2} s_xpulse2_d2={vdd/2} s_xpulse2_d3={vdd/2} s_xpulse2_d4={vdd/2} s_xpulse2_late_b={vdd/2} s_xpulse2_gate_b={vdd/2} s_xpulse2_gate_mid={vdd/2} s_xpulse3_d1={vdd/2} s_xpulse3_d2={vdd/2} s_xpulse3_d3={vdd/2} s_xpulse3_d4={vdd/2} s_xpulse3_late_b={vdd/2} s_xpulse3_gate_b={vdd/2} s_xpulse3_gate_mid={vdd/2} s_xthreshold_mid={vdd/2} s_xthreshold_trip={vdd/2} s_xthreshold_rep_head={vdd-0.05} s_xthreshold_rep_foot={0.05} s_xthreshold_replica={vdd/2} s_xthreshold_tail_gate={0.3} s_xthreshold_tail={0.1} s_xthreshold_load={vdd-0.33} s_xthreshold_control={0.34} s_xcmp0_polarity_b={vdd} s_xcmp0_head={vdd-0.1} s_xcmp0_foot={0.1} s_xcmp1_polarity_b={vdd} s_xcmp1_head={vdd-0.1} s_xcmp1_foot={0.1} s_xcmp2_polarity_b={vdd} s_xcmp2_head={vdd-0.1} s_xcmp2_foot={0.1} s_xcmp3_polarity_b={vdd} s_xcmp3_head={vdd-0.1} s_xcmp3_foot={0.1}
 .ic v(vdd_bias)={vdd} v(vdd_ramp)={vdd} v(vdd_dac)={vdd} v(vdd_thr)={vdd} v(vdd_cmp)={vdd} v(vdd_pulse)={vdd}
-.ic v(ib_src)={vdd} v(qb_src)={vdd} v(dac_src)={vdd/2-31.5*0.195*vdd/63}
+.ic v(ib_src)={vdd} v(qb_src)={vdd} v(dac_src)={vdd/2-31.5*0.188*vdd/63}
 .ic v(ramp_bias)={s_ramp_bias} v(ring_bias)={s_ring_bias} v(vth_ctl_p)={s_vth_ctl_p} v(vth_ctl_n)={s_vth_ctl_n} v(dac)={s_dac} v(ramp0)={s_ramp0}
 .ic v(ramp1)={s_ramp1} v(ramp2)={s_ramp2} v(ramp3)={s_ramp3} v(x0)={s_x0} v(x1)={s_x1} v(x2)={s_x2}
 .ic v(x3)={s_x3} v(xbias.vref)={s_xbias_vref} v(xbias.va)={s_xbias_va} v(xbias.sw_a)={s_xbias_sw_a} v(xbias.sw_b)={s_xbias_sw_b} v(xbias.feed_mid)={s_xbias_feed_mid}
@@ -228,7 +228,7 @@ let width3_1_0 = (t_end3_1_0 - t_pulse3_1_0)*1e12
 meas tran t_early0 when v(pulse0)=$&half rise=1 from=28024.139p to=28357.472p
 let drift0 = (t_pulse0_0_0 - t_early0 - period)*1e12
 meas tran dac_at0 avg v(dac) from=28057.472p to=28390.805p
-let dac_step0 = (dac_at0 - dac_at0)*63/(0.195*supply[0])
+let dac_step0 = (dac_at0 - dac_at0)*63/(0.188*supply[0])
 * tap 63 polarity 0, cycle 145
 meas tran t_pulse0_0_63 when v(pulse0)=$&half rise=1 from=48357.452p to=48690.785p
 let phase0_0_63 = (t_pulse0_0_63 - 48390.785p)*1e12
@@ -322,7 +322,7 @@ let width3_1_63 = (t_end3_1_63 - t_pulse3_1_63)*1e12
 meas tran t_early63 when v(pulse0)=$&half rise=1 from=48024.119p to=48357.452p
 let drift63 = (t_pulse0_0_63 - t_early63 - period)*1e12
 meas tran dac_at63 avg v(dac) from=48057.452p to=48390.785p
-let dac_step63 = (dac_at63 - dac_at0)*63/(0.195*supply[0])
+let dac_step63 = (dac_at63 - dac_at0)*63/(0.188*supply[0])
 
 * boundary steps in lsb, quadrant q takes comparator -q mod 4
 let lsb = period/256*1e12
@@ -358,7 +358,7 @@ meas tran ramp_max max v(ramp0) from=26724.140p to=27057.473p
 meas tran ramp_min min v(ramp0) from=26724.140p to=27057.473p
 meas tran ramp_mean avg v(ramp0) from=26724.140p to=27057.473p
 let ramp_pp = ramp_max - ramp_min
-let span_v = 0.195*supply[0]/2
+let span_v = 0.188*supply[0]/2
 let r_mid_a = ramp_mean + 0*span_v - 0.01
 let r_mid_b = ramp_mean + 0*span_v + 0.01
 meas tran up_mid_a when v(ramp0)=$&r_mid_a rise=1 from=26724.140p to=27057.473p

@@ -60,7 +60,7 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 
 `bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
 
-Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt.
+Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt, `make drift` and `make mismatch` run those benches outside CI, and `make crossed` runs the shortest case of each interpolator bench at the crossings of the specification's ranges (doc/crossed.rst).
 
 ### Tools
 
