@@ -43,18 +43,18 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of th
      - ss (CPU min)
      - ff (CPU min)
    * - ``lane``
+     - 61
+     - 58
+     - 66
+   * - ``pi`` (stops on its hold check after the sweeps)
      - 48
-     - 44
-     - 52
-   * - ``pi`` (stops at its boundary decks)
-     - 16
-     - 16
-     - 17
+     - 47
+     - 51
    * - ``idle``
-     - 36
-     - 35
-     - 35
+     - 49
+     - 47
+     - 46
 
-The whole ``.ci/run`` took 59 minutes on 8 cores (spec check 3483 s), against the 100 minute budget and the 30 minute aim, which is not met (signoff/pending, ``ci-time``).
+The whole ``.ci/run`` took 82 minutes on 8 cores (474 CPU minutes), against the 100 minute budget and the 30 minute aim, which is not met (signoff/pending, ``ci-time``). The ninth bench corner (``idle`` at ff) waits for a free slot, so the run is longer than its CPU time over 8.
 
-The start point (a 30 ns replica of the front end and four free-running rings) costs about 100 CPU s in every interpolator bench. A whole-interpolator transient costs 24 to 27 CPU s per simulated ns at tt on a quiet machine (``benches/dev/interpolator_start.sp`` and ``interpolator_boundary.sp``), against the 20 aimed for, and about a third more when eight jobs share the machine.
+The start point (a 30 ns replica of the front end and four free-running rings) costs about 100 CPU s in every interpolator bench. A whole-interpolator transient (922 devices) costs about 23.5 CPU s per simulated ns at tt (a 4 ns copy of the pi bench's boundary deck, timed with seven other jobs running), against the 20 aimed for.

@@ -86,6 +86,53 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 
 .. image:: channel_loss.png
 
+Interpolator
+------------
+
+922 devices (``pi_dac`` 147, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 338, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply. Each ramp pair stops and restarts at the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle with its source and sink running into that node. Figures from the ``pi`` bench in the clean-clone CI run of this revision, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - direct boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
+     - +4.78, +8.43, +4.76, +8.68
+     - +11.95, +6.79, +11.99, +6.95
+     - +2.34, +9.30, +2.10, +9.09
+   * - DNL, least (LSB), composite with direct boundaries
+     - -0.27
+     - -0.26
+     - -0.30
+   * - INL, largest magnitude (LSB)
+     - 5.28
+     - 6.80
+     - 5.77
+   * - composite against direct phase at the boundary codes
+     - 1.93 ps
+     - 3.18 ps
+     - 2.52 ps
+   * - largest transient phase error while a boundary is crossed
+     - 0.47 ps
+     - 1.26 ps
+     - 0.55 ps
+   * - DAC step, output resistance
+     - 2.09 mV, 12.9 ohm
+     - 1.99 mV, 27.0 ohm
+     - 2.19 mV, 9.0 ohm
+   * - ring band used (measured in the run)
+     - 0
+     - 2
+     - 1
+   * - bench CPU time
+     - 48.0 min
+     - 46.6 min
+     - 50.9 min
+
+The bench then stops on its own check that every hold has settled to 0.5 % of a DAC step: after reset the ramp pair restarts about 8 % of its swing off centre and recovers with a 3 to 4 ns time constant, so the couplers' level still moves 0.1 to 0.4 mV a cycle in the holds (doc/failures/pi-hold-settling.rst). ``signoff`` therefore takes no figure from these runs, and ``pi_dnl`` and ``pi_inl`` stand open in signoff/pending with the figures above; the settling cycles and the residual that the bench prints come from a fit that does not hold for a nearly linear drift and are not quoted. The INL stretch row (3 LSB) is not met: the boundaries' steps of 2 to 12 LSB, set wide so that the two kinds of boundary stay positive at every corner, give most of the INL.
+
 Lane
 ----
 
@@ -103,24 +150,24 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of this revision, sc
      - 0, 138
      - 0, 141
    * - eye height at the sampler input
-     - 139.6 mV
-     - 124.5 mV
+     - 139.3 mV
+     - 122.5 mV
      - 149.9 mV
    * - eye width at the sampler input
-     - 0.735 UI
-     - 0.669 UI
-     - 0.762 UI
+     - 0.761 UI
+     - 0.742 UI
+     - 0.756 UI
    * - energy, DQS at one eighth
-     - 0.539 pJ/bit
-     - 0.495 pJ/bit
-     - 0.617 pJ/bit
+     - 0.537 pJ/bit
+     - 0.498 pJ/bit
+     - 0.616 pJ/bit
    * - ZQ codes found (pull-up, pull-down)
      - 75, 78
      - 123, 121
      - 52, 55
    * - DQ code found (DQS at code 32)
-     - 79
-     - 76
+     - 73
+     - 75
      - 71
    * - aggressor phase after the victim
      - 0.6875 UI
@@ -134,27 +181,37 @@ Idle
 
 Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator codes. The bias loops and the DAC stay on. Idle is sampled by a divide-by-four of clk_i, which never stops. The ring stops first, on a ph0-path pulse with ph0 low and ph180 high, and ``ramp_stop`` stops the ramps one divided cycle later, so no pulse is missing while the ring still runs. On exit the ramps restart one divided cycle before ``run`` releases the ring. ``run`` is retimed on whichever of I, Q, Ib and Qb lands farthest from the ph0-path pulse, chosen from the quadrant bits and the upper half of the DAC level. ``clock_divider`` holds its state while the ring is stopped, so ``clk_div2`` returns at its old phase.
 
+Each ramp pair takes ``ramp_stop`` at the clock a quarter period after its own, and in idle its ramps sit at the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
+
 .. list-table::
    :header-rows: 1
 
-   * - Figure (schematic, ``benches/dev/interpolator_start.sp``)
+   * - Figure (``idle`` bench, clean-clone CI run of this revision, schematic)
      - tt
      - ss
      - ff
-   * - ring stopped before the ramps
-     - 0.97 ns
-     - 0.97 ns
-     - 0.98 ns
-   * - ramps restarted before the release
-     - 1.69 ns
-     - 1.69 ns
-     - 1.69 ns
-   * - ``clk_div2`` 15 ns after exit against its last edge before idle
-     - +2.9 ps
-     - -3.2 ps
-     - +2.0 ps
+   * - phase error 15 ns after exit, short idle (limit 3 ps)
+     - 0.38 ps
+     - 0.51 ps
+     - 0.41 ps
+   * - phase error 15 ns after exit, long idle (start from idle)
+     - 0.01 ps
+     - 0.02 ps
+     - 0.04 ps
+   * - ``clk_div2`` slip after exit
+     - 0.0046 UI
+     - 0.0059 UI
+     - 0.0051 UI
+   * - least retiming margin of stop and release (two codes with the least)
+     - 53.6 ps
+     - 56.1 ps
+     - 44.4 ps
+   * - codes run
+     - 64, 192
+     - 63, 191
+     - 64, 192
 
-These runs were made with the present ring and quadrant logic but with the DAC and the front end (ramps, bias, comparators) as they were before this revision, so they show the order of events rather than the final figures. The ss figure also includes the drift of the loops, which had not settled before idle in that deck. The idle bench (``python3 -m writepath idle``) measures the row itself (signoff/pending, ``idle_exit``).
+The retiming margin is below the ~100 ps aimed for in the plan; the phase error is the row ``idle_exit``, met at every corner.
 
 Open items
 ----------

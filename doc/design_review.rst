@@ -125,13 +125,13 @@ Findings from the first landing and the revised plan
    * - C1
      - The 63-code span is 77 ps at tt and 87.8 ps at ss, so the tap-63 boundaries step back 9.4 ps at ss (DNL -8.2). The ramp's PMOS source runs out of headroom at 0.665 V, and the comparator delay depends on the input slope.
      - serious
-     - Source and sink stacks with an slvt half beside the switch keep the source saturated over the whole swing. The span is held open loop, 71.8 to 79.4 ps over seven corners, and every boundary step is positive (+1.7 to +12.1 LSB) on the front-end deck. A span loop on a replica is still to come.
+     - Source and sink stacks with an slvt half beside the switch keep the source saturated over the whole swing. The span is held open loop; the DAC spans 0.188 VDD, 3.6 % short of the ramp, because boundaries into odd quadrants step about 4 LSB less than those into even ones at ff and 5 LSB more at ss (doc/failures/pi_quadrant-boundary-asymmetry.rst). The pi bench's direct boundary steps are +4.8 to +8.7 LSB at tt, +6.8 to +12.0 at ss and +2.1 to +9.3 at ff. A span loop on a replica is still to come.
      - ``pi`` at every corner, printing the four boundary steps. ``benches/dev/pi_front.sp`` at the seven corners.
      - partly (``pi-span-loop``)
    * - C2
      - A one-code step settles with a 3.1 ns time constant (DAC tap about 3.3 kohm into four series capacitors), so 0.5 % takes about 48 cycles.
      - serious
-     - Two-stage buffer on ``dac`` with a feedback lead, and R_dc of 1.8 kohm. x settles to 0.5 % in 1.5 to 2.7 ns with the ramps held. The ramp common-mode loop still leaves 1.6 % of a step after 10 cycles.
+     - Two-stage buffer on ``dac`` with a feedback lead, and R_dc of 1.8 kohm. x settles to 0.5 % in 1.5 to 2.7 ns with the ramps held. In the whole interpolator the ramp pair's recovery from its restart (3 to 4 ns) still moves the couplers' level by 0.1 to 0.4 mV a cycle in the pi bench's holds, so the bench stops on its 0.5 % check (doc/failures/pi-hold-settling.rst).
      - ``pi`` prints the settling cycles of a one-code step. ``benches/dev/pi_dac_step.sp`` at seven corners.
      - partly (``pi-settling``)
    * - C3
@@ -191,7 +191,7 @@ Findings from the first landing and the revised plan
    * - C12
      - Quadrant and polarity were retimed by an 18-stage inverter chain, and the blanking dropped a real pulse.
      - moderate
-     - Both chains are gone. Each injection path passes a pulse only in its own node's quarter period, and the quadrant register is clocked from ph0. A boundary crossing still cuts or delays one pulse, because the polarity must change within about 10 ps at tt.
+     - Both chains are gone. Each injection path passes a pulse only in its own node's quarter period, and the quadrant register is clocked from ph0. On ``benches/dev/interpolator_boundary.sp`` (previous front end) a boundary crossing still cut or delayed one pulse. In the pi bench on this revision lock held at every boundary at tt, ss and ff, with a largest transient phase error of 0.47, 1.26 and 0.55 ps; the pulse count was not rerun.
      - ``pi`` direct boundary steps at every corner. ``benches/dev/interpolator_boundary.sp``.
      - partly (``pi-boundary-pulse``)
    * - R1

@@ -99,29 +99,29 @@ The bench runs the ZQ search, the start point, the channel's step responses, two
    * - tt
      - 0
      - 141
-     - 139.6
-     - 0.735
-     - 0.539
-     - 79
+     - 139.3
+     - 0.761
+     - 0.537
+     - 73
      - 0.6875
-     - 48
+     - 61
    * - ss
      - 0
      - 138
-     - 124.5
-     - 0.669
-     - 0.495
-     - 76
+     - 122.5
+     - 0.742
+     - 0.498
+     - 75
      - 0.6875
-     - 44
+     - 58
    * - ff
      - 0
      - 141
      - 149.9
-     - 0.762
-     - 0.617
+     - 0.756
+     - 0.616
      - 71
      - 0.6875
-     - 52
+     - 66
 
 These are schematic results of the lane bench in the clean-clone CI run of this revision (``signoff run signoff/writepath.toml``), DQS code 32 at every corner.
