@@ -176,6 +176,38 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of this revision, sc
 
 .. image:: eye_tt.png
 
+Held-code drift
+---------------
+
+``make drift`` (``signoff sim benches/long.toml drift``, outside CI for its CPU time) runs the DQ
+path at codes 32 and 63 and the DQS path at code 32 through their serialisers and drivers, at 0 and
+105 C and 0.665 and 0.735 V on each corner's devices and passives. Run after the CI run of this
+revision, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit 8 ps)
+     - tt
+     - ss
+     - ff
+   * - skew drift at code 32 (mid-quadrant)
+     - 0.01 ps
+     - 0.03 ps
+     - 0.03 ps
+   * - skew drift at code 63 (next to a boundary)
+     - 2.35 ps
+     - 2.34 ps
+     - 2.96 ps
+   * - bench CPU time
+     - 32 min
+     - 31 min
+     - 34 min
+
+The skew still moves by up to 0.63 ps between the first and second half of the measured window at
+code 63, so the drift figures carry about that much of the ramp pair's recovery after reset. The
+row ``skew_drift`` stays on signoff/pending because the bench is not in CI.
+
 Idle
 ----
 
