@@ -16,12 +16,7 @@ from .bench import figure, own_cpu_seconds
 
 def pi_boundaries(env, start):
     """The pi bench's four direct boundary decks: the steps, the crossing error and the settling."""
-    dac = pi.measure_dac(env)
-    work = []
-    for boundary in range(4):
-        text, probes = pi.boundary_deck(env, boundary, start, dac)
-        work.append(lambda b=boundary, t=text, p=probes: pi.simulate(env, f"boundary{b}", t, p))
-    results = [pi.analyse_boundary(env, b, waves, dac) for b, waves in enumerate(pi.run_jobs(work))]
+    results = pi.direct_boundaries(env, start, pi.measure_dac(env))
     for index, result in enumerate(results):
         figure(f"pi_boundary_step_{index}_lsb", result.step_lsb)
     figure("pi_boundary_step_min_lsb", min(result.step_lsb for result in results))
@@ -102,16 +97,8 @@ TABLE_FIGURES = (
 
 
 def read_figures(path):
-    """Figures printed as `name = number` in one command log."""
-    values = {}
-    for line in open(path).read().splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and name.strip().isidentifier():
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                continue
-    return values
+    """Figures printed as `name = number` in one command log; other lines with an = are not figures."""
+    return {name: value for name, value in spice.measures(open(path).read()).items() if name.isidentifier()}
 
 
 def table(root):

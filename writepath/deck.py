@@ -30,6 +30,7 @@ class Netlist:
     def __init__(self, env, title):
         self.env = env
         self.vdd = env.vdd
+        self.forcing = False
         self.lines = [title, env.includes("interpolator").rstrip()]
 
     def add(self, *lines):
@@ -110,7 +111,7 @@ class Netlist:
     def force(self, core, values):
         """Hold the slow loops' nodes of one interpolator core (instance path core) at their start levels
         until FORCE_RELEASE."""
-        if not getattr(self, "forcing", False):
+        if not self.forcing:
             self.add(f"vforce_ctl force_ctl 0 pwl(0 1 {FORCE_RELEASE:.4e} 1 {FORCE_RELEASE + SOURCE_EDGE:.4e} 0)",
                      ".model swforce sw vt=0.5 ron=10 roff=1e12")
             self.forcing = True

@@ -178,7 +178,7 @@ def phase_loads(deck, prefix, supply):
              f"x{prefix}_post tie_lo tie_lo tie_lo tie_lo {phases} tie_hi {prefix}_post {supply} 0 ser4to1")
 
 
-def sweep_deck(env, quadrant, start, dac, low, high, lag, stop_up, stop):
+def sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop):
     deck = Netlist(env, f"* interpolator core, quadrant {quadrant} swept over the dac span, {env.corner}")
     deck.controls(running=True)
     deck.supply("pi")
@@ -189,6 +189,7 @@ def sweep_deck(env, quadrant, start, dac, low, high, lag, stop_up, stop):
     # the source runs past each end by the couplers' lag, so the couplers reach both ends; a step in the
     # source to lead them instead overshot by twice the sweep rate where the lag was misjudged
     rate = (high - low) / (stop_up - SWEEP_START)
+    lag = COUPLER_LAG
     # the source then holds its end while the couplers catch up, so the falling sweep reaches the low taps
     end = stop + lag + 2 * PERIOD
     points = [(0.0, low), (SWEEP_START, low), (stop_up, high + rate * lag), (stop, low - rate * lag),
@@ -355,6 +356,15 @@ def simulate(env, name, text, probes):
     return spice.read_wrdata(job.folder / f"{name}.dat", list(probes))
 
 
+def direct_boundaries(env, start, dac):
+    """The four boundary decks on the whole interpolator, run side by side and analysed."""
+    work = []
+    for boundary in range(4):
+        text, probes = boundary_deck(env, boundary, start, dac)
+        work.append(lambda b=boundary, t=text, p=probes: simulate(env, f"boundary{b}", t, p))
+    return [analyse_boundary(env, b, waves, dac) for b, waves in enumerate(run_jobs(work))]
+
+
 def run(env, start=None, prefix=""):
     before = own_cpu_seconds()
     if start is None:
@@ -366,12 +376,7 @@ def run(env, start=None, prefix=""):
     figure(f"{prefix}band", start.band)
 
     # direct boundaries on the whole interpolator, which also give the couplers' time constant
-    work = []
-    for boundary in range(4):
-        text, probes = boundary_deck(env, boundary, start, dac)
-        work.append(lambda b=boundary, t=text, p=probes: simulate(env, f"boundary{b}", t, p))
-    boundaries = [analyse_boundary(env, b, waves, dac) for b, waves in enumerate(run_jobs(work))]
-    lag = COUPLER_LAG
+    boundaries = direct_boundaries(env, start, dac)
     for index, result in enumerate(boundaries):
         figure(f"{prefix}boundary_step_{index}_lsb", result.step_lsb)
 
@@ -384,7 +389,7 @@ def run(env, start=None, prefix=""):
     stop = stop_up + (stop_up - SWEEP_START)
     work = []
     for quadrant in range(4):
-        text, probes = sweep_deck(env, quadrant, start, dac, low, high, lag, stop_up, stop)
+        text, probes = sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop)
         work.append(lambda q=quadrant, t=text, p=probes: simulate(env, f"sweep{q}", t, p))
     sweeps = [analyse_sweep(env, q, waves, dac) for q, waves in enumerate(run_jobs(work))]
     phases = np.concatenate([sweep[0] for sweep in sweeps]) % PERIOD
