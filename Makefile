@@ -44,12 +44,12 @@ channel-plot: $(PACKAGES)
 
 # every development deck once at tt, each in its own folder under build/dev; the interpolator
 # decks take the tt band and the loops' settled levels that the pi bench's start point measures
-TT_LOOPS := band_code=0,ramp_start=0.4377,vth_start=0.3387
+TT_LOOPS := band_code=0,ramp_start=0.4384,vth_start=0.3414
 DEV_ARGS_interpolator_boundary := --at boundary=1,$(TT_LOOPS)
 DEV_ARGS_interpolator_polarity := --at $(TT_LOOPS)
 DEV_ARGS_interpolator_start := --at $(TT_LOOPS)
-DEV_ARGS_pi_ring_free := --at ramp_start=0.4377
-DEV_ARGS_pi_ring_lock := --at band_code=0,ramp_start=0.4377,fin=3e9
+DEV_ARGS_pi_ring_free := --at ramp_start=0.4384
+DEV_ARGS_pi_ring_lock := --at band_code=0,ramp_start=0.4384,fin=3e9
 
 dev-decks: $(PACKAGES)
 	@failed=0; for deck in $(DEV_DECKS); do \

@@ -12,9 +12,12 @@ Nsharp_n sharp first vss vss nmos_lvt l=20n nfin=2 $ minimum
 Nsplit_p split sharp vdd vdd pmos_lvt l=20n nfin=2 $ minimum
 Nsplit_n split sharp vss vss nmos_lvt l=20n nfin=2 $ minimum
 
-* true and complement with equal delay
-Ninv_p inverted split vdd vdd pmos_lvt l=20n nfin=2 $ minimum
-Ninv_n inverted split vss vss nmos_lvt l=20n nfin=2 $ minimum
+* true and complement with equal delay: the falling-input path runs through the inverter and the
+* rising-input one through the pass gate, and with a minimum inverter the falling input came 3.0 ps (tt),
+* 5.7 ps (ss) and 2.0 ps (ff) later at equal 2 mV/ps slopes, which moved every boundary into an odd
+* quadrant against the even ones (doc/failures/pi_quadrant-boundary-asymmetry.rst)
+Ninv_p inverted split vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: the two paths within 1.7 ps at tt, ss and ff
+Ninv_n inverted split vss vss nmos_lvt l=20n nfin=5 $ as inv_p
 Npass_n passed vdd split vss nmos_lvt l=20n nfin=2 $ pass gate sized against the inverter delay
 Npass_p passed vss split vdd pmos_lvt l=20n nfin=2 $ pass gate sized against the inverter delay
 

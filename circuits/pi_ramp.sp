@@ -62,20 +62,29 @@ Nsw_pi cm en src vdd pmos_slvt l=20n nfin=4 nf=24 $ as sw_pa: in idle the source
 Nsw_na ramp gate_na snk vss nmos_slvt l=20n nfin=4 nf=24 $ 96 slvt fins, as sw_pa
 Nsw_nb ramp_b gate_nb snk vss nmos_slvt l=20n nfin=4 nf=24 $ as sw_na
 Nsw_ni cm en_b snk vss nmos_slvt l=20n nfin=4 nf=24 $ as sw_na: in idle the sink draws from cm, which settles where sink and source match, as it does running
-Nsnk_top snk cm snk_mid vss nmos_slvt l=20n nfin=4 nf=100 $ cascode half, slvt
+Nsnk_top snk cm_c snk_mid vss nmos_slvt l=20n nfin=4 nf=100 $ cascode half, slvt, gate on cm_c so that its drain's sawtooth does not reach cm
 Nsnk_bottom snk_mid cm vss vss nmos_rvt l=20n nfin=4 nf=100 $ rvt: 360 uA near 0.33 V, so the common mode sits midway between the rails
 
-* common-mode sense
-* the sink's gate-drain charge moved cm by 30 mV each half period and bent the falling ramp, so cm is held by 1 pF
+* common-mode sense: the pair's common mode integrates source minus sink on the ramp capacitors
+* (about 8 Grad/s), and cm closes the loop through the sink. With cm held by 1 pF the loop had a
+* 10 ns pole and rang with a 7 ns period for 20 ns after every disturbance (doc/failures/pi-hold-settling.rst).
+* Now cm follows the pair directly through Ccm_a and Ccm_b (a zero at 0.55 ns) and its own pole is at 0.9 ns:
+* about 3 Grad/s, near critical damping, so a step of the pair's common mode settles within a few cycles
 Rcm_a ramp cm {20k*res_scale}
 Rcm_b ramp_b cm {20k*res_scale}
-Ccm_a ramp cm {4f*cap_scale}
-Ccm_b ramp_b cm {4f*cap_scale}
-Ccm_hold cm vss {1p*cap_scale}
+Ccm_a ramp cm {27f*cap_scale}
+Ccm_b ramp_b cm {27f*cap_scale}
+Ccm_hold cm vss {20f*cap_scale}
+* the cascode's gate, the pair's mean through its own resistors, so it draws no current from cm;
+* 0.5 pF keeps the cascode drain's sawtooth on it to a few mV
+Rcasc_a ramp cm_c {100k*res_scale}
+Rcasc_b ramp_b cm_c {100k*res_scale}
+Ccasc cm_c vss {500f*cap_scale}
 
-* ramp capacitors, twice the first value to halve the bend from the coupler resistor
-Cramp_a ramp vss {200f*cap_scale}
-Cramp_b ramp_b vss {200f*cap_scale}
+* ramp capacitors, 200 fF with Ccm_a into cm, which the complementary ramp holds still: twice the first value
+* to halve the bend from the coupler resistor
+Cramp_a ramp vss {173f*cap_scale}
+Cramp_b ramp_b vss {173f*cap_scale}
 
 * idle ties both ramps to cm, the running mean, so a coupler or dac step in idle cannot move them
 Ntie_an ramp en_b cm vss nmos_slvt l=20n nfin=4 $ 4 slvt fins: about 2 kohm at cm, 0.4 ns on 200 fF
@@ -107,6 +116,7 @@ Cw_src src vss {0.15f*cap_scale*pi_wire_scale}
 Cw_snk snk vss {0.15f*cap_scale*pi_wire_scale}
 Cw_snk_mid snk_mid vss {0.15f*cap_scale*pi_wire_scale}
 Cw_cm cm vss {0.15f*cap_scale*pi_wire_scale}
+Cw_cm_c cm_c vss {0.15f*cap_scale*pi_wire_scale}
 Cw_ramp ramp vss {0.15f*cap_scale*pi_wire_scale}
 Cw_ramp_b ramp_b vss {0.15f*cap_scale*pi_wire_scale}
 .ends pi_ramp

@@ -89,7 +89,7 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 Interpolator
 ------------
 
-922 devices (``pi_dac`` 147, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 338, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply. Each ramp pair stops and restarts at the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle with its source and sink running into that node. Figures from the ``pi`` bench in the clean-clone CI run of this revision, schematic:
+922 devices (``pi_dac`` 147, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 338, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply. Each ramp pair stops and restarts at the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, so the common-mode loop settles in about a nanosecond without ringing, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). Figures from the ``pi`` bench in the clean-clone CI run of this revision, schematic:
 
 .. list-table::
    :header-rows: 1

@@ -173,9 +173,9 @@ Findings from the first landing and the revised plan
    * - C9
      - Comparator rise and fall delays differ by 2.9 ps at equal slope.
      - minor
-     - Head and foot devices doubled and the threshold replica trips at a copy of the second stage. 0.5 to 1.4 ps at tt, but 3.5 to 4.1 ps with ss devices at 105 C.
-     - ``pi`` boundary steps. ``benches/dev/pi_front.sp``.
-     - partly (``pi-comparator-rise-fall``)
+     - Head and foot devices doubled and the threshold replica trips at a copy of the second stage. The falling input runs through the comparator's inverter and the rising one through its pass gate; with a minimum inverter the falling input came 3.0 ps (tt), 5.7 ps (ss) and 2.0 ps (ff) later, and with 5 fins -0.62, +1.38 and -1.08 ps (schematic, ``benches/dev/pi_comparator_delay.sp``). The two kinds of boundary step then differ by under 1.1 LSB at tt and ff and 2.7 LSB at ss (doc/failures/pi_quadrant-boundary-asymmetry.rst, attempt 4).
+     - ``benches/dev/pi_comparator_delay.sp`` at tt, ss and ff (``make dev-decks`` runs it at tt). ``pi`` boundary steps.
+     - yes
    * - C10
      - DQS duty at the DRAM side is 51 to 52 %.
      - minor

@@ -294,3 +294,22 @@ def test_interpolator_start_without_a_loop_level_fails(tmp_path):
     env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
     with pytest.raises(ValueError, match="ramp_bias"):
         Netlist(env, "* test").interpolator("dq", 20, "vdd_dq", StartPoint(1, {"xcore.ring_bias": 0.3}))
+
+
+
+def test_force_takes_the_release_levels_where_given(tmp_path):
+    from writepath.bench import Environment
+    from writepath.deck import FORCED_NETS, Netlist
+    from writepath.startup import StartPoint
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    deck = Netlist(env, "* test")
+    levels = {f"xcore.{net}": 0.3 + 0.01 * k for k, net in enumerate(FORCED_NETS)}
+    released = {"xcore.ramp_bias": 0.4321}
+    deck.interpolator("dq", 20, "vdd_dq", StartPoint(1, levels, released=released))
+    text = deck.text()
+    index = FORCED_NETS.index("ramp_bias")
+    # the .ic stays at the level of time zero, the force holds the level at its release
+    assert "v(xdq_pi.xcore.ramp_bias)=0.30000" in text
+    assert f"vforce_xdq_pi_xcore_{index} force_xdq_pi_xcore_{index} 0 0.43210" in text
+    other = FORCED_NETS.index("ring_bias")
+    assert f"vforce_xdq_pi_xcore_{other} force_xdq_pi_xcore_{other} 0 {0.3 + 0.01 * other:.5f}" in text

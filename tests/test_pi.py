@@ -210,3 +210,65 @@ def test_sweep_without_a_falling_part_fails(monkeypatch):
     env = type("Environment", (), {"vdd": VDD})()
     with pytest.raises(pi.BenchFailure, match="too few"):
         pi.analyse_sweep(env, 1, waves, dac)
+
+
+def pulse_train(time, offset, width, skip=(), extra=(), cut=None):
+    """One pulse a ring cycle at offset into each cycle, 0 to VDD; cycles in skip carry none, cycles in
+    extra carry a second one half a period later, and cut = (cycle, width) narrows one."""
+    wave = np.zeros_like(time)
+    for n in range(int(time[-1] // PERIOD) + 1):
+        if n in skip:
+            continue
+        starts = [n * PERIOD + offset] + ([n * PERIOD + offset + PERIOD / 2] if n in extra else [])
+        for start in starts:
+            w = cut[1] if cut and cut[0] == n and start == n * PERIOD + offset else width
+            wave[(time >= start) & (time < start + w)] = VDD
+    return wave
+
+
+def pulse_waves(**changes):
+    time = np.linspace(0, 20 * PERIOD, 20 * 2000 + 1)
+    waves = {"time": time}
+    for k, name in enumerate(pi.INJECTION_NETS):
+        waves[name] = pulse_train(time, (40 + 80 * k) * 1e-12, 33e-12, **changes.get(name, {}))
+    edges = np.arange(1, 20) * PERIOD
+    return waves, edges
+
+
+def test_pulse_count_steady_train():
+    waves, edges = pulse_waves()
+    assert pi.pulse_count(waves, VDD, edges, 10 * PERIOD, 14 * PERIOD) == (0, 0, pytest.approx(1.0, abs=0.01),
+                                                                          pytest.approx(1.0, abs=0.01))
+
+
+def test_pulse_count_lost_extra_and_cut():
+    waves, edges = pulse_waves(inj2={"skip": (11,)}, inj1={"extra": (12,)}, inj3={"cut": (13, 16e-12)},
+                               inj0={"cut": (12, 50e-12)})
+    lost, extra, narrowest, widest = pi.pulse_count(waves, VDD, edges, 10 * PERIOD, 14 * PERIOD)
+    assert lost == 1 and extra == 1
+    assert narrowest == pytest.approx(16 / 33, abs=0.02) and widest == pytest.approx(50 / 33, abs=0.02)
+    # the same faults outside the window are not counted
+    lost, extra, narrowest, widest = pi.pulse_count(waves, VDD, edges, 14 * PERIOD, 18 * PERIOD)
+    assert (lost, extra) == (0, 0) and narrowest == pytest.approx(1.0, abs=0.01)
+    assert widest == pytest.approx(1.0, abs=0.01)
+
+
+def test_pulse_count_two_paths_lost_in_either_order():
+    one, edges = pulse_waves(inj0={"skip": (11, 12)}, inj3={"skip": (12,)})
+    other, _ = pulse_waves(inj3={"skip": (11, 12)}, inj0={"skip": (12,)})
+    assert pi.pulse_count(one, VDD, edges, 10 * PERIOD, 14 * PERIOD)[0] == 3
+    assert pi.pulse_count(other, VDD, edges, 10 * PERIOD, 14 * PERIOD)[0] == 3
+
+
+def test_pulse_count_silent_path_or_missing_probe_fails():
+    waves, edges = pulse_waves()
+    waves["inj1"] = np.zeros_like(waves["time"])
+    with pytest.raises(Exception, match="inj1"):
+        pi.pulse_count(waves, VDD, edges, 10 * PERIOD, 14 * PERIOD)
+    waves, edges = pulse_waves()
+    del waves["inj0"]
+    with pytest.raises(KeyError):
+        pi.pulse_count(waves, VDD, edges, 10 * PERIOD, 14 * PERIOD)
+    waves, edges = pulse_waves()
+    with pytest.raises(Exception, match="no ring cycle"):
+        pi.pulse_count(waves, VDD, edges, 30 * PERIOD, 34 * PERIOD)

@@ -99,3 +99,33 @@ def test_start_nodes_sit_under_the_core():
     nodes = startup.coupler_nodes(0.3, start)
     assert nodes["xcore.x0"] == pytest.approx(0.32) and nodes["xcore.x2"] == pytest.approx(0.28)
     assert nodes["xcore.x1"] == pytest.approx(0.3)
+
+
+def test_release_levels_at_the_phase_where_the_force_lets_go():
+    from writepath.deck import FORCE_RELEASE, FORCED_NETS
+
+    stop = 30 * CLOCK_PERIOD
+    time = np.linspace(stop - 8 * CLOCK_PERIOD, stop, 8001)
+    phase = 2 * np.pi * time / CLOCK_PERIOD
+    raw = {"time": time}
+    for k, net in enumerate(FORCED_NETS):
+        raw[f"v({net})"] = 0.3 + 0.001 * k + 0.002 * np.sin(phase)
+    levels = startup.release_levels(raw, stop)
+    expected = 0.002 * np.sin(2 * np.pi * FORCE_RELEASE / CLOCK_PERIOD)
+    # a ripple of 2 mV: the level at the release phase, not at time zero (sin 0) nor half a period away
+    assert abs(expected) > 1e-3
+    for k, net in enumerate(FORCED_NETS):
+        assert levels[net] == pytest.approx(0.3 + 0.001 * k + expected, abs=2e-6)
+
+
+def test_release_levels_missing_net_fails():
+    from writepath.deck import FORCED_NETS
+
+    stop = 30 * CLOCK_PERIOD
+    time = np.linspace(stop - 8 * CLOCK_PERIOD, stop, 801)
+    raw = {"time": time, **{f"v({net})": np.full_like(time, 0.3) for net in FORCED_NETS[1:]}}
+    with pytest.raises(spice.SimulationError, match=FORCED_NETS[0]):
+        startup.release_levels(raw, stop)
+    late = {"time": time[-10:], **{f"v({net})": np.full(10, 0.3) for net in FORCED_NETS}}
+    with pytest.raises(spice.SimulationError, match="release phase"):
+        startup.release_levels(late, stop)

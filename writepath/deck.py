@@ -16,7 +16,8 @@ CLOCK_HARMONICS = (1, 3, 5, 7, 9, 11)
 # uic run loads a node's .ic only into the capacitors on it and the transistors' charge moves the rest
 # at the first step (doc/failures/bench-start-levels.rst); the release falls inside reset
 FORCED_NETS = ("ramp_bias", "ring_bias", "vth_ctl_p", "vth_ctl_n", "xbias.va", "xbias.load",
-               "xramp_i.cm", "xramp_q.cm", "xthreshold.control")
+               "xramp_i.cm", "xramp_q.cm", "xramp_i.cm_c", "xramp_q.cm_c", "xthreshold.control",
+               "xthreshold.mid")
 FORCE_RELEASE = 0.3e-9
 
 # kit cells: VSS VDD A Y and VSS VDD CLK D QN
@@ -105,12 +106,13 @@ class Netlist:
         values["dac"] = level
         values.update(startup.coupler_nodes(level, start))
         self.add(".ic " + " ".join(f"v({instance}.{node})={value:.5f}" for node, value in values.items()))
-        self.force(f"{instance}.{startup.CORE}", {node.split(".", 1)[1]: value for node, value in values.items()
-                                                  if node.startswith(f"{startup.CORE}.")})
+        self.force(f"{instance}.{startup.CORE}", core_levels(values), core_levels(start.released))
 
-    def force(self, core, values):
+    def force(self, core, values, released=None):
         """Hold the slow loops' nodes of one interpolator core (instance path core) at their start levels
-        until FORCE_RELEASE."""
+        until FORCE_RELEASE, at their levels for that instant where released gives them."""
+        values = dict(values)
+        values.update(released or {})
         if not self.forcing:
             self.add(f"vforce_ctl force_ctl 0 pwl(0 1 {FORCE_RELEASE:.4e} 1 {FORCE_RELEASE + SOURCE_EDGE:.4e} 0)",
                      ".model swforce sw vt=0.5 ron=10 roff=1e12")
@@ -160,6 +162,12 @@ class Netlist:
 
     def text(self):
         return "\n".join(self.lines) + "\n"
+
+
+def core_levels(values):
+    """Levels of nodes under the interpolator core, keyed by their path inside it."""
+    prefix = f"{startup.CORE}."
+    return {node[len(prefix):]: value for node, value in values.items() if node.startswith(prefix)}
 
 
 def clock_harmonics(vdd):

@@ -31,11 +31,18 @@ SWEEP_CODES_PER_CYCLE = 8
 SWEEP_START = 4.0e-9
 
 # direct boundary runs: the last code of a quadrant, the first of the next, then a one-code step; the
-# ring starts about 2 ns after reset, so the first code is held until 5 ns for its level and phase to settle
-FIRST_HOLD_END = 5.0e-9
+# ramps restart about 2 ns after reset and their common mode settles with a time constant of 0.5 ns at tt
+# and 1 ns at ss, so the first code is held for 26 cycles, until 8.7 ns, for its level to come within
+# 0.5 % of a step at every corner
+FIRST_HOLD_END = 26 * PERIOD
+# the step at ss settles in about 8 to 11 cycles, so its hold runs long enough to show its own settled end
 BOUNDARY_HOLD_CYCLES = 6
-STEP_HOLD_CYCLES = 10
+STEP_HOLD_CYCLES = 14
 STEP_OFFSET = 0.5 * PERIOD
+
+# the ring's injection paths, counted while a boundary is crossed
+INJECTION_NETS = ("inj0", "inj1", "inj2", "inj3")
+PULSE_CYCLES = 3
 
 # below this a phase step is numerical noise of the edge interpolation
 PHASE_FLOOR = 0.01e-12
@@ -206,7 +213,7 @@ def sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop):
     values = core_start(start, low, env.vdd)
     deck.add(".ic " + " ".join(f"v(xpi.{node})={value:.5f}" for node, value in values.items()),
              f".ic v(pi_dac)={low:.5f} v(sweep_src)={low:.5f}")
-    deck.force("xpi", values)
+    deck.force("xpi", values, {node.split(".", 1)[1]: value for node, value in start.released.items()})
     probes = dict(CORE_PROBES)
     probes.update(startup.core_coupler_probes("xpi"))
     deck.transient(end, probes, f"sweep{quadrant}.dat")
@@ -245,6 +252,7 @@ def boundary_deck(env, boundary, start, dac):
     deck.interpolator_start("xpi", splits[0][1], start, level=float(dac.levels[splits[0][1]]))
     probes = {"clk_i": "v(clk_i)", "ph0": "v(pi_ph0)", "dac": "v(xpi.dac)"}
     probes.update(startup.coupler_probes("xpi"))
+    probes.update({name: f"v(xpi.{startup.CORE}.{name})" for name in INJECTION_NETS})
     deck.transient(stop, probes, f"boundary{boundary}.dat")
     return deck.text(), probes
 
@@ -258,6 +266,39 @@ class BoundaryResult:
     settling_cycles: float
     time_constant: float
     residuals: dict
+    pulses: tuple = (0, 0, 1.0, 1.0)
+
+
+def pulse_count(waves, vdd, edges, start, stop):
+    """Pulses on the ring's four injection paths in each ring cycle that begins between start and stop.
+
+    Each path carries one pulse a ring cycle. Returns (cycles with a path's pulse missing, pulses beyond
+    one a cycle, narrowest and widest pulse over the path's median width before start). A path that never
+    pulses before start is an error, since its pulses could not be counted.
+    """
+    time = waves["time"]
+    lost = extra = 0
+    narrowest, widest = np.inf, 0.0
+    cycles = [(a, b) for a, b in zip(edges[:-1], edges[1:]) if start <= a < stop]
+    if not cycles:
+        raise spice.SimulationError("no ring cycle in the window of the pulse count")
+    for name in INJECTION_NETS:
+        rises = crossings(time, waves[name], vdd / 2)
+        falls = crossings(time, waves[name], vdd / 2, rising=False)
+        widths = np.array([falls[falls > t][0] - t if np.any(falls > t) else np.nan for t in rises])
+        before = widths[(rises < start) & np.isfinite(widths)]
+        if before.size < 2:
+            raise spice.SimulationError(f"{name}: too few pulses before the boundary to count them")
+        typical = float(np.median(before))
+        for a, b in cycles:
+            inside = (rises >= a) & (rises < b)
+            count = int(inside.sum())
+            lost += count == 0
+            extra += max(count - 1, 0)
+            if count:
+                narrowest = min(narrowest, float(np.nanmin(widths[inside])) / typical)
+                widest = max(widest, float(np.nanmax(widths[inside])) / typical)
+    return int(lost), int(extra), float(narrowest if np.isfinite(narrowest) else 0.0), widest
 
 
 def analyse_boundary(env, boundary, waves, dac):
@@ -295,9 +336,12 @@ def analyse_boundary(env, boundary, waves, dac):
     residuals["step_level"] = residual
     time_constant = -PERIOD / np.log(ratio) if 0 < ratio < 1 else 0.0
     step_phases = phases[stepped]
+    # pulses from the cycle before the quadrant changes to PULSE_CYCLES after it
+    pulses = pulse_count(waves, env.vdd, edges, boundary_at - PERIOD, boundary_at + PULSE_CYCLES * PERIOD)
     return BoundaryResult(codes=boundary_codes(boundary), phases=(old, new, float(np.mean(step_phases[-2:]))),
                           step_lsb=(new - old) / LSB, crossing_error=max(float(excursion), 0.0),
-                          settling_cycles=cycles + 1, time_constant=time_constant, residuals=residuals)
+                          settling_cycles=cycles + 1, time_constant=time_constant, residuals=residuals,
+                          pulses=pulses)
 
 
 def analyse_sweep(env, quadrant, waves, dac):
@@ -416,6 +460,10 @@ def report(env, prefix, phases, boundaries, sweeps, dac, before):
         figure(f"{prefix}composite_boundary_step_{index}_lsb", step)
     figure(f"{prefix}composite_direct_max_ps", disagreement * 1e12)
     figure(f"{prefix}crossing_error_max_ps", max(b.crossing_error for b in boundaries) * 1e12)
+    figure(f"{prefix}boundary_pulses_lost", sum(b.pulses[0] for b in boundaries))
+    figure(f"{prefix}boundary_pulses_extra", sum(b.pulses[1] for b in boundaries))
+    figure(f"{prefix}boundary_pulse_width_min_ratio", min(b.pulses[2] for b in boundaries))
+    figure(f"{prefix}boundary_pulse_width_max_ratio", max(b.pulses[3] for b in boundaries))
     figure(f"{prefix}settling_cycles", max(b.settling_cycles for b in boundaries))
     figure(f"{prefix}coupler_time_constant_ns", float(np.median([b.time_constant for b in boundaries])) * 1e9)
     figure(f"{prefix}sweep_lag_max_ps", max(sweep[1] for sweep in sweeps) * 1e12)

@@ -29,6 +29,8 @@ class StartPoint:
     nodes: dict = field(default_factory=dict)
     band_frequencies: tuple = ()
     couplers: dict = field(default_factory=dict)
+    # the forced nodes' levels at the clock phase at which the force lets go (deck.FORCE_RELEASE)
+    released: dict = field(default_factory=dict)
 
 
 def ring_stop(vdd):
@@ -58,7 +60,8 @@ def start_guess(vdd):
     nodes = {"ramp_bias": 0.62 * vdd, "ring_bias": 0.57 * vdd, "vth_ctl_p": 0.488 * vdd,
              "vth_ctl_n": 0.488 * vdd, "xbias.va": half, "xbias.vref": half,
              "xthreshold.control": 0.488 * vdd, "xthreshold.mid": half,
-             "xramp_i.cm": 0.47 * vdd, "xramp_q.cm": 0.47 * vdd}
+             "xramp_i.cm": 0.47 * vdd, "xramp_q.cm": 0.47 * vdd,
+             "xramp_i.cm_c": 0.47 * vdd, "xramp_q.cm_c": 0.47 * vdd}
     nodes.update({f"ramp{k}": half for k in range(4)})
     return nodes
 
@@ -86,6 +89,10 @@ def front_deck(env, stop, window):
     for net in FRONT_NETS + COUPLER_NETS:
         deck.add(f"cw_{net} {net} 0 {{0.15f*cap_scale*pi_wire_scale}}")
     deck.add(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in start_guess(env.vdd).items()))
+    # the threshold's reference is a 100 kohm divider on 1 pF (50 ns) with only gates on it, so its settled
+    # level is half the supply; the replica holds it there, or the loop's start-up charge on it would still be
+    # draining when the run ends and every deck that loads the levels would inherit the drift
+    deck.add(f"vmid_hold mid_hold 0 {half:.5f}", "rmid_hold xthreshold.mid mid_hold 1")
     deck.raw_transient(stop, window, "front.raw")
     return deck.text()
 
@@ -135,6 +142,16 @@ def settled_levels(raw, stop, window_cycles, tolerance):
         samples = np.interp(instants, time, values)
         levels[node] = float(samples[0])
         drift[node] = float(samples[0] - samples[-1])
+    # each ramp cascode's gate is the pair's mean on a 25 ns filter, which the replica's run cannot settle;
+    # its settled level is the cycle mean of cm, the same mean through resistors that carry no current
+    for instance in ("xramp_i", "xramp_q"):
+        vector = f"v({instance}.cm)"
+        if vector in raw:
+            window = (time >= stop - CLOCK_PERIOD) & (time <= stop)
+            if window.sum() < 2:
+                raise spice.SimulationError("front-end replica: too few points in the last clock period")
+            levels[f"{instance}.cm_c"] = float(np.trapezoid(raw[vector][window], time[window])
+                                               / (time[window][-1] - time[window][0]))
     for net in COUPLER_NETS:
         if f"v({net})" in raw and "v(dac)" in raw:
             levels[f"coupler:{net}"] = float(np.interp(stop, time, raw[f"v({net})"]) - np.interp(stop, time, raw["v(dac)"]))
@@ -196,7 +213,30 @@ def operating_point(env):
     couplers = {node.split(":")[1]: value for node, value in levels.items() if node.startswith("coupler:")}
     nodes = {f"{CORE}.{node}": value for node, value in levels.items() if not node.startswith("coupler:")}
     nodes.update(ring_stop(env.vdd))
-    return StartPoint(band=band, nodes=nodes, band_frequencies=frequencies, couplers=couplers)
+    released = {f"{CORE}.{node}": value for node, value in release_levels(raw, stop).items()}
+    return StartPoint(band=band, nodes=nodes, band_frequencies=frequencies, couplers=couplers, released=released)
+
+
+def release_levels(raw, stop):
+    """The forced nodes' levels at the clock phase at which the decks' force lets go.
+
+    The bias, threshold and common-mode nodes carry a ripple of up to 1 mV at the clock rate; held at
+    their level at time zero, they were let go up to half the ripple off their mean and the loops took
+    3 ns to drift back (doc/failures/pi-hold-settling.rst). The decks' time zero is the replica's stop.
+    """
+    from .deck import FORCE_RELEASE, FORCED_NETS
+
+    time = raw["time"]
+    instant = stop - CLOCK_PERIOD + FORCE_RELEASE % CLOCK_PERIOD
+    if instant < time[0] - 1e-15:
+        raise spice.SimulationError("front-end replica: the release phase is before the saved points")
+    levels = {}
+    for net in FORCED_NETS:
+        vector = f"v({net})"
+        if vector not in raw:
+            raise spice.SimulationError(f"front-end replica: no level for {net}")
+        levels[net] = float(np.interp(instant, time, raw[vector]))
+    return levels
 
 
 def read_raw(path):

@@ -83,7 +83,7 @@ Cfault fault 0 {1f*cap_scale}
 .ic v(xinterp.xcore.ramp_bias)={ramp_start} v(xinterp.xcore.ring_bias)=0.41 v(xinterp.xcore.xbias.va)={vdd/2} v(xinterp.xcore.xbias.vref)={vdd/2}
 .ic v(xinterp.xcore.vth_ctl_p)={vth_start} v(xinterp.xcore.vth_ctl_n)={vth_start} v(xinterp.xcore.xthreshold.control)={vth_start} v(xinterp.xcore.xthreshold.mid)={vdd/2}
 .ic v(xinterp.xcore.ramp0)={vdd/2} v(xinterp.xcore.ramp1)={vdd/2} v(xinterp.xcore.ramp2)={vdd/2} v(xinterp.xcore.ramp3)={vdd/2}
-.ic v(xinterp.xcore.xramp_i.cm)={vdd/2} v(xinterp.xcore.xramp_q.cm)={vdd/2} v(xinterp.dac)={level}
+.ic v(xinterp.xcore.xramp_i.cm)={vdd/2} v(xinterp.xcore.xramp_q.cm)={vdd/2} v(xinterp.xcore.xramp_i.cm_c)={vdd/2} v(xinterp.xcore.xramp_q.cm_c)={vdd/2} v(xinterp.dac)={level}
 .ic v(xinterp.xcore.x0)={level} v(xinterp.xcore.x1)={level} v(xinterp.xcore.x2)={level} v(xinterp.xcore.x3)={level}
 * the ring starts stopped, ph0 low and ph180 high
 .ic v(xinterp.xcore.xring.a1)=0 v(xinterp.xcore.xring.b1)={vdd} v(xinterp.xcore.xring.hold)={vdd} v(xinterp.xcore.xring.holdb)=0 v(xinterp.xcore.run)=0 v(xinterp.xcore.xquadrant.run_b)={vdd}

@@ -103,9 +103,9 @@ Cw_dac dac 0 {0.15f*cap_scale*pi_wire_scale}
 .ic v(ramp1)={s_ramp1} v(ramp2)={s_ramp2} v(ramp3)={s_ramp3} v(x0)={s_x0} v(x1)={s_x1} v(x2)={s_x2}
 .ic v(x3)={s_x3} v(xbias.vref)={s_xbias_vref} v(xbias.va)={s_xbias_va} v(xbias.sw_a)={s_xbias_sw_a} v(xbias.sw_b)={s_xbias_sw_b} v(xbias.feed_mid)={s_xbias_feed_mid}
 .ic v(xbias.feed_sw)={s_xbias_feed_sw} v(xbias.tail_gate)={s_xbias_tail_gate} v(xbias.tail)={s_xbias_tail} v(xbias.load)={s_xbias_load} v(xbias.ring_mid)={s_xbias_ring_mid} v(xbias.ring_sw)={s_xbias_ring_sw}
-.ic v(xramp_i.cm)={s_xramp_i_cm} v(xramp_i.src)={s_xramp_i_src} v(xramp_i.src_mid)={s_xramp_i_src_mid} v(xramp_i.snk)={s_xramp_i_snk} v(xramp_i.snk_mid)={s_xramp_i_snk_mid} v(xramp_i.idle_b)={s_xramp_i_idle_b}
+.ic v(xramp_i.cm)={s_xramp_i_cm} v(xramp_i.cm_c)={s_xramp_i_cm} v(xramp_i.src)={s_xramp_i_src} v(xramp_i.src_mid)={s_xramp_i_src_mid} v(xramp_i.snk)={s_xramp_i_snk} v(xramp_i.snk_mid)={s_xramp_i_snk_mid} v(xramp_i.idle_b)={s_xramp_i_idle_b}
 .ic v(xramp_i.gate_pa)={s_xramp_i_gate_pa} v(xramp_i.gate_pb)={s_xramp_i_gate_pb} v(xramp_i.gate_na)={s_xramp_i_gate_na} v(xramp_i.gate_nb)={s_xramp_i_gate_nb} v(xramp_i.gpa_mid)={s_xramp_i_gpa_mid} v(xramp_i.gpb_mid)={s_xramp_i_gpb_mid}
-.ic v(xramp_i.gna_mid)={s_xramp_i_gna_mid} v(xramp_i.gnb_mid)={s_xramp_i_gnb_mid} v(xramp_q.cm)={s_xramp_q_cm} v(xramp_q.src)={s_xramp_q_src} v(xramp_q.src_mid)={s_xramp_q_src_mid} v(xramp_q.snk)={s_xramp_q_snk}
+.ic v(xramp_i.gna_mid)={s_xramp_i_gna_mid} v(xramp_i.gnb_mid)={s_xramp_i_gnb_mid} v(xramp_q.cm)={s_xramp_q_cm} v(xramp_q.cm_c)={s_xramp_q_cm} v(xramp_q.src)={s_xramp_q_src} v(xramp_q.src_mid)={s_xramp_q_src_mid} v(xramp_q.snk)={s_xramp_q_snk}
 .ic v(xramp_q.snk_mid)={s_xramp_q_snk_mid} v(xramp_q.idle_b)={s_xramp_q_idle_b} v(xramp_q.gate_pa)={s_xramp_q_gate_pa} v(xramp_q.gate_pb)={s_xramp_q_gate_pb} v(xramp_q.gate_na)={s_xramp_q_gate_na} v(xramp_q.gate_nb)={s_xramp_q_gate_nb}
 .ic v(xramp_q.gpa_mid)={s_xramp_q_gpa_mid} v(xramp_q.gpb_mid)={s_xramp_q_gpb_mid} v(xramp_q.gna_mid)={s_xramp_q_gna_mid} v(xramp_q.gnb_mid)={s_xramp_q_gnb_mid} v(clk_i)={s_clk_i} v(clk_q)={s_clk_q}
 .ic v(clk_ib)={s_clk_ib} v(clk_qb)={s_clk_qb} v(polarity)={s_polarity} v(pwm0)={s_pwm0} v(pwm1)={s_pwm1} v(pwm2)={s_pwm2}

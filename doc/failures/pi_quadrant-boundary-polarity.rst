@@ -61,3 +61,17 @@ is not met. It
 needs either pulses of about 20 ps from pi_pulse, which would widen the interval to about
 40 ps, or a polarity input for each comparator, so that each one changes while its own
 output is high and makes no extra pulse.
+
+Rerun on the revision with the buffered restart latches, the common-mode loop of
+pi-hold-settling.rst and the 5-fin comparator inverter: ``benches/dev/interpolator_boundary.sp``
+at tt (band 0, ``ramp_start`` 0.4384 V and ``vth_start`` 0.3414 V from the pi bench's start
+point, schematic) cut inj1 to 21 ps and inj2 to 23 ps at 63 to 64 and, on the way back,
+stretched inj1 to 44 ps and lost inj2, as before. At 127 to 128 the same deck lost every
+injection pulse after the step and the ring ran free; this deck starts its loops from ``.ic``
+alone, without the benches' forced start levels (bench-start-levels.rst), so its ramps are short
+of their swing for the first nanoseconds, and the run does not show whether the interpolator
+itself loses lock there. The ``pi`` bench now counts the pulses on inj0 to inj3 in every ring cycle
+from the one before each of its four boundaries to three after, and prints the pulses lost and
+doubled and the narrowest and widest pulse against the path's usual width; in a copy of its deck at
+191/192 (tt) no pulse was lost or doubled, and inj1 was cut to 0.58 of its width. The figures of
+the bench's own runs are in the datasheet (Interpolator).

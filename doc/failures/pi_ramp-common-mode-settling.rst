@@ -33,3 +33,7 @@ C_series or much slower (over 100 ns, with its damping kept) brings the error un
 than on ``cm``, so that the sink's drain swing no longer reaches the current-setting gate
 (see pi_ramp-sink-gate-ripple.rst). The front-end deck measures each DAC level 20 ns after
 its step for this reason.
+
+Later fix: the loop is now the fast choice, ``cm`` following the pair through 27 fF from each ramp
+with 20 fF of its own, and the cascode's gate on ``cm_c``, the pair's mean through its own
+resistors (pi-hold-settling.rst).

@@ -28,3 +28,10 @@ Fix
 still settles in about 11 ns. In the same deck at tt the slopes about the mean now match
 within 2.3%, the falling slope runs from 2.03 to 1.73 mV/ps, close to the rising segment's
 2.14 to 1.67 mV/ps, and the four spans lie within 1.3 ps of each other (schematic).
+
+Later change: the 1 pF rang with the common-mode loop (pi-hold-settling.rst) and is gone. The
+cascode, whose drain carries the sawtooth, now takes its gate from ``cm_c`` (the pair's mean through
+2 x 100 kohm on 0.5 pF), and ``cm`` drives only the lower device, whose drain the cascode holds. In a
+copy of the pi bench's front-end replica at tt ``cm`` then rippled 2.1 mV peak to peak (1.5 mV with
+the 1 pF), and in a debug copy of the boundary deck at tt the ramp's rising and falling slopes were
+2.31 and 2.32 mV/ps (schematic).
