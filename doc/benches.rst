@@ -43,18 +43,18 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of th
      - ss (CPU min)
      - ff (CPU min)
    * - ``lane``
-     - 61
-     - 58
-     - 66
-   * - ``pi`` (stops on its hold check after the sweeps)
-     - 48
-     - 47
+     - 64
+     - 60
+     - 71
+   * - ``pi`` (completes at ff; stops on its hold check after the sweeps at tt and ss)
+     - 54
      - 51
+     - 57
    * - ``idle``
-     - 49
-     - 47
-     - 46
+     - 44
+     - 42
+     - 52
 
-The whole ``.ci/run`` took 82 minutes on 8 cores (474 CPU minutes), against the 100 minute budget and the 30 minute aim, which is not met (signoff/pending, ``ci-time``). The ninth bench corner (``idle`` at ff) waits for a free slot, so the run is longer than its CPU time over 8.
+The whole ``.ci/run`` took 86 minutes on 8 cores (495 CPU minutes), against the 100 minute budget and the 30 minute aim, which is not met (signoff/pending, ``ci-time``). The pi bench's boundary decks now hold the first code for 26 cycles and the step for 14, 5 ns more per deck than before, which adds 5 to 6 CPU minutes a corner. The ninth bench corner (``idle`` at ff) waits for a free slot, so the run is longer than its CPU time over 8.
 
 The start point (a 30 ns replica of the front end and four free-running rings) costs about 100 CPU s in every interpolator bench. A whole-interpolator transient (922 devices) costs about 23.5 CPU s per simulated ns at tt (a 4 ns copy of the pi bench's boundary deck, timed with seven other jobs running), against the 20 aimed for.

@@ -99,25 +99,41 @@ Interpolator
      - ss
      - ff
    * - direct boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
-     - +4.78, +8.43, +4.76, +8.68
-     - +11.95, +6.79, +11.99, +6.95
-     - +2.34, +9.30, +2.10, +9.09
+     - +7.42, +7.86, +7.47, +7.88
+     - +12.39, +9.82, +12.42, +9.86
+     - +5.84, +6.84, +5.99, +6.97
    * - DNL, least (LSB), composite with direct boundaries
      - -0.27
-     - -0.26
-     - -0.30
+     - -0.28
+     - -0.29
    * - INL, largest magnitude (LSB)
-     - 5.28
-     - 6.80
-     - 5.77
+     - 5.34
+     - 6.87
+     - 5.84
    * - composite against direct phase at the boundary codes
-     - 1.93 ps
-     - 3.18 ps
-     - 2.52 ps
+     - 1.10 ps
+     - 0.94 ps
+     - 1.47 ps
    * - largest transient phase error while a boundary is crossed
-     - 0.47 ps
-     - 1.26 ps
-     - 0.55 ps
+     - 0.23 ps
+     - 1.28 ps
+     - 0.36 ps
+   * - injection pulses lost, doubled at the four boundaries
+     - 0, 0
+     - 2, 0
+     - 0, 0
+   * - narrowest, widest pulse there against the path's usual width
+     - 0.57, 1.62
+     - 0.81, 1.06
+     - 0.53, 1.01
+   * - cycles for a one-code step to settle to 0.5 % (aim 10)
+     - 6.8
+     - 10.8
+     - 4.6
+   * - largest hold residual by the bench's check (limit 0.5 %)
+     - 2.49 %
+     - 4.10 %
+     - 0.48 %
    * - DAC step, output resistance
      - 2.09 mV, 12.9 ohm
      - 1.99 mV, 27.0 ohm
@@ -127,11 +143,11 @@ Interpolator
      - 2
      - 1
    * - bench CPU time
-     - 48.0 min
-     - 46.6 min
-     - 50.9 min
+     - 54.3 min
+     - 51.3 min
+     - 56.7 min
 
-The bench then stops on its own check that every hold has settled to 0.5 % of a DAC step: after reset the ramp pair restarts about 8 % of its swing off centre and recovers with a 3 to 4 ns time constant, so the couplers' level still moves 0.1 to 0.4 mV a cycle in the holds (doc/failures/pi-hold-settling.rst). ``signoff`` therefore takes no figure from these runs, and ``pi_dnl`` and ``pi_inl`` stand open in signoff/pending with the figures above; the settling cycles and the residual that the bench prints come from a fit that does not hold for a nearly linear drift and are not quoted. The INL stretch row (3 LSB) is not met: the boundaries' steps of 2 to 12 LSB, set wide so that the two kinds of boundary stay positive at every corner, give most of the INL.
+The bench completes at ff, where ``signoff`` takes ``pi_dnl`` and ``pi_inl``. At tt and ss it prints the figures above and then stops on its own check that every hold has settled to 0.5 % of a DAC step: after a boundary crossing the couplers' level still moves by up to 0.4 uV a cycle (1.5 uV over the 6-cycle hold), which the check's geometric fit reads as a slow mode with more than 0.5 % of a step left (doc/failures/pi-hold-settling.rst), so both rows stay open in signoff/pending. At ss a one-code step takes up to 10.8 cycles, above the 10 aimed for, because the DAC output rings for about 4 cycles. The INL stretch row (3 LSB) is not met: the boundaries' steps of +5.8 to +12.4 LSB, which a span loop would narrow, give most of the INL.
 
 Lane
 ----
@@ -150,25 +166,25 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of this revision, sc
      - 0, 138
      - 0, 141
    * - eye height at the sampler input
-     - 139.3 mV
-     - 122.5 mV
-     - 149.9 mV
+     - 138.9 mV
+     - 122.6 mV
+     - 151.2 mV
    * - eye width at the sampler input
-     - 0.761 UI
+     - 0.760 UI
      - 0.742 UI
-     - 0.756 UI
+     - 0.763 UI
    * - energy, DQS at one eighth
      - 0.537 pJ/bit
      - 0.498 pJ/bit
-     - 0.616 pJ/bit
+     - 0.617 pJ/bit
    * - ZQ codes found (pull-up, pull-down)
      - 75, 78
      - 123, 121
      - 52, 55
    * - DQ code found (DQS at code 32)
-     - 73
+     - 72
      - 75
-     - 71
+     - 69
    * - aggressor phase after the victim
      - 0.6875 UI
      - 0.6875 UI
@@ -181,8 +197,10 @@ Held-code drift
 
 ``make drift`` (``signoff sim benches/long.toml drift``, outside CI for its CPU time) runs the DQ
 path at codes 32 and 63 and the DQS path at code 32 through their serialisers and drivers, at 0 and
-105 C and 0.665 and 0.735 V on each corner's devices and passives. Run after the CI run of this
-revision, schematic:
+105 C and 0.665 and 0.735 V on each corner's devices and passives. Schematic; tt and ss were run on
+this revision (runs drift9.tt and drift9.ss), ff only on the revision before the ramp pair's
+common-mode loop and the comparator's inverter were changed (run after the clean-clone CI run of
+f5c33f9), and is not rerun here:
 
 .. list-table::
    :header-rows: 1
@@ -190,23 +208,25 @@ revision, schematic:
    * - Figure (limit 8 ps)
      - tt
      - ss
-     - ff
+     - ff (previous revision)
    * - skew drift at code 32 (mid-quadrant)
-     - 0.01 ps
-     - 0.03 ps
+     - 0.02 ps
+     - 0.05 ps
      - 0.03 ps
    * - skew drift at code 63 (next to a boundary)
-     - 2.35 ps
-     - 2.34 ps
+     - 2.23 ps
+     - 2.23 ps
      - 2.96 ps
+   * - largest movement of the skew between the two halves of the window, code 63
+     - 0.21 ps
+     - 0.06 ps
+     - 0.63 ps
    * - bench CPU time
      - 32 min
-     - 31 min
+     - 38 min
      - 34 min
 
-The skew still moves by up to 0.63 ps between the first and second half of the measured window at
-code 63, so the drift figures carry about that much of the ramp pair's recovery after reset. The
-row ``skew_drift`` stays on signoff/pending because the bench is not in CI.
+The row ``skew_drift`` stays on signoff/pending because the bench is not in CI.
 
 Idle
 ----
@@ -223,27 +243,27 @@ Each ramp pair takes ``ramp_stop`` at the clock a quarter period after its own, 
      - ss
      - ff
    * - phase error 15 ns after exit, short idle (limit 3 ps)
-     - 0.38 ps
-     - 0.51 ps
-     - 0.41 ps
+     - 0.003 ps
+     - 0.020 ps
+     - 0.011 ps
    * - phase error 15 ns after exit, long idle (start from idle)
-     - 0.01 ps
-     - 0.02 ps
-     - 0.04 ps
+     - 0.002 ps
+     - 0.005 ps
+     - 0.002 ps
    * - ``clk_div2`` slip after exit
-     - 0.0046 UI
-     - 0.0059 UI
-     - 0.0051 UI
+     - 0.00002 UI
+     - 0.00028 UI
+     - 0.00012 UI
    * - least retiming margin of stop and release (two codes with the least)
-     - 53.6 ps
-     - 56.1 ps
-     - 44.4 ps
+     - 54.1 ps
+     - 58.0 ps
+     - 44.9 ps
    * - codes run
      - 64, 192
      - 63, 191
      - 64, 192
 
-The retiming margin is below the ~100 ps aimed for in the plan; the phase error is the row ``idle_exit``, met at every corner.
+The retiming margin is below the ~100 ps aimed for in the plan; the phase error is the row ``idle_exit``, met at every corner. The short idle's phase error fell from 0.38 to 0.51 ps in the previous revision's CI run to the figures above once the ramp pair's common-mode loop stopped ringing after the restart (doc/failures/pi-hold-settling.rst).
 
 Open items
 ----------

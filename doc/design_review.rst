@@ -125,14 +125,14 @@ Findings from the first landing and the revised plan
    * - C1
      - The 63-code span is 77 ps at tt and 87.8 ps at ss, so the tap-63 boundaries step back 9.4 ps at ss (DNL -8.2). The ramp's PMOS source runs out of headroom at 0.665 V, and the comparator delay depends on the input slope.
      - serious
-     - Source and sink stacks with an slvt half beside the switch keep the source saturated over the whole swing. The span is held open loop; the DAC spans 0.188 VDD, 3.6 % short of the ramp, because boundaries into odd quadrants step about 4 LSB less than those into even ones at ff and 5 LSB more at ss (doc/failures/pi_quadrant-boundary-asymmetry.rst). The pi bench's direct boundary steps are +4.8 to +8.7 LSB at tt, +6.8 to +12.0 at ss and +2.1 to +9.3 at ff. A span loop on a replica is still to come.
+     - Source and sink stacks with an slvt half beside the switch keep the source saturated over the whole swing. The span is held open loop; the DAC spans 0.188 VDD, 3.6 % short of the ramp. The comparator's falling-input inverter at 5 fins brought the two kinds of boundary within 1.1 LSB of each other at tt and ff and 2.7 LSB at ss (doc/failures/pi_quadrant-boundary-asymmetry.rst, attempt 4). The pi bench's direct boundary steps are +7.4 to +7.9 LSB at tt, +9.8 to +12.4 at ss and +5.8 to +7.0 at ff (schematic, CI run of this revision). A span loop on a replica is still to come.
      - ``pi`` at every corner, printing the four boundary steps. ``benches/dev/pi_front.sp`` at the seven corners.
      - partly (``pi-span-loop``)
    * - C2
      - A one-code step settles with a 3.1 ns time constant (DAC tap about 3.3 kohm into four series capacitors), so 0.5 % takes about 48 cycles.
      - serious
-     - Two-stage buffer on ``dac`` with a feedback lead, and R_dc of 1.8 kohm. x settles to 0.5 % in 1.5 to 2.7 ns with the ramps held. In the whole interpolator the ramp pair's recovery from its restart (3 to 4 ns) still moves the couplers' level by 0.1 to 0.4 mV a cycle in the pi bench's holds, so the bench stops on its 0.5 % check (doc/failures/pi-hold-settling.rst).
-     - ``pi`` prints the settling cycles of a one-code step. ``benches/dev/pi_dac_step.sp`` at seven corners.
+     - Two-stage buffer on ``dac`` with a feedback lead, and R_dc of 1.8 kohm. x settles to 0.5 % in 1.5 to 2.7 ns with the ramps held. In the whole interpolator the ramp pair's common-mode loop rang for 20 ns after every disturbance; its sense now reaches the sink through capacitors and settles in about a nanosecond (doc/failures/pi-hold-settling.rst). A one-code step then settles in 3.5 to 6.8 cycles at tt, 3.1 to 4.6 at ff and up to 10.8 at ss, where the DAC output rings for about 4 cycles. The pi bench's hold check still fails at tt and ss on a drift of under 0.4 uV a cycle after a boundary crossing.
+     - ``pi`` prints the settling cycles of a one-code step and checks every hold. ``benches/dev/pi_dac_step.sp`` at seven corners.
      - partly (``pi-settling``)
    * - C3
      - Idle lets the ring run free. ``pi_ramp`` takes idle directly, the pulses stop before ``run`` falls, and ``clk_div2`` returns 4 UI off.
@@ -191,8 +191,8 @@ Findings from the first landing and the revised plan
    * - C12
      - Quadrant and polarity were retimed by an 18-stage inverter chain, and the blanking dropped a real pulse.
      - moderate
-     - Both chains are gone. Each injection path passes a pulse only in its own node's quarter period, and the quadrant register is clocked from ph0. On ``benches/dev/interpolator_boundary.sp`` (previous front end) a boundary crossing still cut or delayed one pulse. In the pi bench on this revision lock held at every boundary at tt, ss and ff, with a largest transient phase error of 0.47, 1.26 and 0.55 ps; the pulse count was not rerun.
-     - ``pi`` direct boundary steps at every corner. ``benches/dev/interpolator_boundary.sp``.
+     - Both chains are gone. Each injection path passes a pulse only in its own node's quarter period, and the quadrant register is clocked from ph0. The pi bench now counts the injection pulses at each boundary: at tt and ff none is lost or doubled but pulses are cut to 0.57 and 0.53 of their width, and at ss one pulse is lost at each boundary into an odd quadrant (doc/failures/pi_quadrant-boundary-polarity.rst).
+     - ``pi`` direct boundary steps and pulse counts at every corner. ``benches/dev/interpolator_boundary.sp``.
      - partly (``pi-boundary-pulse``)
    * - R1
      - A boundary step of +1 LSB nominal fails ``pi_dnl_mismatch`` in most three-seed runs once a common error of 1.2 mV is added.

@@ -99,29 +99,29 @@ The bench runs the ZQ search, the start point, the channel's step responses, two
    * - tt
      - 0
      - 141
-     - 139.3
-     - 0.761
+     - 138.9
+     - 0.760
      - 0.537
-     - 73
+     - 72
      - 0.6875
-     - 61
+     - 64
    * - ss
      - 0
      - 138
-     - 122.5
+     - 122.6
      - 0.742
      - 0.498
      - 75
      - 0.6875
-     - 58
+     - 60
    * - ff
      - 0
      - 141
-     - 149.9
-     - 0.756
-     - 0.616
-     - 71
+     - 151.2
+     - 0.763
+     - 0.617
+     - 69
      - 0.6875
-     - 66
+     - 71
 
 These are schematic results of the lane bench in the clean-clone CI run of this revision (``signoff run signoff/writepath.toml``), DQS code 32 at every corner.

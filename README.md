@@ -23,22 +23,22 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The figures below come from the clean-clone CI run of this revision (`bash .ci/run`, 2026-12-20), through `signoff` at each locked corner, with the blocks of this revision. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32. The interpolator's DNL and INL are printed by the pi bench before it stops on its own check that every hold has settled (doc/failures/pi-hold-settling.rst), so signoff does not take them.
+The figures below come from the clean-clone CI run of this revision (`bash .ci/run`, 2026-12-20), through `signoff` at each locked corner, with the blocks of this revision. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32. The pi bench completes at ff; at tt and ss it prints the interpolator's DNL and INL and then stops on its own check that every hold has settled (doc/failures/pi-hold-settling.rst), so signoff takes those two rows at ff only.
 
 | Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 of 141 | 0 of 138 | 0 of 141 | met |
-| eye height at the sampler input, aggressors active | 70 mV at ss | 139.3 mV | 122.5 mV | 149.9 mV | met |
-| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.761 UI | 0.742 UI | 0.756 UI | met |
-| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.537 pJ/bit | 0.498 pJ/bit | 0.616 pJ/bit | met (stretch 1.0 met) |
-| DQ supply power |  | 5.28 mW | 4.88 mW | 6.06 mW |  |
-| DQS supply power |  | 9.27 mW | 8.79 mW | 10.58 mW |  |
-| DQ code, ZQ pull-up / pull-down codes |  | 73, 75 / 78 | 75, 123 / 121 | 71, 52 / 55 | bench search |
-| phase error 15 ns after idle exit | 3 ps | 0.38 ps | 0.51 ps | 0.41 ps | met |
-| idle retiming margin (least of the two codes) |  | 53.6 ps | 56.1 ps | 44.4 ps | below the 100 ps aim |
-| interpolator DNL (pi bench's analysis) | above -1 LSB | -0.27 LSB | -0.26 LSB | -0.30 LSB | open: the bench stops on its hold check, so signoff takes no figure |
-| interpolator INL (pi bench's analysis) | at most 8 LSB | 5.28 LSB | 6.80 LSB | 5.77 LSB | open, as DNL |
-| CPU time of the lane bench |  | 61 min | 58 min | 66 min |  |
+| eye height at the sampler input, aggressors active | 70 mV at ss | 138.9 mV | 122.6 mV | 151.2 mV | met |
+| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.760 UI | 0.742 UI | 0.763 UI | met |
+| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.537 pJ/bit | 0.498 pJ/bit | 0.617 pJ/bit | met (stretch 1.0 met) |
+| DQ supply power |  | 5.29 mW | 4.88 mW | 6.08 mW |  |
+| DQS supply power |  | 9.28 mW | 8.79 mW | 10.60 mW |  |
+| DQ code, ZQ pull-up / pull-down codes |  | 72, 75 / 78 | 75, 123 / 121 | 69, 52 / 55 | bench search |
+| phase error 15 ns after idle exit | 3 ps | 0.003 ps | 0.020 ps | 0.011 ps | met |
+| idle retiming margin (least of the two codes) |  | 54.1 ps | 58.0 ps | 44.9 ps | below the 100 ps aim |
+| interpolator DNL (pi bench), least | above -1 LSB | -0.27 LSB | -0.28 LSB | -0.29 LSB | met at ff; open at tt and ss, where the bench stops on its hold check and signoff takes no figure |
+| interpolator INL (pi bench), largest | at most 8 LSB | 5.34 LSB | 6.87 LSB | 5.84 LSB | met at ff; open at tt and ss, as DNL |
+| CPU time of the lane bench |  | 64 min | 60 min | 71 min |  |
 
 The eye at tt (doc/eye_tt.png, drawn by the lane bench in the tt run above):
 
