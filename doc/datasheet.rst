@@ -197,10 +197,8 @@ Held-code drift
 
 ``make drift`` (``signoff sim benches/long.toml drift``, outside CI for its CPU time) runs the DQ
 path at codes 32 and 63 and the DQS path at code 32 through their serialisers and drivers, at 0 and
-105 C and 0.665 and 0.735 V on each corner's devices and passives. Schematic; tt and ss were run on
-this revision (runs drift9.tt and drift9.ss), ff only on the revision before the ramp pair's
-common-mode loop and the comparator's inverter were changed (run after the clean-clone CI run of
-f5c33f9), and is not rerun here:
+105 C and 0.665 and 0.735 V on each corner's devices and passives. Run on this revision outside CI
+(runs drift9.tt, drift9.ss and drift9.ff), schematic:
 
 .. list-table::
    :header-rows: 1
@@ -208,25 +206,25 @@ f5c33f9), and is not rerun here:
    * - Figure (limit 8 ps)
      - tt
      - ss
-     - ff (previous revision)
+     - ff
    * - skew drift at code 32 (mid-quadrant)
      - 0.02 ps
      - 0.05 ps
-     - 0.03 ps
+     - 0.02 ps
    * - skew drift at code 63 (next to a boundary)
      - 2.23 ps
      - 2.23 ps
-     - 2.96 ps
+     - 2.93 ps
    * - largest movement of the skew between the two halves of the window, code 63
      - 0.21 ps
      - 0.06 ps
-     - 0.63 ps
+     - 0.10 ps
    * - bench CPU time
      - 32 min
      - 38 min
-     - 34 min
+     - 41 min
 
-The row ``skew_drift`` stays on signoff/pending because the bench is not in CI.
+The previous revision gave 2.35, 2.34 and 2.96 ps at code 63 with up to 0.63 ps of movement within the window. The row ``skew_drift`` stays on signoff/pending because the bench is not in CI.
 
 Idle
 ----
