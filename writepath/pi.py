@@ -7,7 +7,7 @@ from scipy import interpolate, optimize
 
 from . import codes, inl, spice, startup
 from .bench import CLOCK_PERIOD, Deck, crossings, figure, own_cpu_seconds
-from .deck import SOLVER_OPTIONS, Netlist
+from .deck import SOLVER_OPTIONS, Netlist, core_levels
 
 JOBS = 2
 PERIOD = CLOCK_PERIOD
@@ -175,7 +175,7 @@ def core_start(start, level, vdd):
     values = dict(start.nodes)
     values.update(startup.ring_stop(vdd))
     values.update(startup.coupler_nodes(level, start))
-    return {node.split(".", 1)[1]: value for node, value in values.items()}
+    return core_levels(values)
 
 
 def phase_loads(deck, prefix, supply):
@@ -213,7 +213,7 @@ def sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop):
     values = core_start(start, low, env.vdd)
     deck.add(".ic " + " ".join(f"v(xpi.{node})={value:.5f}" for node, value in values.items()),
              f".ic v(pi_dac)={low:.5f} v(sweep_src)={low:.5f}")
-    deck.force("xpi", values, {node.split(".", 1)[1]: value for node, value in start.released.items()})
+    deck.force("xpi", values, core_levels(start.released))
     probes = dict(CORE_PROBES)
     probes.update(startup.core_coupler_probes("xpi"))
     deck.transient(end, probes, f"sweep{quadrant}.dat")
