@@ -82,11 +82,12 @@ Xs_q0 q0_mb en_qs en_qsb q0b q0 vdd vss pi_latch
 Xm_q1 quad1 en_qm en_qmb q1_m q1_mb vdd vss pi_latch
 Xs_q1 q1_mb en_qs en_qsb q1b q1 vdd vss pi_latch
 
-* one-hot selects
+* one-hot selects; the quadrant bits are Gray-coded (00, 01, 11, 10), so a boundary changes one
+* bit and a skew between the bits cannot select a third quadrant for a cycle
 Xsel0 q1 q0 sel0 vdd vss pi_quadrant_nor2
 Xsel1 q1 q0b sel1 vdd vss pi_quadrant_nor2
-Xsel2 q1b q0 sel2 vdd vss pi_quadrant_nor2
-Xsel3 q1b q0b sel3 vdd vss pi_quadrant_nor2
+Xsel2 q1b q0b sel2 vdd vss pi_quadrant_nor2
+Xsel3 q1b q0 sel3 vdd vss pi_quadrant_nor2
 Xselb0 sel0 selb0 vdd vss pi_quadrant_inv
 Xselb1 sel1 selb1 vdd vss pi_quadrant_inv
 Xselb2 sel2 selb2 vdd vss pi_quadrant_inv
@@ -101,7 +102,7 @@ Xinj2 pulse0 pulse1 pulse2 pulse3 sel2 sel1 sel0 sel3 selb2 selb1 selb0 selb3 ph
 Xinj3 pulse0 pulse1 pulse2 pulse3 sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 ph90 ph180 raw3 raw3b inj3 vdd vss pi_quadrant_path
 
 * comparators fire on the falling segment in odd quadrants
-Xpolb q0 polb vdd vss pi_quadrant_inv
+Xpolb sel1 sel3 polb vdd vss pi_quadrant_nor2
 Xpolarity polb polarity vdd vss pi_quadrant_inv fins=4
 
 * divide by four of clk_i, held at zero by reset
@@ -139,7 +140,7 @@ Xs_upper upper_mb en_s en_sb upper lower vdd vss pi_latch
 
 * run retimed on the input clock farthest from the ph0-path pulse: Qb early in quadrant 0,
 * then I, Q, Ib and Qb again at each eighth of the period
-Xswap q0 lower swap vdd vss pi_quadrant_nor2
+Xswap polarity lower swap vdd vss pi_quadrant_nor2
 Xswapb swap swapb vdd vss pi_quadrant_inv
 Npick_an q1 swapb pick vss nmos_lvt l=20n nfin=2 $ 2 fins: static select
 Npick_ap q1 swap pick vdd pmos_lvt l=20n nfin=2 $ pairs with the nmos

@@ -21,6 +21,9 @@ The logic is not built yet. It runs on a 16-bit word at 750 MHz (``clk_core``) f
    * - Every code change is a walk of small settled steps (at most a few codes), and the net turn is tracked so that training returns to the turn it measured.
      - The injection-locked ring takes a large jump the short way round and slips a whole turn. A jump of more than a quarter period can also relock the ring half a period off (doc/failures/pi_ring-half-period-relock.rst).
      - ``logic-code-walk``
+   * - The quadrant bits of each interpolator code leave the logic Gray-coded (00, 01, 11, 10 for quadrants 0 to 3), from one register.
+     - ``pi_quadrant`` samples ``quad0`` and ``quad1`` on the ring's ``ph0``, which is not in step with the logic, so only a code in which one bit changes at a boundary is sampled without a stray quadrant.
+     - ``bench-logic``
    * - Idle stops both FIFO pointers and restarts them in their reset relation once the ring has locked again.
      - With only the read clock stopped, an odd number of core cycles leaves the pointers one entry apart and the words 16 UI late.
      - ``logic-idle-fifo``

@@ -64,23 +64,111 @@ def test_cycle_means_remove_the_ripple():
     assert np.allclose(pi.cycle_means(waves, ["x0", "x1"], edges), 0.31, atol=1e-5)
 
 
-@pytest.mark.parametrize("ratio", [0.5, 0.9])
-def test_settling_of_a_known_exponential(ratio):
-    n = np.arange(12)
-    step = 2.16e-3
-    samples = 0.35 - step * ratio ** n
-    final, residual, cycles = pi.settling(samples, step)
-    assert final == pytest.approx(0.35, abs=1e-7)
-    assert residual == pytest.approx(ratio ** 11, rel=0.05)
-    assert cycles == pytest.approx(np.log(0.005) / np.log(ratio), rel=0.03)
-
-
-def test_settling_falling_step_and_settled_hold():
+def test_fit_separates_a_steady_drift_from_a_decay():
     n = np.arange(10)
-    final, residual, _ = pi.settling(0.30 + 1e-3 * 0.7 ** n, -1e-3)
-    assert final == pytest.approx(0.30, abs=1e-7) and residual == pytest.approx(0.7 ** 9, rel=0.05)
-    final, residual, cycles = pi.settling(np.full(8, 0.31), 2e-3)
-    assert residual < 1e-6 and cycles == 0
+    samples = 0.2 + 0.003 * n + 0.5 * 0.6 ** n
+    fit = pi.drift_decay_fit(samples)
+    assert fit.drift == pytest.approx(0.003, rel=1e-3)
+    assert fit.ratio == pytest.approx(0.6, rel=1e-3)
+    assert fit.decay_left == pytest.approx(0.5 * 0.6 ** 9, rel=1e-3)
+    assert fit.remaining == pytest.approx(0.5 * 0.6 ** 9 + 0.003 * 10, rel=1e-3)
+    # twice the amplitude leaves twice the decay; a falling decay and drift read the same magnitudes
+    assert pi.drift_decay_fit(0.2 + 0.003 * n + 1.0 * 0.6 ** n).decay_left == pytest.approx(2 * fit.decay_left, rel=1e-3)
+    falling = pi.drift_decay_fit(0.2 - 0.003 * n - 0.5 * 0.6 ** n)
+    assert falling.drift == pytest.approx(-0.003, rel=1e-3) and falling.remaining == pytest.approx(fit.remaining, rel=1e-3)
+
+
+def test_fit_of_a_steady_drift_alone_and_a_decay_alone():
+    n = np.arange(8)
+    drift = pi.drift_decay_fit(1e-12 * (40 + 0.02 * n))
+    assert drift.remaining == pytest.approx(0.02e-12 * 8, rel=0.02)
+    decay = pi.drift_decay_fit(1e-12 * (40 + 3 * 0.5 ** n))
+    assert abs(decay.drift) < 1e-18
+    assert decay.remaining == pytest.approx(3e-12 * 0.5 ** 7, rel=0.02)
+    assert decay.cycles_to(3e-12 * 0.005) == pytest.approx(np.log(0.005) / np.log(0.5), rel=0.01)
+    flat = pi.drift_decay_fit(np.full(8, 40e-12))
+    assert flat.remaining < 1e-18 and flat.cycles_to(1e-15) == 0
+
+
+def test_fit_of_a_slow_decay_counts_it_as_drift():
+    # a decay of 0.995 a cycle, the D1 case, is a drift over a hold of 8 cycles, not 200 cycles left
+    n = np.arange(8)
+    fit = pi.drift_decay_fit(1e-3 * 0.995 ** n)
+    assert fit.remaining == pytest.approx(8 * 1e-3 * 0.005, rel=0.1)
+
+
+def test_fit_rejects_short_or_garbled_holds():
+    with pytest.raises(ValueError, match="too short"):
+        pi.drift_decay_fit([1.0, 2.0, 3.0])
+    with pytest.raises(ValueError, match="not finite"):
+        pi.drift_decay_fit([1.0, 2.0, np.nan, 3.0, 4.0])
+
+
+def boundary_result(codes, phases, residuals=None):
+    return pi.BoundaryResult(codes=codes, phases=phases, step_lsb=(phases[1] - phases[0]) / LSB,
+                             crossing_error=0.0, settling_cycles=1.0, time_constant=0.0,
+                             residuals=residuals or {"first": 0.0})
+
+
+def test_hold_check_picks_the_least_settled_hold_in_either_order():
+    calm = boundary_result((63, 64, 65), (0, 0, 0), {"first": 0.01, "boundary": 0.02, "step": 0.0})
+    loose = boundary_result((127, 128, 129), (0, 0, 0), {"first": 0.0, "boundary": 0.3, "step": 0.1})
+    assert pi.hold_check([calm, loose]) == (0.3, "boundary", 1)
+    assert pi.hold_check([loose, calm]) == (0.3, "boundary", 0)
+
+
+def ideal_boundaries(steps_lsb, offsets=None):
+    """Direct results of a turn whose codes sit at code * LSB except that boundary k steps steps_lsb[k]."""
+    offsets = offsets or {}
+    results, shift = [], 0.0
+    for k, step in enumerate(steps_lsb):
+        last = 64 * k + 63
+        old = last * LSB + shift + offsets.get(last, 0.0)
+        shift += (step - 1) * LSB
+        new = (last + 1) * LSB + shift + offsets.get((last + 1) % 256, 0.0)
+        results.append(boundary_result((last, (last + 1) % 256, (last + 2) % 256), (old, new % PERIOD, 0.0)))
+    return results
+
+
+def test_splice_puts_the_direct_steps_into_the_composite():
+    # direct runs step +5, +3, +5, +3 LSB at the boundaries, and the codes within the quadrants give the
+    # 12 LSB back; the composite has every code one LSB apart
+    steps = (5, 3, 5, 3)
+    within = 1 - (sum(steps) - 4) / 252
+    position = np.zeros(256)
+    for code in range(1, 256):
+        position[code] = position[code - 1] + (steps[(code - 1) // 64] if code % 64 == 0 else within)
+    boundaries = ideal_boundaries(steps)
+    for result in boundaries:
+        last, first = result.codes[0], result.codes[1]
+        result.phases = (position[last] * LSB, position[first] * LSB % PERIOD, 0.0)
+    table, disagreement = pi.spliced(np.arange(256) * LSB, boundaries)
+    result = pi.inl.linearity(table)
+    assert result.boundary_steps == pytest.approx(steps, abs=1e-6)
+    assert np.delete(result.steps, [63, 127, 191, 255]) == pytest.approx(within, abs=0.03)
+    assert disagreement == pytest.approx(abs(position[63] - 63) * LSB, rel=1e-6)
+
+
+def test_splice_without_a_direct_code_fails():
+    boundaries = ideal_boundaries((1, 1, 1, 1))[:3]
+    with pytest.raises(pi.BenchFailure, match="no direct phase"):
+        pi.spliced(np.arange(256) * LSB, boundaries)
+
+
+def test_linear_table_follows_the_dac_levels():
+    levels = 0.28 + 2.16e-3 * np.arange(64)
+    boundaries = ideal_boundaries((1, 1, 1, 1))
+    table = pi.linear_table(levels, pi.direct_phases(boundaries))
+    assert pi.inl.linearity(table).steps == pytest.approx(np.ones(256), abs=1e-6)
+    # a repeated tap is a code that does not move; taps run backwards in even quadrants
+    levels[40] = levels[39]
+    steps = pi.inl.linearity(pi.linear_table(levels, pi.direct_phases(boundaries))).steps
+    assert steps[64 + 39] == pytest.approx(0.0, abs=1e-6)
+    assert steps[63 - 40] == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(pi.BenchFailure):
+        pi.linear_table(levels[:60], pi.direct_phases(boundaries))
+    with pytest.raises(pi.BenchFailure, match="no direct phase"):
+        pi.linear_table(levels, pi.direct_phases(boundaries[1:]))
 
 
 def composite_waves(levels_of_cycle, phase_of_level, cycles):
@@ -272,3 +360,14 @@ def test_pulse_count_silent_path_or_missing_probe_fails():
     waves, edges = pulse_waves()
     with pytest.raises(Exception, match="no ring cycle"):
         pi.pulse_count(waves, VDD, edges, 30 * PERIOD, 34 * PERIOD)
+
+
+def test_quadrant_bits_change_one_at_a_time():
+    from writepath import codes
+    bits = [codes.quadrant_bits(quad) for quad in range(4)]
+    assert bits == [(0, 0), (1, 0), (1, 1), (0, 1)]
+    for quad in range(4):
+        following = bits[(quad + 1) % 4]
+        assert sum(a != b for a, b in zip(bits[quad], following)) == 1
+    with pytest.raises(ValueError):
+        codes.quadrant_bits(4)

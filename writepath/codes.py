@@ -15,6 +15,14 @@ def split(code):
     return quad, tap
 
 
+def quadrant_bits(quad):
+    """Levels of quad0 and quad1 for a quadrant, Gray-coded so that a boundary changes one bit."""
+    if not 0 <= quad < 4:
+        raise ValueError(f"quadrant {quad} outside 0..3")
+    gray = quad ^ (quad >> 1)
+    return gray & 1, (gray >> 1) & 1
+
+
 def initial_dq_code(dqs_code):
     """Half a UI after DQS, the start of the lane's centring run."""
     return (dqs_code + round(0.5 / 12e9 / STEP)) % 256

@@ -88,8 +88,8 @@ class Netlist:
         quad, tap = codes.split(code)
         for bit in range(6):
             self.static(f"{prefix}_tap{bit}", (tap >> bit) & 1)
-        for bit in range(2):
-            self.static(f"{prefix}_quad{bit}", (quad >> bit) & 1)
+        for bit, level in enumerate(codes.quadrant_bits(quad)):
+            self.static(f"{prefix}_quad{bit}", level)
             self.static(f"{prefix}_band{bit}", (start.band >> bit) & 1)
         taps = " ".join(f"{prefix}_tap{bit}" for bit in range(6))
         phases = f"{prefix}_ph0 {prefix}_ph90 {prefix}_ph180 {prefix}_ph270"

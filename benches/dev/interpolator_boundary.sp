@@ -45,8 +45,9 @@ Vband1 band1 0 {b1*vdd}
 .param tap={63*(low - 2*floor(low/2))}
 .param level={vdd*(0.5 + 0.188*(tap - 31.5)/63)}
 .param tap_level={vdd*tap/63}
-.param q0_low={vdd*(low - 2*floor(low/2))} q1_low={vdd*floor(low/2)}
-.param q0_high={vdd*(high - 2*floor(high/2))} q1_high={vdd*floor(high/2)}
+* quadrant bits Gray-coded, as the interpolator takes them
+.param q0_low={vdd*abs(low - 2*floor(low/2) - floor(low/2))} q1_low={vdd*floor(low/2)}
+.param q0_high={vdd*abs(high - 2*floor(high/2) - floor(high/2))} q1_high={vdd*floor(high/2)}
 Vtap0 tap0_src 0 {tap_level}
 Rtap0 tap0_src tap0 200
 Vtap1 tap1_src 0 {tap_level}

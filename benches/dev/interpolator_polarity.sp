@@ -39,7 +39,7 @@ Ridle idle_src idle 200
 Vband0 band0 0 {b0*vdd}
 Vband1 band1 0 {b1*vdd}
 
-* code schedule: quadrant and tap, taps reversed in even quadrants
+* code schedule: quadrant bits Gray-coded, taps reversed in even quadrants
 Vtap0 tap0_src 0 pwl(0 {1*vdd} 5000p {1*vdd} 5020p {1*vdd})
 Rtap0 tap0_src tap0 200
 Vtap1 tap1_src 0 pwl(0 {1*vdd} 5000p {1*vdd} 5020p {1*vdd})
@@ -52,7 +52,7 @@ Vtap4 tap4_src 0 pwl(0 {1*vdd} 5000p {1*vdd} 5020p {1*vdd})
 Rtap4 tap4_src tap4 200
 Vtap5 tap5_src 0 pwl(0 {1*vdd} 5000p {1*vdd} 5020p {1*vdd})
 Rtap5 tap5_src tap5 200
-Vquad0 quad0_src 0 pwl(0 {0*vdd} 5000p {0*vdd} 5020p {0*vdd})
+Vquad0 quad0_src 0 pwl(0 {0*vdd} 5000p {0*vdd} 5020p {1*vdd})
 Rquad0 quad0_src quad0 200
 Vquad1 quad1_src 0 pwl(0 {0*vdd} 5000p {0*vdd} 5020p {1*vdd})
 Rquad1 quad1_src quad1 200
