@@ -14,6 +14,9 @@ PERIOD = CLOCK_PERIOD
 LSB = PERIOD / 256
 TAPS = 64
 SETTLED_FRACTION = 0.005
+# a hold has settled when the ring phase has less than this left to move; the DNL row needs about 0.1 LSB
+SETTLED_PHASE_LSB = 0.05
+DECAY_RATIO_MAX = 0.9
 DAC_TEST_CURRENT = 10e-6
 DAC_TEST_FREQUENCY = 3e9
 OUTPUT_TAPS = (0, 21, 42, 63)
@@ -32,20 +35,18 @@ SWEEP_START = 4.0e-9
 
 # direct boundary runs: the last code of a quadrant, the first of the next, then a one-code step; the
 # ramps restart about 2 ns after reset and their common mode settles with a time constant of 0.5 ns at tt
-# and 1 ns at ss, so the first code is held for 26 cycles, until 8.7 ns, for its level to come within
-# 0.5 % of a step at every corner
-FIRST_HOLD_END = 26 * PERIOD
+# and 1 ns at ss, so the first code is held for 22 cycles, until 7.3 ns. Settling is judged on the ring
+# phase over the last FIRST_WINDOW_CYCLES of the first hold and over each later hold
+FIRST_HOLD_END = 22 * PERIOD
+FIRST_WINDOW_CYCLES = 8
+BOUNDARY_HOLD_CYCLES = 8
 # the step at ss settles in about 8 to 11 cycles, so its hold runs long enough to show its own settled end
-BOUNDARY_HOLD_CYCLES = 6
-STEP_HOLD_CYCLES = 14
+STEP_HOLD_CYCLES = 12
 STEP_OFFSET = 0.5 * PERIOD
 
 # the ring's injection paths, counted while a boundary is crossed
 INJECTION_NETS = ("inj0", "inj1", "inj2", "inj3")
 PULSE_CYCLES = 3
-
-# below this a phase step is numerical noise of the edge interpolation
-PHASE_FLOOR = 0.01e-12
 
 CORE_PROBES = {"clk_i": "v(clk_i)", "ph0": "v(pi_ph0)", "dac": "v(pi_dac)"}
 
@@ -136,17 +137,54 @@ def cycle_means(waves, names, edges):
     return (at - before) / PERIOD
 
 
-def geometric_fit(samples):
-    """samples[n] = final + amplitude * ratio**n, by least squares in final and amplitude for each ratio."""
+@dataclass
+class Settle:
+    """A hold's samples as base + drift * n + amplitude * ratio**n."""
+
+    base: float
+    drift: float
+    amplitude: float
+    ratio: float
+    count: int
+
+    @property
+    def decay_left(self):
+        """Movement of the decay still to come after the last sample."""
+        return abs(self.amplitude) * self.ratio ** (self.count - 1) if self.ratio > 0 else 0.0
+
+    @property
+    def remaining(self):
+        """Decay still to come plus the steady drift over another hold as long as this one."""
+        return self.decay_left + abs(self.drift) * self.count
+
+    def cycles_to(self, bound):
+        """Samples from the first until the decay is within bound."""
+        if abs(self.amplitude) <= bound or self.ratio == 0:
+            return 0.0
+        return float(np.log(bound / abs(self.amplitude)) / np.log(self.ratio))
+
+
+def drift_decay_fit(samples):
+    """Least squares in base, drift and amplitude for each decay ratio up to DECAY_RATIO_MAX, best ratio kept.
+
+    A decay slower than DECAY_RATIO_MAX a sample is read as a steady drift, because a hold this short
+    cannot tell the two apart; the drift is then judged over the hold's own length.
+    """
     samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 4:
+        raise ValueError(f"a hold of {samples.size} samples is too short to fit a drift and a decay")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("a hold holds a value that is not finite")
     n = np.arange(samples.size)
+    scale = float(np.max(np.abs(samples - samples[-1]))) or 1.0
+    centred = (samples - samples[-1]) / scale
 
     def solve(ratio):
-        design = np.column_stack([np.ones(samples.size), ratio ** n])
-        solution, *_ = np.linalg.lstsq(design, samples, rcond=None)
-        return float(np.sum((design @ solution - samples) ** 2)), solution
+        design = np.column_stack([np.ones(samples.size), n, ratio ** n])
+        solution, *_ = np.linalg.lstsq(design, centred, rcond=None)
+        return float(np.sum((design @ solution - centred) ** 2)), solution
 
-    grid = np.linspace(0.0, 0.995, 200)
+    grid = np.linspace(0.0, DECAY_RATIO_MAX, 91)
     errors = [solve(ratio)[0] for ratio in grid]
     best = int(np.argmin(errors))
     bracket = (grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)])
@@ -154,20 +192,9 @@ def geometric_fit(samples):
                                      options={"xatol": 1e-9}).x
     if solve(ratio)[0] > errors[best]:
         ratio = grid[best]
-    final, amplitude = solve(ratio)[1]
-    return float(final), float(amplitude), float(ratio)
-
-
-def settling(samples, reference_step):
-    """Final value, residual at the last sample as a fraction of reference_step, and the cycles to 0.5 %."""
-    final, amplitude, ratio = geometric_fit(samples)
-    last = abs(amplitude) * ratio ** (len(samples) - 1)
-    residual = last / abs(reference_step)
-    if abs(amplitude) <= SETTLED_FRACTION * abs(reference_step) or ratio == 0:
-        cycles = 0.0
-    else:
-        cycles = float(np.log(SETTLED_FRACTION * abs(reference_step) / abs(amplitude)) / np.log(ratio))
-    return final, residual, cycles
+    base, drift, amplitude = solve(ratio)[1] * scale
+    return Settle(base=float(base + samples[-1]), drift=float(drift), amplitude=float(amplitude),
+                  ratio=float(ratio), count=int(samples.size))
 
 
 def core_start(start, level, vdd):
@@ -189,8 +216,8 @@ def sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop):
     deck = Netlist(env, f"* interpolator core, quadrant {quadrant} swept over the dac span, {env.corner}")
     deck.controls(running=True)
     deck.supply("pi")
-    for bit in range(2):
-        deck.static(f"pi_quad{bit}", (quadrant >> bit) & 1)
+    for bit, level in enumerate(codes.quadrant_bits(quadrant)):
+        deck.static(f"pi_quad{bit}", level)
         deck.static(f"pi_band{bit}", (start.band >> bit) & 1)
 
     # the source runs past each end by the couplers' lag, so the couplers reach both ends; a step in the
@@ -243,7 +270,7 @@ def boundary_deck(env, boundary, start, dac):
     for bit in range(6):
         deck.stepped(f"pi_tap{bit}", [(time, (tap >> bit) & 1) for time, (_, tap) in zip(times, splits)])
     for bit in range(2):
-        deck.stepped(f"pi_quad{bit}", [(time, (quad >> bit) & 1) for time, (quad, _) in zip(times, splits)])
+        deck.stepped(f"pi_quad{bit}", [(time, codes.quadrant_bits(quad)[bit]) for time, (quad, _) in zip(times, splits)])
         deck.static(f"pi_band{bit}", (start.band >> bit) & 1)
     taps = " ".join(f"pi_tap{bit}" for bit in range(6))
     deck.add(f"xpi clk_i clk_q clk_ib clk_qb {taps} pi_quad0 pi_quad1 pi_band0 pi_band1 idle rst "
@@ -265,6 +292,7 @@ class BoundaryResult:
     crossing_error: float
     settling_cycles: float
     time_constant: float
+    # ring phase still to move at the end of each hold, in LSB
     residuals: dict
     pulses: tuple = (0, 0, 1.0, 1.0)
 
@@ -305,40 +333,40 @@ def analyse_boundary(env, boundary, waves, dac):
     boundary_at, step_at, stop = boundary_times()
     edges, phases = cycle_phases(waves, env.vdd, 1.5e-9)
     levels = cycle_means(waves, list(startup.COUPLER_NETS), edges)
-    first = (edges > FIRST_HOLD_END - 5 * PERIOD) & (edges < boundary_at)
+    first = (edges > FIRST_HOLD_END - FIRST_WINDOW_CYCLES * PERIOD) & (edges < boundary_at)
     crossing = (edges > boundary_at) & (edges < step_at)
     stepped = edges > step_at + PERIOD
-    if first.sum() < 3 or crossing.sum() < 4 or stepped.sum() < 6:
+    if first.sum() < FIRST_WINDOW_CYCLES - 1 or crossing.sum() < BOUNDARY_HOLD_CYCLES - 1 or stepped.sum() < 6:
         raise spice.SimulationError(f"boundary {boundary}: too few ring cycles in a hold")
     residuals = {}
 
     # last code of the quadrant, held from the start
-    _, residual, _ = settling(levels[first], dac.step)
-    residuals["first_level"] = residual
-    old = float(np.mean(phases[first][-2:]))
+    held = drift_decay_fit(phases[first])
+    residuals["first"] = held.remaining / LSB
+    old = held.base + held.drift * (held.count - 1)
 
     # the boundary: the dac holds, the ring moves
     new_phases = phases[crossing]
-    new, residual, _ = settling(new_phases, max(abs(new_phases[-1] - old), LSB))
-    spread = np.abs(np.diff(new_phases[-4:])).max()
-    residuals["boundary_phase"] = 0.0 if spread < PHASE_FLOOR else residual
-    _, residual, _ = settling(levels[crossing], dac.step)
-    residuals["boundary_level"] = residual
-    new = float(np.mean(new_phases[-2:]))
+    crossed = drift_decay_fit(new_phases)
+    residuals["boundary"] = crossed.remaining / LSB
+    new = crossed.base + crossed.drift * (crossed.count - 1)
     low, high = min(old, new), max(old, new)
     excursion = np.maximum(new_phases - high, low - new_phases).max()
 
-    # one-code step within the next quadrant
+    # one-code step within the next quadrant; its settling in cycles is taken on the couplers' level
     before = float(levels[crossing][-1])
-    after = levels[stepped]
-    final, _, ratio = geometric_fit(after)
-    _, residual, cycles = settling(after, final - before)
-    residuals["step_level"] = residual
+    step_levels = drift_decay_fit(levels[stepped])
+    final = step_levels.base + step_levels.drift * (step_levels.count - 1)
+    cycles = step_levels.cycles_to(SETTLED_FRACTION * abs(final - before))
+    ratio = step_levels.ratio
     time_constant = -PERIOD / np.log(ratio) if 0 < ratio < 1 else 0.0
-    step_phases = phases[stepped]
+    stepped_phase = drift_decay_fit(phases[stepped])
+    residuals["step"] = stepped_phase.remaining / LSB
+    after = stepped_phase.base + stepped_phase.drift * (stepped_phase.count - 1)
+
     # pulses from the cycle before the quadrant changes to PULSE_CYCLES after it
     pulses = pulse_count(waves, env.vdd, edges, boundary_at - PERIOD, boundary_at + PULSE_CYCLES * PERIOD)
-    return BoundaryResult(codes=boundary_codes(boundary), phases=(old, new, float(np.mean(step_phases[-2:]))),
+    return BoundaryResult(codes=boundary_codes(boundary), phases=(old, new, after),
                           step_lsb=(new - old) / LSB, crossing_error=max(float(excursion), 0.0),
                           settling_cycles=cycles + 1, time_constant=time_constant, residuals=residuals,
                           pulses=pulses)
@@ -441,21 +469,74 @@ def run(env, start=None, prefix=""):
     return report(env, prefix, phases, boundaries, sweeps, dac, before)
 
 
+def spliced(phases, boundaries):
+    """The composite table with the directly stepped codes put in: each quadrant's composite phases are
+    moved by a correction that runs linearly from the disagreement at its first code to that at its last,
+    so both sides of every boundary, and so every boundary step, are the direct ones.
+
+    Returns the table and the largest disagreement between composite and direct at the boundary codes.
+    """
+    phases = np.asarray(phases, dtype=float)
+    direct = direct_phases(boundaries)
+    table = phases.copy()
+    disagreement = 0.0
+    for quadrant in range(4):
+        first, last = 64 * quadrant, 64 * quadrant + 63
+        if first not in direct or last not in direct:
+            raise BenchFailure(f"quadrant {quadrant}: no direct phase at code {first} or {last}")
+        errors = [(direct[code] - phases[code] + PERIOD / 2) % PERIOD - PERIOD / 2 for code in (first, last)]
+        disagreement = max(disagreement, *map(abs, errors))
+        table[first:last + 1] += errors[0] + (errors[1] - errors[0]) * np.arange(64) / 63
+    return table % PERIOD, disagreement
+
+
+def direct_phases(boundaries):
+    """Phase of each directly stepped code: the last of a quadrant and the first of the next."""
+    direct = {}
+    for result in boundaries:
+        direct[result.codes[0]] = result.phases[0]
+        direct[result.codes[1]] = result.phases[1]
+    return direct
+
+
+def linear_table(levels, direct):
+    """Code-to-phase table with each quadrant's phase linear in its DAC level between the direct phases
+    of its first and last codes; levels holds the 64 taps' DC levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (TAPS,) or not np.all(np.isfinite(levels)):
+        raise BenchFailure(f"DAC table of shape {levels.shape} is not {TAPS} finite levels")
+    table = np.empty(256)
+    for quadrant in range(4):
+        first, last = 64 * quadrant, 64 * quadrant + 63
+        if first not in direct or last not in direct:
+            raise BenchFailure(f"quadrant {quadrant}: no direct phase at code {first} or {last}")
+        start, end = levels[codes.split(first)[1]], levels[codes.split(last)[1]]
+        if start == end:
+            raise BenchFailure(f"quadrant {quadrant}: the DAC gives one level at both ends")
+        span = (direct[last] - direct[first]) % PERIOD
+        for code in range(first, last + 1):
+            fraction = (levels[codes.split(code)[1]] - start) / (end - start)
+            table[code] = direct[first] + fraction * span
+    return table % PERIOD
+
+
 def report(env, prefix, phases, boundaries, sweeps, dac, before):
     composite = inl.linearity(phases)
-    dnl = composite.dnl.copy()
-    disagreement = 0.0
-    for index, result in enumerate(boundaries):
-        dnl[inl.BOUNDARIES[index]] = result.step_lsb - 1
-        for code, phase in zip(result.codes, result.phases):
-            difference = (phase - phases[code] + PERIOD / 2) % PERIOD - PERIOD / 2
-            disagreement = max(disagreement, abs(difference))
-    inl.write_table(env.folder / f"{prefix}pi_phases.txt", phases, composite,
-                    f"interpolator code to phase at {env.corner}, composite method, schematic; "
-                    f"boundary steps direct: " + " ".join(f"{b.step_lsb:.3f}" for b in boundaries) + " LSB")
+    table, disagreement = spliced(phases, boundaries)
+    result = inl.linearity(table)
+    inl.write_table(env.folder / f"{prefix}pi_phases.txt", table, result,
+                    f"interpolator code to phase at {env.corner}, composite method with the direct boundary "
+                    f"codes spliced in, schematic; boundary steps direct: "
+                    + " ".join(f"{b.step_lsb:.3f}" for b in boundaries) + " LSB")
 
-    figure(f"{prefix}dnl_min_lsb", float(dnl.min()))
-    figure(f"{prefix}inl_max_lsb", composite.inl_max)
+    figure(f"{prefix}dnl_min_lsb", result.dnl_min)
+    figure(f"{prefix}dnl_min_code", result.dnl_worst_code)
+    figure(f"{prefix}inl_max_lsb", result.inl_max)
+    figure(f"{prefix}inl_max_code", result.inl_worst_code)
+    figure(f"{prefix}composite_inl_max_lsb", composite.inl_max)
+    # how far a table linear in the DAC level between the direct ends, as the mismatch bench takes it, is off
+    linear = inl.linearity(linear_table(dac.levels, direct_phases(boundaries)))
+    figure(f"{prefix}linear_inl_error_lsb", float(np.max(np.abs(linear.inl - result.inl))))
     for index, step in enumerate(composite.boundary_steps):
         figure(f"{prefix}composite_boundary_step_{index}_lsb", step)
     figure(f"{prefix}composite_direct_max_ps", disagreement * 1e12)
@@ -468,11 +549,16 @@ def report(env, prefix, phases, boundaries, sweeps, dac, before):
     figure(f"{prefix}coupler_time_constant_ns", float(np.median([b.time_constant for b in boundaries])) * 1e9)
     figure(f"{prefix}sweep_lag_max_ps", max(sweep[1] for sweep in sweeps) * 1e12)
     figure(f"{prefix}sweep_interpolation_max_ps", max(sweep[2] for sweep in sweeps) * 1e12)
-    worst = max((value, name, index) for index, b in enumerate(boundaries) for name, value in b.residuals.items())
-    figure(f"{prefix}hold_residual_max_percent", worst[0] * 100)
+    worst = hold_check(boundaries)
+    figure(f"{prefix}hold_remaining_max_lsb", worst[0])
     figure(f"{prefix}cpu_seconds", own_cpu_seconds() - before)
-    if worst[0] > SETTLED_FRACTION:
-        raise BenchFailure(f"boundary run {worst[2]}: hold '{worst[1]}' left {worst[0] * 100:.2f} % of the step "
-                           f"unsettled, above {SETTLED_FRACTION * 100:.1f} %, so the phases above are not settled",
-                           result=(composite, dnl))
-    return composite, dnl
+    if worst[0] > SETTLED_PHASE_LSB:
+        raise BenchFailure(f"boundary run {worst[2]}: the ring phase of hold '{worst[1]}' has {worst[0]:.3f} LSB "
+                           f"left to move, above {SETTLED_PHASE_LSB} LSB, so the phases above are not settled",
+                           result=result)
+    return result
+
+
+def hold_check(boundaries):
+    """(phase left to move in LSB, hold, boundary) of the least settled hold."""
+    return max((value, name, index) for index, b in enumerate(boundaries) for name, value in b.residuals.items())
