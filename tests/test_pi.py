@@ -90,6 +90,14 @@ def test_fit_of_a_steady_drift_alone_and_a_decay_alone():
     assert flat.remaining < 1e-18 and flat.cycles_to(1e-15) == 0
 
 
+def test_fit_takes_out_the_three_cycle_pattern():
+    n = np.arange(9)
+    pattern = 0.06 * np.array([1.0, -0.4, -0.6])[n % 3]
+    assert pi.drift_decay_fit(7.6 + pattern).remaining < 1e-9
+    fit = pi.drift_decay_fit(7.6 + 0.01 * n + pattern)
+    assert fit.drift == pytest.approx(0.01, rel=1e-6) and fit.remaining == pytest.approx(0.09, rel=1e-3)
+
+
 def test_fit_of_a_slow_decay_counts_it_as_drift():
     # a decay of 0.995 a cycle, the D1 case, is a drift over a hold of 8 cycles, not 200 cycles left
     n = np.arange(8)
@@ -101,7 +109,7 @@ def test_fit_rejects_short_or_garbled_holds():
     with pytest.raises(ValueError, match="too short"):
         pi.drift_decay_fit([1.0, 2.0, 3.0])
     with pytest.raises(ValueError, match="not finite"):
-        pi.drift_decay_fit([1.0, 2.0, np.nan, 3.0, 4.0])
+        pi.drift_decay_fit([1.0, 2.0, np.nan, 3.0, 4.0, 5.0, 6.0, 7.0])
 
 
 def boundary_result(codes, phases, residuals=None):

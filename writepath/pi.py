@@ -16,7 +16,8 @@ TAPS = 64
 SETTLED_FRACTION = 0.005
 # a hold has settled when the ring phase has less than this left to move; the DNL row needs about 0.1 LSB
 SETTLED_PHASE_LSB = 0.05
-DECAY_RATIO_MAX = 0.9
+DECAY_RATIO_MAX = 0.8
+PATTERN_CYCLES = 3
 DAC_TEST_CURRENT = 10e-6
 DAC_TEST_FREQUENCY = 3e9
 OUTPUT_TAPS = (0, 21, 42, 63)
@@ -35,11 +36,12 @@ SWEEP_START = 4.0e-9
 
 # direct boundary runs: the last code of a quadrant, the first of the next, then a one-code step; the
 # ramps restart about 2 ns after reset and their common mode settles with a time constant of 0.5 ns at tt
-# and 1 ns at ss, so the first code is held for 22 cycles, until 7.3 ns. Settling is judged on the ring
-# phase over the last FIRST_WINDOW_CYCLES of the first hold and over each later hold
-FIRST_HOLD_END = 22 * PERIOD
-FIRST_WINDOW_CYCLES = 8
-BOUNDARY_HOLD_CYCLES = 8
+# and 1 ns at ss, so the first code is held for 26 cycles, until 8.7 ns. Settling is judged on the ring
+# phase over the last FIRST_WINDOW_CYCLES of the first hold and over each later hold, from the second
+# cycle after its change, since the ring moves within the first
+FIRST_HOLD_END = 26 * PERIOD
+FIRST_WINDOW_CYCLES = 9
+BOUNDARY_HOLD_CYCLES = 9
 # the step at ss settles in about 8 to 11 cycles, so its hold runs long enough to show its own settled end
 STEP_HOLD_CYCLES = 12
 STEP_OFFSET = 0.5 * PERIOD
@@ -165,26 +167,30 @@ class Settle:
 
 
 def drift_decay_fit(samples):
-    """Least squares in base, drift and amplitude for each decay ratio up to DECAY_RATIO_MAX, best ratio kept.
+    """samples[n] = base + drift * n + amplitude * ratio**n, by least squares for each decay ratio up to
+    DECAY_RATIO_MAX, the best ratio kept.
 
-    A decay slower than DECAY_RATIO_MAX a sample is read as a steady drift, because a hold this short
-    cannot tell the two apart; the drift is then judged over the hold's own length.
+    The ring's edges carry a pattern that repeats every PATTERN_CYCLES input cycles, the period after
+    which the 2 ps time grid repeats, of up to 0.1 LSB peak to peak; the fit is made on the mean of each
+    PATTERN_CYCLES samples in a row, which takes the pattern out and keeps the model's form. A decay
+    slower than DECAY_RATIO_MAX a sample is read as a steady drift, because a hold this short cannot tell
+    the two apart; the drift is then judged over the hold's own length.
     """
     samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size < 4:
+    if samples.ndim != 1 or samples.size < PATTERN_CYCLES + 3:
         raise ValueError(f"a hold of {samples.size} samples is too short to fit a drift and a decay")
     if not np.all(np.isfinite(samples)):
         raise ValueError("a hold holds a value that is not finite")
-    n = np.arange(samples.size)
     scale = float(np.max(np.abs(samples - samples[-1]))) or 1.0
-    centred = (samples - samples[-1]) / scale
+    means = np.convolve((samples - samples[-1]) / scale, np.ones(PATTERN_CYCLES) / PATTERN_CYCLES, mode="valid")
+    n = np.arange(means.size)
 
     def solve(ratio):
-        design = np.column_stack([np.ones(samples.size), n, ratio ** n])
-        solution, *_ = np.linalg.lstsq(design, centred, rcond=None)
-        return float(np.sum((design @ solution - centred) ** 2)), solution
+        design = np.column_stack([np.ones(means.size), n, ratio ** n])
+        solution, *_ = np.linalg.lstsq(design, means, rcond=None)
+        return float(np.sum((design @ solution - means) ** 2)), solution
 
-    grid = np.linspace(0.0, DECAY_RATIO_MAX, 91)
+    grid = np.linspace(0.0, DECAY_RATIO_MAX, 81)
     errors = [solve(ratio)[0] for ratio in grid]
     best = int(np.argmin(errors))
     bracket = (grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)])
@@ -193,6 +199,10 @@ def drift_decay_fit(samples):
     if solve(ratio)[0] > errors[best]:
         ratio = grid[best]
     base, drift, amplitude = solve(ratio)[1] * scale
+    # back from the means to the samples: a mean of PATTERN_CYCLES samples sits (PATTERN_CYCLES - 1) / 2
+    # samples late and holds the decay's amplitude times the mean of its first PATTERN_CYCLES powers
+    base -= drift * (PATTERN_CYCLES - 1) / 2
+    amplitude /= np.mean(ratio ** np.arange(PATTERN_CYCLES))
     return Settle(base=float(base + samples[-1]), drift=float(drift), amplitude=float(amplitude),
                   ratio=float(ratio), count=int(samples.size))
 
@@ -335,8 +345,9 @@ def analyse_boundary(env, boundary, waves, dac):
     levels = cycle_means(waves, list(startup.COUPLER_NETS), edges)
     first = (edges > FIRST_HOLD_END - FIRST_WINDOW_CYCLES * PERIOD) & (edges < boundary_at)
     crossing = (edges > boundary_at) & (edges < step_at)
+    relocked = (edges > boundary_at + PERIOD) & (edges < step_at)
     stepped = edges > step_at + PERIOD
-    if first.sum() < FIRST_WINDOW_CYCLES - 1 or crossing.sum() < BOUNDARY_HOLD_CYCLES - 1 or stepped.sum() < 6:
+    if first.sum() < FIRST_WINDOW_CYCLES - 1 or relocked.sum() < BOUNDARY_HOLD_CYCLES - 2 or stepped.sum() < 6:
         raise spice.SimulationError(f"boundary {boundary}: too few ring cycles in a hold")
     residuals = {}
 
@@ -347,7 +358,7 @@ def analyse_boundary(env, boundary, waves, dac):
 
     # the boundary: the dac holds, the ring moves
     new_phases = phases[crossing]
-    crossed = drift_decay_fit(new_phases)
+    crossed = drift_decay_fit(phases[relocked])
     residuals["boundary"] = crossed.remaining / LSB
     new = crossed.base + crossed.drift * (crossed.count - 1)
     low, high = min(old, new), max(old, new)
