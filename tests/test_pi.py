@@ -379,3 +379,13 @@ def test_quadrant_bits_change_one_at_a_time():
         assert sum(a != b for a, b in zip(bits[quad], following)) == 1
     with pytest.raises(ValueError):
         codes.quadrant_bits(4)
+
+
+def test_curvature_is_the_bend_between_the_quadrant_ends():
+    levels = 0.28 + 2.16e-3 * np.arange(64)
+    ideal = np.arange(256) * LSB
+    step = np.arange(256) % 64
+    bend = 0.5 * LSB * step * (63 - step) / 31.5 ** 2
+    assert pi.curvature(ideal, levels) == pytest.approx(np.zeros(256), abs=1e-18)
+    assert pi.curvature(ideal + bend, levels) == pytest.approx(bend, abs=1e-18)
+    assert pi.curvature(ideal - bend, levels) == pytest.approx(-bend, abs=1e-18)

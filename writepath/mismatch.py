@@ -1,15 +1,19 @@
 import hashlib
 import re
 import sys
-from dataclasses import dataclass
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from . import pi, spice
-from .bench import figure, own_cpu_seconds
+from . import inl, pi, spice, startup
+from .bench import Deck, figure, own_cpu_seconds
 
 SEEDS = (1, 2, 3)
+# the DAC's offset sigma is estimated from this many seeds of DC runs (about 13 % accuracy at 30)
+DAC_OFFSET_SEEDS = tuple(range(101, 131))
+DAC_OFFSET_TAPS = (0, 31, 63)
 
 # threshold mismatch of a one-fin, one-finger, 20 nm device; wider devices scale by 1/sqrt(nfin*nf)
 SIGMA_VT = 15e-3
@@ -220,26 +224,123 @@ def core_instances(text):
     return instances
 
 
-def run(env, start=None):
+def dac_offsets(env, seeds):
+    """Offset of pi_dac's output under each seed's mismatch, against the same taps without mismatch, as
+    the mean over DAC_OFFSET_TAPS (the part common to every tap), with the largest spread between taps."""
+    decks = [("nominal", env)]
+    for seed in seeds:
+        folder = env.folder / "dac_offset" / f"seed{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        text = Path(env.netlist).read_text() + "\n" + (spice.ROOT / "circuits" / "interpolator.sp").read_text()
+        path = folder / "netlist.spice"
+        path.write_text(seed_netlist(text, seed)[0])
+        decks.append((f"seed{seed}", SeedEnvironment(env.corner, env.vdd, env.header, path, folder, {})))
+    nominal_folder = env.folder / "dac_offset" / "nominal"
+    nominal_folder.mkdir(parents=True, exist_ok=True)
+    decks[0] = ("nominal", replace(env, folder=nominal_folder))
+
+    def levels(item):
+        name, seed_env = item
+        text = Deck(seed_env, "dac", pi.dac_deck(seed_env, list(DAC_OFFSET_TAPS))).run()
+        values = spice.measures(text)
+        found = [values.get(f"level{tap}") for tap in DAC_OFFSET_TAPS]
+        if None in found:
+            raise spice.SimulationError(f"dac offset deck {name}: a tap level was not printed")
+        return np.array(found)
+
+    with ThreadPoolExecutor(max_workers=pi.JOBS) as pool:
+        results = list(pool.map(levels, decks))
+    reference = results[0]
+    offsets = np.array([np.mean(levels - reference) for levels in results[1:]])
+    spread = max(float(np.ptp(levels - reference)) for levels in results[1:])
+    return offsets, spread
+
+
+def seed_run(env, seed):
+    """One seed: its own start point, its DAC by DC and the four direct boundary decks."""
+    seed_env, shifts = seed_environment(env, seed)
+    outcome = {"devices": len(shifts),
+               "delvtrand_rms_mv": float(np.sqrt(np.mean(np.square(list(shifts.values()))))) * 1e3}
+    start = startup.operating_point(seed_env)
+    outcome["band"] = start.band
+    outcome["band_frequencies"] = start.band_frequencies
+    dac = pi.measure_dac(seed_env)
+    outcome["dac_step_mv"] = dac.step * 1e3
+    try:
+        boundaries = pi.direct_boundaries(seed_env, start, dac)
+    except pi.BenchFailure as error:
+        outcome["lock"] = 0
+        outcome["failure"] = str(error)
+        return outcome
+    outcome["lock"] = 1
+    outcome["boundary_steps"] = [b.step_lsb for b in boundaries]
+    outcome["hold"] = pi.hold_check(boundaries)
+    outcome["linear"] = pi.linear_table(dac.levels, pi.direct_phases(boundaries))
+    outcome["folder"] = seed_env.folder
+    return outcome
+
+
+def nominal_curvature(env):
+    """The curvature of each quadrant's phase in its DAC level, from composite sweeps without mismatch."""
+    nominal = pi.job_environment(env, "nominal")
+    start = startup.operating_point(nominal)
+    dac = pi.measure_dac(nominal)
+    phases, _ = pi.composite_sweeps(nominal, start, dac)
+    return pi.curvature(phases, dac.levels)
+
+
+def run(env):
     print(f"mismatch: delvtrand of sigma {SIGMA_VT * 1e3:.0f} mV/sqrt(nfin*nf) on every interpolator device, "
           f"seeds {', '.join(map(str, SEEDS))}", file=sys.stderr, flush=True)
     before = own_cpu_seconds()
-    results = []
+
+    offsets, spread = dac_offsets(env, DAC_OFFSET_SEEDS)
+    figure("dac_offset_sigma_mv", float(np.std(offsets, ddof=1)) * 1e3)
+    figure("dac_offset_mean_mv", float(np.mean(offsets)) * 1e3)
+    figure("dac_offset_tap_spread_max_mv", spread * 1e3)
+    figure("dac_offset_seeds", len(offsets))
+
+    # a seed moves the ends of each quadrant and its DAC levels, which its own decks measure; the
+    # curvature between them comes from the composite sweeps without mismatch, run beside the seeds
+    with ThreadPoolExecutor(max_workers=len(SEEDS) + 1) as pool:
+        bend = pool.submit(nominal_curvature, env)
+        outcomes = list(pool.map(lambda seed: seed_run(env, seed), SEEDS))
+        bend = bend.result()
+    figure("curvature_max_lsb", float(np.max(np.abs(bend))) / pi.LSB)
+
     failures = []
-    for seed in SEEDS:
-        seed_env, shifts = seed_environment(env, seed)
-        figure(f"seed{seed}_devices", len(shifts))
-        figure(f"seed{seed}_delvtrand_rms_mv", float(np.sqrt(np.mean(np.square(list(shifts.values()))))) * 1e3)
-        try:
-            composite, dnl = pi.run(seed_env, prefix=f"seed{seed}_")
-        except pi.BenchFailure as error:
-            failures.append(f"seed {seed}: {error}")
-            composite, dnl = error.result or (None, None)
-        if composite is not None:
-            results.append((float(dnl.min()), composite.inl_max))
-    if results:
-        figure("pi_dnl_min_lsb", min(value for value, _ in results))
-        figure("pi_inl_max_lsb", max(value for _, value in results))
+    for seed, outcome in zip(SEEDS, outcomes):
+        tag = f"seed{seed}_"
+        figure(tag + "devices", outcome["devices"])
+        figure(tag + "delvtrand_rms_mv", outcome["delvtrand_rms_mv"])
+        figure(tag + "band", outcome["band"])
+        for band, frequency in enumerate(outcome["band_frequencies"]):
+            figure(f"{tag}band{band}_ghz", frequency / 1e9)
+        figure(tag + "dac_step_mv", outcome["dac_step_mv"])
+        figure(tag + "lock", outcome["lock"])
+        if not outcome["lock"]:
+            failures.append(f"seed {seed}: {outcome['failure']}")
+            continue
+        for index, step in enumerate(outcome["boundary_steps"]):
+            figure(f"{tag}boundary_step_{index}_lsb", step)
+        table = (outcome["linear"] + bend) % pi.PERIOD
+        result = inl.linearity(table)
+        outcome["dnl"], outcome["inl"] = result.dnl_min, result.inl_max
+        inl.write_table(outcome["folder"] / "pi_phases.txt", table, result,
+                        f"interpolator code to phase at {env.corner}, mismatch seed {seed}: the seed's DAC levels "
+                        f"between its direct boundary codes, with the curvature of the composite without mismatch, "
+                        f"schematic")
+        figure(tag + "dnl_min_lsb", outcome["dnl"])
+        figure(tag + "inl_max_lsb", outcome["inl"])
+        figure(tag + "hold_remaining_max_lsb", outcome["hold"][0])
+        if outcome["hold"][0] > pi.SETTLED_PHASE_LSB:
+            failures.append(f"seed {seed}: boundary run {outcome['hold'][2]}, hold '{outcome['hold'][1]}' has "
+                            f"{outcome['hold'][0]:.3f} LSB left to move")
+
+    complete = [outcome for outcome in outcomes if outcome["lock"]]
+    if len(complete) == len(SEEDS):
+        figure("pi_dnl_min_lsb", min(outcome["dnl"] for outcome in complete))
+        figure("pi_inl_max_lsb", max(outcome["inl"] for outcome in complete))
     figure("cpu_seconds", own_cpu_seconds() - before)
-    if failures or len(results) != len(SEEDS):
-        raise SystemExit("mismatch: " + "; ".join(failures or ["a seed gave no phase table"]))
+    if failures:
+        raise SystemExit("mismatch: " + "; ".join(failures))

@@ -463,7 +463,13 @@ def run(env, start=None, prefix=""):
     for index, result in enumerate(boundaries):
         figure(f"{prefix}boundary_step_{index}_lsb", result.step_lsb)
 
-    # composite sweeps of the core
+    phases, sweeps = composite_sweeps(env, start, dac)
+    return report(env, prefix, phases, boundaries, sweeps, dac, before)
+
+
+def composite_sweeps(env, start, dac):
+    """The core swept over the DAC span in each quadrant, run side by side: the 256 phases and each
+    quadrant's (phases, lag, interpolation spread)."""
     span = dac.levels.max() - dac.levels.min()
     low = dac.levels.min() - SWEEP_MARGIN_CODES * dac.step
     high = dac.levels.max() + SWEEP_MARGIN_CODES * dac.step
@@ -475,9 +481,14 @@ def run(env, start=None, prefix=""):
         text, probes = sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop)
         work.append(lambda q=quadrant, t=text, p=probes: simulate(env, f"sweep{q}", t, p))
     sweeps = [analyse_sweep(env, q, waves, dac) for q, waves in enumerate(run_jobs(work))]
-    phases = np.concatenate([sweep[0] for sweep in sweeps]) % PERIOD
+    return np.concatenate([sweep[0] for sweep in sweeps]) % PERIOD, sweeps
 
-    return report(env, prefix, phases, boundaries, sweeps, dac, before)
+
+def curvature(phases, levels):
+    """Each quadrant's phases less a line in the DAC level through its first and last codes."""
+    ends = {code: phases[code] for quadrant in range(4) for code in (64 * quadrant, 64 * quadrant + 63)}
+    difference = np.asarray(phases, dtype=float) - linear_table(levels, ends)
+    return (difference + PERIOD / 2) % PERIOD - PERIOD / 2
 
 
 def spliced(phases, boundaries):
@@ -545,7 +556,7 @@ def report(env, prefix, phases, boundaries, sweeps, dac, before):
     figure(f"{prefix}inl_max_lsb", result.inl_max)
     figure(f"{prefix}inl_max_code", result.inl_worst_code)
     figure(f"{prefix}composite_inl_max_lsb", composite.inl_max)
-    # how far a table linear in the DAC level between the direct ends, as the mismatch bench takes it, is off
+    # a table linear in the DAC level between the direct ends, with no curvature, is this far off
     linear = inl.linearity(linear_table(dac.levels, direct_phases(boundaries)))
     figure(f"{prefix}linear_inl_error_lsb", float(np.max(np.abs(linear.inl - result.inl))))
     for index, step in enumerate(composite.boundary_steps):
