@@ -50,6 +50,8 @@ DEV_ARGS_interpolator_polarity := --at $(TT_LOOPS)
 DEV_ARGS_interpolator_start := --at $(TT_LOOPS)
 DEV_ARGS_pi_ring_free := --at ramp_start=0.4384
 DEV_ARGS_pi_ring_lock := --at band_code=0,ramp_start=0.4384,fin=3e9
+DEV_ARGS_pi_ring_lock_offset := --at band_code=0,ramp_start=0.4384,shift=0,stop=9n
+DEV_ARGS_pi_ring_shift := --at band_code=0,ramp_start=0.4384,group=1,shift=0.01,stop=16n
 
 dev-decks: $(PACKAGES)
 	@failed=0; for deck in $(DEV_DECKS); do \
@@ -60,6 +62,8 @@ dev-decks: $(PACKAGES)
 			interpolator_start) args="$(DEV_ARGS_interpolator_start)";; \
 			pi_ring_free) args="$(DEV_ARGS_pi_ring_free)";; \
 			pi_ring_lock) args="$(DEV_ARGS_pi_ring_lock)";; \
+			pi_ring_lock_offset) args="$(DEV_ARGS_pi_ring_lock_offset)";; \
+			pi_ring_shift) args="$(DEV_ARGS_pi_ring_shift)";; \
 			*) args="";; \
 		esac; \
 		if $(PYTHON) -m writepath.spice $$deck --corner tt $$args > /dev/null; then echo "ran    $$deck"; \

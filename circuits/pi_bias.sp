@@ -32,11 +32,13 @@ Nload_diode load load vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
 Nload ramp_bias load vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
 Ccomp ramp_bias vdd {1p*cap_scale}
 
-* ring reference, 20 uA into its diode at the typical corner
-Nring_top vdd ramp_bias ring_mid vdd pmos_lvt l=20n nfin=4 nf=8 $ one unit, as the feed
-Nring_bottom ring_mid ramp_bias ring_sw vdd pmos_slvt l=20n nfin=4 nf=8 $ one unit, as the feed
-Nring_switch ring_sw vss ring_bias vdd pmos_lvt l=20n nfin=2 $ switch replica
-Nring_diode ring_bias ring_bias vss vss nmos_lvt l=20n nfin=2 $ reference diode that the ring mirrors
+* ring reference, 80 uA into its diode at the typical corner
+* four units at the feed's density, because the reference diode and this source set most of the
+* ring's speed spread under mismatch and a single unit left 3 sigma close to the lock limit at ff
+Nring_top vdd ramp_bias ring_mid vdd pmos_lvt l=20n nfin=4 nf=32 $ four units of the feed
+Nring_bottom ring_mid ramp_bias ring_sw vdd pmos_slvt l=20n nfin=4 nf=32 $ four units of the feed
+Nring_switch ring_sw vss ring_bias vdd pmos_lvt l=20n nfin=2 nf=4 $ switch replica, four units
+Nring_diode ring_bias ring_bias vss vss nmos_lvt l=20n nfin=2 nf=4 $ 8 fins: 10 uA a fin, the legs' density
 
 * wire load
 Cw_vref vref vss {0.15f*cap_scale*pi_wire_scale}

@@ -83,139 +83,141 @@ Ncode4_n code4_b code4 vss vss nmos_lvt l=20n nfin=2 $ static level
 Ncode5_p code5_b code5 vdd vdd pmos_lvt l=20n nfin=2 $ static level
 Ncode5_n code5_b code5 vss vss nmos_lvt l=20n nfin=2 $ static level
 
-* tap tree, minimum switches because the buffer input draws no current
-Nhalf_low taps0_31 code5_b select vss nmos_slvt l=20n nfin=2 $ nmos where the lower half sits
-Nhalf_high taps32_63 code5_b select vdd pmos_slvt l=20n nfin=2 $ pmos where the upper half sits
+* tap tree
+* The switches have 4 fins, because after each code change the tree must recharge the wide
+* input pair and Cselect. 2 fins settled too slowly, and 8 or 16 fins kick select harder.
+Nhalf_low taps0_31 code5_b select vss nmos_slvt l=20n nfin=4 $ nmos where the lower half sits
+Nhalf_high taps32_63 code5_b select vdd pmos_slvt l=20n nfin=4 $ pmos where the upper half sits
 * both half switches share a gate, so their charge adds on select at the middle code. The dummy takes it back.
-Nhalf_dummy select code5 select vss nmos_slvt l=20n nfin=2 $ channel and overlap of one half switch pair
+Nhalf_dummy select code5 select vss nmos_slvt l=20n nfin=4 $ channel and overlap of one half switch pair
 
 * lower half, complementary gates so that the kicks cancel
-Nsw0_31_low taps0_15 code4_b taps0_31 vss nmos_slvt l=20n nfin=2
-Nsw0_31_high taps16_31 code4 taps0_31 vss nmos_slvt l=20n nfin=2
-Nsw0_15_low taps0_7 code3_b taps0_15 vss nmos_slvt l=20n nfin=2
-Nsw0_15_high taps8_15 code3 taps0_15 vss nmos_slvt l=20n nfin=2
-Nsw0_7_low taps0_3 code2_b taps0_7 vss nmos_slvt l=20n nfin=2
-Nsw0_7_high taps4_7 code2 taps0_7 vss nmos_slvt l=20n nfin=2
-Nsw0_3_low taps0_1 code1_b taps0_3 vss nmos_slvt l=20n nfin=2
-Nsw0_3_high taps2_3 code1 taps0_3 vss nmos_slvt l=20n nfin=2
-Nsw0_1_low tap0 code0_b taps0_1 vss nmos_slvt l=20n nfin=2
-Nsw0_1_high tap1 code0 taps0_1 vss nmos_slvt l=20n nfin=2
-Nsw2_3_low tap2 code0_b taps2_3 vss nmos_slvt l=20n nfin=2
-Nsw2_3_high tap3 code0 taps2_3 vss nmos_slvt l=20n nfin=2
-Nsw4_7_low taps4_5 code1_b taps4_7 vss nmos_slvt l=20n nfin=2
-Nsw4_7_high taps6_7 code1 taps4_7 vss nmos_slvt l=20n nfin=2
-Nsw4_5_low tap4 code0_b taps4_5 vss nmos_slvt l=20n nfin=2
-Nsw4_5_high tap5 code0 taps4_5 vss nmos_slvt l=20n nfin=2
-Nsw6_7_low tap6 code0_b taps6_7 vss nmos_slvt l=20n nfin=2
-Nsw6_7_high tap7 code0 taps6_7 vss nmos_slvt l=20n nfin=2
-Nsw8_15_low taps8_11 code2_b taps8_15 vss nmos_slvt l=20n nfin=2
-Nsw8_15_high taps12_15 code2 taps8_15 vss nmos_slvt l=20n nfin=2
-Nsw8_11_low taps8_9 code1_b taps8_11 vss nmos_slvt l=20n nfin=2
-Nsw8_11_high taps10_11 code1 taps8_11 vss nmos_slvt l=20n nfin=2
-Nsw8_9_low tap8 code0_b taps8_9 vss nmos_slvt l=20n nfin=2
-Nsw8_9_high tap9 code0 taps8_9 vss nmos_slvt l=20n nfin=2
-Nsw10_11_low tap10 code0_b taps10_11 vss nmos_slvt l=20n nfin=2
-Nsw10_11_high tap11 code0 taps10_11 vss nmos_slvt l=20n nfin=2
-Nsw12_15_low taps12_13 code1_b taps12_15 vss nmos_slvt l=20n nfin=2
-Nsw12_15_high taps14_15 code1 taps12_15 vss nmos_slvt l=20n nfin=2
-Nsw12_13_low tap12 code0_b taps12_13 vss nmos_slvt l=20n nfin=2
-Nsw12_13_high tap13 code0 taps12_13 vss nmos_slvt l=20n nfin=2
-Nsw14_15_low tap14 code0_b taps14_15 vss nmos_slvt l=20n nfin=2
-Nsw14_15_high tap15 code0 taps14_15 vss nmos_slvt l=20n nfin=2
-Nsw16_31_low taps16_23 code3_b taps16_31 vss nmos_slvt l=20n nfin=2
-Nsw16_31_high taps24_31 code3 taps16_31 vss nmos_slvt l=20n nfin=2
-Nsw16_23_low taps16_19 code2_b taps16_23 vss nmos_slvt l=20n nfin=2
-Nsw16_23_high taps20_23 code2 taps16_23 vss nmos_slvt l=20n nfin=2
-Nsw16_19_low taps16_17 code1_b taps16_19 vss nmos_slvt l=20n nfin=2
-Nsw16_19_high taps18_19 code1 taps16_19 vss nmos_slvt l=20n nfin=2
-Nsw16_17_low tap16 code0_b taps16_17 vss nmos_slvt l=20n nfin=2
-Nsw16_17_high tap17 code0 taps16_17 vss nmos_slvt l=20n nfin=2
-Nsw18_19_low tap18 code0_b taps18_19 vss nmos_slvt l=20n nfin=2
-Nsw18_19_high tap19 code0 taps18_19 vss nmos_slvt l=20n nfin=2
-Nsw20_23_low taps20_21 code1_b taps20_23 vss nmos_slvt l=20n nfin=2
-Nsw20_23_high taps22_23 code1 taps20_23 vss nmos_slvt l=20n nfin=2
-Nsw20_21_low tap20 code0_b taps20_21 vss nmos_slvt l=20n nfin=2
-Nsw20_21_high tap21 code0 taps20_21 vss nmos_slvt l=20n nfin=2
-Nsw22_23_low tap22 code0_b taps22_23 vss nmos_slvt l=20n nfin=2
-Nsw22_23_high tap23 code0 taps22_23 vss nmos_slvt l=20n nfin=2
-Nsw24_31_low taps24_27 code2_b taps24_31 vss nmos_slvt l=20n nfin=2
-Nsw24_31_high taps28_31 code2 taps24_31 vss nmos_slvt l=20n nfin=2
-Nsw24_27_low taps24_25 code1_b taps24_27 vss nmos_slvt l=20n nfin=2
-Nsw24_27_high taps26_27 code1 taps24_27 vss nmos_slvt l=20n nfin=2
-Nsw24_25_low tap24 code0_b taps24_25 vss nmos_slvt l=20n nfin=2
-Nsw24_25_high tap25 code0 taps24_25 vss nmos_slvt l=20n nfin=2
-Nsw26_27_low tap26 code0_b taps26_27 vss nmos_slvt l=20n nfin=2
-Nsw26_27_high tap27 code0 taps26_27 vss nmos_slvt l=20n nfin=2
-Nsw28_31_low taps28_29 code1_b taps28_31 vss nmos_slvt l=20n nfin=2
-Nsw28_31_high taps30_31 code1 taps28_31 vss nmos_slvt l=20n nfin=2
-Nsw28_29_low tap28 code0_b taps28_29 vss nmos_slvt l=20n nfin=2
-Nsw28_29_high tap29 code0 taps28_29 vss nmos_slvt l=20n nfin=2
-Nsw30_31_low tap30 code0_b taps30_31 vss nmos_slvt l=20n nfin=2
-Nsw30_31_high tap31 code0 taps30_31 vss nmos_slvt l=20n nfin=2
+Nsw0_31_low taps0_15 code4_b taps0_31 vss nmos_slvt l=20n nfin=4
+Nsw0_31_high taps16_31 code4 taps0_31 vss nmos_slvt l=20n nfin=4
+Nsw0_15_low taps0_7 code3_b taps0_15 vss nmos_slvt l=20n nfin=4
+Nsw0_15_high taps8_15 code3 taps0_15 vss nmos_slvt l=20n nfin=4
+Nsw0_7_low taps0_3 code2_b taps0_7 vss nmos_slvt l=20n nfin=4
+Nsw0_7_high taps4_7 code2 taps0_7 vss nmos_slvt l=20n nfin=4
+Nsw0_3_low taps0_1 code1_b taps0_3 vss nmos_slvt l=20n nfin=4
+Nsw0_3_high taps2_3 code1 taps0_3 vss nmos_slvt l=20n nfin=4
+Nsw0_1_low tap0 code0_b taps0_1 vss nmos_slvt l=20n nfin=4
+Nsw0_1_high tap1 code0 taps0_1 vss nmos_slvt l=20n nfin=4
+Nsw2_3_low tap2 code0_b taps2_3 vss nmos_slvt l=20n nfin=4
+Nsw2_3_high tap3 code0 taps2_3 vss nmos_slvt l=20n nfin=4
+Nsw4_7_low taps4_5 code1_b taps4_7 vss nmos_slvt l=20n nfin=4
+Nsw4_7_high taps6_7 code1 taps4_7 vss nmos_slvt l=20n nfin=4
+Nsw4_5_low tap4 code0_b taps4_5 vss nmos_slvt l=20n nfin=4
+Nsw4_5_high tap5 code0 taps4_5 vss nmos_slvt l=20n nfin=4
+Nsw6_7_low tap6 code0_b taps6_7 vss nmos_slvt l=20n nfin=4
+Nsw6_7_high tap7 code0 taps6_7 vss nmos_slvt l=20n nfin=4
+Nsw8_15_low taps8_11 code2_b taps8_15 vss nmos_slvt l=20n nfin=4
+Nsw8_15_high taps12_15 code2 taps8_15 vss nmos_slvt l=20n nfin=4
+Nsw8_11_low taps8_9 code1_b taps8_11 vss nmos_slvt l=20n nfin=4
+Nsw8_11_high taps10_11 code1 taps8_11 vss nmos_slvt l=20n nfin=4
+Nsw8_9_low tap8 code0_b taps8_9 vss nmos_slvt l=20n nfin=4
+Nsw8_9_high tap9 code0 taps8_9 vss nmos_slvt l=20n nfin=4
+Nsw10_11_low tap10 code0_b taps10_11 vss nmos_slvt l=20n nfin=4
+Nsw10_11_high tap11 code0 taps10_11 vss nmos_slvt l=20n nfin=4
+Nsw12_15_low taps12_13 code1_b taps12_15 vss nmos_slvt l=20n nfin=4
+Nsw12_15_high taps14_15 code1 taps12_15 vss nmos_slvt l=20n nfin=4
+Nsw12_13_low tap12 code0_b taps12_13 vss nmos_slvt l=20n nfin=4
+Nsw12_13_high tap13 code0 taps12_13 vss nmos_slvt l=20n nfin=4
+Nsw14_15_low tap14 code0_b taps14_15 vss nmos_slvt l=20n nfin=4
+Nsw14_15_high tap15 code0 taps14_15 vss nmos_slvt l=20n nfin=4
+Nsw16_31_low taps16_23 code3_b taps16_31 vss nmos_slvt l=20n nfin=4
+Nsw16_31_high taps24_31 code3 taps16_31 vss nmos_slvt l=20n nfin=4
+Nsw16_23_low taps16_19 code2_b taps16_23 vss nmos_slvt l=20n nfin=4
+Nsw16_23_high taps20_23 code2 taps16_23 vss nmos_slvt l=20n nfin=4
+Nsw16_19_low taps16_17 code1_b taps16_19 vss nmos_slvt l=20n nfin=4
+Nsw16_19_high taps18_19 code1 taps16_19 vss nmos_slvt l=20n nfin=4
+Nsw16_17_low tap16 code0_b taps16_17 vss nmos_slvt l=20n nfin=4
+Nsw16_17_high tap17 code0 taps16_17 vss nmos_slvt l=20n nfin=4
+Nsw18_19_low tap18 code0_b taps18_19 vss nmos_slvt l=20n nfin=4
+Nsw18_19_high tap19 code0 taps18_19 vss nmos_slvt l=20n nfin=4
+Nsw20_23_low taps20_21 code1_b taps20_23 vss nmos_slvt l=20n nfin=4
+Nsw20_23_high taps22_23 code1 taps20_23 vss nmos_slvt l=20n nfin=4
+Nsw20_21_low tap20 code0_b taps20_21 vss nmos_slvt l=20n nfin=4
+Nsw20_21_high tap21 code0 taps20_21 vss nmos_slvt l=20n nfin=4
+Nsw22_23_low tap22 code0_b taps22_23 vss nmos_slvt l=20n nfin=4
+Nsw22_23_high tap23 code0 taps22_23 vss nmos_slvt l=20n nfin=4
+Nsw24_31_low taps24_27 code2_b taps24_31 vss nmos_slvt l=20n nfin=4
+Nsw24_31_high taps28_31 code2 taps24_31 vss nmos_slvt l=20n nfin=4
+Nsw24_27_low taps24_25 code1_b taps24_27 vss nmos_slvt l=20n nfin=4
+Nsw24_27_high taps26_27 code1 taps24_27 vss nmos_slvt l=20n nfin=4
+Nsw24_25_low tap24 code0_b taps24_25 vss nmos_slvt l=20n nfin=4
+Nsw24_25_high tap25 code0 taps24_25 vss nmos_slvt l=20n nfin=4
+Nsw26_27_low tap26 code0_b taps26_27 vss nmos_slvt l=20n nfin=4
+Nsw26_27_high tap27 code0 taps26_27 vss nmos_slvt l=20n nfin=4
+Nsw28_31_low taps28_29 code1_b taps28_31 vss nmos_slvt l=20n nfin=4
+Nsw28_31_high taps30_31 code1 taps28_31 vss nmos_slvt l=20n nfin=4
+Nsw28_29_low tap28 code0_b taps28_29 vss nmos_slvt l=20n nfin=4
+Nsw28_29_high tap29 code0 taps28_29 vss nmos_slvt l=20n nfin=4
+Nsw30_31_low tap30 code0_b taps30_31 vss nmos_slvt l=20n nfin=4
+Nsw30_31_high tap31 code0 taps30_31 vss nmos_slvt l=20n nfin=4
 
 * upper half
-Nsw32_63_low taps32_47 code4 taps32_63 vdd pmos_slvt l=20n nfin=2
-Nsw32_63_high taps48_63 code4_b taps32_63 vdd pmos_slvt l=20n nfin=2
-Nsw32_47_low taps32_39 code3 taps32_47 vdd pmos_slvt l=20n nfin=2
-Nsw32_47_high taps40_47 code3_b taps32_47 vdd pmos_slvt l=20n nfin=2
-Nsw32_39_low taps32_35 code2 taps32_39 vdd pmos_slvt l=20n nfin=2
-Nsw32_39_high taps36_39 code2_b taps32_39 vdd pmos_slvt l=20n nfin=2
-Nsw32_35_low taps32_33 code1 taps32_35 vdd pmos_slvt l=20n nfin=2
-Nsw32_35_high taps34_35 code1_b taps32_35 vdd pmos_slvt l=20n nfin=2
-Nsw32_33_low tap32 code0 taps32_33 vdd pmos_slvt l=20n nfin=2
-Nsw32_33_high tap33 code0_b taps32_33 vdd pmos_slvt l=20n nfin=2
-Nsw34_35_low tap34 code0 taps34_35 vdd pmos_slvt l=20n nfin=2
-Nsw34_35_high tap35 code0_b taps34_35 vdd pmos_slvt l=20n nfin=2
-Nsw36_39_low taps36_37 code1 taps36_39 vdd pmos_slvt l=20n nfin=2
-Nsw36_39_high taps38_39 code1_b taps36_39 vdd pmos_slvt l=20n nfin=2
-Nsw36_37_low tap36 code0 taps36_37 vdd pmos_slvt l=20n nfin=2
-Nsw36_37_high tap37 code0_b taps36_37 vdd pmos_slvt l=20n nfin=2
-Nsw38_39_low tap38 code0 taps38_39 vdd pmos_slvt l=20n nfin=2
-Nsw38_39_high tap39 code0_b taps38_39 vdd pmos_slvt l=20n nfin=2
-Nsw40_47_low taps40_43 code2 taps40_47 vdd pmos_slvt l=20n nfin=2
-Nsw40_47_high taps44_47 code2_b taps40_47 vdd pmos_slvt l=20n nfin=2
-Nsw40_43_low taps40_41 code1 taps40_43 vdd pmos_slvt l=20n nfin=2
-Nsw40_43_high taps42_43 code1_b taps40_43 vdd pmos_slvt l=20n nfin=2
-Nsw40_41_low tap40 code0 taps40_41 vdd pmos_slvt l=20n nfin=2
-Nsw40_41_high tap41 code0_b taps40_41 vdd pmos_slvt l=20n nfin=2
-Nsw42_43_low tap42 code0 taps42_43 vdd pmos_slvt l=20n nfin=2
-Nsw42_43_high tap43 code0_b taps42_43 vdd pmos_slvt l=20n nfin=2
-Nsw44_47_low taps44_45 code1 taps44_47 vdd pmos_slvt l=20n nfin=2
-Nsw44_47_high taps46_47 code1_b taps44_47 vdd pmos_slvt l=20n nfin=2
-Nsw44_45_low tap44 code0 taps44_45 vdd pmos_slvt l=20n nfin=2
-Nsw44_45_high tap45 code0_b taps44_45 vdd pmos_slvt l=20n nfin=2
-Nsw46_47_low tap46 code0 taps46_47 vdd pmos_slvt l=20n nfin=2
-Nsw46_47_high tap47 code0_b taps46_47 vdd pmos_slvt l=20n nfin=2
-Nsw48_63_low taps48_55 code3 taps48_63 vdd pmos_slvt l=20n nfin=2
-Nsw48_63_high taps56_63 code3_b taps48_63 vdd pmos_slvt l=20n nfin=2
-Nsw48_55_low taps48_51 code2 taps48_55 vdd pmos_slvt l=20n nfin=2
-Nsw48_55_high taps52_55 code2_b taps48_55 vdd pmos_slvt l=20n nfin=2
-Nsw48_51_low taps48_49 code1 taps48_51 vdd pmos_slvt l=20n nfin=2
-Nsw48_51_high taps50_51 code1_b taps48_51 vdd pmos_slvt l=20n nfin=2
-Nsw48_49_low tap48 code0 taps48_49 vdd pmos_slvt l=20n nfin=2
-Nsw48_49_high tap49 code0_b taps48_49 vdd pmos_slvt l=20n nfin=2
-Nsw50_51_low tap50 code0 taps50_51 vdd pmos_slvt l=20n nfin=2
-Nsw50_51_high tap51 code0_b taps50_51 vdd pmos_slvt l=20n nfin=2
-Nsw52_55_low taps52_53 code1 taps52_55 vdd pmos_slvt l=20n nfin=2
-Nsw52_55_high taps54_55 code1_b taps52_55 vdd pmos_slvt l=20n nfin=2
-Nsw52_53_low tap52 code0 taps52_53 vdd pmos_slvt l=20n nfin=2
-Nsw52_53_high tap53 code0_b taps52_53 vdd pmos_slvt l=20n nfin=2
-Nsw54_55_low tap54 code0 taps54_55 vdd pmos_slvt l=20n nfin=2
-Nsw54_55_high tap55 code0_b taps54_55 vdd pmos_slvt l=20n nfin=2
-Nsw56_63_low taps56_59 code2 taps56_63 vdd pmos_slvt l=20n nfin=2
-Nsw56_63_high taps60_63 code2_b taps56_63 vdd pmos_slvt l=20n nfin=2
-Nsw56_59_low taps56_57 code1 taps56_59 vdd pmos_slvt l=20n nfin=2
-Nsw56_59_high taps58_59 code1_b taps56_59 vdd pmos_slvt l=20n nfin=2
-Nsw56_57_low tap56 code0 taps56_57 vdd pmos_slvt l=20n nfin=2
-Nsw56_57_high tap57 code0_b taps56_57 vdd pmos_slvt l=20n nfin=2
-Nsw58_59_low tap58 code0 taps58_59 vdd pmos_slvt l=20n nfin=2
-Nsw58_59_high tap59 code0_b taps58_59 vdd pmos_slvt l=20n nfin=2
-Nsw60_63_low taps60_61 code1 taps60_63 vdd pmos_slvt l=20n nfin=2
-Nsw60_63_high taps62_63 code1_b taps60_63 vdd pmos_slvt l=20n nfin=2
-Nsw60_61_low tap60 code0 taps60_61 vdd pmos_slvt l=20n nfin=2
-Nsw60_61_high tap61 code0_b taps60_61 vdd pmos_slvt l=20n nfin=2
-Nsw62_63_low tap62 code0 taps62_63 vdd pmos_slvt l=20n nfin=2
-Nsw62_63_high tap63 code0_b taps62_63 vdd pmos_slvt l=20n nfin=2
+Nsw32_63_low taps32_47 code4 taps32_63 vdd pmos_slvt l=20n nfin=4
+Nsw32_63_high taps48_63 code4_b taps32_63 vdd pmos_slvt l=20n nfin=4
+Nsw32_47_low taps32_39 code3 taps32_47 vdd pmos_slvt l=20n nfin=4
+Nsw32_47_high taps40_47 code3_b taps32_47 vdd pmos_slvt l=20n nfin=4
+Nsw32_39_low taps32_35 code2 taps32_39 vdd pmos_slvt l=20n nfin=4
+Nsw32_39_high taps36_39 code2_b taps32_39 vdd pmos_slvt l=20n nfin=4
+Nsw32_35_low taps32_33 code1 taps32_35 vdd pmos_slvt l=20n nfin=4
+Nsw32_35_high taps34_35 code1_b taps32_35 vdd pmos_slvt l=20n nfin=4
+Nsw32_33_low tap32 code0 taps32_33 vdd pmos_slvt l=20n nfin=4
+Nsw32_33_high tap33 code0_b taps32_33 vdd pmos_slvt l=20n nfin=4
+Nsw34_35_low tap34 code0 taps34_35 vdd pmos_slvt l=20n nfin=4
+Nsw34_35_high tap35 code0_b taps34_35 vdd pmos_slvt l=20n nfin=4
+Nsw36_39_low taps36_37 code1 taps36_39 vdd pmos_slvt l=20n nfin=4
+Nsw36_39_high taps38_39 code1_b taps36_39 vdd pmos_slvt l=20n nfin=4
+Nsw36_37_low tap36 code0 taps36_37 vdd pmos_slvt l=20n nfin=4
+Nsw36_37_high tap37 code0_b taps36_37 vdd pmos_slvt l=20n nfin=4
+Nsw38_39_low tap38 code0 taps38_39 vdd pmos_slvt l=20n nfin=4
+Nsw38_39_high tap39 code0_b taps38_39 vdd pmos_slvt l=20n nfin=4
+Nsw40_47_low taps40_43 code2 taps40_47 vdd pmos_slvt l=20n nfin=4
+Nsw40_47_high taps44_47 code2_b taps40_47 vdd pmos_slvt l=20n nfin=4
+Nsw40_43_low taps40_41 code1 taps40_43 vdd pmos_slvt l=20n nfin=4
+Nsw40_43_high taps42_43 code1_b taps40_43 vdd pmos_slvt l=20n nfin=4
+Nsw40_41_low tap40 code0 taps40_41 vdd pmos_slvt l=20n nfin=4
+Nsw40_41_high tap41 code0_b taps40_41 vdd pmos_slvt l=20n nfin=4
+Nsw42_43_low tap42 code0 taps42_43 vdd pmos_slvt l=20n nfin=4
+Nsw42_43_high tap43 code0_b taps42_43 vdd pmos_slvt l=20n nfin=4
+Nsw44_47_low taps44_45 code1 taps44_47 vdd pmos_slvt l=20n nfin=4
+Nsw44_47_high taps46_47 code1_b taps44_47 vdd pmos_slvt l=20n nfin=4
+Nsw44_45_low tap44 code0 taps44_45 vdd pmos_slvt l=20n nfin=4
+Nsw44_45_high tap45 code0_b taps44_45 vdd pmos_slvt l=20n nfin=4
+Nsw46_47_low tap46 code0 taps46_47 vdd pmos_slvt l=20n nfin=4
+Nsw46_47_high tap47 code0_b taps46_47 vdd pmos_slvt l=20n nfin=4
+Nsw48_63_low taps48_55 code3 taps48_63 vdd pmos_slvt l=20n nfin=4
+Nsw48_63_high taps56_63 code3_b taps48_63 vdd pmos_slvt l=20n nfin=4
+Nsw48_55_low taps48_51 code2 taps48_55 vdd pmos_slvt l=20n nfin=4
+Nsw48_55_high taps52_55 code2_b taps48_55 vdd pmos_slvt l=20n nfin=4
+Nsw48_51_low taps48_49 code1 taps48_51 vdd pmos_slvt l=20n nfin=4
+Nsw48_51_high taps50_51 code1_b taps48_51 vdd pmos_slvt l=20n nfin=4
+Nsw48_49_low tap48 code0 taps48_49 vdd pmos_slvt l=20n nfin=4
+Nsw48_49_high tap49 code0_b taps48_49 vdd pmos_slvt l=20n nfin=4
+Nsw50_51_low tap50 code0 taps50_51 vdd pmos_slvt l=20n nfin=4
+Nsw50_51_high tap51 code0_b taps50_51 vdd pmos_slvt l=20n nfin=4
+Nsw52_55_low taps52_53 code1 taps52_55 vdd pmos_slvt l=20n nfin=4
+Nsw52_55_high taps54_55 code1_b taps52_55 vdd pmos_slvt l=20n nfin=4
+Nsw52_53_low tap52 code0 taps52_53 vdd pmos_slvt l=20n nfin=4
+Nsw52_53_high tap53 code0_b taps52_53 vdd pmos_slvt l=20n nfin=4
+Nsw54_55_low tap54 code0 taps54_55 vdd pmos_slvt l=20n nfin=4
+Nsw54_55_high tap55 code0_b taps54_55 vdd pmos_slvt l=20n nfin=4
+Nsw56_63_low taps56_59 code2 taps56_63 vdd pmos_slvt l=20n nfin=4
+Nsw56_63_high taps60_63 code2_b taps56_63 vdd pmos_slvt l=20n nfin=4
+Nsw56_59_low taps56_57 code1 taps56_59 vdd pmos_slvt l=20n nfin=4
+Nsw56_59_high taps58_59 code1_b taps56_59 vdd pmos_slvt l=20n nfin=4
+Nsw56_57_low tap56 code0 taps56_57 vdd pmos_slvt l=20n nfin=4
+Nsw56_57_high tap57 code0_b taps56_57 vdd pmos_slvt l=20n nfin=4
+Nsw58_59_low tap58 code0 taps58_59 vdd pmos_slvt l=20n nfin=4
+Nsw58_59_high tap59 code0_b taps58_59 vdd pmos_slvt l=20n nfin=4
+Nsw60_63_low taps60_61 code1 taps60_63 vdd pmos_slvt l=20n nfin=4
+Nsw60_63_high taps62_63 code1_b taps60_63 vdd pmos_slvt l=20n nfin=4
+Nsw60_61_low tap60 code0 taps60_61 vdd pmos_slvt l=20n nfin=4
+Nsw60_61_high tap61 code0_b taps60_61 vdd pmos_slvt l=20n nfin=4
+Nsw62_63_low tap62 code0 taps62_63 vdd pmos_slvt l=20n nfin=4
+Nsw62_63_high tap63 code0_b taps62_63 vdd pmos_slvt l=20n nfin=4
 
 * buffer bias
 Rbias vdd bias {20k*res_scale}
@@ -223,16 +225,31 @@ Nbias bias bias vss vss nmos_lvt l=20n nfin=4 nf=2 $ 20 uA at tt
 
 * first stage
 Ntail tail bias vss vss nmos_lvt l=20n nfin=4 nf=8 $ 77 uA, wide for headroom at the bottom tap
-Nin_fb mirror lead tail vss nmos_slvt l=20n nfin=4 nf=8 $ slvt and wide, so the tail keeps its current at the bottom tap
-Nin_sel first select tail vss nmos_slvt l=20n nfin=4 nf=8 $ matches in_fb
-Nload_diode mirror mirror vdd vdd pmos_slvt l=20n nfin=2 nf=4 $ same fin current as out
-Nload first mirror vdd vdd pmos_slvt l=20n nfin=2 nf=4 $ same fin current as out
+* Each input is a stack of two 256-fin devices, so the offset sigma is about 0.47 mV a device and the
+* gate-drain capacitance to first is half that of one 512-fin device. They are slvt because the stack
+* needs more gate drive than one device, and lvt would leave the tail too little at the bottom tap.
+Nin_fb0 mirror_input lead tail vss nmos_slvt l=20n nfin=4 nf=64 $ 256 fins for offset
+Nin_fb1 mirror lead mirror_input vss nmos_slvt l=20n nfin=4 nf=64 $ as in_fb0
+Nin_sel0 first_input select tail vss nmos_slvt l=20n nfin=4 nf=64 $ matches in_fb0
+Nin_sel1 first select first_input vss nmos_slvt l=20n nfin=4 nf=64 $ matches in_fb1
+* Each mirror side is a stack of four devices with a shared gate, which acts as one 32-fin device of four
+* times the length. It carries out's current per fin and unit length, so first sits where out needs it,
+* and the load's offset falls to 0.45 mV a side. One wide device, degenerated or not, did not track out
+* over the corners.
+Nload_diode0 mirror_stack1 mirror vdd vdd pmos_slvt l=20n nfin=4 nf=8 $ stack of four, 8 fins of out's length
+Nload_diode1 mirror_stack2 mirror mirror_stack1 vdd pmos_slvt l=20n nfin=4 nf=8 $ as diode0
+Nload_diode2 mirror_stack3 mirror mirror_stack2 vdd pmos_slvt l=20n nfin=4 nf=8 $ as diode0
+Nload_diode3 mirror mirror mirror_stack3 vdd pmos_slvt l=20n nfin=4 nf=8 $ as diode0
+Nload0 first_stack1 mirror vdd vdd pmos_slvt l=20n nfin=4 nf=8 $ matches diode0
+Nload1 first_stack2 mirror first_stack1 vdd pmos_slvt l=20n nfin=4 nf=8 $ matches diode1
+Nload2 first_stack3 mirror first_stack2 vdd pmos_slvt l=20n nfin=4 nf=8 $ matches diode2
+Nload3 first mirror first_stack3 vdd pmos_slvt l=20n nfin=4 nf=8 $ matches diode3
 
 * output stage, miller compensated
-Nout dac first vdd vdd pmos_slvt l=20n nfin=4 nf=18 $ 72 fins centre the systematic offset
+Nout dac first vdd vdd pmos_slvt l=20n nfin=4 nf=17 $ 68 fins centre the systematic offset over the corners
 Nsink dac bias vss vss nmos_lvt l=20n nfin=4 nf=32 $ 340 uA at tt
 Rzero first comp {500*res_scale}
-Ccomp comp dac {10f*cap_scale}
+Ccomp comp dac {5f*cap_scale} $ 5 fF, because the wide input pair already slows select
 
 * feedback lead
 * The zero, (Rlead_top + Rlead_bottom) times both lead capacitors, is 0.40 ns and sits near R_dc C_series of the couplers.
@@ -242,6 +259,9 @@ Rlead_top dac lead {4.8k*res_scale}
 Rlead_bottom lead lead_cap {3.2k*res_scale}
 Clead_top lead_cap vdd {25f*cap_scale}
 Clead_bottom lead_cap vss {25f*cap_scale}
+
+* holds select against the kick of the tree and the coupling from lead through the tail
+Cselect select vss {10f*cap_scale}
 
 * the couplers' ripple currents cancel in pairs, and this capacitor takes the rest
 Cdecouple dac vss {50f*cap_scale}
@@ -383,6 +403,14 @@ Cw_taps62_63 taps62_63 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_bias bias vss {0.15f*cap_scale*pi_wire_scale}
 Cw_tail tail vss {0.15f*cap_scale*pi_wire_scale}
 Cw_mirror mirror vss {0.15f*cap_scale*pi_wire_scale}
+Cw_mirror_stack1 mirror_stack1 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_mirror_stack2 mirror_stack2 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_mirror_stack3 mirror_stack3 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_first_stack1 first_stack1 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_first_stack2 first_stack2 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_first_stack3 first_stack3 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_mirror_input mirror_input vss {0.15f*cap_scale*pi_wire_scale}
+Cw_first_input first_input vss {0.15f*cap_scale*pi_wire_scale}
 Cw_lead lead vss {0.15f*cap_scale*pi_wire_scale}
 Cw_first first vss {0.15f*cap_scale*pi_wire_scale}
 Cw_comp comp vss {0.15f*cap_scale*pi_wire_scale}

@@ -48,7 +48,7 @@ Cw_mid mid vss {0.15f*cap_scale*pi_wire_scale}
 
 
 * band bias in half units of 10 uA of stage current: 7, 7.5, 8.5 and 9 units for bands 0 to 3
-Nleg0 p0 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=14 $ fourteen half units, half the reference diode each
+Nleg0 p0 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=14 $ fourteen half units, a fin each at the reference diode's density
 Nsw0 vbp vdd p0 vss nmos_lvt l=20n nfin=2 nf=7 $ always on, matches the band switches
 Nleg1 p1 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=1 $ one half unit, about 4% of speed
 Nsw1 vbp band0 p1 vss nmos_lvt l=20n nfin=1 nf=1 $ switch, a fin a half unit

@@ -78,4 +78,65 @@ loop started at its settled level (schematic) gives:
      - 0 (+4.9 %)
 
 A band of four units ran below 2.2 GHz at tt in the same deck, which is why the table
-starts at seven.
+starts at seven. Every row above comes from a ring reference of one unit.
+
+Ring reference at four units
+----------------------------
+
+The ring reference in pi_bias now carries four units (80 uA into an 8-fin diode) instead of one
+(20 uA into 2 fins), to narrow the ring's speed spread under mismatch (Lock range against
+mismatch of the ring current). The diode and the legs keep their density of 10 uA a fin, so
+the legs' current and the band table are unchanged. The same deck at the three locked corners, with the ramp bias loop
+started at 0.4384, 0.4267 and 0.4717 V (the levels that start-up measured at tt, ss and ff),
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, reference
+     - Band 0 (GHz)
+     - Band 1 (GHz)
+     - Band 2 (GHz)
+     - Band 3 (GHz)
+     - Band nearest 3 GHz
+   * - tt, one unit
+     - 3.066
+     - 3.221
+     - 3.499
+     - 3.630
+     - 0 (+2.2 %)
+   * - tt, four units
+     - 3.079
+     - 3.230
+     - 3.511
+     - 3.638
+     - 0 (+2.6 %)
+   * - ss, one unit
+     - 2.761
+     - 2.865
+     - 3.050
+     - 3.131
+     - 2 (+1.7 %)
+   * - ss, four units
+     - 2.753
+     - 2.857
+     - 3.042
+     - 3.124
+     - 2 (+1.4 %)
+   * - ff, one unit
+     - 2.786
+     - 2.947
+     - 3.264
+     - 3.411
+     - 1 (-1.8 %)
+   * - ff, four units
+     - 2.808
+     - 2.985
+     - 3.294
+     - 3.442
+     - 1 (-0.5 %)
+
+Every band moves by less than 1.3 %, and every corner keeps its band. An 8-fin diode at
+20 uA with legs of 4 fins a half unit, which costs no current, was tried first. It ran band 0
+at 3.285 GHz at tt (+7 %) and 3.206 GHz at ss (+16 %), because the mirror at a quarter of the
+density no longer tracks over corners.
