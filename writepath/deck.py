@@ -3,7 +3,9 @@ import numpy as np
 from . import codes, startup
 from .bench import CLOCK_PERIOD
 
-MAX_STEP = 2e-12
+# about 2 ps, a whole fraction of the input period, so the time grid repeats every cycle and the edges
+# carry no pattern of the grid's own period (three cycles at 2 ps)
+MAX_STEP = CLOCK_PERIOD / 167
 # option sets tried in turn where the time step collapses (doc/failures/lane-timestep.rst); KLU, because
 # the decks' matrices are large and sparse
 SOLVER_OPTIONS = ("method=gear klu", "trtol=1 klu")
@@ -150,14 +152,14 @@ class Netlist:
         vectors = " ".join(probes.values())
         self.add(f".options {SOLVER_OPTIONS[0]}",
                  ".control", "set wr_singlescale", f"save {vectors}",
-                 f"tran 1p {stop:.5e} 0 {MAX_STEP:.1e} uic",
+                 f"tran 1p {stop:.5e} 0 {MAX_STEP:.6e} uic",
                  f"wrdata {data_file} {vectors}", "echo DONE", ".endc", ".end")
 
     def raw_transient(self, stop, window, raw_file):
         """Every node over the last stretch of the run, as an ascii raw file."""
         self.add(f".options {SOLVER_OPTIONS[0]}",
                  ".control", "set filetype=ascii",
-                 f"tran 1p {stop:.5e} {window:.5e} {MAX_STEP:.1e} uic",
+                 f"tran 1p {stop:.5e} {window:.5e} {MAX_STEP:.6e} uic",
                  f"write {raw_file}", "echo DONE", ".endc", ".end")
 
     def text(self):

@@ -14,10 +14,13 @@ PERIOD = CLOCK_PERIOD
 LSB = PERIOD / 256
 TAPS = 64
 SETTLED_FRACTION = 0.005
-# a hold has settled when the ring phase has less than this left to move; the DNL row needs about 0.1 LSB
-SETTLED_PHASE_LSB = 0.05
-DECAY_RATIO_MAX = 0.8
+# a hold has settled when the ring phase has less than this left to move, the accuracy that the DNL
+# and INL rows need of a boundary step; a decay slower than DECAY_RATIO_MAX a cycle is judged as a drift,
+# because what a step's two holds see of it is its movement over one hold
+SETTLED_PHASE_LSB = 0.1
+DECAY_RATIO_MAX = 0.6
 PATTERN_CYCLES = 3
+DECAY_KEPT_FRACTION = 0.25
 DAC_TEST_CURRENT = 10e-6
 DAC_TEST_FREQUENCY = 3e9
 OUTPUT_TAPS = (0, 21, 42, 63)
@@ -37,10 +40,10 @@ SWEEP_START = 4.0e-9
 # direct boundary runs: the last code of a quadrant, the first of the next, then a one-code step; the
 # ramps restart about 2 ns after reset and their common mode settles with a time constant of 0.5 ns at tt
 # and 1 ns at ss, so the first code is held for 26 cycles, until 8.7 ns. Settling is judged on the ring
-# phase over the last FIRST_WINDOW_CYCLES of the first hold and over each later hold, from the second
-# cycle after its change, since the ring moves within the first
+# phase over the last WINDOW_CYCLES of each hold, and from the second cycle after the boundary, since the
+# ring moves within the first
 FIRST_HOLD_END = 26 * PERIOD
-FIRST_WINDOW_CYCLES = 9
+WINDOW_CYCLES = 9
 BOUNDARY_HOLD_CYCLES = 9
 # the step at ss settles in about 8 to 11 cycles, so its hold runs long enough to show its own settled end
 STEP_HOLD_CYCLES = 12
@@ -170,11 +173,11 @@ def drift_decay_fit(samples):
     """samples[n] = base + drift * n + amplitude * ratio**n, by least squares for each decay ratio up to
     DECAY_RATIO_MAX, the best ratio kept.
 
-    The ring's edges carry a pattern that repeats every PATTERN_CYCLES input cycles, the period after
-    which the 2 ps time grid repeats, of up to 0.1 LSB peak to peak; the fit is made on the mean of each
-    PATTERN_CYCLES samples in a row, which takes the pattern out and keeps the model's form. A decay
-    slower than DECAY_RATIO_MAX a sample is read as a steady drift, because a hold this short cannot tell
-    the two apart; the drift is then judged over the hold's own length.
+    The fit is made on the mean of each PATTERN_CYCLES samples in a row, which keeps the model's form and
+    takes out a pattern of that period: with a 2 ps time grid, which repeats every three input cycles,
+    the ring's edges carried one of up to 0.1 LSB peak to peak. A decay slower than DECAY_RATIO_MAX a
+    sample is read as a steady drift, because a hold this short cannot tell the two apart; the drift is
+    then judged over the hold's own length.
     """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or samples.size < PATTERN_CYCLES + 3:
@@ -199,6 +202,14 @@ def drift_decay_fit(samples):
     if solve(ratio)[0] > errors[best]:
         ratio = grid[best]
     base, drift, amplitude = solve(ratio)[1] * scale
+
+    # a decay is kept only where it explains most of what a line leaves; otherwise a small wiggle reads
+    # as a drift and a decay that cancel each other within the hold
+    line, *_ = np.linalg.lstsq(np.column_stack([np.ones(means.size), n]), means, rcond=None)
+    line_error = float(np.sum((line[0] + line[1] * n - means) ** 2))
+    if solve(ratio)[0] > DECAY_KEPT_FRACTION * line_error:
+        base, drift = line * scale
+        amplitude, ratio = 0.0, 0.0
     # back from the means to the samples: a mean of PATTERN_CYCLES samples sits (PATTERN_CYCLES - 1) / 2
     # samples late and holds the decay's amplitude times the mean of its first PATTERN_CYCLES powers
     base -= drift * (PATTERN_CYCLES - 1) / 2
@@ -343,11 +354,11 @@ def analyse_boundary(env, boundary, waves, dac):
     boundary_at, step_at, stop = boundary_times()
     edges, phases = cycle_phases(waves, env.vdd, 1.5e-9)
     levels = cycle_means(waves, list(startup.COUPLER_NETS), edges)
-    first = (edges > FIRST_HOLD_END - FIRST_WINDOW_CYCLES * PERIOD) & (edges < boundary_at)
+    first = (edges > FIRST_HOLD_END - WINDOW_CYCLES * PERIOD) & (edges < boundary_at)
     crossing = (edges > boundary_at) & (edges < step_at)
     relocked = (edges > boundary_at + PERIOD) & (edges < step_at)
     stepped = edges > step_at + PERIOD
-    if first.sum() < FIRST_WINDOW_CYCLES - 1 or relocked.sum() < BOUNDARY_HOLD_CYCLES - 2 or stepped.sum() < 6:
+    if first.sum() < WINDOW_CYCLES - 1 or relocked.sum() < BOUNDARY_HOLD_CYCLES - 2 or stepped.sum() < 6:
         raise spice.SimulationError(f"boundary {boundary}: too few ring cycles in a hold")
     residuals = {}
 
@@ -371,7 +382,7 @@ def analyse_boundary(env, boundary, waves, dac):
     cycles = step_levels.cycles_to(SETTLED_FRACTION * abs(final - before))
     ratio = step_levels.ratio
     time_constant = -PERIOD / np.log(ratio) if 0 < ratio < 1 else 0.0
-    stepped_phase = drift_decay_fit(phases[stepped])
+    stepped_phase = drift_decay_fit(phases[stepped][-WINDOW_CYCLES:])
     residuals["step"] = stepped_phase.remaining / LSB
     after = stepped_phase.base + stepped_phase.drift * (stepped_phase.count - 1)
 

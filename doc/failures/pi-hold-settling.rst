@@ -74,3 +74,25 @@ started at half the supply (tt, schematic, debug copy of the bench's deck, first
 the residuals were 0.005 % of a step for the crossing hold and under 0.001 % for the step's
 hold, and the one-code step settled in 3.4 cycles. The pi bench's own runs at tt, ss and ff are in
 the datasheet (Interpolator).
+
+Judged on the ring phase
+------------------------
+
+The check above fitted the couplers' level with one decay whose ratio was capped at 0.995 a cycle,
+so a level that moved steadily by d a cycle read as about 200 d still to settle: 0.26 and 0.40 uV
+a cycle read 2.45 and 3.77 % of a step, while the movement was about 0.003 LSB of phase. The
+check now fits the ring phase of each hold as a level plus a steady drift plus one decay
+(``pi.drift_decay_fit``), and the phase still to move is the decay left at the last cycle plus the
+drift over another hold of the same length. It must be below 0.05 LSB, half the accuracy that the
+DNL row needs. A decay slower than 0.8 a cycle is taken as drift, because a hold of 9 cycles
+cannot tell the two apart.
+
+The first run of this check (pi bench at tt, run pi/tt1, schematic) showed that the ring's edges
+carry a pattern of three input cycles of up to 0.1 LSB peak to peak after a boundary, the period
+after which the 2 ps time grid repeats (1 ns is 500 steps). Fitted sample by sample, the pattern
+read as a drift of 0.1 to 0.2 LSB over a hold, and the trade between a slow decay and a drift gave
+1.09 LSB on a hold that moved by less than 0.1. The fit now runs on the means of three cycles in a
+row, which remove the pattern and keep the model's form, and the crossing hold is judged from its
+second cycle, because the ring moves to its new phase within the first and overshoots in the
+second. The first hold, shortened to 22 cycles in that run, still rose by about 0.1 LSB over its
+last 8 cycles at boundary 2 (0.17 LSB left by the fit), so it is held for 26 cycles again.

@@ -1,0 +1,32 @@
+Ramps stopped away from their mean in a short idle
+==================================================
+
+What was seen
+-------------
+
+In the ``idle`` bench's short idle at code 64 (tt, schematic, run idle/tt2), ``ramp_stop`` rose at
+6.08 ns. The Q pair stopped about 0.14 ns later with ``ramp1`` at 0.427 V and ``ramp3`` at 0.249 V,
+and the I pair about 0.39 ns later with ``ramp0`` at 0.427 V and ``ramp2`` at 0.241 V, each about
+90 mV from the pair's common mode (0.333 V) and near the ends of the running swing (0.17 to 0.49 V).
+The ties then pulled both ramps of a pair towards ``cm`` over more than a nanosecond. When
+``ramp_stop`` fell at 7.42 ns the ramps still stood at 0.339 and 0.329 V (I pair) and 0.337 and
+0.330 V (Q pair), and between two clock periods after ``ramp_stop`` rose and its fall a ramp moved
+19.4 mV, against the bench's 5 mV limit for ramps that are stopped. Code 192 gave the same figures.
+The phase 15 ns after the exit was 0.002 ps (code 64) and 0.018 ps (code 192) from the reference
+run's, so the restart off the mean did not show in the exit error at tt.
+
+Cause
+-----
+
+``pi_ramp`` times its restart on the edge of ``ret`` and leaves its stop untimed (the netlist marks
+the enable's stop pull-up so). The stop takes effect once the slave latch clears ``rel``, which at
+tt fell when each ramp was near an end of its segment. The tie devices
+(4 slvt fins, about 2 kohm at ``cm``) then discharge the ramp capacitor together with the coupler's
+series capacitor and ``Rdc``, which gives the slow tail.
+
+Fix
+---
+
+Not fixed. A stop timed like the restart, at the edge where a running ramp passes its mean, or
+stronger ties, would put the ramps at ``cm`` within the first divided cycle of idle. The bench keeps
+its limit and fails on it.
