@@ -70,14 +70,14 @@ dev-decks: $(PACKAGES)
 		else echo "FAILED $$deck"; failed=1; fi; \
 	done; exit $$failed
 
-# benches whose CPU time does not fit in CI yet, run at the locked corners and recorded in doc/
+# one bench of the sign-off alone, at the corners its rows hold
 drift: $(PACKAGES)
 	for corner in tt ss ff; do \
-		signoff sim benches/long.toml drift --corner $$corner --out build/signoff/long.drift.$$corner || exit 1; \
+		signoff sim signoff/writepath.toml drift --corner $$corner --out build/signoff/drift.$$corner || exit 1; \
 	done
 
 mismatch: $(PACKAGES)
-	signoff sim benches/long.toml mismatch --corner tt
+	signoff sim signoff/writepath.toml mismatch --corner tt --out build/signoff/mismatch.tt
 
 # the crossings of the specification's ranges, four runs side by side (two ngspice jobs each),
 # then the table in doc/crossed.rst

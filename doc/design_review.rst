@@ -212,3 +212,73 @@ Findings from the first landing and the revised plan
      - Start point settled once a bench in a replica deck and loaded by ``.ic``, ``minutes`` set for every bench, ``mismatch`` forked by the bench.
      - CI time and each bench's ``cpu_seconds`` (doc/benches.rst).
      - yes
+
+Findings from the corners work
+------------------------------
+
+The landed design after the interpolator's second pass was read block by block again, its clean-clone CI was rerun, ``make mismatch`` was run once at tt, the ``pi`` bench's settling fit was fed synthetic drifts, and 16 fixed codes were simulated at ss in decks that share no code with the project (findings D1 to D9).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - D1
+     - The ``pi`` hold check fitted the couplers' level with one decay capped at 0.995 a cycle, so a steady drift of 0.26 to 0.40 uV a cycle read as 2.45 to 3.77 % of a step still to settle, and the bench stopped at tt and ss on a disturbance of about 0.003 LSB of phase. ``mismatch`` exited on the same check.
+     - serious
+     - Settling judged on the ring phase: a fit of a level, a steady drift and one decay on three-cycle means, the decay left plus the drift over another hold below 0.1 LSB (doc/failures/pi-hold-settling.rst). The largest time step is a 167th of the input period, so the grid no longer puts a three-cycle pattern on the edges.
+     - ``pi`` and ``mismatch`` in CI, printing ``hold_remaining_max_lsb``. Tests of the fit with a known drift, a known decay, a slow decay and the three-cycle pattern (tests/test_pi.py).
+     - yes
+   * - D2
+     - INL came from the composite phases at the boundaries while DNL took the direct steps, about 1 LSB apart.
+     - moderate
+     - One table: each quadrant's composite phases moved by a correction running linearly from the disagreement at its first code to that at its last, so every boundary step is the direct one (``pi.spliced``). The disagreement is printed.
+     - ``pi`` prints ``composite_direct_max_ps`` and takes ``dnl_min_lsb`` and ``inl_max_lsb`` from the spliced table. Test with known steps.
+     - yes
+   * - D3
+     - The DAC buffer's offset (5.1 mV sigma) is common to every tap and moves the even and odd boundaries apart by about 4.5 LSB a sigma.
+     - serious
+     - Input pair as stacks of two 256-fin devices and mirror as stacks of four 32-fin devices: 1.16 mV sigma at tt, 1.18 at ss, 1.15 at ff by adding each device's own shift in quadrature (``benches/dev/pi_dac_offset.sp``, doc/failures/pi_dac-offset.rst).
+     - ``mismatch`` prints ``dac_offset_sigma_mv`` from 30 seeds of DC runs.
+     - yes
+   * - D4
+     - Lock was known only at -20 % (fails) and +18 % (holds), with about 15 % sigma of ring current; a mismatch seed lost lock.
+     - serious
+     - Lock measured against the ring's own speed at a fixed 3 GHz injection: -34.8 to +36.6 % at tt, -32.8 to +18.1 % (the deck's largest shift) at ss, -37.9 to +43.2 % at ff. The ring reference in ``pi_bias`` is four units (80 uA), which brings the speed sigma from 8.6 to 6.8 % at tt and 12.9 to 9.8 % at ff (doc/failures/pi_ring-lock-range.rst).
+     - ``benches/dev/pi_ring_lock_offset.sp`` and ``pi_ring_shift.sp``; each ``mismatch`` seed prints its band speeds and lock.
+     - yes
+   * - D5
+     - Both quadrant bits change at 127/128 and 255/0 and are sampled on ``ph0``, so a skew between them gives a cycle of a third quadrant.
+     - moderate
+     - Quadrant bits Gray-coded at the interpolator's port, one bit changing at every boundary (doc/failures/pi_quadrant-quadrant-bit-skew.rst); the logic must send them so (doc/logic.rst).
+     - ``pi`` boundary decks drive the Gray bits through ``codes.quadrant_bits``; test that every boundary changes one bit.
+     - yes
+   * - D6
+     - ``drift`` held codes 32 and 63 in quadrant 0 on loads unlike the lane's, only at the pads, outside CI.
+     - moderate
+     - DQ at 63 and 127 against DQS at 32 on the lane's paths and loads, at the pads (the row) and at the sampler inputs (for the model).
+     - ``drift`` in CI at tt, ss and ff.
+     - see signoff/pending
+   * - D7
+     - ``idle`` started its long case from the running point, compared a run with itself, and did not check that ph0 and the ramps stop.
+     - serious
+     - Idle levels from an idle replica, the long idle started from them with idle asserted, settled reference runs at the same codes, ph0 edges and ramp movement checked while idle.
+     - ``idle`` in CI. The ramp check fails on a short idle, where the ramps stop about 90 mV from their mean and the ties are still pulling them (doc/failures/idle-ramp-stop-level.rst).
+     - yes, failing (``idle_exit``)
+   * - D8
+     - The interpolator benches' CPU left no room for the logic and model benches within 120 minutes.
+     - serious
+     - Budget re-set from measured costs; ``mismatch`` and ``drift`` in CI.
+     - CI time and each bench's ``cpu_seconds`` (doc/benches.rst).
+     - partly (``ci-time``)
+   * - D9
+     - The ring's outputs are not in exact quadrature (ph180 1.85 ps early at ss).
+     - minor
+     - The model takes the serialiser's per-phase offsets from the corner's block runs.
+     - ``blocks`` printing the four phase offsets.
+     - no (``bench-blocks``)
