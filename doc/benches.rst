@@ -13,22 +13,22 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
      - the whole transistor lane with PRBS7: ZQ search, start point, two clock runs, a centring run and the counted run of about 180 bits (doc/lane.rst)
      - yes
    * - ``pi``
-     - the DAC's 64 taps by DC, the four boundaries stepped directly on the whole interpolator, then the composite sweep of each quadrant on ``interpolator_core``
+     - the DAC's 64 taps by DC, the four boundaries stepped directly on the whole interpolator, the composite sweep of each quadrant on ``interpolator_core``, and INL and DNL from the composite with the direct boundary codes spliced in
      - yes
    * - ``idle``
-     - a survey of the retiming margin at four codes, the two codes with the least margin through a long and a short idle, and both power-up states of ``clock_divider``
+     - a survey of the retiming margin at four codes, then at the two codes with the least margin a settled reference run each, a long idle started from the idle levels with idle asserted and a short idle, both power-up states of ``clock_divider`` in every case, ph0 and the ramps checked still while idle
      - yes
    * - ``drift``
-     - DQ at two held codes and DQS through their serialisers and drivers to the pads, at 0 and 105 C and 0.665 and 0.735 V
-     - no, ``make drift``
+     - DQ at codes 63 and 127 and DQS at code 32 through both 4:1 stages, the drivers, pads, channel and termination, with the DQS receiver loaded as in a byte, at 0 and 105 C and 0.665 and 0.735 V; skew at the pads and at the sampler inputs
+     - yes
    * - ``mismatch``
-     - ``pi`` at three fixed seeds at tt with delvtrand on every interpolator device
-     - no, ``make mismatch``
+     - three fixed seeds at tt with delvtrand on every interpolator device, each with its own start point, its DAC by DC and the four direct boundary decks, beside composite sweeps without mismatch for the curvature within a quadrant; the DAC's offset sigma from 30 seeds of DC runs
+     - no, ``make mismatch`` (at tt)
    * - ``crossed``
      - the shortest case of each interpolator bench (the pi bench's four boundary decks, the idle survey, one drift point) and the lane's clock run, at ss and 0 C, ff at 105 C and 0.665 V, and ss and ff devices with the other end's passives (doc/crossed.rst)
      - no, ``make crossed``
 
-Benches that fork their own ngspice jobs run at most two at once, because signoff already runs up to eight bench corners side by side.
+Benches that fork their own ngspice jobs run at most two at once, because signoff already runs up to eight bench corners side by side. ``mismatch`` runs its three seeds and its sweeps without mismatch side by side, two jobs each, because it runs at tt alone.
 
 CPU time
 --------

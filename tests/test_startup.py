@@ -115,7 +115,13 @@ def test_release_levels_at_the_phase_where_the_force_lets_go():
     # a ripple of 2 mV: the level at the release phase, not at time zero (sin 0) nor half a period away
     assert abs(expected) > 1e-3
     for k, net in enumerate(FORCED_NETS):
+        if net.endswith(".cm_c"):
+            continue
         assert levels[net] == pytest.approx(0.3 + 0.001 * k + expected, abs=2e-6)
+    # each cascode gate is let go at the cycle mean of its pair's cm, not at its own unsettled level
+    for instance in startup.RAMP_PAIRS:
+        k = FORCED_NETS.index(f"{instance}.cm")
+        assert levels[f"{instance}.cm_c"] == pytest.approx(0.3 + 0.001 * k, abs=2e-6)
 
 
 def test_release_levels_missing_net_fails():

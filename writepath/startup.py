@@ -11,6 +11,7 @@ FRONT_INSTANCES = ("xbias", "xthreshold", "xramp_i", "xramp_q")
 FRONT_NETS = ("ramp_bias", "ring_bias", "vth_ctl_p", "vth_ctl_n", "ramp0", "ramp1", "ramp2", "ramp3")
 COUPLER_NETS = ("x0", "x1", "x2", "x3")
 CORE = "xcore"
+RAMP_PAIRS = ("xramp_i", "xramp_q")
 BANDS = 4
 TARGET_FREQUENCY = 3e9
 
@@ -142,16 +143,9 @@ def settled_levels(raw, stop, window_cycles, tolerance):
         samples = np.interp(instants, time, values)
         levels[node] = float(samples[0])
         drift[node] = float(samples[0] - samples[-1])
-    # each ramp cascode's gate is the pair's mean on a 25 ns filter, which the replica's run cannot settle;
-    # its settled level is the cycle mean of cm, the same mean through resistors that carry no current
-    for instance in ("xramp_i", "xramp_q"):
-        vector = f"v({instance}.cm)"
-        if vector in raw:
-            window = (time >= stop - CLOCK_PERIOD) & (time <= stop)
-            if window.sum() < 2:
-                raise spice.SimulationError("front-end replica: too few points in the last clock period")
-            levels[f"{instance}.cm_c"] = float(np.trapezoid(raw[vector][window], time[window])
-                                               / (time[window][-1] - time[window][0]))
+    for instance in RAMP_PAIRS:
+        if f"v({instance}.cm)" in raw:
+            levels[f"{instance}.cm_c"] = pair_mean(raw, instance, stop)
     for net in COUPLER_NETS:
         if f"v({net})" in raw and "v(dac)" in raw:
             levels[f"coupler:{net}"] = float(np.interp(stop, time, raw[f"v({net})"]) - np.interp(stop, time, raw["v(dac)"]))
@@ -163,6 +157,20 @@ def settled_levels(raw, stop, window_cycles, tolerance):
             raise spice.SimulationError(f"front-end replica: {net} still moves {drift[net] * 1e3:.2f} mV over "
                                         f"the last {window_cycles} cycles, not settled")
     return levels, drift
+
+
+def pair_mean(raw, instance, stop):
+    """Settled level of a ramp pair's cascode gate cm_c.
+
+    The gate is the pair's mean on a 25 ns filter, which the replica's run cannot settle; its settled
+    level is the cycle mean of cm, the same mean through resistors that carry no current.
+    """
+    time = raw["time"]
+    window = (time >= stop - CLOCK_PERIOD) & (time <= stop)
+    if window.sum() < 2:
+        raise spice.SimulationError("front-end replica: too few points in the last clock period")
+    wave = raw[f"v({instance}.cm)"][window]
+    return float(np.trapezoid(wave, time[window]) / (time[window][-1] - time[window][0]))
 
 
 def front_node(vector):
@@ -236,6 +244,11 @@ def release_levels(raw, stop):
         if vector not in raw:
             raise spice.SimulationError(f"front-end replica: no level for {net}")
         levels[net] = float(np.interp(instant, time, raw[vector]))
+    # the cascode gates are still far from settled in the replica, so they are let go at the level
+    # they start from; held at the replica's own level, up to 6 mV off, they drifted back over 25 ns
+    # and moved the ring phase by 0.1 to 0.3 LSB in a hold at ff (doc/failures/pi-hold-settling.rst)
+    for instance in RAMP_PAIRS:
+        levels[f"{instance}.cm_c"] = pair_mean(raw, instance, stop)
     return levels
 
 
