@@ -13,13 +13,13 @@ DQ_CODES = (63, 127)
 POINTS = ((0, 0.665), (0, 0.735), (105, 0.665), (105, 0.735))
 JOBS = 2
 
-# the rings start about 2 ns after reset and their first edges reach the far pads near 2.8 ns; at code
-# 127 the pad skew still slides by more than a picosecond over the next nanosecond, so the edges are
-# taken from 4 ns
+# the rings start about 2 ns after reset and their first edges reach the far pads near 2.8 ns; at ss
+# the code-127 skew still slid 0.9 to 1.7 ps between 4 and 5 ns (run drift/ss1), and an interpolator's
+# phase there settles to 0.05 ps by about 6.5 ns, so the edges are taken from 5.5 ns
 RESET_RELEASE = 0.3e-9
 IDLE_RELEASE = 0.6e-9
-MEASURE_START = 4.0e-9
-STOP = 5.0e-9
+MEASURE_START = 5.5e-9
+STOP = 6.5e-9
 
 # 1010 on every path, so like edges repeat every two UI
 EDGE_PERIOD = 2 * UI
