@@ -85,9 +85,9 @@ def test_fit_of_a_steady_drift_alone_and_a_decay_alone():
     decay = pi.drift_decay_fit(1e-12 * (40 + 3 * 0.5 ** n))
     assert abs(decay.drift) < 1e-18
     assert decay.remaining == pytest.approx(3e-12 * 0.5 ** 7, rel=0.02)
-    assert decay.cycles_to(3e-12 * 0.005) == pytest.approx(np.log(0.005) / np.log(0.5), rel=0.01)
+    assert decay.ratio == pytest.approx(0.5, rel=0.01)
     flat = pi.drift_decay_fit(np.full(8, 40e-12))
-    assert flat.remaining < 1e-18 and flat.cycles_to(1e-15) == 0
+    assert flat.remaining < 1e-18
 
 
 def test_fit_takes_out_the_three_cycle_pattern():
@@ -389,3 +389,16 @@ def test_curvature_is_the_bend_between_the_quadrant_ends():
     assert pi.curvature(ideal, levels) == pytest.approx(np.zeros(256), abs=1e-18)
     assert pi.curvature(ideal + bend, levels) == pytest.approx(bend, abs=1e-18)
     assert pi.curvature(ideal - bend, levels) == pytest.approx(-bend, abs=1e-18)
+
+
+def test_settled_after_counts_the_cycles_to_half_a_percent():
+    n = np.arange(14)
+    # a step of 2 mV decaying by 0.5 a cycle: 0.5 % of it is reached after log(0.005)/log(0.5) = 7.6 cycles
+    levels = 0.30 + 2e-3 - 2e-3 * 0.5 ** (n + 1)
+    assert pi.settled_after(levels, 0.30) == 7.0
+    assert pi.settled_after(0.30 - (levels - 0.30), 0.30) == 7.0
+    slow = 0.30 + 2e-3 - 2e-3 * 0.7 ** (n + 1)
+    assert pi.settled_after(slow, 0.30) > 10
+    assert pi.settled_after(np.full(8, 0.302), 0.30) == 0.0
+    with pytest.raises(ValueError):
+        pi.settled_after([0.3, 0.301, np.nan, 0.302, 0.302, 0.302], 0.30)

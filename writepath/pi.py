@@ -21,6 +21,8 @@ SETTLED_PHASE_LSB = 0.1
 DECAY_RATIO_MAX = 0.6
 PATTERN_CYCLES = 3
 DECAY_KEPT_FRACTION = 0.25
+# the one-code step's settling in cycles is read from its couplers' level, a decay of up to 0.8 a cycle at ss
+STEP_RATIO_MAX = 0.95
 DAC_TEST_CURRENT = 10e-6
 DAC_TEST_FREQUENCY = 3e9
 OUTPUT_TAPS = (0, 21, 42, 63)
@@ -162,22 +164,16 @@ class Settle:
         """Decay still to come plus the steady drift over another hold as long as this one."""
         return self.decay_left + abs(self.drift) * self.count
 
-    def cycles_to(self, bound):
-        """Samples from the first until the decay is within bound."""
-        if abs(self.amplitude) <= bound or self.ratio == 0:
-            return 0.0
-        return float(np.log(bound / abs(self.amplitude)) / np.log(self.ratio))
 
-
-def drift_decay_fit(samples):
+def drift_decay_fit(samples, ratio_max=DECAY_RATIO_MAX):
     """samples[n] = base + drift * n + amplitude * ratio**n, by least squares for each decay ratio up to
-    DECAY_RATIO_MAX, the best ratio kept.
+    ratio_max, the best ratio kept.
 
     The fit is made on the mean of each PATTERN_CYCLES samples in a row, which keeps the model's form and
     takes out a pattern of that period: with a 2 ps time grid, which repeats every three input cycles,
-    the ring's edges carried one of up to 0.1 LSB peak to peak. A decay slower than DECAY_RATIO_MAX a
-    sample is read as a steady drift, because a hold this short cannot tell the two apart; the drift is
-    then judged over the hold's own length.
+    the ring's edges carried one of up to 0.1 LSB peak to peak. A decay slower than ratio_max a sample is
+    read as a steady drift, because a hold this short cannot tell the two apart; the drift is then judged
+    over the hold's own length.
     """
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or samples.size < PATTERN_CYCLES + 3:
@@ -193,7 +189,7 @@ def drift_decay_fit(samples):
         solution, *_ = np.linalg.lstsq(design, means, rcond=None)
         return float(np.sum((design @ solution - means) ** 2)), solution
 
-    grid = np.linspace(0.0, DECAY_RATIO_MAX, 81)
+    grid = np.linspace(0.0, ratio_max, 81)
     errors = [solve(ratio)[0] for ratio in grid]
     best = int(np.argmin(errors))
     bracket = (grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)])
@@ -216,6 +212,18 @@ def drift_decay_fit(samples):
     amplitude /= np.mean(ratio ** np.arange(PATTERN_CYCLES))
     return Settle(base=float(base + samples[-1]), drift=float(drift), amplitude=float(amplitude),
                   ratio=float(ratio), count=int(samples.size))
+
+
+def settled_after(levels, before):
+    """Cycles after a step from before until the level stays within SETTLED_FRACTION of the step of its
+    end, the mean of its last PATTERN_CYCLES cycles. A count that reaches into those last cycles says
+    only that the step took about the whole hold."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 2 * PATTERN_CYCLES or not np.all(np.isfinite(levels)):
+        raise ValueError(f"a step hold of {levels.size} cycles cannot show its settling")
+    final = float(np.mean(levels[-PATTERN_CYCLES:]))
+    outside = np.nonzero(np.abs(levels - final) > SETTLED_FRACTION * abs(final - before))[0]
+    return float(outside[-1] + 1) if outside.size else 0.0
 
 
 def core_start(start, level, vdd):
@@ -377,10 +385,8 @@ def analyse_boundary(env, boundary, waves, dac):
 
     # one-code step within the next quadrant; its settling in cycles is taken on the couplers' level
     before = float(levels[crossing][-1])
-    step_levels = drift_decay_fit(levels[stepped])
-    final = step_levels.base + step_levels.drift * (step_levels.count - 1)
-    cycles = step_levels.cycles_to(SETTLED_FRACTION * abs(final - before))
-    ratio = step_levels.ratio
+    cycles = settled_after(levels[edges > step_at], before)
+    ratio = drift_decay_fit(levels[stepped], ratio_max=STEP_RATIO_MAX).ratio
     time_constant = -PERIOD / np.log(ratio) if 0 < ratio < 1 else 0.0
     stepped_phase = drift_decay_fit(phases[stepped][-WINDOW_CYCLES:])
     residuals["step"] = stepped_phase.remaining / LSB
@@ -390,7 +396,7 @@ def analyse_boundary(env, boundary, waves, dac):
     pulses = pulse_count(waves, env.vdd, edges, boundary_at - PERIOD, boundary_at + PULSE_CYCLES * PERIOD)
     return BoundaryResult(codes=boundary_codes(boundary), phases=(old, new, after),
                           step_lsb=(new - old) / LSB, crossing_error=max(float(excursion), 0.0),
-                          settling_cycles=cycles + 1, time_constant=time_constant, residuals=residuals,
+                          settling_cycles=cycles, time_constant=time_constant, residuals=residuals,
                           pulses=pulses)
 
 
