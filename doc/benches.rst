@@ -33,7 +33,7 @@ Benches that fork their own ngspice jobs run at most two at once, because signof
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of this revision, with eight bench corners sharing the machine.
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit e02e39b, with up to eight bench corners and their forked jobs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -43,18 +43,24 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of th
      - ss (CPU min)
      - ff (CPU min)
    * - ``lane``
-     - 64
-     - 60
-     - 71
-   * - ``pi`` (completes at ff; stops on its hold check after the sweeps at tt and ss)
-     - 54
-     - 51
-     - 57
-   * - ``idle``
-     - 44
-     - 42
-     - 52
+     - 54.5
+     - 51.2
+     - 60.7
+   * - ``pi`` (stops on its settling check at ff, after the sweeps)
+     - 48.0
+     - 46.0
+     - 51.9
+   * - ``drift``
+     - 55.8
+     - 52.0
+     - 64.5
+   * - ``idle`` (fails its ramp check at tt and ss after every case; stopped in the survey at ff)
+     - 33.2
+     - 32.8
+     - 6.3
 
-The whole ``.ci/run`` took 86 minutes on 8 cores (495 CPU minutes), against the 100 minute budget and the 30 minute aim, which is not met (signoff/pending, ``ci-time``). The pi bench's boundary decks now hold the first code for 26 cycles and the step for 14, 5 ns more per deck than before, which adds 5 to 6 CPU minutes a corner. The ninth bench corner (``idle`` at ff) waits for a free slot, so the run is longer than its CPU time over 8.
+The whole ``.ci/run`` took 82 minutes on 8 cores (557 CPU minutes), against the 95 minutes aimed for with these benches and the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). Since that run the idle survey runs to 4.2 ns, so that the ring's release at ff falls inside it; the whole idle bench at ff will add about 27 CPU minutes, which was not run through CI.
 
-The start point (a 30 ns replica of the front end and four free-running rings) costs about 100 CPU s in every interpolator bench. A whole-interpolator transient (922 devices) costs about 23.5 CPU s per simulated ns at tt (a 4 ns copy of the pi bench's boundary deck, timed with seven other jobs running), against the 20 aimed for.
+``mismatch`` took 123 CPU minutes at tt (run mm/tt1, ``make mismatch`` on a loaded machine): four start points, 30 DC decks of the DAC, four composite sweeps without mismatch and twelve boundary decks of 15.8 ns. With it CI would come to about 110 of its 120 minutes, so it stays outside CI (signoff/pending, ``bench-mismatch-ci``).
+
+Per simulated ns a whole interpolator costs about 30 CPU s and the drift deck (three interpolators with the lane's loads) about 112 CPU s on a loaded machine. The start point (a 30 ns replica of the front end and four free-running rings) costs about 100 CPU s in every interpolator bench.

@@ -89,7 +89,9 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 Interpolator
 ------------
 
-922 devices (``pi_dac`` 147, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 338, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply. Each ramp pair stops and restarts at the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, so the common-mode loop settles in about a nanosecond without ringing, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). Figures from the ``pi`` bench in the clean-clone CI run of this revision, schematic:
+932 devices (``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 340, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench (run mm/tt1). Each ramp pair stops and restarts at the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff, inside a lock range of -34.8 to +36.6 % at tt and -37.9 to +43.2 % at ff measured against the ring's own speed (doc/failures/pi_ring-lock-range.rst).
+
+Figures from the ``pi`` bench in the clean-clone CI run of this revision (commit e02e39b), schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in.
 
 .. list-table::
    :header-rows: 1
@@ -99,60 +101,58 @@ Interpolator
      - ss
      - ff
    * - direct boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
-     - +7.42, +7.86, +7.47, +7.88
-     - +12.39, +9.82, +12.42, +9.86
-     - +5.84, +6.84, +5.99, +6.97
-   * - DNL, least (LSB), composite with direct boundaries
-     - -0.27
+     - +7.69, +7.86, +7.51, +7.81
+     - +12.54, +9.77, +12.52, +9.82
+     - +6.36, +6.82, +5.76, +6.52
+   * - DNL, least (LSB)
      - -0.28
-     - -0.29
+     - -0.28
+     - -0.31
    * - INL, largest magnitude (LSB)
-     - 5.34
-     - 6.87
-     - 5.84
+     - 5.42
+     - 7.23
+     - 5.97
    * - composite against direct phase at the boundary codes
-     - 1.10 ps
-     - 0.94 ps
-     - 1.47 ps
+     - 1.13 ps
+     - 0.90 ps
+     - 1.71 ps
+   * - INL error of a table linear in the DAC level between the direct codes
+     - 1.96 LSB
+     - 1.37 LSB
+     - 2.88 LSB
    * - largest transient phase error while a boundary is crossed
-     - 0.23 ps
-     - 1.28 ps
-     - 0.36 ps
+     - 0.20 ps
+     - 1.20 ps
+     - 0.53 ps
    * - injection pulses lost, doubled at the four boundaries
-     - 0, 0
+     - 1, 0
+     - 1, 0
      - 2, 0
-     - 0, 0
-   * - narrowest, widest pulse there against the path's usual width
-     - 0.57, 1.62
-     - 0.81, 1.06
-     - 0.53, 1.01
-   * - cycles for a one-code step to settle to 0.5 % (aim 10)
-     - 6.8
-     - 10.8
-     - 4.6
-   * - largest hold residual by the bench's check (limit 0.5 %)
-     - 2.49 %
-     - 4.10 %
-     - 0.48 %
+   * - ring phase still to move at the end of the least settled hold (bound 0.1 LSB)
+     - 0.031 LSB
+     - 0.056 LSB
+     - 0.276 LSB
    * - DAC step, output resistance
-     - 2.09 mV, 12.9 ohm
-     - 1.99 mV, 27.0 ohm
-     - 2.19 mV, 9.0 ohm
+     - 2.09 mV, 4.9 ohm
+     - 1.99 mV, 13.7 ohm
+     - 2.19 mV, 3.2 ohm
    * - ring band used (measured in the run)
      - 0
      - 2
      - 1
    * - bench CPU time
-     - 54.3 min
-     - 51.3 min
-     - 56.7 min
+     - 48.0 min
+     - 46.0 min
+     - 51.9 min
 
-The bench completes at ff, where ``signoff`` takes ``pi_dnl`` and ``pi_inl``. At tt and ss it prints the figures above and then stops on its own check that every hold has settled to 0.5 % of a DAC step: after a boundary crossing the couplers' level still moves by up to 0.4 uV a cycle (1.5 uV over the 6-cycle hold), which the check's geometric fit reads as a slow mode with more than 0.5 % of a step left (doc/failures/pi-hold-settling.rst), so both rows stay open in signoff/pending. At ss a one-code step takes up to 10.8 cycles, above the 10 aimed for, because the DAC output rings for about 4 cycles. The INL stretch row (3 LSB) is not met: the boundaries' steps of +5.8 to +12.4 LSB, which a span loop would narrow, give most of the INL.
+``signoff`` takes ``pi_dnl`` and ``pi_inl`` at tt and ss, where both are met. At ff the bench prints the figures above and stops on its own settling check: in the first hold the ring phase swings through a slow oscillation of about 7 ns that is not traced, and 0.28 LSB is still to move against the 0.1 LSB that a boundary step's accuracy needs (doc/failures/pi-hold-settling.rst), so both rows stay on signoff/pending. The settling cycles of a one-code step printed by this run came from a fit that misread the DAC's ringing start at ss and are not quoted; the bench now counts them directly on the couplers' level, and the DAC block alone settles a step in 7.0, 9.3 and 5.3 cycles at tt, ss and ff (``benches/dev/pi_dac_step.sp``). The INL stretch row (3 LSB) is not met: the boundary steps of +5.8 to +12.5 LSB, which a span loop would narrow, give most of the INL.
+
+Under mismatch (``make mismatch``, run mm/tt1 at tt, outside CI) seed 1 stepped +13.4 to +15.3 LSB at every boundary, its quadrant span about 11 % short, for INL 9.36 LSB, seed 3 gave DNL -0.29 LSB and INL 6.56 LSB, and seed 2, whose ring ran 15.5 % fast, lost lock after a boundary crossing (doc/failures/pi-mismatch-seeds.rst). ``pi_dnl_mismatch`` and ``pi_inl_mismatch`` stay on signoff/pending.
 
 Lane
 ----
 
-The lane bench (doc/lane.rst) ran in the clean-clone CI run of this revision, schematic, FFE k = 1, both aggressors active.
+The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit e02e39b, schematic, FFE k = 1, both aggressors active.
 
 .. list-table::
    :header-rows: 1
@@ -167,16 +167,20 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of this revision, sc
      - 0, 141
    * - eye height at the sampler input
      - 138.9 mV
-     - 122.6 mV
+     - 122.5 mV
      - 151.2 mV
    * - eye width at the sampler input
-     - 0.760 UI
+     - 0.759 UI
      - 0.742 UI
-     - 0.763 UI
+     - 0.767 UI
    * - energy, DQS at one eighth
-     - 0.537 pJ/bit
-     - 0.498 pJ/bit
-     - 0.617 pJ/bit
+     - 0.542 pJ/bit
+     - 0.502 pJ/bit
+     - 0.621 pJ/bit
+   * - DQ and DQS supply power
+     - 5.34, 9.33 mW
+     - 4.92, 8.83 mW
+     - 6.13, 10.64 mW
    * - ZQ codes found (pull-up, pull-down)
      - 75, 78
      - 123, 121
@@ -185,46 +189,39 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of this revision, sc
      - 72
      - 75
      - 69
-   * - aggressor phase after the victim
-     - 0.6875 UI
-     - 0.6875 UI
-     - 0.6875 UI
 
 .. image:: eye_tt.png
 
 Held-code drift
 ---------------
 
-``make drift`` (``signoff sim benches/long.toml drift``, outside CI for its CPU time) runs the DQ
-path at codes 32 and 63 and the DQS path at code 32 through their serialisers and drivers, at 0 and
-105 C and 0.665 and 0.735 V on each corner's devices and passives. Run on this revision outside CI
-(runs drift9.tt, drift9.ss and drift9.ff), schematic:
+The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver loaded as in a byte by eight sampler pairs (two in the deck, six as the measured clock-input capacitance of a sampler). Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.5 to 6.5 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. Clean-clone CI run of this revision (commit e02e39b), schematic:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (limit 8 ps)
+   * - Figure
      - tt
      - ss
      - ff
-   * - skew drift at code 32 (mid-quadrant)
-     - 0.02 ps
-     - 0.05 ps
-     - 0.02 ps
-   * - skew drift at code 63 (next to a boundary)
-     - 2.23 ps
-     - 2.23 ps
-     - 2.93 ps
-   * - largest movement of the skew between the two halves of the window, code 63
-     - 0.21 ps
-     - 0.06 ps
-     - 0.10 ps
+   * - skew drift at the pads, code 63 (limit 8 ps)
+     - 2.19 ps
+     - 2.24 ps
+     - 2.88 ps
+   * - skew drift at the pads, code 127
+     - 0.83 ps
+     - 1.64 ps
+     - 1.03 ps
+   * - skew drift at the sampler inputs, worst code (model only)
+     - 9.46 ps
+     - 11.04 ps
+     - 8.72 ps
    * - bench CPU time
-     - 32 min
-     - 38 min
-     - 41 min
+     - 55.8 min
+     - 52.0 min
+     - 64.5 min
 
-The previous revision gave 2.35, 2.34 and 2.96 ps at code 63 with up to 0.63 ps of movement within the window. The row ``skew_drift`` stays on signoff/pending because the bench is not in CI.
+At the sampler inputs the skew moves 8.7 to 11.0 ps, because the receiver's output drivers, sized for one sampler pair, slow with a byte's load (signoff/pending, ``dqs-receiver-byte-load``).
 
 Idle
 ----
@@ -233,35 +230,43 @@ Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator c
 
 Each ramp pair takes ``ramp_stop`` at the clock a quarter period after its own, and in idle its ramps sit at the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
 
+The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. Every case carries both power-up states of ``clock_divider``. Clean-clone CI run of this revision (commit e02e39b), schematic:
+
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``idle`` bench, clean-clone CI run of this revision, schematic)
+   * - Figure
      - tt
      - ss
-     - ff
-   * - phase error 15 ns after exit, short idle (limit 3 ps)
-     - 0.003 ps
-     - 0.020 ps
-     - 0.011 ps
-   * - phase error 15 ns after exit, long idle (start from idle)
-     - 0.002 ps
-     - 0.005 ps
-     - 0.002 ps
-   * - ``clk_div2`` slip after exit
-     - 0.00002 UI
-     - 0.00028 UI
-     - 0.00012 UI
-   * - least retiming margin of stop and release (two codes with the least)
-     - 54.1 ps
-     - 58.0 ps
-     - 44.9 ps
-   * - codes run
+   * - codes run (long idle, short idle)
      - 64, 192
      - 63, 191
-     - 64, 192
+   * - phase error 15 ns after exit, long idle (limit 3 ps)
+     - 0.050 ps
+     - 0.083 ps
+   * - phase error 15 ns after exit, short idle
+     - -0.035 ps
+     - 0.066 ps
+   * - ``clk_div2`` slip after exit, largest
+     - 0.0008 UI
+     - 0.0022 UI
+   * - ph0 edges while the ring is stopped
+     - 0
+     - 0
+   * - largest ramp movement while the ramps are stopped, long idle (bound 5 mV)
+     - 4.7 mV
+     - 14.2 mV
+   * - the same, short idle
+     - 19.4 mV
+     - 31.0 mV
+   * - least retiming margin of stop and release
+     - 54.0 ps
+     - 60.1 ps
+   * - bench CPU time
+     - 33.2 min
+     - 32.8 min
 
-The retiming margin is below the ~100 ps aimed for in the plan; the phase error is the row ``idle_exit``, met at every corner. The short idle's phase error fell from 0.38 to 0.51 ps in the previous revision's CI run to the figures above once the ramp pair's common-mode loop stopped ringing after the restart (doc/failures/pi-hold-settling.rst).
+The phase error is far inside the row's 3 ps, but the bench fails its own check that the ramps stand still: each pair stops about 90 mV from its mean and the ties pull it there over more than a nanosecond, so ``idle_exit`` stays on signoff/pending (doc/failures/idle-ramp-stop-level.rst). At ff the run of that revision stopped in the survey, whose 3.2 ns did not reach the ring's release there; the survey now runs to 4.2 ns, which was not run through CI again. The retiming margin is below the ~100 ps aimed for in the plan.
 
 Open items
 ----------

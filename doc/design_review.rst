@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation against the specification: once for ordinary operation, limits and mode changes and budgets (findings A1 to A7), and once more for the logic's sequences and the clocking at power-up (findings B1 to B6). No circuit was simulated for either review. The first landed lane was then rerun block by block at tt, ss and ff (findings C1 to C12), and the revised plan was reviewed once more by reading and hand calculation (findings R1 to R3). Each finding has a test or run that covers it. Where that test does not exist yet, the finding stands on the pending list (signoff/pending) under the key given.
+The plan was reviewed twice before design work, by reading and hand calculation against the specification: once for ordinary operation, limits and mode changes and budgets (findings A1 to A7), and once more for the logic's sequences and the clocking at power-up (findings B1 to B6). No circuit was simulated for either review. The first landed lane was then rerun block by block at tt, ss and ff (findings C1 to C12), and the revised plan was reviewed once more by reading and hand calculation (findings R1 to R3). The landed corners work was then read and rerun once more (findings D1 to D9). Each finding has a test or run that covers it. Where that test does not exist yet, the finding stands on the pending list (signoff/pending) under the key given.
 
 Architecture findings
 ---------------------
@@ -232,8 +232,8 @@ The landed design after the interpolator's second pass was read block by block a
      - The ``pi`` hold check fitted the couplers' level with one decay capped at 0.995 a cycle, so a steady drift of 0.26 to 0.40 uV a cycle read as 2.45 to 3.77 % of a step still to settle, and the bench stopped at tt and ss on a disturbance of about 0.003 LSB of phase. ``mismatch`` exited on the same check.
      - serious
      - Settling judged on the ring phase: a fit of a level, a steady drift and one decay on three-cycle means, the decay left plus the drift over another hold below 0.1 LSB (doc/failures/pi-hold-settling.rst). The largest time step is a 167th of the input period, so the grid no longer puts a three-cycle pattern on the edges.
-     - ``pi`` and ``mismatch`` in CI, printing ``hold_remaining_max_lsb``. Tests of the fit with a known drift, a known decay, a slow decay and the three-cycle pattern (tests/test_pi.py).
-     - yes
+     - ``pi`` in CI, printing ``hold_remaining_max_lsb`` (0.031 and 0.056 LSB at tt and ss; 0.276 LSB at ff, where a slow oscillation of the ring phase is not traced), and ``make mismatch``. Tests of the fit with a known drift, a known decay, a slow decay and the three-cycle pattern (tests/test_pi.py).
+     - partly (``pi_dnl`` at ff)
    * - D2
      - INL came from the composite phases at the boundaries while DNL took the direct steps, about 1 LSB apart.
      - moderate
@@ -244,7 +244,7 @@ The landed design after the interpolator's second pass was read block by block a
      - The DAC buffer's offset (5.1 mV sigma) is common to every tap and moves the even and odd boundaries apart by about 4.5 LSB a sigma.
      - serious
      - Input pair as stacks of two 256-fin devices and mirror as stacks of four 32-fin devices: 1.16 mV sigma at tt, 1.18 at ss, 1.15 at ff by adding each device's own shift in quadrature (``benches/dev/pi_dac_offset.sp``, doc/failures/pi_dac-offset.rst).
-     - ``mismatch`` prints ``dac_offset_sigma_mv`` from 30 seeds of DC runs.
+     - ``mismatch`` prints ``dac_offset_sigma_mv`` from 30 seeds of DC runs: 0.94 mV (run mm/tt1, outside CI).
      - yes
    * - D4
      - Lock was known only at -20 % (fails) and +18 % (holds), with about 15 % sigma of ring current; a mismatch seed lost lock.
@@ -262,8 +262,8 @@ The landed design after the interpolator's second pass was read block by block a
      - ``drift`` held codes 32 and 63 in quadrant 0 on loads unlike the lane's, only at the pads, outside CI.
      - moderate
      - DQ at 63 and 127 against DQS at 32 on the lane's paths and loads, at the pads (the row) and at the sampler inputs (for the model).
-     - ``drift`` in CI at tt, ss and ff.
-     - see signoff/pending
+     - ``drift`` in CI at tt, ss and ff: 2.19, 2.24 and 2.88 ps at the pads (CI run of e02e39b).
+     - yes (``drift``)
    * - D7
      - ``idle`` started its long case from the running point, compared a run with itself, and did not check that ph0 and the ramps stop.
      - serious
@@ -273,9 +273,9 @@ The landed design after the interpolator's second pass was read block by block a
    * - D8
      - The interpolator benches' CPU left no room for the logic and model benches within 120 minutes.
      - serious
-     - Budget re-set from measured costs; ``mismatch`` and ``drift`` in CI.
-     - CI time and each bench's ``cpu_seconds`` (doc/benches.rst).
-     - partly (``ci-time``)
+     - Budget re-set from measured costs; ``drift`` in CI; ``mismatch`` kept outside CI, because its 123 CPU minutes would take CI to about 110 of its 120 minutes.
+     - CI time and each bench's ``cpu_seconds`` (doc/benches.rst): 82 minutes, 557 CPU minutes.
+     - partly (``ci-time``, ``bench-mismatch-ci``)
    * - D9
      - The ring's outputs are not in exact quadrature (ph180 1.85 ps early at ss).
      - minor

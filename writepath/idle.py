@@ -16,7 +16,8 @@ JOBS = 2
 SURVEY_CODES = (32, 96, 160, 224)
 RESET_RELEASE = 0.3e-9
 START_EXIT = 0.6e-9
-SURVEY_STOP = 3.2e-9
+# at ff run is released later than 3.2 ns after the start, where a shorter survey saw no release
+SURVEY_STOP = 4.2e-9
 SETTLE = 15e-9
 PHASE_CYCLES = 3
 RECORD_STEP = 1e-9

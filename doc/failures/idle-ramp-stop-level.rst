@@ -30,3 +30,9 @@ Fix
 Not fixed. A stop timed like the restart, at the edge where a running ramp passes its mean, or
 stronger ties, would put the ramps at ``cm`` within the first divided cycle of idle. The bench keeps
 its limit and fails on it.
+
+In the clean-clone CI run of commit e02e39b the check failed at tt and ss: the short idle moved a
+ramp 19.4 mV (tt) and 31.0 mV (ss), the long idle, started from the idle levels, 4.7 and 14.2 mV,
+while the phase error 15 ns after exit was at most 0.083 ps and ph0 had no edge while stopped.
+This is the first attempt on the row since the check was added; ``idle_exit`` stays on
+signoff/pending.

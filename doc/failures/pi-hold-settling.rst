@@ -96,3 +96,18 @@ row, which remove the pattern and keep the model's form, and the crossing hold i
 second cycle, because the ring moves to its new phase within the first and overshoots in the
 second. The first hold, shortened to 22 cycles in that run, still rose by about 0.1 LSB over its
 last 8 cycles at boundary 2 (0.17 LSB left by the fit), so it is held for 26 cycles again.
+
+With the check on the ring phase, the holds at tt and ss settle to within 0.06 LSB (runs pi/tt2 and
+pi/ss1, read again by the final fit), but at ff the ring phase still swings through the first hold:
+about +0.18 LSB 3 ns after the ring starts, -0.14 LSB 3 ns later, and back through zero at the end
+of the hold at 8.7 ns, a slow oscillation of about 7 ns with little damping (run pi/ff1). The DAC's
+output and the couplers' level are settled to 0.02 mV, 1 % of a step, over the same cycles, so the
+oscillation is in the ramps, the threshold loop or the ring, and it was not traced. The check reads
+0.09 to 0.31 LSB still to move, and the bench stops at ff.
+
+One cause was found and mended on the way. The benches held each ramp pair's cascode gate ``cm_c``,
+a node on a 25 ns filter, at the replica's own level of it until the force let go, while its
+``.ic`` and its settled level are the cycle mean of ``cm``; the two were 1 mV apart at tt and 4 to
+6 mV apart at ss and ff, and the gate then drifted back over 25 ns. The force now lets it go at the
+cycle mean (``startup.release_levels``). A copy of the ff deck at code 255 with that level gave
+0.28 LSB still to move instead of 0.31 (run cmc), so this drift is not the oscillation.

@@ -21,7 +21,7 @@ selects of quadrants 1 and 3 (a NOR of ``sel1`` and ``sel3`` and the output inve
 ``q0``. The benches and dev decks drive the Gray bits through ``codes.quadrant_bits``, and the
 logic must do the same (doc/logic.rst).
 
-In the first ``pi`` run with the Gray decode (tt, run pi/tt1, schematic) the boundary steps were
-+6.92, +7.82, +7.37 and +7.87 LSB (the previous revision's CI run: +7.42, +7.86, +7.47, +7.88), and
-one injection pulse was lost at the 255/0 boundary, where none had been lost before; the pulse
+In the clean-clone CI run of commit e02e39b, with the Gray decode and the new DAC buffer, the boundary
+steps were +7.69, +7.86, +7.51 and +7.81 LSB at tt (the previous revision's CI run: +7.42, +7.86, +7.47,
++7.88), and one injection pulse was lost over the four boundaries at tt and ss and two at ff; the pulse
 count stands on signoff/pending (``pi-boundary-pulse``).

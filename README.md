@@ -23,22 +23,20 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The figures below come from the clean-clone CI run of this revision (`bash .ci/run`, 2026-12-20), through `signoff` at each locked corner, with the blocks of this revision. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32. The pi bench completes at ff; at tt and ss it prints the interpolator's DNL and INL and then stops on its own check that every hold has settled (doc/failures/pi-hold-settling.rst), so signoff takes those two rows at ff only.
+The figures below come from the clean-clone CI run of commit e02e39b (`bash .ci/run` with an empty HOME, 2026-12-21), through `signoff` at each locked corner. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32.
 
 | Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 of 141 | 0 of 138 | 0 of 141 | met |
-| eye height at the sampler input, aggressors active | 70 mV at ss | 138.9 mV | 122.6 mV | 151.2 mV | met |
-| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.760 UI | 0.742 UI | 0.763 UI | met |
-| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.537 pJ/bit | 0.498 pJ/bit | 0.617 pJ/bit | met (stretch 1.0 met) |
-| DQ supply power |  | 5.29 mW | 4.88 mW | 6.08 mW |  |
-| DQS supply power |  | 9.28 mW | 8.79 mW | 10.60 mW |  |
+| eye height at the sampler input, aggressors active | 70 mV at ss | 138.9 mV | 122.5 mV | 151.2 mV | met |
+| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.759 UI | 0.742 UI | 0.767 UI | met |
+| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.542 pJ/bit | 0.502 pJ/bit | 0.621 pJ/bit | met (stretch 1.0 met) |
 | DQ code, ZQ pull-up / pull-down codes |  | 72, 75 / 78 | 75, 123 / 121 | 69, 52 / 55 | bench search |
-| phase error 15 ns after idle exit | 3 ps | 0.003 ps | 0.020 ps | 0.011 ps | met |
-| idle retiming margin (least of the two codes) |  | 54.1 ps | 58.0 ps | 44.9 ps | below the 100 ps aim |
-| interpolator DNL (pi bench), least | above -1 LSB | -0.27 LSB | -0.28 LSB | -0.29 LSB | met at ff; open at tt and ss, where the bench stops on its hold check and signoff takes no figure |
-| interpolator INL (pi bench), largest | at most 8 LSB | 5.34 LSB | 6.87 LSB | 5.84 LSB | met at ff; open at tt and ss, as DNL |
-| CPU time of the lane bench |  | 64 min | 60 min | 71 min |  |
+| interpolator DNL (pi bench), least | above -1 LSB | -0.28 LSB | -0.28 LSB | -0.31 LSB | met at tt and ss; at ff the bench stops on its settling check |
+| interpolator INL (pi bench), largest | at most 8 LSB | 5.42 LSB | 7.23 LSB | 5.97 LSB | as DNL |
+| DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 2.19 ps | 2.24 ps | 2.88 ps | met |
+| phase error 15 ns after idle exit | 3 ps | 0.050 ps | 0.083 ps | not reached | open: the bench fails its check that the ramps stand still while idle |
+| interpolator DNL and INL under mismatch (3 seeds, tt) | above -1, at most 8 LSB | seed 1 INL 9.36, seed 2 lost lock |  |  | open, outside CI (`make mismatch`) |
 
 The eye at tt (doc/eye_tt.png, drawn by the lane bench in the tt run above):
 
@@ -48,7 +46,7 @@ The channel's insertion loss and crosstalk (doc/channel_loss.png, `python3 -m wr
 
 ![channel](doc/channel_loss.png)
 
-Rows with no bench yet or no complete run (ZQ impedance, interpolator DNL and INL, the mismatch rows, skew drift, the model's agreement and margin, the logic and its flow) are open in signoff/pending.
+Rows with no bench yet or no complete run (ZQ impedance, the interpolator rows at ff and under mismatch, idle exit, the model's agreement and margin, the logic and its flow) are open in signoff/pending.
 
 ## Use
 
@@ -59,9 +57,9 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 | `make lane` | runs the whole transistor lane at the typical corner and prints its table |
 | `make test` | runs the unit tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
+`bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The clean-clone run of commit e02e39b took 82 minutes on 8 cores (557 CPU minutes), so the 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
 
-Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt, `make drift` and `make mismatch` run those benches outside CI, and `make crossed` runs the shortest case of each interpolator bench at the crossings of the specification's ranges (doc/crossed.rst).
+Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt, `make mismatch` runs the mismatch bench at tt outside CI for its CPU time, `make drift` runs the drift bench of the sign-off alone at three corners, and `make crossed` runs the shortest case of each interpolator bench at the crossings of the specification's ranges (doc/crossed.rst).
 
 ### Tools
 
@@ -83,4 +81,4 @@ Longer runs are make targets whose results are recorded in doc/: `make dev-decks
 | `doc/` | the datasheet (datasheet.rst), the lane bench (lane.rst), the rules for the logic (logic.rst), the design review, the sizing tables, design failure notes and plots |
 | `tests/` | pytest tests, with inputs written by the project in `tests/cases/` |
 
-The logic (RTL, its cocotb bench and its flow), the statistical model and the block benches `zq`, `sampler` and `blocks` are not built yet. The `pi`, `idle`, `drift` and `mismatch` benches are built; `drift` and `mismatch` run as make targets outside CI (doc/benches.rst). All of this stands in signoff/pending.
+The logic (RTL, its cocotb bench and its flow), the statistical model and the block benches `zq`, `sampler` and `blocks` are not built yet. The `pi`, `idle`, `drift` and `mismatch` benches are built; `mismatch` runs as a make target outside CI (doc/benches.rst). All of this stands in signoff/pending.
