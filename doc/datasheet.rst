@@ -145,7 +145,7 @@ Figures from the ``pi`` bench in the clean-clone CI run of this revision (commit
      - 46.0 min
      - 51.9 min
 
-``signoff`` takes ``pi_dnl`` and ``pi_inl`` at tt and ss, where both are met. At ff the bench prints the figures above and stops on its own settling check: in the first hold the ring phase swings through a slow oscillation of about 7 ns that is not traced, and 0.28 LSB is still to move against the 0.1 LSB that a boundary step's accuracy needs (doc/failures/pi-hold-settling.rst), so both rows stay on signoff/pending. The settling cycles of a one-code step printed by this run came from a fit that misread the DAC's ringing start at ss and are not quoted; the bench now counts them directly on the couplers' level, and the DAC block alone settles a step in 7.0, 9.3 and 5.3 cycles at tt, ss and ff (``benches/dev/pi_dac_step.sp``). The INL stretch row (3 LSB) is not met: the boundary steps of +5.8 to +12.5 LSB, which a span loop would narrow, give most of the INL.
+``signoff`` takes ``pi_dnl`` and ``pi_inl`` at tt and ss, where both are met. At ff the bench prints the figures above and stops on its own settling check: in the first hold the ring phase swings through a slow oscillation of about 7 ns that is not traced, and 0.28 LSB is still to move against the 0.1 LSB that a boundary step's accuracy needs (doc/failures/pi-hold-settling.rst), so both rows stay on signoff/pending. The settling cycles of a one-code step printed by this run came from a fit that misread the DAC's ringing start at ss and are not quoted. The bench now counts them directly on the couplers' level, which read from the same run's waveforms gives 6 to 7 cycles at tt, 8 to 10 at ss and 5 to 6 at ff against the 10 aimed for, and the DAC block alone settles a step in 7.0, 9.3 and 5.3 cycles (``benches/dev/pi_dac_step.sp``). The INL stretch row (3 LSB) is not met: the boundary steps of +5.8 to +12.5 LSB, which a span loop would narrow, give most of the INL.
 
 Under mismatch (``make mismatch``, run mm/tt1 at tt, outside CI) seed 1 stepped +13.4 to +15.3 LSB at every boundary, its quadrant span about 11 % short, for INL 9.36 LSB, seed 3 gave DNL -0.29 LSB and INL 6.56 LSB, and seed 2, whose ring ran 15.5 % fast, lost lock after a boundary crossing (doc/failures/pi-mismatch-seeds.rst). ``pi_dnl_mismatch`` and ``pi_inl_mismatch`` stay on signoff/pending.
 
