@@ -227,17 +227,16 @@ def core_instances(text):
 def dac_offsets(env, seeds):
     """Offset of pi_dac's output under each seed's mismatch, against the same taps without mismatch, as
     the mean over DAC_OFFSET_TAPS (the part common to every tap), with the largest spread between taps."""
-    decks = [("nominal", env)]
+    nominal_folder = env.folder / "dac_offset" / "nominal"
+    nominal_folder.mkdir(parents=True, exist_ok=True)
+    decks = [("nominal", replace(env, folder=nominal_folder))]
+    text = Path(env.netlist).read_text() + "\n" + (spice.ROOT / "circuits" / "interpolator.sp").read_text()
     for seed in seeds:
         folder = env.folder / "dac_offset" / f"seed{seed}"
         folder.mkdir(parents=True, exist_ok=True)
-        text = Path(env.netlist).read_text() + "\n" + (spice.ROOT / "circuits" / "interpolator.sp").read_text()
         path = folder / "netlist.spice"
         path.write_text(seed_netlist(text, seed)[0])
         decks.append((f"seed{seed}", SeedEnvironment(env.corner, env.vdd, env.header, path, folder, {})))
-    nominal_folder = env.folder / "dac_offset" / "nominal"
-    nominal_folder.mkdir(parents=True, exist_ok=True)
-    decks[0] = ("nominal", replace(env, folder=nominal_folder))
 
     def levels(item):
         name, seed_env = item

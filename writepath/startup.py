@@ -245,8 +245,8 @@ def release_levels(raw, stop):
             raise spice.SimulationError(f"front-end replica: no level for {net}")
         levels[net] = float(np.interp(instant, time, raw[vector]))
     # the cascode gates are still far from settled in the replica, so they are let go at the level
-    # they start from; held at the replica's own level, up to 6 mV off, they drifted back over 25 ns
-    # and moved the ring phase by 0.1 to 0.3 LSB in a hold at ff (doc/failures/pi-hold-settling.rst)
+    # they start from; held at the replica's own level, up to 6 mV off at ss and ff, they drifted back
+    # over 25 ns through every hold (doc/failures/pi-hold-settling.rst)
     for instance in RAMP_PAIRS:
         levels[f"{instance}.cm_c"] = pair_mean(raw, instance, stop)
     return levels
