@@ -230,7 +230,7 @@ Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator c
 
 Each ramp pair takes ``ramp_stop`` at the clock a quarter period after its own, and in idle its ramps sit at the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
 
-The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. Every case carries both power-up states of ``clock_divider``. Clean-clone CI run of this revision (commit e02e39b), schematic:
+The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. Every case carries both power-up states of ``clock_divider``. Schematic figures: tt and ss from the clean-clone CI run of commit e02e39b, ff from a run of the bench alone after the survey was lengthened (run idle/ff1, ``signoff sim`` at ff, the code of e0e4526).
 
 .. list-table::
    :header-rows: 1
@@ -238,35 +238,45 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
    * - Figure
      - tt
      - ss
+     - ff
    * - codes run (long idle, short idle)
      - 64, 192
      - 63, 191
+     - 64, 192
    * - phase error 15 ns after exit, long idle (limit 3 ps)
      - 0.050 ps
      - 0.083 ps
+     - 0.113 ps
    * - phase error 15 ns after exit, short idle
      - -0.035 ps
      - 0.066 ps
+     - 0.069 ps
    * - ``clk_div2`` slip after exit, largest
      - 0.0008 UI
      - 0.0022 UI
+     - 0.0017 UI
    * - ph0 edges while the ring is stopped
+     - 0
      - 0
      - 0
    * - largest ramp movement while the ramps are stopped, long idle (bound 5 mV)
      - 4.7 mV
      - 14.2 mV
+     - 3.1 mV
    * - the same, short idle
      - 19.4 mV
      - 31.0 mV
+     - 12.6 mV
    * - least retiming margin of stop and release
      - 54.0 ps
      - 60.1 ps
+     - 45.0 ps
    * - bench CPU time
      - 33.2 min
      - 32.8 min
+     - 36.4 min
 
-The phase error is far inside the row's 3 ps, but the bench fails its own check that the ramps stand still: each pair stops about 90 mV from its mean and the ties pull it there over more than a nanosecond, so ``idle_exit`` stays on signoff/pending (doc/failures/idle-ramp-stop-level.rst). At ff the run of that revision stopped in the survey, whose 3.2 ns did not reach the ring's release there; the survey now runs to 4.2 ns, which was not run through CI again. The retiming margin is below the ~100 ps aimed for in the plan.
+The phase error is far inside the row's 3 ps, but the bench fails its own check that the ramps stand still at every corner: each pair stops about 90 mV from its mean and the ties pull it there over more than a nanosecond, so ``idle_exit`` stays on signoff/pending (doc/failures/idle-ramp-stop-level.rst). In the CI run the ff corner stopped in the survey, whose 3.2 ns did not reach the ring's release there; the survey now runs to 4.2 ns. The retiming margin is below the ~100 ps aimed for in the plan.
 
 Open items
 ----------

@@ -34,5 +34,6 @@ its limit and fails on it.
 In the clean-clone CI run of commit e02e39b the check failed at tt and ss: the short idle moved a
 ramp 19.4 mV (tt) and 31.0 mV (ss), the long idle, started from the idle levels, 4.7 and 14.2 mV,
 while the phase error 15 ns after exit was at most 0.083 ps and ph0 had no edge while stopped.
-This is the first attempt on the row since the check was added; ``idle_exit`` stays on
-signoff/pending.
+A run of the bench alone at ff after the survey was lengthened (run idle/ff1) gave 12.6 mV
+(short) and 3.1 mV (long), phase errors 0.069 and 0.113 ps. This is the first attempt on the row
+since the check was added; ``idle_exit`` stays on signoff/pending.

@@ -35,7 +35,7 @@ The figures below come from the clean-clone CI run of commit e02e39b (`bash .ci/
 | interpolator DNL (pi bench), least | above -1 LSB | -0.28 LSB | -0.28 LSB | -0.31 LSB | met at tt and ss; at ff the bench stops on its settling check |
 | interpolator INL (pi bench), largest | at most 8 LSB | 5.42 LSB | 7.23 LSB | 5.97 LSB | as DNL |
 | DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 2.19 ps | 2.24 ps | 2.88 ps | met |
-| phase error 15 ns after idle exit | 3 ps | 0.050 ps | 0.083 ps | not reached | open: the bench fails its check that the ramps stand still while idle |
+| phase error 15 ns after idle exit | 3 ps | 0.050 ps | 0.083 ps | 0.113 ps (run idle/ff1, outside CI) | open: the bench fails its check that the ramps stand still while idle |
 | interpolator DNL and INL under mismatch (3 seeds, tt) | above -1, at most 8 LSB | seed 1 INL 9.36, seed 2 lost lock |  |  | open, outside CI (`make mismatch`) |
 
 The eye at tt (doc/eye_tt.png, drawn by the lane bench in the tt run above):
