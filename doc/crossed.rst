@@ -20,14 +20,15 @@ runs' command logs (schematic).
 
 .. include:: crossed_table.rst
 
-Run of revision 989c33c, before the ramp pair's common-mode loop and the comparator's inverter were changed (doc/failures/pi-hold-settling.rst, pi_quadrant-boundary-asymmetry.rst attempt 4), and not rerun on the present one (``make crossed`` after the clean-clone CI run of f5c33f9, schematic): every case
-completed at every crossing, and nothing failed. Every boundary steps forward by at least 4.15 LSB
-(ff devices with the slow passives), the largest transient error while a boundary is crossed is
-1.80 ps (ss at 0 C), the idle survey predicts at least 46.8 ps of retiming margin, and the lane's
-clock run settles ``clk_div2`` to its period at every crossing. The skews are DQ-minus-DQS edge
-times at one point; the drift row needs two temperatures and supplies and was not run here. The
-one-code settling figure is the pi bench's geometric fit over the ringing common-mode loop of that revision
-(doc/failures/pi-hold-settling.rst); 1072 cycles at ss and 0 C is that fit, not a settling time.
+Run of this revision after its clean-clone CI run (``make crossed`` on commit c265462, schematic): every
+case completed at every crossing, and nothing failed. Every boundary steps forward by at least 6.34 LSB
+(ss devices with the fast passives), the largest transient error while a boundary is crossed is
+0.99 ps, the idle survey predicts at least 43.7 ps of retiming margin (ff at 105 C and 0.665 V), and
+the lane's clock run settles ``clk_div2`` to its period at every crossing. The skews are DQ-minus-DQS
+edge times at the pads at one point, on the drift bench's paths and loads; the drift row needs two
+temperatures and supplies and was not run here. The boundary decks' settling check is not applied in
+this bench, so whether the ff oscillation of the first hold (doc/failures/pi-hold-settling.rst) is
+present at the crossings was not judged.
 
 Not run at the crossings: the pi bench's composite sweeps (so no DNL or INL there), the idle
 bench's long and short idles, the lane's PRBS run, and the blocks outside the interpolator (driver,

@@ -90,8 +90,7 @@ TABLE_FIGURES = (
     ("clock_completed", "lane clock run ran", "{:.0f}"),
     ("clock_first_div2_edge_ns", "first settled clk_div2 edge (ns)", "{:.3f}"),
     ("drift_completed", "drift point ran", "{:.0f}"),
-    ("drift_skew_code32_ps", "skew, code 32 (ps)", "{:.2f}"),
-    ("drift_skew_code63_ps", "skew, code 63 (ps)", "{:.2f}"),
+) + tuple((f"drift_skew_code{code}_ps", f"skew at the pads, code {code} (ps)", "{:.2f}") for code in drift.DQ_CODES) + (
     ("cpu_seconds", "CPU seconds", "{:.0f}"),
 )
 
