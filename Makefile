@@ -76,9 +76,9 @@ drift: $(PACKAGES)
 		signoff sim signoff/writepath.toml drift --corner $$corner --out build/signoff/drift.$$corner || exit 1; \
 	done
 
-# outside CI for its CPU time
+# the sign-off's mismatch bench alone
 mismatch: $(PACKAGES)
-	signoff sim benches/long.toml mismatch --corner tt --out build/signoff/mismatch.tt
+	signoff sim signoff/writepath.toml mismatch --corner tt --out build/signoff/mismatch.tt
 
 # the crossings of the specification's ranges, four runs side by side (two ngspice jobs each),
 # then the table in doc/crossed.rst

@@ -30,7 +30,9 @@ Npair_a load va tail vss nmos_lvt l=20n nfin=4 $ gm/id 25 at 2.5 uA
 Npair_b ramp_bias vref tail vss nmos_lvt l=20n nfin=4 $ matches pair_a
 Nload_diode load load vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
 Nload ramp_bias load vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
-Ccomp ramp_bias vdd {1p*cap_scale}
+* 2 pF damps the loop at ff, where its tail current is largest; with 1 pF it rang with a period of
+* about 9 ns and moved the ring phase through the first hold (doc/failures/pi-hold-settling.rst)
+Ccomp ramp_bias vdd {2p*cap_scale}
 
 * ring reference, 80 uA into its diode at the typical corner
 * four units at the feed's density, because the reference diode and this source set most of the

@@ -1,36 +1,47 @@
 .subckt pi_ramp clk clk_b ret ret_b ramp_bias idle ramp ramp_b vdd vss
 
-* idle taken at the rising edge of ret, the clock a quarter period after clk. In idle both ramps sit at
-* cm, their running mean, so a restart at that edge starts each ramp halfway along its segment, where
-* the running ramp would be, and the swing is centred from the first cycle.
+* idle taken at the rising edge of ret, the clock a quarter period after clk, where a running ramp passes
+* its mean. In idle both ramps sit at cm, their running mean, so a stop at that edge leaves each ramp
+* near cm, and a restart starts it halfway along its segment, where the running ramp would be, with the
+* swing centred from the first cycle.
 Xidle_m idle ret_b ret idle_m pend_w vdd vss pi_latch
 Xidle_s pend_w ret ret_b rel_w rel_bw vdd vss pi_latch
-* the latches drive 72 and 48 fins of the gates below through inverters; loaded directly, the slave
-* could not set rel within a half period at ss (doc/failures/pi_ramp-restart.rst)
-Npend_bp pend_b pend_w vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins for 72 fins of gates and pend's inverter
-Npend_bn pend_b pend_w vss vss nmos_lvt l=20n nfin=8 $ as the pmos
-Npend_p pend pend_b vdd vdd pmos_lvt l=20n nfin=8 $ 72 fins, set a half period before it is used
-Npend_n pend pend_b vss vss nmos_lvt l=20n nfin=8 $ as the pmos
-Nrel_p rel rel_bw vdd vdd pmos_lvt l=20n nfin=8 $ 48 fins and rel_b's inverter
-Nrel_n rel rel_bw vss vss nmos_lvt l=20n nfin=8 $ as the pmos
-Nrel_bp rel_b rel vdd vdd pmos_lvt l=20n nfin=8 $ 48 fins
-Nrel_bn rel_b rel vss vss nmos_lvt l=20n nfin=8 $ as the pmos
-* en = pend and ret or rel, and en_b its complement, each one gate from the clock: ret (or ret_b) itself
-* starts the ramps and rel holds them running after it, so the restart reaches the steering gates one
-* gate after ret instead of through the slave latch. Each drives 176 fins (steering gates, ties and the
-* idle switches), so the clock side of each stack is 48 fins
-Nen_na en_b pend en_nm vss nmos_lvt l=20n nfin=48 $ aoi21, stacked pull-down: the restart edge
+* the latches drive the gates below through inverters; loaded directly, the slave could not set rel
+* within a half period at ss (doc/failures/pi_ramp-restart.rst)
+Npend_bp pend_b pend_w vdd vdd pmos_lvt l=20n nfin=12 $ 12 fins for 96 fins of gates and pend's inverter
+Npend_bn pend_b pend_w vss vss nmos_lvt l=20n nfin=12 $ as the pmos
+Npend_p pend pend_b vdd vdd pmos_lvt l=20n nfin=12 $ 96 fins, set a half period before it is used
+Npend_n pend pend_b vss vss nmos_lvt l=20n nfin=12 $ as the pmos
+Nrel_p rel rel_bw vdd vdd pmos_lvt l=20n nfin=12 $ 96 fins and rel_b's inverter
+Nrel_n rel rel_bw vss vss nmos_lvt l=20n nfin=12 $ as the pmos
+Nrel_bp rel_b rel vdd vdd pmos_lvt l=20n nfin=12 $ 96 fins
+Nrel_bn rel_b rel vss vss nmos_lvt l=20n nfin=12 $ as the pmos
+* en = pend and ret, or rel and ret_b, or pend and rel, and en_b its complement. ret chooses between
+* the master (pend) and the slave (rel), so a restart and a stop both reach the steering gates one gate
+* after ret. A stop taken from the slave left each ramp near an end of its segment, about 90 mV from cm
+* (Ramps stopped away from their mean in a short idle). The pend and rel term holds en through the clock
+* edges while running. Each drives 192 fins (steering gates, ties and the idle switches), so the stacks
+* that carry an edge are 48 fins
+Nen_na en_b pend en_nm vss nmos_lvt l=20n nfin=48 $ stacked pull-down: the restart edge
 Nen_nb en_nm ret vss vss nmos_lvt l=20n nfin=48 $ as en_na
-Nen_nc en_b rel vss vss nmos_lvt l=20n nfin=24 $ holds en_b low once rel is set
-Nen_pa en_pm pend vdd vdd pmos_lvt l=20n nfin=24 $ pull-up for the stop, not timed
-Nen_pb en_pm ret vdd vdd pmos_lvt l=20n nfin=24 $ as en_pa
-Nen_pc en_b rel en_pm vdd pmos_lvt l=20n nfin=24 $ as en_pa
-Nen_qa en_qm pend_b vdd vdd pmos_lvt l=20n nfin=48 $ oai21, stacked pull-up: the restart edge
-Nen_qb en ret_b en_qm vdd pmos_lvt l=20n nfin=48 $ as en_qa
-Nen_qc en rel_b vdd vdd pmos_lvt l=20n nfin=24 $ holds en high once rel is set
-Nen_ra en_rm pend_b vss vss nmos_lvt l=20n nfin=24 $ pull-down for the stop, not timed
-Nen_rb en_rm ret_b vss vss nmos_lvt l=20n nfin=24 $ as en_ra
-Nen_rc en rel_b en_rm vss nmos_lvt l=20n nfin=24 $ as en_ra
+Nen_nc en_nm rel vss vss nmos_lvt l=20n nfin=24 $ pend and rel, holds en_b low while running
+Nen_nd en_b rel en_nr vss nmos_lvt l=20n nfin=24 $ rel and ret_b, holds en_b low from pend's fall to the stop edge
+Nen_ne en_nr ret_b vss vss nmos_lvt l=20n nfin=24 $ as en_nd
+Nen_pa en_b pend en_pm vdd pmos_lvt l=20n nfin=48 $ stacked pull-up: the stop edge
+Nen_pb en_b ret en_ps vdd pmos_lvt l=20n nfin=24 $ ret and rel low, holds en_b high from pend's rise to the restart edge
+Nen_pc en_ps rel en_pm vdd pmos_lvt l=20n nfin=24 $ as en_pb
+Nen_pd en_pm rel vdd vdd pmos_lvt l=20n nfin=24 $ holds en_b high in idle
+Nen_pe en_pm ret_b vdd vdd pmos_lvt l=20n nfin=48 $ as en_pa
+Nen_qa en pend_b en_qm vdd pmos_lvt l=20n nfin=48 $ stacked pull-up: the restart edge
+Nen_qb en ret en_qs vdd pmos_lvt l=20n nfin=24 $ ret and rel_b low, holds en high from pend's fall to the stop edge
+Nen_qc en_qs rel_b en_qm vdd pmos_lvt l=20n nfin=24 $ as en_qb
+Nen_qd en_qm rel_b vdd vdd pmos_lvt l=20n nfin=24 $ holds en high while running
+Nen_qe en_qm ret_b vdd vdd pmos_lvt l=20n nfin=48 $ as en_qa
+Nen_ra en pend_b en_rm vss nmos_lvt l=20n nfin=48 $ stacked pull-down: the stop edge
+Nen_rb en_rm ret vss vss nmos_lvt l=20n nfin=48 $ as en_ra
+Nen_rc en_rm rel_b vss vss nmos_lvt l=20n nfin=24 $ pend_b and rel_b, holds en low in idle
+Nen_rd en rel_b en_rr vss nmos_lvt l=20n nfin=24 $ rel_b and ret_b, holds en low from pend's rise to the restart edge
+Nen_re en_rr ret_b vss vss nmos_lvt l=20n nfin=24 $ as en_rd
 
 * steering drivers, all off in idle, sized for the 96-fin switch gates
 Ngpa_p1 gate_pa clk vdd vdd pmos_lvt l=20n nfin=12 $ nand2
@@ -87,10 +98,10 @@ Cramp_a ramp vss {173f*cap_scale}
 Cramp_b ramp_b vss {173f*cap_scale}
 
 * idle ties both ramps to cm, the running mean, so a coupler or dac step in idle cannot move them
-Ntie_an ramp en_b cm vss nmos_slvt l=20n nfin=4 $ 4 slvt fins: about 2 kohm at cm, 0.4 ns on 200 fF
-Ntie_ap ramp en cm vdd pmos_slvt l=20n nfin=4 $ pairs with tie_an
-Ntie_bn ramp_b en_b cm vss nmos_slvt l=20n nfin=4 $ as tie_an
-Ntie_bp ramp_b en cm vdd pmos_slvt l=20n nfin=4 $ as tie_an
+Ntie_an ramp en_b cm vss nmos_slvt l=20n nfin=12 $ 12 slvt fins: about 450 ohm at cm with tie_ap, so the coupler's charge moves a stopped ramp little
+Ntie_ap ramp en cm vdd pmos_slvt l=20n nfin=12 $ pairs with tie_an
+Ntie_bn ramp_b en_b cm vss nmos_slvt l=20n nfin=12 $ as tie_an
+Ntie_bp ramp_b en cm vdd pmos_slvt l=20n nfin=12 $ as tie_an
 
 * wire load
 Cw_en en vss {0.15f*cap_scale*pi_wire_scale}
@@ -103,6 +114,10 @@ Cw_pend pend vss {0.15f*cap_scale*pi_wire_scale}
 Cw_pend_b pend_b vss {0.15f*cap_scale*pi_wire_scale}
 Cw_en_qm en_qm vss {0.15f*cap_scale*pi_wire_scale}
 Cw_en_rm en_rm vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_nr en_nr vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_ps en_ps vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_qs en_qs vss {0.15f*cap_scale*pi_wire_scale}
+Cw_en_rr en_rr vss {0.15f*cap_scale*pi_wire_scale}
 Cw_gate_pa gate_pa vss {0.15f*cap_scale*pi_wire_scale}
 Cw_gate_pb gate_pb vss {0.15f*cap_scale*pi_wire_scale}
 Cw_gate_na gate_na vss {0.15f*cap_scale*pi_wire_scale}

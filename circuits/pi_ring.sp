@@ -47,13 +47,16 @@ Cw_mid mid vss {0.15f*cap_scale*pi_wire_scale}
 .ends pi_ring_load
 
 
-* band bias in half units of 10 uA of stage current: 7, 7.5, 8.5 and 9 units for bands 0 to 3
-Nleg0 p0 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=14 $ fourteen half units, a fin each at the reference diode's density
-Nsw0 vbp vdd p0 vss nmos_lvt l=20n nfin=2 nf=7 $ always on, matches the band switches
-Nleg1 p1 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=1 $ one half unit, about 4% of speed
-Nsw1 vbp band0 p1 vss nmos_lvt l=20n nfin=1 nf=1 $ switch, a fin a half unit
-Nleg2 p2 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=3 $ three half units
-Nsw2 vbp band1 p2 vss nmos_lvt l=20n nfin=1 nf=3 $ switch, a fin a half unit
+* band bias in half units of 10 uA of stage current: 6, 7, 8 and 9 units for bands 0 to 3, so that a
+* ring 15 % fast or slow under mismatch still has a band within about 5 % of the input clock; a locked
+* ring that runs 13 % fast sits near the end of its injection windows and slips at a boundary
+* (doc/failures/pi-mismatch-seeds.rst)
+Nleg0 p0 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=12 $ twelve half units, a fin each at the reference diode's density
+Nsw0 vbp vdd p0 vss nmos_lvt l=20n nfin=2 nf=6 $ always on, matches the band switches
+Nleg1 p1 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=2 $ two half units, about 10% of speed
+Nsw1 vbp band0 p1 vss nmos_lvt l=20n nfin=1 nf=2 $ switch, a fin a half unit
+Nleg2 p2 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=4 $ four half units
+Nsw2 vbp band1 p2 vss nmos_lvt l=20n nfin=1 nf=4 $ switch, a fin a half unit
 Npd vbp vbp vdd vdd pmos_lvt l=20n nfin=2 nf=8 $ 16 fins: a 2-fin stage device gets an eighth of the legs
 Npm vbn vbp vdd vdd pmos_lvt l=20n nfin=2 nf=8 $ copies the leg current to the nmos side
 Nnd vbn vbn vss vss nmos_lvt l=20n nfin=2 nf=8 $ 16 fins, as the pmos diode

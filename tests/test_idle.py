@@ -349,3 +349,39 @@ def test_largest_ramp_movement_is_taken_from_any_ramp(moving):
         waves[net] = still + (0.02 * (waves["time"] > idle.SHORT_IDLE_AT + 1.9e-9) if net == moving else 0.0)
     _, moved, _, _ = idle.stillness(waves, case, VDD)
     assert moved == pytest.approx(0.02, abs=1e-4)
+
+
+def long_idle_waves(settle=0.008, late_move=0.0):
+    """A long idle at code 100: ring and ramps stopped from the start, the ramps settling by settle
+    volts over the first 1.5 ns (the deck's start), and moving by late_move after LONG_STILL_FROM."""
+    case = idle.Case("long", 100)
+    time = np.arange(0, case.exit_at + 3e-9, 1 * PS)
+    restart_at, release_at = case.exit_at + 0.2e-9, case.exit_at + 1.2e-9
+    ramp = 0.35 + 0.15 * np.sin(2 * np.pi * time / PERIOD)
+    start = 0.35 + settle * np.clip(1 - time / 1.5e-9, 0, 1)
+    start = start + late_move * np.clip((time - idle.LONG_STILL_FROM - 0.3e-9) / 0.3e-9, 0, 1)
+    ramp = np.where(time < restart_at + 0.1e-9, start, ramp)
+    ph0 = np.where(time > release_at, clock(time, 60 * PS, PERIOD, 1e-9), 0.0)
+    waves = {"time": time, "ph0": ph0, "div2_low": ph0, "div2_high": ph0,
+             "run": level(time, [(0.0, 0), (release_at, 1)]),
+             "ramp_stop": level(time, [(0.0, 1), (restart_at, 0)])}
+    waves.update({net: ramp for net in idle.RAMP_NETS})
+    return case, waves
+
+
+def test_long_idle_judged_still_after_its_start():
+    case, waves = long_idle_waves()
+    edges, moved, _, ramps = idle.stillness(waves, case, VDD)
+    assert edges == 0 and moved < 1e-4
+    assert ramps[0] == pytest.approx(idle.LONG_STILL_FROM)
+    case, waves = long_idle_waves(late_move=0.006)
+    assert idle.stillness(waves, case, VDD)[1] == pytest.approx(0.006, abs=1e-4)
+    case, waves = long_idle_waves(late_move=-0.006)
+    assert idle.stillness(waves, case, VDD)[1] == pytest.approx(0.006, abs=1e-4)
+
+
+def test_long_idle_released_too_early_fails():
+    case, waves = long_idle_waves()
+    waves["ramp_stop"] = level(waves["time"], [(0.0, 1), (idle.LONG_STILL_FROM + 2 * PERIOD, 0)])
+    with pytest.raises(idle.IdleError, match="less than a divided cycle"):
+        idle.stillness(waves, case, VDD)

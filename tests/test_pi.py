@@ -402,3 +402,59 @@ def test_settled_after_counts_the_cycles_to_half_a_percent():
     assert pi.settled_after(np.full(8, 0.302), 0.30) == 0.0
     with pytest.raises(ValueError):
         pi.settled_after([0.3, 0.301, np.nan, 0.302, 0.302, 0.302], 0.30)
+
+
+def crossing_waves(phase_at):
+    """clk_i, ph0 at a phase that is a function of time, and steady pulses on the four injection paths,
+    over a boundary deck without its step."""
+    _, stop, _ = pi.boundary_times()
+    cycles = int(np.ceil(stop / PERIOD))
+    time = np.linspace(0, cycles * PERIOD, cycles * 800 + 1)
+    delays = np.array([phase_at(t) for t in np.floor(time / PERIOD) * PERIOD])
+    waves = {"time": time, "clk_i": clock_wave(time, 0.0), "ph0": clock_wave(time, delays)}
+    for k, name in enumerate(pi.INJECTION_NETS):
+        waves[name] = pulse_train(time, (40 + 80 * k) * 1e-12, 33e-12)
+    return waves
+
+
+def test_crossing_reads_the_boundary_step_either_way():
+    from writepath import mismatch
+    at = pi.boundary_times()[0]
+    for step in (3.0, -0.5):
+        waves = crossing_waves(lambda t: 60e-12 + (step * LSB if t >= at else 0.0))
+        result = mismatch.analyse_crossing(waves, VDD, 2)
+        assert result.step_lsb == pytest.approx(step, abs=0.02)
+        assert result.codes == (191, 192) and result.pulses[:2] == (0, 0)
+        assert max(result.residuals.values()) < 0.02
+
+
+def test_crossing_flags_a_hold_still_moving():
+    from writepath import mismatch
+    at = pi.boundary_times()[0]
+    # a drift of 0.05 LSB a cycle through the first hold's window, none after the boundary
+    waves = crossing_waves(lambda t: 60e-12 + 0.05 * LSB * min(max(t - (at - 10 * PERIOD), 0.0), 10 * PERIOD) / PERIOD)
+    result = mismatch.analyse_crossing(waves, VDD, 0)
+    assert result.residuals["first"] > 0.3 and result.residuals["boundary"] < 0.05
+    assert pi.hold_check([result])[:2] == (pytest.approx(result.residuals["first"]), "first")
+
+
+def test_crossing_of_a_short_run_fails():
+    from writepath import mismatch
+    waves = crossing_waves(lambda t: 60e-12)
+    at = pi.boundary_times()[0]
+    short = {name: wave[waves["time"] < at + 3 * PERIOD] for name, wave in waves.items()}
+    with pytest.raises(Exception, match="too few ring cycles"):
+        mismatch.analyse_crossing(short, VDD, 1)
+
+
+def test_mirrored_curvature_repeats_quadrants_0_and_1():
+    from writepath import mismatch
+    levels = 0.28 + 2.16e-3 * np.arange(64)
+    step = np.arange(128) % 64
+    bend = np.where(np.arange(128) < 64, 0.5, -0.3) * LSB * step * (63 - step) / 31.5 ** 2
+    phases = np.arange(128) * LSB + bend
+    curve = mismatch.mirrored_curvature(phases, levels)
+    assert curve[:128] == pytest.approx(bend, abs=1e-18)
+    assert curve[128:] == pytest.approx(bend, abs=1e-18)
+    with pytest.raises(ValueError):
+        mismatch.mirrored_curvature(phases[:64], levels)

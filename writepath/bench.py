@@ -52,14 +52,17 @@ class Deck:
     def run(self, timeout=5400, fallback=None):
         """Run the deck; with fallback = (options, other options, ...), where the time step collapses
         under one set of options, run it again under the next."""
-        before = child_cpu_seconds()
+        self.cpu_seconds = 0.0
         options = list(fallback or [])
         attempt = 0
         while True:
+            spice.LAST_CPU.seconds = 0.0
             try:
                 text = spice.run(self.path, timeout=timeout)
+                self.cpu_seconds += spice.LAST_CPU.seconds
                 break
             except spice.SimulationError:
+                self.cpu_seconds += spice.LAST_CPU.seconds
                 if attempt + 1 >= len(options) or "Timestep too small" not in spice.run_text(self.path):
                     raise
                 print(f"{self.path.name}: time step collapsed under '{options[attempt]}', "
@@ -70,7 +73,6 @@ class Deck:
                 self.path.write_text(self.path.read_text().replace(f".options {options[attempt]}\n",
                                                                    f".options {options[attempt + 1]}\n"))
                 attempt += 1
-        self.cpu_seconds = child_cpu_seconds() - before
         return text
 
 

@@ -27,8 +27,12 @@ REFERENCE_STOP = 7.5e-9
 SETTLED_SPAN = 1e-9
 SETTLED_PHASE = 0.1e-12
 
-# the long idle exits late enough that its ramps are seen still for at least a divided cycle
-LONG_EXIT = 1.5e-9
+# the long idle starts at its idle levels, but the couplers and the DAC settle from their start levels
+# over the first 2 ns and move the stopped ramps through the series capacitors by up to 8 mV at ss
+# (doc/failures/idle-ramp-stop-level.rst), so its ramps are judged still from LONG_STILL_FROM, and it
+# exits late enough that they are seen still for more than a divided cycle
+LONG_STILL_FROM = 2.0e-9
+LONG_EXIT = 3.4e-9
 # the short idle starts once the ring released from reset has run a few cycles
 SHORT_IDLE_AT = 2.8e-9
 SHORT_IDLE = 8 * CLOCK_PERIOD
@@ -83,6 +87,11 @@ class Case:
     def idle_from(self):
         """Time from which idle is asserted, and the stop and still windows looked for."""
         return {"long": 0.0, "short": SHORT_IDLE_AT}.get(self.kind)
+
+    @property
+    def still_from(self):
+        """Time from which the stopped ramps are judged still."""
+        return LONG_STILL_FROM if self.kind == "long" else self.idle_from
 
     @property
     def measure_at(self):
@@ -438,6 +447,11 @@ def stillness(waves, case, vdd):
     time = waves["time"]
     ring = idle_window(high_stretches(time, vdd - np.asarray(waves["run"], dtype=float), vdd / 2), case.idle_from)
     ramps = idle_window(high_stretches(time, waves["ramp_stop"], vdd / 2), case.idle_from)
+    if case.still_from > ramps[0]:
+        ramps = (case.still_from, ramps[1])
+        if ramps[1] - ramps[0] < 4 * CLOCK_PERIOD:
+            raise IdleError(f"{case.name}: the ramps are seen stopped for {(ramps[1] - ramps[0]) * 1e12:.0f} ps "
+                            f"after {case.still_from * 1e9:.1f} ns, less than a divided cycle")
     edges = edges_within(time, waves["ph0"], vdd / 2, ring)
     moved = max(movement(time, waves[net], ramps) for net in RAMP_NETS)
     return edges, moved, ring, ramps

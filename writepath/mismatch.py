@@ -11,6 +11,7 @@ from . import inl, pi, spice, startup
 from .bench import Deck, figure, own_cpu_seconds
 
 SEEDS = (1, 2, 3)
+SIDE_BY_SIDE = 2
 # the DAC's offset sigma is estimated from this many seeds of DC runs (about 13 % accuracy at 30)
 DAC_OFFSET_SEEDS = tuple(range(101, 131))
 DAC_OFFSET_TAPS = (0, 31, 63)
@@ -18,6 +19,10 @@ DAC_OFFSET_TAPS = (0, 31, 63)
 # threshold mismatch of a one-fin, one-finger, 20 nm device; wider devices scale by 1/sqrt(nfin*nf)
 SIGMA_VT = 15e-3
 TOPS = ("interpolator_core", "pi_dac")
+
+# even and odd quadrants bend alike in halves of the circuit that mirror each other without mismatch,
+# so the curvature is swept in one of each (quadrants 2 and 3 agreed with 0 and 1 within 0.15 LSB at tt)
+CURVATURE_QUADRANTS = (0, 1)
 TOP_PATHS = {"interpolator_core": "xcore", "pi_dac": "xdac"}
 
 
@@ -255,8 +260,47 @@ def dac_offsets(env, seeds):
     return offsets, spread
 
 
+@dataclass
+class Crossing:
+    """Settled phases either side of one boundary."""
+
+    codes: tuple
+    phases: tuple
+    step_lsb: float
+    residuals: dict
+    pulses: tuple
+
+
+def analyse_crossing(waves, vdd, boundary):
+    """A boundary deck without its one-code step: the first hold over its last pi.WINDOW_CYCLES cycles
+    and the boundary's hold from its second cycle, each as the fit's level at its last cycle."""
+    at, stop, _ = pi.boundary_times()
+    edges, phases = pi.cycle_phases(waves, vdd, 1.5e-9)
+    before = (edges > at - pi.WINDOW_CYCLES * pi.PERIOD) & (edges < at)
+    after = (edges > at + pi.PERIOD) & (edges < stop)
+    if before.sum() < pi.WINDOW_CYCLES - 1 or after.sum() < pi.BOUNDARY_HOLD_CYCLES - 2:
+        raise spice.SimulationError(f"boundary {boundary}: too few ring cycles in a hold")
+    held, crossed = pi.drift_decay_fit(phases[before]), pi.drift_decay_fit(phases[after])
+    old = held.base + held.drift * (held.count - 1)
+    new = crossed.base + crossed.drift * (crossed.count - 1)
+    last, first, _ = pi.boundary_codes(boundary)
+    pulses = pi.pulse_count(waves, vdd, edges, at - pi.PERIOD, at + pi.PULSE_CYCLES * pi.PERIOD)
+    return Crossing(codes=(last, first), phases=(old, new), step_lsb=(new - old) / pi.LSB,
+                    residuals={"first": held.remaining / pi.LSB, "boundary": crossed.remaining / pi.LSB},
+                    pulses=pulses)
+
+
+def crossings(env, start, dac):
+    """The four boundary decks of a seed, run side by side and analysed."""
+    work = []
+    for boundary in range(4):
+        text, probes = pi.boundary_deck(env, boundary, start, dac, step=False)
+        work.append(lambda b=boundary, t=text, p=probes: pi.simulate(env, f"boundary{b}", t, p))
+    return [analyse_crossing(waves, env.vdd, b) for b, waves in enumerate(pi.run_jobs(work))]
+
+
 def seed_run(env, seed):
-    """One seed: its own start point, its DAC by DC and the four direct boundary decks."""
+    """One seed: its own start point, its DAC by DC and the four boundary decks."""
     seed_env, shifts = seed_environment(env, seed)
     outcome = {"devices": len(shifts),
                "delvtrand_rms_mv": float(np.sqrt(np.mean(np.square(list(shifts.values()))))) * 1e3}
@@ -266,26 +310,39 @@ def seed_run(env, seed):
     dac = pi.measure_dac(seed_env)
     outcome["dac_step_mv"] = dac.step * 1e3
     try:
-        boundaries = pi.direct_boundaries(seed_env, start, dac)
+        stepped = crossings(seed_env, start, dac)
     except pi.BenchFailure as error:
         outcome["lock"] = 0
         outcome["failure"] = str(error)
         return outcome
     outcome["lock"] = 1
-    outcome["boundary_steps"] = [b.step_lsb for b in boundaries]
-    outcome["hold"] = pi.hold_check(boundaries)
-    outcome["linear"] = pi.linear_table(dac.levels, pi.direct_phases(boundaries))
+    outcome["boundary_steps"] = [c.step_lsb for c in stepped]
+    outcome["pulses_lost"] = sum(c.pulses[0] for c in stepped)
+    outcome["pulses_extra"] = sum(c.pulses[1] for c in stepped)
+    outcome["hold"] = pi.hold_check(stepped)
+    outcome["linear"] = pi.linear_table(dac.levels, pi.direct_phases(stepped))
     outcome["folder"] = seed_env.folder
     return outcome
 
 
 def nominal_curvature(env):
-    """The curvature of each quadrant's phase in its DAC level, from composite sweeps without mismatch."""
+    """The curvature of each quadrant's phase in its DAC level, from composite sweeps without mismatch
+    of one even and one odd quadrant."""
     nominal = pi.job_environment(env, "nominal")
     start = startup.operating_point(nominal)
     dac = pi.measure_dac(nominal)
-    phases, _ = pi.composite_sweeps(nominal, start, dac)
-    return pi.curvature(phases, dac.levels)
+    phases = pi.composite_sweeps(nominal, start, dac, quadrants=CURVATURE_QUADRANTS)[0]
+    return mirrored_curvature(phases, dac.levels)
+
+
+def mirrored_curvature(phases, levels):
+    """The 256-code curvature from the phases of quadrants 0 and 1 (128 values), quadrants 2 and 3
+    taken as the same."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.shape != (128,):
+        raise ValueError(f"{phases.shape} phases, not those of quadrants 0 and 1")
+    table = np.concatenate([phases, phases + pi.PERIOD / 2]) % pi.PERIOD
+    return pi.curvature(table, levels)
 
 
 def run(env):
@@ -300,10 +357,12 @@ def run(env):
     figure("dac_offset_seeds", len(offsets))
 
     # a seed moves the ends of each quadrant and its DAC levels, which its own decks measure; the
-    # curvature between them comes from the composite sweeps without mismatch, run beside the seeds
-    with ThreadPoolExecutor(max_workers=len(SEEDS) + 1) as pool:
+    # curvature between them comes from the composite sweeps without mismatch. Two of these run at a
+    # time, each with pi.JOBS decks, because the rest of the sign-off shares the machine
+    with ThreadPoolExecutor(max_workers=SIDE_BY_SIDE) as pool:
+        runs = [pool.submit(seed_run, env, seed) for seed in SEEDS]
         bend = pool.submit(nominal_curvature, env)
-        outcomes = list(pool.map(lambda seed: seed_run(env, seed), SEEDS))
+        outcomes = [run.result() for run in runs]
         bend = bend.result()
     figure("curvature_max_lsb", float(np.max(np.abs(bend))) / pi.LSB)
 
@@ -322,18 +381,20 @@ def run(env):
             continue
         for index, step in enumerate(outcome["boundary_steps"]):
             figure(f"{tag}boundary_step_{index}_lsb", step)
+        figure(tag + "boundary_pulses_lost", outcome["pulses_lost"])
+        figure(tag + "boundary_pulses_extra", outcome["pulses_extra"])
         table = (outcome["linear"] + bend) % pi.PERIOD
         result = inl.linearity(table)
         outcome["dnl"], outcome["inl"] = result.dnl_min, result.inl_max
         inl.write_table(outcome["folder"] / "pi_phases.txt", table, result,
                         f"interpolator code to phase at {env.corner}, mismatch seed {seed}: the seed's DAC levels "
-                        f"between its direct boundary codes, with the curvature of the composite without mismatch, "
-                        f"schematic")
+                        f"between its directly stepped boundary codes, with the curvature of composite sweeps "
+                        f"without mismatch, schematic")
         figure(tag + "dnl_min_lsb", outcome["dnl"])
         figure(tag + "inl_max_lsb", outcome["inl"])
         figure(tag + "hold_remaining_max_lsb", outcome["hold"][0])
         if outcome["hold"][0] > pi.SETTLED_PHASE_LSB:
-            failures.append(f"seed {seed}: boundary run {outcome['hold'][2]}, hold '{outcome['hold'][1]}' has "
+            failures.append(f"seed {seed}: boundary {outcome['hold'][2]}, hold '{outcome['hold'][1]}' has "
                             f"{outcome['hold'][0]:.3f} LSB left to move")
 
     complete = [outcome for outcome in outcomes if outcome["lock"]]

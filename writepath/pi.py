@@ -288,13 +288,18 @@ def boundary_times():
     return boundary_at, step_at, stop
 
 
-def boundary_deck(env, boundary, start, dac):
-    deck = Netlist(env, f"* interpolator across boundary {boundary}, then a one-code step, {env.corner}")
+def boundary_deck(env, boundary, start, dac, step=True):
+    """The whole interpolator across one boundary, then a one-code step; without step the run ends
+    where the step would come."""
+    then = ", then a one-code step" if step else ""
+    deck = Netlist(env, f"* interpolator across boundary {boundary}{then}, {env.corner}")
     deck.controls(running=True)
     deck.supply("pi")
     sequence = boundary_codes(boundary)
     boundary_at, step_at, stop = boundary_times()
     times = (0.0, boundary_at, step_at)
+    if not step:
+        sequence, times, stop = sequence[:2], times[:2], step_at
     splits = [codes.split(code) for code in sequence]
     for bit in range(6):
         deck.stepped(f"pi_tap{bit}", [(time, (tap >> bit) & 1) for time, (_, tap) in zip(times, splits)])
@@ -484,9 +489,9 @@ def run(env, start=None, prefix=""):
     return report(env, prefix, phases, boundaries, sweeps, dac, before)
 
 
-def composite_sweeps(env, start, dac):
-    """The core swept over the DAC span in each quadrant, run side by side: the 256 phases and each
-    quadrant's (phases, lag, interpolation spread)."""
+def composite_sweeps(env, start, dac, quadrants=range(4)):
+    """The core swept over the DAC span in each of quadrants, run side by side: their phases, 64 a
+    quadrant, and each quadrant's (phases, lag, interpolation spread)."""
     span = dac.levels.max() - dac.levels.min()
     low = dac.levels.min() - SWEEP_MARGIN_CODES * dac.step
     high = dac.levels.max() + SWEEP_MARGIN_CODES * dac.step
@@ -494,10 +499,10 @@ def composite_sweeps(env, start, dac):
     stop_up = SWEEP_START + np.ceil(cycles) * PERIOD
     stop = stop_up + (stop_up - SWEEP_START)
     work = []
-    for quadrant in range(4):
+    for quadrant in quadrants:
         text, probes = sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop)
         work.append(lambda q=quadrant, t=text, p=probes: simulate(env, f"sweep{q}", t, p))
-    sweeps = [analyse_sweep(env, q, waves, dac) for q, waves in enumerate(run_jobs(work))]
+    sweeps = [analyse_sweep(env, q, waves, dac) for q, waves in zip(quadrants, run_jobs(work))]
     return np.concatenate([sweep[0] for sweep in sweeps]) % PERIOD, sweeps
 
 

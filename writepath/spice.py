@@ -1,5 +1,7 @@
 import os
+import signal
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -47,6 +49,28 @@ def write_spiceinit(folder):
     )
 
 
+# CPU seconds of the last run in this thread: benches run decks side by side, so the children's totals
+# of the process would count the other threads' decks as well
+LAST_CPU = threading.local()
+
+
+def waited(command, folder, out, err, timeout):
+    """(exit code, CPU seconds) of one process, its own CPU time read from its wait status; the exit
+    code is None when it was killed at the time-out."""
+    proc = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err)
+    timer = threading.Timer(timeout, proc.kill)
+    timer.start()
+    try:
+        _, status, usage = os.wait4(proc.pid, 0)
+    finally:
+        timer.cancel()
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    if os.WIFSIGNALED(status) and os.WTERMSIG(status) == signal.SIGKILL:
+        return None, cpu
+    return proc.returncode, cpu
+
+
 def run(deck_path, timeout=3600):
     """Run one deck in its own folder; fail on any sign that it did not finish.
 
@@ -59,14 +83,13 @@ def run(deck_path, timeout=3600):
     log_path = folder / (deck_path.stem + ".log")
     err_path = folder / (deck_path.stem + ".err")
     with open(log_path, "w") as log, open(err_path, "w") as err:
-        proc = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
-            cwd=folder, stdout=log, stderr=err, timeout=timeout,
-        )
+        returncode, LAST_CPU.seconds = waited(["ngspice", "-b", deck_path.name], folder, log, err, timeout)
+    if returncode is None:
+        raise SimulationError(f"{deck_path}: ngspice killed after {timeout} s, see {log_path}")
     text = log_path.read_text(errors="replace")
     both = text + err_path.read_text(errors="replace")
-    if proc.returncode != 0:
-        raise SimulationError(f"{deck_path}: ngspice exited {proc.returncode}, see {log_path} and {err_path}")
+    if returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exited {returncode}, see {log_path} and {err_path}")
     for marker in ("simulation(s) aborted", "Error:", "error:", "Timestep too small", "run simulation(s) aborted"):
         if marker in both:
             raise SimulationError(f"{deck_path}: '{marker}' in {log_path} or {err_path}")

@@ -111,3 +111,56 @@ a node on a 25 ns filter, at the replica's own level of it until the force let g
 6 mV apart at ss and ff, and the gate then drifted back over 25 ns. The force now lets it go at the
 cycle mean (``startup.release_levels``). A copy of the ff deck at code 255 with that level gave
 0.28 LSB still to move instead of 0.31 (run cmc), so this drift is not the oscillation.
+
+The first hold at ff
+--------------------
+
+The slow mode is the bias loop of ``pi_bias``, the error amplifier on ``ramp_bias`` with the
+switched-capacitor node ``va``. It was found in copies of the bench's boundary deck at code 255,
+cut to the first hold (9 ns) with the loops' nodes saved (schematic, folders under build/ffosc).
+In run ff0 the ramps restart at 2 ns, the ramp sources' common node ``src`` moves from its idle level
+of 374 mV to its running level of 413 mV, and its charge through the source devices' gates lifts
+``ramp_bias`` by 0.42 mV. The loop pulls it back with an undershoot. The cycle mean of ``ramp_bias`` is
+lowest at 6.2 ns, that of ``va`` highest at 8 ns, and ``ring_bias`` mirrors ``ramp_bias``. The ring
+phase follows both in about equal parts: from 3.4 to 6.1 ns ``ph0`` moved 0.42 ps earlier, the ``inj0``
+pulse 0.20 ps (the ramps' slope) and the ring's lag behind the pulse 0.22 ps (its free-running speed).
+Each pair's ``cm`` moved 0.12 mV with ``ramp_bias``. ``cm_c`` and the threshold controls drifted by
+0.07 to 0.15 mV without turning, and ``mid`` stayed at half the supply, so none of them carries the mode.
+
+Two things make it an ff problem. At tt (run tt0) the loop holds ``ramp_bias`` 0.22 mV higher with the
+ramps running than in idle, so the same restart step of 0.3 mV leaves it only 0.1 mV off, and it is back
+within a cycle. The first hold there leaves 0.018 LSB. The loop is also less damped at ff. Its tail
+current mirrors the current in ``Rtail_bias``, so at the replica's levels it is 7.6 uA at ff against
+5.7 uA at tt, and ``Ccomp`` is 0.9 pF. The ``va`` pole, ``Chold`` over twice ``Csw`` times the clock
+rate (1.75 ns), does not move with the corner. The bias block alone, with the ramp sources' gates on ``ramp_bias`` and
+their drain stepped by 40 mV (folder build/ffosc/bias, runs k0_tt and k0_ff), overshot by 11 % at tt and
+26 % at ff and rang with a period of about 9 ns at ff.
+
+The cure is ``Ccomp`` at 2 pF instead of 1 pF. It halves the step that the restart puts on ``ramp_bias``
+(0.22 mV in run ffC), moves the loop's crossover down from the ``va`` pole and leaves the bias levels
+where they were. The runs used a copy of ``pi_bias`` with only that value changed, each with its own
+start point from the front-end replica. Ring phase still to move at the end of the first hold, as
+``pi.drift_decay_fit`` reads it (schematic):
+
+======== ======== ==================== ==================== ====================
+Corner   Code     Ccomp 1 pF           Ccomp 2 pF           Ccomp 3 pF
+======== ======== ==================== ==================== ====================
+ff       255      0.276 LSB (ff0)      0.006 LSB (ffC)      0.033 LSB (ffG)
+ff       63       0.153 LSB (ff0_b0)   0.000 LSB (ffC_b0)
+ff       191                           0.005 LSB (ffC_b2)
+tt       255      0.018 LSB (tt0)      0.011 LSB (ttC)
+ss       255      0.026 LSB (ss0)      0.006 LSB (ssC)
+======== ======== ==================== ==================== ====================
+
+At 3 pF the step is smaller still, but the loop returns more slowly and the hold drifts by more. The
+whole ff deck at code 255 with 2 pF (run ffC_full) gave 0.006 LSB for the first hold, 0.076 LSB for
+the crossing hold and 0.009 LSB for the step's hold, against 0.276, 0.060 and 0.008 LSB in run cmc.
+The crossing hold's movement is the slow decay under What is left, not this loop: in run ffC_full
+``ramp_bias`` moved by 0.015 mV over that hold. At tt the whole deck gave 0.011, 0.003 and 0.004 LSB
+with 2 pF (run ttC_full) and 0.018, 0.003 and 0.006 LSB with 1 pF (run tt0_full), with the same
+boundary step within 0.06 LSB, the same one-code settling of 7 cycles and the same pulse counts.
+At ss the whole deck with 2 pF (run ssC_full) gave 0.006, 0.003 and 0.021 LSB and settled the step in
+10 cycles, where the bench's own run pi/ss1, with the earlier start level of ``cm_c``, gave 0.022,
+0.008 and 0.026 LSB and 10 cycles. At code 191 the bench's run pi/ff1, also with that level, left
+0.125 LSB in the first hold. The pi bench itself, the crossed corners and the doubled wire load have
+not been run with 2 pF.

@@ -58,5 +58,31 @@ between ring phases, may cut the pulses after the rotation. This was not simulat
 Fix
 ---
 
-Not fixed. The step hold is now judged over its last 9 cycles. ``pi_dnl_mismatch`` and
-``pi_inl_mismatch`` stay on signoff/pending with these figures.
+Not fixed in that run. The step hold is now judged over its last 9 cycles. ``pi_dnl_mismatch`` and
+``pi_inl_mismatch`` stayed on signoff/pending with these figures.
+
+Lock of seed 2, traced
+----------------------
+
+A copy of seed 2's deck at boundary 63/64 with the ring phases, the four pulse paths before and after
+their windows and the selects saved (run lock2, tt, schematic, the netlist of run mm/tt1) showed the
+mode. Each path passes its pulse only inside its node's quarter period, which for ``inj0`` ends at
+the rise of ph0. A ring running 13 % fast is held back by every pulse, so in lock each pulse sat
+about 48 ps before the end of its window. The boundary moved the pulses about 16 ps later (the seed's
+step of +12 LSB) and the ring advanced a little more in the cycle of the change, so at 9.25 ns the
+pulse on ``inj1`` came 6 ps after its window closed, and from then on every pulse fell outside its
+window. The ring ran free at 3.5 GHz for five cycles until its windows came round to the pulses
+again, about a full period later, which is a slip of four UI at the serialiser. The same happened at
+127/128 in a deck that walked one seed through all four boundaries (run walk/s2), so the lock range
+measured on the ring alone (-34.8 to +36.6 %) does not hold with the windows in place near a
+boundary; seed 3, 7 % fast, crossed every boundary.
+
+The ring's bands were 7, 7.5, 8.5 and 9 units of stage current, all at or above the input clock at
+tt (2.94 to 3.49 GHz), so a fast seed had no slower band to take. They are now 6, 7, 8 and 9 units:
+2.68, 3.01, 3.30 and 3.57 GHz at tt, 2.49, 2.73, 2.93 and 3.11 GHz at ss and 2.45, 2.79, 3.10 and
+3.41 GHz at ff (runs band/tt, band/ss and band/ff, the ring's band deck with the new legs, schematic),
+so the band nearest the input clock is within about 6 % of it over a speed shift of 15 % either way.
+Seed 2 then took band 0 at 3.07 GHz and crossed all four boundaries, stepping +11.6, +12.1, +12.4
+and +11.4 LSB (run walk/s2b, the walk deck, tt, schematic, before the ``pi_bias`` change below).
+The windows themselves are unchanged.
+
