@@ -31,7 +31,8 @@ Npair_b ramp_bias vref tail vss nmos_lvt l=20n nfin=4 $ matches pair_a
 Nload_diode load load vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
 Nload ramp_bias load vdd vdd pmos_lvt l=20n nfin=2 $ mirror load
 * 2 pF damps the loop at ff, where its tail current is largest; with 1 pF it rang with a period of
-* about 9 ns and moved the ring phase through the first hold (doc/failures/pi-hold-settling.rst)
+* about 9 ns and moved the ring phase through the first hold (failure note Holds of the pi bench not settled
+* to 0.5 % of a step, section The first hold at ff)
 Ccomp ramp_bias vdd {2p*cap_scale}
 
 * ring reference, 80 uA into its diode at the typical corner

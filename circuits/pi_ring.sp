@@ -50,7 +50,7 @@ Cw_mid mid vss {0.15f*cap_scale*pi_wire_scale}
 * band bias in half units of 10 uA of stage current: 6, 7, 8 and 9 units for bands 0 to 3, so that a
 * ring 15 % fast or slow under mismatch still has a band within about 5 % of the input clock; a locked
 * ring that runs 13 % fast sits near the end of its injection windows and slips at a boundary
-* (doc/failures/pi-mismatch-seeds.rst)
+* (failure note Interpolator under mismatch: span and lock)
 Nleg0 p0 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=12 $ twelve half units, a fin each at the reference diode's density
 Nsw0 vbp vdd p0 vss nmos_lvt l=20n nfin=2 nf=6 $ always on, matches the band switches
 Nleg1 p1 ring_bias vss vss nmos_lvt l=20n nfin=1 nf=2 $ two half units, about 10% of speed

@@ -22,13 +22,13 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
      - DQ at codes 63 and 127 and DQS at code 32 through both 4:1 stages, the drivers, pads, channel and termination, with the DQS receiver loaded as in a byte, at 0 and 105 C and 0.665 and 0.735 V; skew at the pads and at the sampler inputs
      - yes
    * - ``mismatch``
-     - three fixed seeds at tt with delvtrand on every interpolator device, each with its own start point, its DAC by DC and the four direct boundary decks, beside composite sweeps without mismatch for the curvature within a quadrant; the DAC's offset sigma from 30 seeds of DC runs
-     - no, ``make mismatch`` (at tt)
+     - three fixed seeds at tt with delvtrand on every interpolator device, each with its own start point, its DAC by DC and the four boundary decks of ``pi`` without their one-code step, beside composite sweeps without mismatch of one even and one odd quadrant for the curvature within a quadrant; the DAC's offset sigma from 30 seeds of DC runs
+     - yes (tt)
    * - ``crossed``
      - the shortest case of each interpolator bench (the pi bench's four boundary decks, the idle survey, one drift point) and the lane's clock run, at ss and 0 C, ff at 105 C and 0.665 V, and ss and ff devices with the other end's passives (doc/crossed.rst)
      - no, ``make crossed``
 
-Benches that fork their own ngspice jobs run at most two at once, because signoff already runs up to eight bench corners side by side. ``mismatch`` runs its three seeds and its sweeps without mismatch side by side, two jobs each, because it runs at tt alone.
+Benches that fork their own ngspice jobs run at most two at once, because signoff already runs up to eight bench corners side by side. ``mismatch`` runs two of its seeds and its sweeps without mismatch at a time, two jobs each. A deck's own CPU time is read from its process's wait status, so a bench that runs decks side by side prints each deck's figure without the others'.
 
 CPU time
 --------

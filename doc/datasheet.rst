@@ -89,9 +89,9 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 Interpolator
 ------------
 
-932 devices (``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 340, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench (run mm/tt1). Each ramp pair stops and restarts at the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff, inside a lock range of -34.8 to +36.6 % at tt and -37.9 to +43.2 % at ff measured against the ring's own speed (doc/failures/pi_ring-lock-range.rst).
+948 devices (``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 340, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench. Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle, tied there by 12-fin switches, with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). The bias loop of ``pi_bias`` is compensated by 2 pF, which damps it at ff, where 1 pF let it ring with a period of about 9 ns. Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). Its bands are 6, 7, 8 and 9 units of stage current, so the band nearest 3 GHz lies within about 6 % of it over a speed shift of 15 % either way: the CI run below measured 2.65, 2.97, 3.26 and 3.53 GHz at tt, 2.50, 2.74, 2.94 and 3.11 GHz at ss and 2.41, 2.73, 3.05 and 3.35 GHz at ff. A ring 13 % fast lost lock at a boundary with the earlier bands, because the injection windows of ``pi_quadrant`` close at the node's own edge (doc/failures/pi-mismatch-seeds.rst).
 
-Figures from the ``pi`` bench in the clean-clone CI run of this revision (commit e02e39b), schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in.
+Figures from the ``pi`` bench in the clean-clone CI run of commit 3eae330, schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in.
 
 .. list-table::
    :header-rows: 1
@@ -101,53 +101,79 @@ Figures from the ``pi`` bench in the clean-clone CI run of this revision (commit
      - ss
      - ff
    * - direct boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
-     - +7.69, +7.86, +7.51, +7.81
-     - +12.54, +9.77, +12.52, +9.82
-     - +6.36, +6.82, +5.76, +6.52
+     - +7.67, +7.97, +7.54, +7.71
+     - +12.40, +9.72, +12.42, +9.67
+     - +6.12, +6.83, +5.86, +6.59
    * - DNL, least (LSB)
-     - -0.28
+     - -0.27
      - -0.28
      - -0.31
    * - INL, largest magnitude (LSB)
-     - 5.42
-     - 7.23
-     - 5.97
+     - 5.45
+     - 7.17
+     - 5.88
    * - composite against direct phase at the boundary codes
-     - 1.13 ps
-     - 0.90 ps
-     - 1.71 ps
+     - 1.11 ps
+     - 0.87 ps
+     - 1.44 ps
    * - INL error of a table linear in the DAC level between the direct codes
-     - 1.96 LSB
-     - 1.37 LSB
-     - 2.88 LSB
+     - 1.95 LSB
+     - 1.39 LSB
+     - 2.78 LSB
    * - largest transient phase error while a boundary is crossed
-     - 0.20 ps
-     - 1.20 ps
-     - 0.53 ps
+     - 0.21 ps
+     - 1.36 ps
+     - 0.49 ps
    * - injection pulses lost, doubled at the four boundaries
      - 1, 0
      - 1, 0
      - 2, 0
    * - ring phase still to move at the end of the least settled hold (bound 0.1 LSB)
-     - 0.031 LSB
-     - 0.056 LSB
-     - 0.276 LSB
+     - 0.032 LSB
+     - 0.055 LSB
+     - 0.068 LSB
+   * - one-code step settled to 0.5 % (cycles, counted on the couplers' level)
+     - 7
+     - 10
+     - 6
    * - DAC step, output resistance
      - 2.09 mV, 4.9 ohm
      - 1.99 mV, 13.7 ohm
      - 2.19 mV, 3.2 ohm
    * - ring band used (measured in the run)
-     - 0
-     - 2
      - 1
+     - 2
+     - 2
    * - bench CPU time
-     - 48.0 min
-     - 46.0 min
-     - 51.9 min
+     - 49.2 min
+     - 47.2 min
+     - 52.3 min
 
-``signoff`` takes ``pi_dnl`` and ``pi_inl`` at tt and ss, where both are met. At ff the bench prints the figures above and stops on its own settling check: in the first hold the ring phase swings through a slow oscillation of about 7 ns that is not traced, and 0.28 LSB is still to move against the 0.1 LSB that a boundary step's accuracy needs (doc/failures/pi-hold-settling.rst), so both rows stay on signoff/pending. The settling cycles of a one-code step printed by this run came from a fit that misread the DAC's ringing start at ss and are not quoted. The bench now counts them directly on the couplers' level, which read from the same run's waveforms gives 6 to 7 cycles at tt, 8 to 10 at ss and 5 to 6 at ff against the 10 aimed for, and the DAC block alone settles a step in 7.0, 9.3 and 5.3 cycles (``benches/dev/pi_dac_step.sp``). The INL stretch row (3 LSB) is not met: the boundary steps of +5.8 to +12.5 LSB, which a span loop would narrow, give most of the INL.
+``pi_dnl`` and ``pi_inl`` are met at tt, ss and ff. The INL stretch row (3 LSB) is not met: the boundary steps of +5.9 to +12.4 LSB, which a span loop would narrow, give most of the INL. A one-code step settles within the 10 cycles aimed for at every corner, at ss on the last of them.
 
-Under mismatch (``make mismatch``, run mm/tt1 at tt, outside CI) seed 1 stepped +13.4 to +15.3 LSB at every boundary, its quadrant span about 11 % short, for INL 9.36 LSB, seed 3 gave DNL -0.29 LSB and INL 6.56 LSB, and seed 2, whose ring ran 15.5 % fast, lost lock after a boundary crossing (doc/failures/pi-mismatch-seeds.rst). ``pi_dnl_mismatch`` and ``pi_inl_mismatch`` stay on signoff/pending.
+Under mismatch the ``mismatch`` bench (same CI run, tt, three fixed seeds with delvtrand on every interpolator device) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Band, free-running
+     - Boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
+     - DNL, INL (LSB)
+   * - 1
+     - 1, 3.09 GHz
+     - +14.69, +15.48, +13.42, +14.80
+     - -0.36, 9.34
+   * - 2
+     - 0, 3.11 GHz
+     - +11.58, +12.18, +12.36, +11.28
+     - -0.33, 7.61
+   * - 3
+     - 0, 2.90 GHz
+     - +7.99, +5.76, +10.89, +6.00
+     - -0.26, 6.51
+
+Every seed kept lock through all four boundaries, and the least settled hold left 0.045 LSB. ``pi_dnl_mismatch`` is met (-0.36 LSB). ``pi_inl_mismatch`` is not: seed 1's quadrant span is about 11 % short, a gain error of the ramps against the DAC that comes from ``pi_bias``, whose feed unit, error amplifier and mirror give about 6 % of common ramp current a sigma (doc/failures/pi_bias-mismatch.rst), and the row stays on signoff/pending with 9.34 LSB. The DAC's offset sigma over 30 seeds of DC runs was 0.94 mV.
 
 Lane
 ----

@@ -135,3 +135,62 @@ def test_release_levels_missing_net_fails():
     late = {"time": time[-10:], **{f"v({net})": np.full(10, 0.3) for net in FORCED_NETS}}
     with pytest.raises(spice.SimulationError, match="release phase"):
         startup.release_levels(late, stop)
+
+
+def full_replica(slope):
+    raw, stop = replica(slope)
+    for net in startup.COUPLER_NETS:
+        raw.setdefault(f"v({net})", raw["v(x0)"])
+    return raw, stop
+
+
+def test_continued_levels_take_every_node_at_the_end():
+    raw, stop = full_replica(1e6)
+    raw["v(n.xbias.nfeed_top#di)"] = np.zeros_like(raw["time"])
+    levels = startup.continued_levels(raw, stop)
+    assert levels["ramp_bias"] == pytest.approx(0.37, abs=1e-9)
+    assert levels["x0"] == pytest.approx(np.interp(stop, raw["time"], raw["v(x0)"]))
+    assert "n.xbias.nfeed_top#di" not in levels and "time" not in levels
+    del raw["v(x0)"]
+    with pytest.raises(spice.SimulationError, match="x0"):
+        startup.continued_levels(raw, stop)
+
+
+class RoundDeck:
+    """Stands in for a replica round: each round's raw has the loop moving by the next slope."""
+
+    slopes = []
+    started = []
+
+    def __init__(self, env, name, text):
+        self.name, self.cpu_seconds = name, 10.0
+        RoundDeck.started.append((name, " v(ramp_bias)=0.37000" in text))
+
+    def run(self):
+        raw, stop = full_replica(RoundDeck.slopes.pop(0))
+        RoundDeck.raws[self.name] = raw
+
+
+def test_front_rounds_run_on_until_settled(monkeypatch, tmp_path):
+    RoundDeck.slopes, RoundDeck.started, RoundDeck.raws = [2e6, 1e6, 0.0], [], {}
+    monkeypatch.setattr(startup, "Deck", RoundDeck)
+    monkeypatch.setattr(startup, "read_raw", lambda path: RoundDeck.raws[path.stem])
+    env = type("Env", (), {"vdd": 0.7, "corner": "tt", "folder": tmp_path,
+                           "includes": lambda self, *c: "* includes"})()
+    stop = 30 * CLOCK_PERIOD
+    levels, raw, cpu = startup.front_rounds(env, stop, stop - 7 * startup.CLOCK_PERIOD)
+    assert [name for name, _ in RoundDeck.started] == ["front", "front2", "front3"]
+    # the later rounds start from the last one's end, the first from the guess
+    assert [continued for _, continued in RoundDeck.started] == [False, True, True]
+    assert levels["ramp_bias"] == pytest.approx(0.37) and cpu == pytest.approx(30.0)
+
+
+def test_front_rounds_that_never_settle_fail(monkeypatch, tmp_path):
+    RoundDeck.slopes, RoundDeck.started, RoundDeck.raws = [2e6] * startup.FRONT_ROUNDS, [], {}
+    monkeypatch.setattr(startup, "Deck", RoundDeck)
+    monkeypatch.setattr(startup, "read_raw", lambda path: RoundDeck.raws[path.stem])
+    env = type("Env", (), {"vdd": 0.7, "corner": "tt", "folder": tmp_path,
+                           "includes": lambda self, *c: "* includes"})()
+    stop = 30 * CLOCK_PERIOD
+    with pytest.raises(spice.SimulationError, match="after 3 rounds"):
+        startup.front_rounds(env, stop, stop - 7 * startup.CLOCK_PERIOD)

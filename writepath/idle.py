@@ -29,8 +29,8 @@ SETTLED_PHASE = 0.1e-12
 
 # the long idle starts at its idle levels, but the couplers and the DAC settle from their start levels
 # over the first 2 ns and move the stopped ramps through the series capacitors by up to 8 mV at ss
-# (doc/failures/idle-ramp-stop-level.rst), so its ramps are judged still from LONG_STILL_FROM, and it
-# exits late enough that they are seen still for more than a divided cycle
+# (failure note Ramps stopped away from their mean in a short idle), so its ramps are judged still
+# from LONG_STILL_FROM, and it exits late enough that they are seen still for more than a divided cycle
 LONG_STILL_FROM = 2.0e-9
 LONG_EXIT = 3.4e-9
 # the short idle starts once the ring released from reset has run a few cycles

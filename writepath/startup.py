@@ -17,6 +17,8 @@ TARGET_FREQUENCY = 3e9
 
 # the loops slew a few mV a ns from the start guess, so the replica runs this long before its levels are read
 FRONT_CYCLES = 90
+# the bias loop slews from the start guess at ss and 0 C, so the replica may run on twice from where it ended
+FRONT_ROUNDS = 3
 FRONT_WINDOW_CYCLES = 6
 SETTLED_VOLTS = 0.5e-3
 BAND_CYCLES = 10
@@ -55,6 +57,10 @@ def core_coupler_probes(instance):
     return {net: f"v({instance}.{net})" for net in COUPLER_NETS}
 
 
+class NotSettled(spice.SimulationError):
+    pass
+
+
 def start_guess(vdd):
     """Where the replica starts: rough fractions of the supply, refined by the replica's own run."""
     half = vdd / 2
@@ -72,7 +78,8 @@ def cell(env, instance, name):
     return getattr(env, "cells", {}).get(f"{CORE}.{instance}", name)
 
 
-def front_deck(env, stop, window):
+def front_deck(env, stop, window, levels=None, name="front"):
+    """The front end from the start guess, or from the levels that an earlier round ended at."""
     from .deck import Netlist
 
     deck = Netlist(env, f"* interpolator front end, settled levels, {env.corner}")
@@ -85,16 +92,16 @@ def front_deck(env, stop, window):
              f"xramp_q clk_q clk_qb clk_ib clk_i ramp_bias idle ramp1 ramp3 vdd_front 0 {cell(env, 'xramp_q', 'pi_ramp')}",
              f"xthreshold vth_ctl_p vth_ctl_n vdd_front 0 {cell(env, 'xthreshold', 'pi_threshold')}")
     for k in range(4):
-        deck.add(f"xcouple{k} ramp{k} dac x{k} vdd_front 0 {cell(env, f'xcouple{k}', 'pi_coupler')}",
-                 f".ic v(x{k})={half:.4f}")
+        deck.add(f"xcouple{k} ramp{k} dac x{k} vdd_front 0 {cell(env, f'xcouple{k}', 'pi_coupler')}")
     for net in FRONT_NETS + COUPLER_NETS:
         deck.add(f"cw_{net} {net} 0 {{0.15f*cap_scale*pi_wire_scale}}")
-    deck.add(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in start_guess(env.vdd).items()))
+    start = levels if levels is not None else dict(start_guess(env.vdd), **{net: half for net in COUPLER_NETS})
+    deck.add(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start.items()))
     # the threshold's reference is a 100 kohm divider on 1 pF (50 ns) with only gates on it, so its settled
     # level is half the supply; the replica holds it there, or the loop's start-up charge on it would still be
     # draining when the run ends and every deck that loads the levels would inherit the drift
     deck.add(f"vmid_hold mid_hold 0 {half:.5f}", "rmid_hold xthreshold.mid mid_hold 1")
-    deck.raw_transient(stop, window, "front.raw")
+    deck.raw_transient(stop, window, f"{name}.raw")
     return deck.text()
 
 
@@ -154,7 +161,7 @@ def settled_levels(raw, stop, window_cycles, tolerance):
         raise spice.SimulationError(f"front-end replica: no level for {', '.join(missing)}")
     for net in ("ramp_bias", "ring_bias", "vth_ctl_p", "vth_ctl_n"):
         if abs(drift[net]) > tolerance:
-            raise spice.SimulationError(f"front-end replica: {net} still moves {drift[net] * 1e3:.2f} mV over "
+            raise NotSettled(f"front-end replica: {net} still moves {drift[net] * 1e3:.2f} mV over "
                                         f"the last {window_cycles} cycles, not settled")
     return levels, drift
 
@@ -198,14 +205,47 @@ def free_frequency(time, volts, level, start):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def front_rounds(env, stop, window):
+    """The front-end replica run until its loops have settled, each round from where the last one
+    ended, at most FRONT_ROUNDS times: (levels, raw, CPU seconds)."""
+    levels, cpu = None, 0.0
+    for round_index in range(FRONT_ROUNDS):
+        name = "front" if round_index == 0 else f"front{round_index + 1}"
+        front = Deck(env, name, front_deck(env, stop, window, levels, name))
+        front.run()
+        cpu += front.cpu_seconds
+        raw = read_raw(env.folder / f"{name}.raw")
+        try:
+            return settled_levels(raw, stop, FRONT_WINDOW_CYCLES, SETTLED_VOLTS)[0], raw, cpu
+        except NotSettled as error:
+            if round_index + 1 == FRONT_ROUNDS:
+                raise spice.SimulationError(f"{error} after {FRONT_ROUNDS} rounds of {FRONT_CYCLES} cycles") from None
+            print(f"{error}; the replica runs on from its last levels", file=sys.stderr, flush=True)
+            levels = continued_levels(raw, stop)
+
+
+def continued_levels(raw, stop):
+    """The front end's nodes at the end of a replica round, the clock phase of time zero, for the next
+    round. Nodes between the clock sources' harmonics and the models' internal nodes are left out,
+    because KLU takes no .ic where the matrix has no element."""
+    levels = {}
+    for name, values in raw.items():
+        node = front_node(name)
+        if node is None and name.lower() in tuple(f"v({net})" for net in COUPLER_NETS + ("dac",)):
+            node = name.lower()[2:-1]
+        if node is not None and "#" not in node:
+            levels[node] = float(np.interp(stop, raw["time"], values))
+    missing = [net for net in FRONT_NETS + COUPLER_NETS if net not in levels]
+    if missing:
+        raise spice.SimulationError(f"front-end replica: no level of {', '.join(missing)} to run on from")
+    return levels
+
+
 def operating_point(env):
     """Ring band nearest 3 GHz and the front end's settled levels, both measured at this corner."""
     stop = FRONT_CYCLES * CLOCK_PERIOD
     window = stop - (FRONT_WINDOW_CYCLES + 1) * CLOCK_PERIOD
-    front = Deck(env, "front", front_deck(env, stop, window))
-    front.run()
-    raw = read_raw(env.folder / "front.raw")
-    levels, drift = settled_levels(raw, stop, FRONT_WINDOW_CYCLES, SETTLED_VOLTS)
+    levels, raw, front_cpu = front_rounds(env, stop, window)
 
     band_stop = BAND_CYCLES * CLOCK_PERIOD
     text, probes = band_deck(env, levels, band_stop)
@@ -216,7 +256,7 @@ def operating_point(env):
     band = nearest_band(frequencies)
     print(f"start point: band {band}, free-running " + ", ".join(f"{f / 1e9:.3f}" for f in frequencies)
           + f" GHz; ramp_bias {levels['ramp_bias']:.4f} V, vth_ctl_p {levels['vth_ctl_p']:.4f} V "
-          f"({front.cpu_seconds + bands.cpu_seconds:.0f} CPU s)", file=sys.stderr, flush=True)
+          f"({front_cpu + bands.cpu_seconds:.0f} CPU s)", file=sys.stderr, flush=True)
 
     couplers = {node.split(":")[1]: value for node, value in levels.items() if node.startswith("coupler:")}
     nodes = {f"{CORE}.{node}": value for node, value in levels.items() if not node.startswith("coupler:")}

@@ -135,3 +135,10 @@ with them (330.0 to 328.8 mV). The movement is therefore the settling of the dec
 couplers, as the note "Long idle started from the running levels" found at tt, and not a ramp
 leaving its ``cm`` after a stop. ``idle_exit`` stays on signoff/pending until the long case starts
 still at ss.
+
+The bench now judges the long idle's ramps from 2 ns, once the deck's start has settled, and the
+long idle exits at 3.4 ns instead of 1.5 ns, so the ramps are still seen stopped for more than a
+divided cycle; a long idle whose ramps are released before a divided cycle has passed after 2 ns is
+an error. The short idle is judged as before, from two clock periods after ``ramp_stop`` rises.
+The start transient itself, the couplers' level swinging by 50 mV over the first nanosecond from
+the idle replica's levels, was not traced.

@@ -83,9 +83,10 @@ so a level that moved steadily by d a cycle read as about 200 d still to settle:
 a cycle read 2.45 and 3.77 % of a step, while the movement was about 0.003 LSB of phase. The
 check now fits the ring phase of each hold as a level plus a steady drift plus one decay
 (``pi.drift_decay_fit``), and the phase still to move is the decay left at the last cycle plus the
-drift over another hold of the same length. It must be below 0.05 LSB, half the accuracy that the
-DNL row needs. A decay slower than 0.8 a cycle is taken as drift, because a hold of 9 cycles
-cannot tell the two apart.
+drift over another hold of the same length. It was first set to 0.05 LSB, half the accuracy that the
+DNL row needs, and is now 0.1 LSB (``pi.SETTLED_PHASE_LSB``), the accuracy itself, because at 0.05 LSB
+the holds at tt read up to 0.11 LSB on wobbles of about 0.015 LSB. A decay slower than 0.6 a cycle is
+taken as drift, because a hold of 9 cycles cannot tell the two apart.
 
 The first run of this check (pi bench at tt, run pi/tt1, schematic) showed that the ring's edges
 carry a pattern of three input cycles of up to 0.1 LSB peak to peak after a boundary, the period

@@ -83,6 +83,17 @@ tt (2.94 to 3.49 GHz), so a fast seed had no slower band to take. They are now 6
 3.41 GHz at ff (runs band/tt, band/ss and band/ff, the ring's band deck with the new legs, schematic),
 so the band nearest the input clock is within about 6 % of it over a speed shift of 15 % either way.
 Seed 2 then took band 0 at 3.07 GHz and crossed all four boundaries, stepping +11.6, +12.1, +12.4
-and +11.4 LSB (run walk/s2b, the walk deck, tt, schematic, before the ``pi_bias`` change below).
-The windows themselves are unchanged.
+and +11.4 LSB (run walk/s2b, tt, schematic, with ``Ccomp`` of ``pi_bias`` still at 1 pF). The windows
+themselves are unchanged.
+
+The bench's decks
+-----------------
+
+To bring the bench's cost down, a deck that walked one seed through all four boundaries, 16 codes a
+cycle between them and 12 cycles held before each, was tried (runs walk/s2 and walk/s2b). It cost
+955 CPU s a seed against 1392 s for four decks, and its boundary steps agreed with the four decks'
+within 0.03 LSB (run walk/s2c), but after each walk the ring phase kept drifting by 0.01 to 0.035
+LSB a cycle, so the settling check read up to 0.32 LSB still to move at the code before a boundary.
+The bench therefore keeps one deck a boundary, the ``pi`` bench's boundary deck without its one-code
+step (11.8 ns instead of 15.8 ns), and runs two seeds side by side.
 
