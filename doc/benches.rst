@@ -33,7 +33,7 @@ Benches that fork their own ngspice jobs run at most two at once, because signof
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit e02e39b, with up to eight bench corners and their forked jobs sharing the machine.
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 3eae330, with up to eight bench corners and their forked jobs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -42,25 +42,35 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - tt (CPU min)
      - ss (CPU min)
      - ff (CPU min)
+     - Plan
    * - ``lane``
-     - 54.5
-     - 51.2
-     - 60.7
-   * - ``pi`` (stops on its settling check at ff, after the sweeps)
-     - 48.0
-     - 46.0
-     - 51.9
+     - 55.7
+     - 51.7
+     - 60.6
+     - 45
+   * - ``pi``
+     - 49.2
+     - 47.2
+     - 52.3
+     - 40
+   * - ``mismatch``
+     - 84.9
+     -
+     -
+     - 60
    * - ``drift``
-     - 55.8
-     - 52.0
-     - 64.5
-   * - ``idle`` (fails its ramp check at tt and ss after every case; stopped in the survey at ff)
-     - 33.2
-     - 32.8
-     - 6.3
+     - 57.1
+     - DRIFT_SS_CPU
+     - 63.7
+     - 35
+   * - ``idle``
+     - 35.0
+     - 33.9
+     - 36.2
+     - 30
 
-The whole ``.ci/run`` took 82 minutes on 8 cores (557 CPU minutes), against the 95 minutes aimed for with these benches and the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). Since that run the idle survey runs to 4.2 ns, so that the ring's release at ff falls inside it; the whole idle bench at ff will add about 27 CPU minutes, which was not run through CI.
+The whole ``.ci/run`` took 91 minutes on 8 cores (635 CPU minutes), within the 95 minutes aimed for with these benches, against the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). The lane is the longest chain: its decks run one after another, so the lane at ff ended last, 91 minutes in. In that run the drift bench at ss stopped at its start point at 0 C and 0.665 V, where the bias loop, slowed by its 2 pF of compensation, was still slewing when the front-end replica ended; the replica now runs on from where it ended, up to three rounds, and the ss figure above is from the clean-clone CI run of commit 4f689af, which took CI2_MINUTES minutes.
 
-``mismatch`` took 123 CPU minutes at tt (run mm/tt1, ``make mismatch`` on a loaded machine): four start points, 30 DC decks of the DAC, four composite sweeps without mismatch and twelve boundary decks of 15.8 ns. With it CI would come to about 110 of its 120 minutes, so it stays outside CI (signoff/pending, ``bench-mismatch-ci``).
+``mismatch`` runs twelve boundary decks of 11.8 ns, three start points and one without mismatch, 31 DC decks of the DAC and two composite sweeps without mismatch. A deck that walked one seed through all four boundaries cost about a third less, but after each walk the ring phase drifted by more than the settling check allows (doc/failures/pi-mismatch-seeds.rst).
 
 Per simulated ns a whole interpolator costs about 30 CPU s and the drift deck (three interpolators with the lane's loads) about 112 CPU s on a loaded machine. The start point (a 30 ns replica of the front end and four free-running rings) costs about 100 CPU s in every interpolator bench.

@@ -178,7 +178,7 @@ Every seed kept lock through all four boundaries, and the least settled hold lef
 Lane
 ----
 
-The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit e02e39b, schematic, FFE k = 1, both aggressors active.
+The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 3eae330, schematic, FFE k = 1, both aggressors active.
 
 .. list-table::
    :header-rows: 1
@@ -193,20 +193,20 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit e02e39b, s
      - 0, 141
    * - eye height at the sampler input
      - 138.9 mV
-     - 122.5 mV
-     - 151.2 mV
+     - 122.6 mV
+     - 149.7 mV
    * - eye width at the sampler input
-     - 0.759 UI
-     - 0.742 UI
-     - 0.767 UI
+     - 0.760 UI
+     - 0.745 UI
+     - 0.757 UI
    * - energy, DQS at one eighth
      - 0.542 pJ/bit
-     - 0.502 pJ/bit
-     - 0.621 pJ/bit
+     - 0.501 pJ/bit
+     - 0.622 pJ/bit
    * - DQ and DQS supply power
      - 5.34, 9.33 mW
-     - 4.92, 8.83 mW
-     - 6.13, 10.64 mW
+     - 4.91, 8.81 mW
+     - 6.14, 10.66 mW
    * - ZQ codes found (pull-up, pull-down)
      - 75, 78
      - 123, 121
@@ -254,9 +254,9 @@ Idle
 
 Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator codes. The bias loops and the DAC stay on. Idle is sampled by a divide-by-four of clk_i, which never stops. The ring stops first, on a ph0-path pulse with ph0 low and ph180 high, and ``ramp_stop`` stops the ramps one divided cycle later, so no pulse is missing while the ring still runs. On exit the ramps restart one divided cycle before ``run`` releases the ring. ``run`` is retimed on whichever of I, Q, Ib and Qb lands farthest from the ph0-path pulse, chosen from the quadrant bits and the upper half of the DAC level. ``clock_divider`` holds its state while the ring is stopped, so ``clk_div2`` returns at its old phase.
 
-Each ramp pair takes ``ramp_stop`` at the clock a quarter period after its own, and in idle its ramps sit at the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
+Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and in idle its ramps are tied to the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
 
-The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. Every case carries both power-up states of ``clock_divider``. Schematic figures: tt and ss from the clean-clone CI run of commit e02e39b, ff from a run of the bench alone after the survey was lengthened (run idle/ff1, ``signoff sim`` at ff, the code of e0e4526).
+The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 3eae330:
 
 .. list-table::
    :header-rows: 1
@@ -267,42 +267,42 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
      - ff
    * - codes run (long idle, short idle)
      - 64, 192
-     - 63, 191
+     - 191, 63
      - 64, 192
    * - phase error 15 ns after exit, long idle (limit 3 ps)
-     - 0.050 ps
-     - 0.083 ps
-     - 0.113 ps
+     - 0.019 ps
+     - 0.034 ps
+     - 0.088 ps
    * - phase error 15 ns after exit, short idle
-     - -0.035 ps
-     - 0.066 ps
-     - 0.069 ps
+     - -0.091 ps
+     - -0.018 ps
+     - -0.124 ps
    * - ``clk_div2`` slip after exit, largest
-     - 0.0008 UI
-     - 0.0022 UI
-     - 0.0017 UI
+     - 0.0016 UI
+     - 0.0012 UI
+     - 0.0030 UI
    * - ph0 edges while the ring is stopped
      - 0
      - 0
      - 0
    * - largest ramp movement while the ramps are stopped, long idle (bound 5 mV)
-     - 4.7 mV
-     - 14.2 mV
-     - 3.1 mV
+     - 0.86 mV
+     - 1.28 mV
+     - 0.35 mV
    * - the same, short idle
-     - 19.4 mV
-     - 31.0 mV
-     - 12.6 mV
+     - 0.61 mV
+     - 1.86 mV
+     - 0.84 mV
    * - least retiming margin of stop and release
-     - 54.0 ps
-     - 60.1 ps
-     - 45.0 ps
+     - 54.3 ps
+     - 59.9 ps
+     - 45.4 ps
    * - bench CPU time
-     - 33.2 min
-     - 32.8 min
-     - 36.4 min
+     - 35.0 min
+     - 33.9 min
+     - 36.2 min
 
-The phase error is far inside the row's 3 ps, but the bench fails its own check that the ramps stand still at every corner: each pair stops about 90 mV from its mean and the ties pull it there over more than a nanosecond, so ``idle_exit`` stays on signoff/pending (doc/failures/idle-ramp-stop-level.rst). In the CI run the ff corner stopped in the survey, whose 3.2 ns did not reach the ring's release there; the survey now runs to 4.2 ns. The retiming margin is below the ~100 ps aimed for in the plan.
+``idle_exit`` is met at every corner. The retiming margin is below the ~100 ps aimed for in the plan.
 
 Open items
 ----------

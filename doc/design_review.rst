@@ -33,7 +33,7 @@ Architecture findings
      - serious
      - Boundary gap of about 4 LSB, tolerating 4.5 mV. Threshold loop error sigma at most 1 mV, slopes within 2 %, rise and fall delays within 2 ps.
      - ``pi`` at every corner, ``mismatch`` with 3 seeds, and a recorded ``pi`` run with 3 mV added to the threshold loop.
-     - partly (``pi``; ``mismatch`` outside CI, ``bench-mismatch-ci``; the run with 3 mV on the threshold loop is not recorded)
+     - partly (``pi`` and ``mismatch`` in CI; the run with 3 mV on the threshold loop is not recorded)
    * - A4
      - Five binary ZQ legs give 4.8 to 5.7 % steps at ff, so the impedance can end at 44.7 ohm (pull-up) or 35.8 ohm (pull-down).
      - serious
@@ -198,8 +198,8 @@ Findings from the first landing and the revised plan
      - A boundary step of +1 LSB nominal fails ``pi_dnl_mismatch`` in most three-seed runs once a common error of 1.2 mV is added.
      - serious
      - Nominal steps of +3 to +6 LSB (reached open loop at tt and ff, +12 at ss). The DAC buffer adds about 5 mV sigma of common offset, which a span loop that cancels the common error must absorb.
-     - ``mismatch`` with three seeds (``make mismatch``).
-     - partly (``pi-dac-mismatch-offset``, ``bench-mismatch-ci``)
+     - ``mismatch`` with three seeds, in CI.
+     - yes
    * - R2
      - Idle retiming measured its margin from the clock edge, not from where the retimed command lands.
      - serious
@@ -232,8 +232,8 @@ The landed design after the interpolator's second pass was read block by block a
      - The ``pi`` hold check fitted the couplers' level with one decay capped at 0.995 a cycle, so a steady drift of 0.26 to 0.40 uV a cycle read as 2.45 to 3.77 % of a step still to settle, and the bench stopped at tt and ss on a disturbance of about 0.003 LSB of phase. ``mismatch`` exited on the same check.
      - serious
      - Settling judged on the ring phase: a fit of a level, a steady drift and one decay on three-cycle means, the decay left plus the drift over another hold below 0.1 LSB (doc/failures/pi-hold-settling.rst). The largest time step is a 167th of the input period, so the grid no longer puts a three-cycle pattern on the edges.
-     - ``pi`` in CI, printing ``hold_remaining_max_lsb`` (0.031 and 0.056 LSB at tt and ss; 0.276 LSB at ff, where a slow oscillation of the ring phase is not traced), and ``make mismatch``. Tests of the fit with a known drift, a known decay, a slow decay and the three-cycle pattern (tests/test_pi.py).
-     - partly (``pi_dnl`` at ff)
+     - ``pi`` and ``mismatch`` in CI, printing ``hold_remaining_max_lsb``: 0.032, 0.055 and 0.068 LSB at tt, ss and ff, 0.045 LSB over the mismatch seeds (CI run of 3eae330). The slow ring of the phase at ff was the bias loop of ``pi_bias``, now compensated by 2 pF. Tests of the fit with a known drift, a known decay, a slow decay and the three-cycle pattern (tests/test_pi.py).
+     - yes
    * - D2
      - INL came from the composite phases at the boundaries while DNL took the direct steps, about 1 LSB apart.
      - moderate
@@ -244,13 +244,13 @@ The landed design after the interpolator's second pass was read block by block a
      - The DAC buffer's offset (5.1 mV sigma) is common to every tap and moves the even and odd boundaries apart by about 4.5 LSB a sigma.
      - serious
      - Input pair as stacks of two 256-fin devices and mirror as stacks of four 32-fin devices: 1.16 mV sigma at tt, 1.18 at ss, 1.15 at ff by adding each device's own shift in quadrature (``benches/dev/pi_dac_offset.sp``, doc/failures/pi_dac-offset.rst).
-     - ``mismatch`` prints ``dac_offset_sigma_mv`` from 30 seeds of DC runs: 0.94 mV (run mm/tt1, outside CI).
+     - ``mismatch`` prints ``dac_offset_sigma_mv`` from 30 seeds of DC runs: 0.94 mV (CI run of 3eae330).
      - yes
    * - D4
      - Lock was known only at -20 % (fails) and +18 % (holds), with about 15 % sigma of ring current; a mismatch seed lost lock.
      - serious
-     - Lock measured against the ring's own speed at a fixed 3 GHz injection: -34.8 to +36.6 % at tt, -32.8 to +18.1 % (the deck's largest shift) at ss, -37.9 to +43.2 % at ff. The ring reference in ``pi_bias`` is four units (80 uA), which brings the speed sigma from 8.6 to 6.8 % at tt and 12.9 to 9.8 % at ff (doc/failures/pi_ring-lock-range.rst).
-     - ``benches/dev/pi_ring_lock_offset.sp`` and ``pi_ring_shift.sp``; each ``mismatch`` seed prints its band speeds and lock.
+     - Lock measured against the ring's own speed at a fixed 3 GHz injection: -34.8 to +36.6 % at tt, -32.8 to +18.1 % (the deck's largest shift) at ss, -37.9 to +43.2 % at ff. The ring reference in ``pi_bias`` is four units (80 uA), which brings the speed sigma from 8.6 to 6.8 % at tt and 12.9 to 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). With ``pi_quadrant``'s injection windows a ring 13 % fast still slipped at a boundary, so the bands are now 6, 7, 8 and 9 units and the nearest lies within about 6 % of 3 GHz (doc/failures/pi-mismatch-seeds.rst).
+     - ``benches/dev/pi_ring_lock_offset.sp`` and ``pi_ring_shift.sp``; each ``mismatch`` seed prints its band speeds and lock: all three seeds kept lock through the four boundaries (CI run of 3eae330).
      - yes
    * - D5
      - Both quadrant bits change at 127/128 and 255/0 and are sampled on ``ph0``, so a skew between them gives a cycle of a third quadrant.
@@ -262,20 +262,20 @@ The landed design after the interpolator's second pass was read block by block a
      - ``drift`` held codes 32 and 63 in quadrant 0 on loads unlike the lane's, only at the pads, outside CI.
      - moderate
      - DQ at 63 and 127 against DQS at 32 on the lane's paths and loads, at the pads (the row) and at the sampler inputs (for the model).
-     - ``drift`` in CI at tt, ss and ff: 2.19, 2.24 and 2.88 ps at the pads (CI run of e02e39b).
+     - ``drift`` in CI at tt, ss and ff (datasheet, Held-code drift).
      - yes (``drift``)
    * - D7
      - ``idle`` started its long case from the running point, compared a run with itself, and did not check that ph0 and the ramps stop.
      - serious
      - Idle levels from an idle replica, the long idle started from them with idle asserted, settled reference runs at the same codes, ph0 edges and ramp movement checked while idle.
-     - ``idle`` in CI. The ramp check fails on a short idle, where the ramps stop about 90 mV from their mean and the ties are still pulling them (doc/failures/idle-ramp-stop-level.rst).
-     - yes, failing (``idle_exit``)
+     - ``idle`` in CI: the ramps move at most 1.86 mV while stopped, with no ph0 edge, and the phase error 15 ns after exit is at most 0.124 ps (CI run of 3eae330). Each ramp pair now stops one gate after the edge where a running ramp passes its mean (doc/failures/idle-ramp-stop-level.rst).
+     - yes
    * - D8
      - The interpolator benches' CPU left no room for the logic and model benches within 120 minutes.
      - serious
-     - Budget re-set from measured costs; ``drift`` in CI; ``mismatch`` kept outside CI, because its 123 CPU minutes would take CI to about 110 of its 120 minutes.
-     - CI time and each bench's ``cpu_seconds`` (doc/benches.rst): 82 minutes, 557 CPU minutes.
-     - partly (``ci-time``, ``bench-mismatch-ci``)
+     - Budget re-set from measured costs; ``drift`` and ``mismatch`` in CI, ``mismatch`` with one deck a boundary without the one-code step, two seeds at a time.
+     - CI time and each bench's ``cpu_seconds`` (doc/benches.rst).
+     - partly (``ci-time``)
    * - D9
      - The ring's outputs are not in exact quadrature (ph180 1.85 ps early at ss).
      - minor

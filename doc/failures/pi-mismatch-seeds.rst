@@ -97,3 +97,10 @@ LSB a cycle, so the settling check read up to 0.32 LSB still to move at the code
 The bench therefore keeps one deck a boundary, the ``pi`` bench's boundary deck without its one-code
 step (11.8 ns instead of 15.8 ns), and runs two seeds side by side.
 
+
+In the clean-clone CI run of commit 3eae330 (tt, schematic) every seed kept lock through all four
+boundaries: seed 1 on band 1 at 3.09 GHz stepped +14.7, +15.5, +13.4 and +14.8 LSB (DNL -0.36, INL
+9.34 LSB), seed 2 on band 0 at 3.11 GHz +11.6, +12.2, +12.4 and +11.3 LSB (-0.33, 7.61 LSB) and
+seed 3 on band 0 at 2.90 GHz +8.0, +5.8, +10.9 and +6.0 LSB (-0.26, 6.51 LSB). ``pi_dnl_mismatch``
+is met. ``pi_inl_mismatch`` stays on signoff/pending with 9.34 LSB: seed 1's span is still about
+11 % short, the common ramp-current error of ``pi_bias`` (Common ramp current under mismatch).
