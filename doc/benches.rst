@@ -60,7 +60,7 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - 60
    * - ``drift``
      - 57.1
-     - DRIFT_SS_CPU
+     - 6.3 (stopped at its start point)
      - 63.7
      - 35
    * - ``idle``
@@ -69,7 +69,7 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - 36.2
      - 30
 
-The whole ``.ci/run`` took 91 minutes on 8 cores (635 CPU minutes), within the 95 minutes aimed for with these benches, against the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). The lane is the longest chain: its decks run one after another, so the lane at ff ended last, 91 minutes in. In that run the drift bench at ss stopped at its start point at 0 C and 0.665 V, where the bias loop, slowed by its 2 pF of compensation, was still slewing when the front-end replica ended; the replica now runs on from where it ended, up to three rounds, and the ss figure above is from the clean-clone CI run of commit 4f689af, which took CI2_MINUTES minutes.
+The whole ``.ci/run`` took 91 minutes on 8 cores (635 CPU minutes), within the 95 minutes aimed for with these benches, against the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). The lane is the longest chain: its decks run one after another, so the lane at ff ended last, 91 minutes in. In that run the drift bench at ss stopped at its start point at 0 C and 0.665 V, where the bias loop, slowed by its 2 pF of compensation, was still slewing when the front-end replica ended; the replica now runs on from where it ended, up to three rounds (commit 4f689af). A run of the drift bench alone at ss with that change passed all four start points, the one at 0 C and 0.665 V in its second round (run val/drift_ss, stopped after its start points to leave the machine to CI).
 
 ``mismatch`` runs twelve boundary decks of 11.8 ns, three start points and one without mismatch, 31 DC decks of the DAC and two composite sweeps without mismatch. A deck that walked one seed through all four boundaries cost about a third less, but after each walk the ring phase drifted by more than the settling check allows (doc/failures/pi-mismatch-seeds.rst).
 

@@ -221,33 +221,33 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 3eae330, s
 Held-code drift
 ---------------
 
-The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver loaded as in a byte by eight sampler pairs (two in the deck, six as the measured clock-input capacitance of a sampler). Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.5 to 6.5 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. Clean-clone CI run of this revision (commit e02e39b), schematic:
+The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver loaded as in a byte by eight sampler pairs (two in the deck, six as the measured clock-input capacitance of a sampler). Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.5 to 6.5 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. Clean-clone CI run of commit 3eae330, schematic. At ss that run stopped at the start point of 0 C and 0.665 V, where the bias loop was still slewing when the front-end replica ended; the replica now runs on from where it ended (commit 4f689af), and the ss figures below are from the run of commit e02e39b, before the ring's bands, the bias loop's compensation and the ramps' stop changed.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss
+     - ss (run of e02e39b)
      - ff
    * - skew drift at the pads, code 63 (limit 8 ps)
-     - 2.19 ps
+     - 2.23 ps
      - 2.24 ps
-     - 2.88 ps
+     - 2.81 ps
    * - skew drift at the pads, code 127
-     - 0.83 ps
+     - 0.80 ps
      - 1.64 ps
-     - 1.03 ps
+     - 1.07 ps
    * - skew drift at the sampler inputs, worst code (model only)
-     - 9.46 ps
+     - 9.42 ps
      - 11.04 ps
-     - 8.72 ps
+     - 8.86 ps
    * - bench CPU time
-     - 55.8 min
+     - 57.1 min
      - 52.0 min
-     - 64.5 min
+     - 63.7 min
 
-At the sampler inputs the skew moves 8.7 to 11.0 ps, because the receiver's output drivers, sized for one sampler pair, slow with a byte's load (signoff/pending, ``dqs-receiver-byte-load``).
+At the sampler inputs the skew moves 8.9 to 11.0 ps, because the receiver's output drivers, sized for one sampler pair, slow with a byte's load (signoff/pending, ``dqs-receiver-byte-load``).
 
 Idle
 ----

@@ -23,7 +23,7 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The figures below come from the clean-clone CI run of commit 3eae330 (`bash .ci/run` with an empty HOME, 2026-12-21), through `signoff` at each locked corner, except the drift at ss, which that run did not reach (its start point at 0 °C and 0.665 V had not settled) and which comes from the clean-clone CI run of commit 4f689af. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32.
+The figures below come from the clean-clone CI run of commit 3eae330 (`bash .ci/run` with an empty HOME, 2026-12-21), through `signoff` at each locked corner. That run did not measure the drift at ss: its start point at 0 °C and 0.665 V had not settled when the front-end replica ended, which commit 4f689af mends by letting the replica run on. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32.
 
 | Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures below come from the clean-clone CI run of commit 3eae330 (`bash .ci/
 | interpolator INL (pi bench), largest | at most 8 LSB | 5.45 LSB | 7.17 LSB | 5.88 LSB | met (stretch 3 LSB not met) |
 | interpolator DNL under mismatch, worst of 3 seeds | above -1 LSB | -0.36 LSB |  |  | met |
 | interpolator INL under mismatch, worst of 3 seeds | at most 8 LSB | 9.34 LSB |  |  | open |
-| DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 2.23 ps | DRIFT_SS | 2.81 ps | met |
+| DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 2.23 ps | not measured (start point) | 2.81 ps | met at tt and ff |
 | phase error 15 ns after idle exit | 3 ps | 0.091 ps | 0.034 ps | 0.124 ps | met |
 
 The eye at tt (doc/eye_tt.png, drawn by the lane bench in the tt run above):
