@@ -10,7 +10,7 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
      - Does
      - In CI
    * - ``lane``
-     - the whole transistor lane with PRBS7: ZQ search, start point, two clock runs, a centring run and the counted run of about 180 bits (doc/lane.rst)
+     - the whole transistor lane with PRBS7: ZQ search, start point, a clock run, a centring run and the counted run of about 180 bits (doc/lane.rst)
      - yes
    * - ``pi``
      - the DAC's 64 taps by DC, the four boundaries stepped directly on the whole interpolator, the composite sweep of each quadrant on ``interpolator_core``, and INL and DNL from the composite with the direct boundary codes spliced in
@@ -28,7 +28,7 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
      - the shortest case of each interpolator bench (the pi bench's four boundary decks, the idle survey, one drift point) and the lane's clock run, at ss and 0 C, ff at 105 C and 0.665 V, and ss and ff devices with the other end's passives (doc/crossed.rst)
      - no, ``make crossed``
 
-Benches that fork their own ngspice jobs run at most two at once, because signoff already runs up to eight bench corners side by side. ``mismatch`` runs two of its seeds and its sweeps without mismatch at a time, two jobs each. A deck's own CPU time is read from its process's wait status, so a bench that runs decks side by side prints each deck's figure without the others'.
+The lane's decks depend on one another and run one after another, so the lane is the longest chain of the sign-off. Every other bench runs its decks side by side, up to four at once (``mismatch`` two seeds at a time, four jobs each), and at a lower scheduling priority (nice 10), so that the lanes keep a core each while the rest share the others, and a bench corner that signoff starts late still ends with the rest. A deck's own CPU time is read from its process's wait status, so a bench that runs decks side by side prints each deck's figure without the others'.
 
 CPU time
 --------

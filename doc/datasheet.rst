@@ -221,7 +221,7 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 3eae330, s
 Held-code drift
 ---------------
 
-The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver loaded as in a byte by eight sampler pairs (two in the deck, six as the measured clock-input capacitance of a sampler). Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.5 to 6.5 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. Clean-clone CI run of commit 3eae330, schematic. At ss that run stopped at the start point of 0 C and 0.665 V, where the bias loop was still slewing when the front-end replica ended; the replica now runs on from where it ended (commit 4f689af), and the ss figures below are from the run of commit e02e39b, before the ring's bands, the bias loop's compensation and the ramps' stop changed.
+The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver loaded as in a byte by eight sampler pairs (two in the deck, six as the measured clock-input capacitance of a sampler). Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. Clean-clone CI run of commit 3eae330, schematic. At ss that run stopped at the start point of 0 C and 0.665 V, where the bias loop was still slewing when the front-end replica ended; the replica now runs on from where it ended (commit 4f689af), and the ss figures below are from the run of commit e02e39b, before the ring's bands, the bias loop's compensation and the ramps' stop changed.
 
 .. list-table::
    :header-rows: 1

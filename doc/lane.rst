@@ -39,7 +39,7 @@ Until the logic exists, the bench chooses its own codes. These codes are not yet
 
 - ZQ: each side's 7-bit code is found by bisection for 40 ohm, with twelve slices in parallel and the pad held at VDD/2 (DC runs, impedance (VDD - V)/I for the pull-up and V/I for the pull-down).
 - Ring band: the band whose free-running speed lies nearest 3 GHz, measured by ``startup.operating_point`` at the corner.
-- ``clk_div2`` phase: a short run of the DQ interpolator and divider from a stopped ring (8 ns) gives the ``clk_div2`` edge that times the output registers' data. It is run again whenever the DQ code changes.
+- ``clk_div2`` phase: a short run of the DQ interpolator and divider from a stopped ring (8 ns) gives the ``clk_div2`` edge that times the output registers' data. When the centring run moves the DQ code, the edge is moved by the same number of code steps, since the divider's state is set by reset before the ring starts. The words change half a divided period before their launch edge, and each lane run checks its own first settled ``clk_div2`` edge against the one its words were scheduled on (``centring_launch_error_ps``, ``lane_launch_error_ps``); the run fails beyond an eighth of a divided period (83 ps). A divider started in its other state would put the edge half a period away.
 - DQ code: the centring run starts at the DQS code plus half a UI. Its strobes' mean position against the measured eye centre moves the code by that offset, so the strobes of the counted run fall mid-eye whatever the receiver delay. The counted run is made at the new code, which is the one reported.
 
 The centring run is the whole lane with the aggressors held low and 84 bits sent. Besides the strobe offset it gives the time from the ``clk_div2`` edge that launches word 0 to the start of bit 0 at the near pad. The UI fraction comes from the near pad's edges, and the whole UIs from aligning the bits sampled mid-UI, from 2 ns after the launch on, with the sent stream.
@@ -82,7 +82,7 @@ The counted run sends about 180 bits (15 ns of words from the launch of word 0, 
    * - ``cpu_seconds``, ``cpu_seconds_per_bit``
      - CPU time of the whole bench, and of the counted run per compared bit
 
-The bench runs the ZQ search, the start point, the channel's step responses, two 8 ns clock runs, the centring run (about 11.5 ns) and the counted run (about 19.5 ns). In the clean-clone CI run, with eight bench corners sharing the machine, the whole bench took 48, 44 and 52 CPU minutes at tt, ss and ff, and the counted run 10.7, 10.0 and 12.0 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
+The bench runs the ZQ search, the start point and the channel's step responses side by side, then one 8 ns clock run, the centring run (about 11.5 ns) and the counted run (about 19.5 ns). In the clean-clone CI run, with eight bench corners sharing the machine, the whole bench took 48, 44 and 52 CPU minutes at tt, ss and ff, and the counted run 10.7, 10.0 and 12.0 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
 
 .. list-table::
    :header-rows: 1

@@ -266,6 +266,44 @@ def test_words_start_is_the_first_divided_edge_after_the_words_time():
                                                                                      / lane.DIVIDED_PERIOD))
 
 
+def divided_clock(first_edge, stop=12e-9, vdd=0.7):
+    """A clk_div2 square wave with a rising edge at first_edge, sampled every ps."""
+    time = np.arange(0, stop, 1e-12)
+    phase = ((time - first_edge) / lane.DIVIDED_PERIOD) % 1.0
+    return {"time": time, "clk_div2": np.where(phase < 0.5, vdd, 0.0)}
+
+
+def test_moved_edge_follows_the_code_steps():
+    assert lane.moved_edge(6.2e-9, 8) == pytest.approx(6.2e-9 + 8 * codes.STEP)
+    assert lane.moved_edge(6.2e-9, -5) == pytest.approx(6.2e-9 - 5 * codes.STEP)
+    assert lane.moved_edge(6.2e-9, 0) == 6.2e-9
+
+
+def test_check_launch_reads_the_runs_own_edge():
+    expected = 6.3e-9
+    error = lane.check_launch(divided_clock(expected + 4e-12), expected, 0.7, "test")
+    assert error == pytest.approx(4e-12, abs=1.5e-12)
+    error = lane.check_launch(divided_clock(expected - 30e-12), expected, 0.7, "test")
+    assert error == pytest.approx(-30e-12, abs=1.5e-12)
+    error = lane.check_launch(divided_clock(5.99e-9), 6.01e-9, 0.7, "test")
+    assert error == pytest.approx(-20e-12, abs=1.5e-12)
+
+
+def test_check_launch_fails_on_the_divider_in_its_other_state():
+    expected = 6.3e-9
+    with pytest.raises(lane.spice.SimulationError):
+        lane.check_launch(divided_clock(expected + lane.DIVIDED_PERIOD / 2), expected, 0.7, "test")
+    with pytest.raises(lane.spice.SimulationError):
+        lane.check_launch(divided_clock(expected - lane.DIVIDED_PERIOD / 2), expected, 0.7, "test")
+
+
+def test_check_launch_fails_without_a_divided_clock():
+    waves = divided_clock(6.3e-9)
+    waves["clk_div2"] = np.zeros_like(waves["time"])
+    with pytest.raises(lane.spice.SimulationError):
+        lane.check_launch(waves, 6.3e-9, 0.7, "test")
+
+
 def test_initial_dq_code_is_half_a_ui_after_dqs():
     assert codes.initial_dq_code(0) * codes.STEP == pytest.approx(UI / 2, abs=codes.STEP / 2)
     assert codes.initial_dq_code(250) == (250 + codes.initial_dq_code(0)) % 256

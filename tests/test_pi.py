@@ -422,7 +422,7 @@ def test_crossing_reads_the_boundary_step_either_way():
     at = pi.boundary_times()[0]
     for step in (3.0, -0.5):
         waves = crossing_waves(lambda t: 60e-12 + (step * LSB if t >= at else 0.0))
-        result = mismatch.analyse_crossing(waves, VDD, 2)
+        result = pi.analyse_crossing(waves, VDD, 2)
         assert result.step_lsb == pytest.approx(step, abs=0.02)
         assert result.codes == (191, 192) and result.pulses[:2] == (0, 0)
         assert max(result.residuals.values()) < 0.02
@@ -433,7 +433,7 @@ def test_crossing_flags_a_hold_still_moving():
     at = pi.boundary_times()[0]
     # a drift of 0.05 LSB a cycle through the first hold's window, none after the boundary
     waves = crossing_waves(lambda t: 60e-12 + 0.05 * LSB * min(max(t - (at - 10 * PERIOD), 0.0), 10 * PERIOD) / PERIOD)
-    result = mismatch.analyse_crossing(waves, VDD, 0)
+    result = pi.analyse_crossing(waves, VDD, 0)
     assert result.residuals["first"] > 0.3 and result.residuals["boundary"] < 0.05
     assert pi.hold_check([result])[:2] == (pytest.approx(result.residuals["first"]), "first")
 
@@ -444,7 +444,7 @@ def test_crossing_of_a_short_run_fails():
     at = pi.boundary_times()[0]
     short = {name: wave[waves["time"] < at + 3 * PERIOD] for name, wave in waves.items()}
     with pytest.raises(Exception, match="too few ring cycles"):
-        mismatch.analyse_crossing(short, VDD, 1)
+        pi.analyse_crossing(short, VDD, 1)
 
 
 def test_mirrored_curvature_repeats_quadrants_0_and_1():

@@ -1,10 +1,14 @@
 import argparse
 import importlib
+import os
 import sys
 
 from .bench import Environment, figure, own_cpu_seconds
 
 BENCHES = ("lane", "pi", "mismatch", "drift", "idle", "crossed")
+# the lane runs its decks one after another and is the longest chain of the sign-off, while the other
+# benches run theirs side by side, so they give way to it
+YIELDING_NICENESS = 10
 
 
 def main(argv=None):
@@ -12,6 +16,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=BENCHES)
     args = parser.parse_args(argv)
     env = Environment.from_signoff()
+    if args.bench != "lane":
+        os.nice(YIELDING_NICENESS)
     module = importlib.import_module(f"writepath.{args.bench}")
     try:
         module.run(env)

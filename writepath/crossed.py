@@ -22,6 +22,7 @@ def pi_boundaries(env, start):
     figure("pi_boundary_step_min_lsb", min(result.step_lsb for result in results))
     figure("pi_crossing_error_max_ps", max(result.crossing_error for result in results) * 1e12)
     figure("pi_settling_cycles", max(result.settling_cycles for result in results))
+    figure("pi_hold_remaining_max_lsb", pi.hold_check(results)[0])
 
 
 def idle_survey(env, start):
@@ -85,6 +86,7 @@ TABLE_FIGURES = (
     ("pi_boundary_step_min_lsb", "least boundary step (LSB)", "{:.2f}"),
     ("pi_crossing_error_max_ps", "crossing error (ps)", "{:.2f}"),
     ("pi_settling_cycles", "one-code settling (cycles)", "{:.1f}"),
+    ("pi_hold_remaining_max_lsb", "least settled hold, phase left to move (LSB)", "{:.3f}"),
     ("idle_completed", "idle survey ran", "{:.0f}"),
     ("idle_predicted_margin_ps", "predicted retiming margin (ps)", "{:.1f}"),
     ("clock_completed", "lane clock run ran", "{:.0f}"),

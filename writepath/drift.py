@@ -11,15 +11,15 @@ from .deck import SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 # the last tap of quadrant 0 and tap 63 of quadrant 1, the half the lane trains into
 DQ_CODES = (63, 127)
 POINTS = ((0, 0.665), (0, 0.735), (105, 0.665), (105, 0.735))
-JOBS = 2
+JOBS = 4
 
-# the rings start about 2 ns after reset and their first edges reach the far pads near 2.8 ns; at ss
-# the code-127 skew still slid 0.9 to 1.7 ps between 4 and 5 ns (run drift/ss1), and an interpolator's
-# phase there settles to 0.05 ps by about 6.5 ns, so the edges are taken from 5.5 ns
+# the rings start about 2 ns after reset and their first edges reach the far pads near 2.8 ns; at ss the
+# code-127 skew still moves -0.63 ps across 5 to 6 ns, against -1.09 ps across 4.5 to 5.5 ns, and the
+# code-63 skew, which sets the drift there, is settled from 4 ns (run drift_ss, both windows of one run)
 RESET_RELEASE = 0.3e-9
 IDLE_RELEASE = 0.6e-9
-MEASURE_START = 5.5e-9
-STOP = 6.5e-9
+MEASURE_START = 5.0e-9
+STOP = 6.0e-9
 
 # 1010 on every path, so like edges repeat every two UI
 EDGE_PERIOD = 2 * UI
@@ -373,7 +373,6 @@ def measure_point(waves, vdd):
 
 
 def run(env):
-    zq = lane.ZqSearch(env).run()
     corner_header = env.header.read_text()
     points = {}
     for temp, vdd in POINTS:
@@ -384,9 +383,12 @@ def run(env):
         header.write_text(point_header(corner_header, temp, vdd))
         points[name] = (replace(env, vdd=vdd, header=header, folder=folder), temp)
 
-    # every point needs its own loop levels, but the band is held as the lane holds it
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    # every point needs its own loop levels, but the band is held as the lane holds it; the ZQ search
+    # runs beside them
+    with ThreadPoolExecutor(max_workers=JOBS + 1) as pool:
+        search = pool.submit(lane.zq_codes, env)
         starts = dict(zip(points, pool.map(point_start, (point for point, _ in points.values()))))
+        zq = search.result()
     band = held_band([start.band_frequencies for start in starts.values()])
     figure("band", band)
     with ThreadPoolExecutor(max_workers=JOBS) as pool:

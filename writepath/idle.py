@@ -10,7 +10,7 @@ from .bench import CLOCK_PERIOD, UI, Deck, child_cpu_seconds, figure
 from .deck import SOLVER_OPTIONS, Netlist, core_levels
 
 DIVIDED_PERIOD = 2 * CLOCK_PERIOD
-JOBS = 2
+JOBS = 4
 
 # one code in the middle of each quadrant, from which the margin of every code is predicted
 SURVEY_CODES = (32, 96, 160, 224)

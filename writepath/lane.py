@@ -1,4 +1,6 @@
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +18,9 @@ DIVIDED_PERIOD = 2 * CLOCK_PERIOD
 WORDS_START = 3e-9
 COMPARE_START = 8e-9
 CLOCK_RUN_STOP = 8e-9
+# the words change half a divided period before their launch edge, and the divider started in its other
+# state would put the edge half a period away
+LAUNCH_TOLERANCE = DIVIDED_PERIOD / 8
 SENT_BITS = 180
 CENTRING_BITS = 84
 CENTRING_EYE_BITS = 32
@@ -214,6 +219,13 @@ class ZqSearch:
         return tuple(found)
 
 
+def zq_codes(env):
+    """The ZQ search in a folder of its own, so that it can run beside the bench's other decks."""
+    folder = env.folder / "zq"
+    folder.mkdir(parents=True, exist_ok=True)
+    return ZqSearch(replace(env, folder=folder)).run()
+
+
 def sampler_strobes(waves, vdd, start):
     """Decision instants of both samplers in time order, with the bit each took."""
     times, bits = [], []
@@ -242,6 +254,27 @@ def divided_edge(env, dq_code, start, name):
         raise spice.SimulationError(f"{name} run: clk_div2 period {period * 1e12:.1f} ps, ring not locked")
     figure(f"{name}_cpu_seconds", deck.cpu_seconds)
     return float(edges[0])
+
+
+def moved_edge(first_edge, move):
+    """First clk_div2 edge after the DQ code moves by move steps: the ring's edges move with the code, and
+    the divider's state is set by reset before the ring starts, so it is the same edge."""
+    return first_edge + move * codes.STEP
+
+
+def check_launch(waves, expected, vdd, name):
+    """The run's own first settled clk_div2 edge against the one its word schedule was built on."""
+    edges = crossings(waves["time"], waves["clk_div2"], vdd / 2)
+    edges = edges[edges > CLOCK_RUN_STOP - 2e-9]
+    if edges.size == 0:
+        raise spice.SimulationError(f"{name} run: clk_div2 does not toggle after start-up")
+    # the schedule only needs the edge modulo a divided period
+    error = float((edges[0] - expected + DIVIDED_PERIOD / 2) % DIVIDED_PERIOD - DIVIDED_PERIOD / 2)
+    figure(f"{name}_launch_error_ps", error * 1e12)
+    if abs(error) > LAUNCH_TOLERANCE:
+        raise spice.SimulationError(f"{name} run: first clk_div2 edge {error * 1e12:+.1f} ps from the one "
+                                    f"its words were scheduled on")
+    return error
 
 
 def words_start(first_edge):
@@ -382,10 +415,13 @@ def lane_run(env, name, code, zq, wire_bits, launch, aggressor_start, stop, star
 
 
 def run(env):
-    zq = ZqSearch(env).run()
-    start = startup.operating_point(env)
     wire_bits = sent_bits()
-    phase, lag = model_aggressor_phase(env, wire_bits)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        search = pool.submit(zq_codes, env)
+        model = pool.submit(model_aggressor_phase, env, wire_bits)
+        start = startup.operating_point(env)
+        zq = search.result()
+        phase, lag = model.result()
 
     # centring run, aggressors held low
     code = codes.initial_dq_code(DQS_CODE)
@@ -393,6 +429,7 @@ def run(env):
     launch = words_start(first_edge)
     stop = launch + CENTRING_BITS * UI + FLIGHT_TIME
     _, waves = lane_run(env, "centring", code, zq, wire_bits, launch, None, stop, start)
+    check_launch(waves, first_edge, env.vdd, "centring")
     pad_delay = launch_to_pad(waves["time"], waves["dq_near"], wire_bits, launch)
     try:
         opening = eye.measure(waves["time"], waves["dq_far"], wire_bits, UI, waves["vref"], COMPARE_START,
@@ -407,13 +444,13 @@ def run(env):
 
     # counted run, re-centred, aggressors at the model's worst phase
     move = int(round(offset * UI / codes.STEP))
-    if move:
-        code = (code + move) % 256
-        first_edge = divided_edge(env, code, start, "clock1")
+    code = (code + move) % 256
+    first_edge = moved_edge(first_edge, move)
     launch = words_start(first_edge)
     stop = launch + SENT_BITS * UI + FLIGHT_TIME
     aggressor_start = launch + pad_delay - lag + phase * UI
     deck, waves = lane_run(env, "lane", code, zq, wire_bits, launch, aggressor_start, stop, start)
+    check_launch(waves, first_edge, env.vdd, "lane")
     result = compare_bits(waves, wire_bits, env.vdd)
     opening = measure_eye(waves, wire_bits)
 

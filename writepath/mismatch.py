@@ -19,11 +19,11 @@ DAC_OFFSET_TAPS = (0, 31, 63)
 # threshold mismatch of a one-fin, one-finger, 20 nm device; wider devices scale by 1/sqrt(nfin*nf)
 SIGMA_VT = 15e-3
 TOPS = ("interpolator_core", "pi_dac")
+TOP_PATHS = {"interpolator_core": "xcore", "pi_dac": "xdac"}
 
 # even and odd quadrants bend alike in halves of the circuit that mirror each other without mismatch,
 # so the curvature is swept in one of each (quadrants 2 and 3 agreed with 0 and 1 within 0.15 LSB at tt)
 CURVATURE_QUADRANTS = (0, 1)
-TOP_PATHS = {"interpolator_core": "xcore", "pi_dac": "xdac"}
 
 
 class NetlistError(ValueError):
@@ -260,43 +260,13 @@ def dac_offsets(env, seeds):
     return offsets, spread
 
 
-@dataclass
-class Crossing:
-    """Settled phases either side of one boundary."""
-
-    codes: tuple
-    phases: tuple
-    step_lsb: float
-    residuals: dict
-    pulses: tuple
-
-
-def analyse_crossing(waves, vdd, boundary):
-    """A boundary deck without its one-code step: the first hold over its last pi.WINDOW_CYCLES cycles
-    and the boundary's hold from its second cycle, each as the fit's level at its last cycle."""
-    at, stop, _ = pi.boundary_times()
-    edges, phases = pi.cycle_phases(waves, vdd, 1.5e-9)
-    before = (edges > at - pi.WINDOW_CYCLES * pi.PERIOD) & (edges < at)
-    after = (edges > at + pi.PERIOD) & (edges < stop)
-    if before.sum() < pi.WINDOW_CYCLES - 1 or after.sum() < pi.BOUNDARY_HOLD_CYCLES - 2:
-        raise spice.SimulationError(f"boundary {boundary}: too few ring cycles in a hold")
-    held, crossed = pi.drift_decay_fit(phases[before]), pi.drift_decay_fit(phases[after])
-    old = held.base + held.drift * (held.count - 1)
-    new = crossed.base + crossed.drift * (crossed.count - 1)
-    last, first, _ = pi.boundary_codes(boundary)
-    pulses = pi.pulse_count(waves, vdd, edges, at - pi.PERIOD, at + pi.PULSE_CYCLES * pi.PERIOD)
-    return Crossing(codes=(last, first), phases=(old, new), step_lsb=(new - old) / pi.LSB,
-                    residuals={"first": held.remaining / pi.LSB, "boundary": crossed.remaining / pi.LSB},
-                    pulses=pulses)
-
-
 def crossings(env, start, dac):
     """The four boundary decks of a seed, run side by side and analysed."""
     work = []
     for boundary in range(4):
         text, probes = pi.boundary_deck(env, boundary, start, dac, step=False)
         work.append(lambda b=boundary, t=text, p=probes: pi.simulate(env, f"boundary{b}", t, p))
-    return [analyse_crossing(waves, env.vdd, b) for b, waves in enumerate(pi.run_jobs(work))]
+    return [pi.analyse_crossing(waves, env.vdd, b) for b, waves in enumerate(pi.run_jobs(work))]
 
 
 def seed_run(env, seed):

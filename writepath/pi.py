@@ -9,7 +9,7 @@ from . import codes, inl, spice, startup
 from .bench import CLOCK_PERIOD, Deck, crossings, figure, own_cpu_seconds
 from .deck import SOLVER_OPTIONS, Netlist, core_levels
 
-JOBS = 2
+JOBS = 4
 PERIOD = CLOCK_PERIOD
 LSB = PERIOD / 256
 TAPS = 64
@@ -363,28 +363,52 @@ def pulse_count(waves, vdd, edges, start, stop):
     return int(lost), int(extra), float(narrowest if np.isfinite(narrowest) else 0.0), widest
 
 
+@dataclass
+class Crossing:
+    """Settled ring phases either side of one boundary, each the fit's level at the last cycle of its hold."""
+
+    codes: tuple
+    phases: tuple
+    step_lsb: float
+    # ring phase still to move at the end of each hold, in LSB
+    residuals: dict
+    pulses: tuple
+
+
+def analyse_crossing(waves, vdd, boundary):
+    """The first hold over its last WINDOW_CYCLES cycles and the boundary's hold from its second cycle,
+    since the ring moves within the first."""
+    boundary_at, step_at, _ = boundary_times()
+    edges, phases = cycle_phases(waves, vdd, 1.5e-9)
+    first = (edges > FIRST_HOLD_END - WINDOW_CYCLES * PERIOD) & (edges < boundary_at)
+    relocked = (edges > boundary_at + PERIOD) & (edges < step_at)
+    if first.sum() < WINDOW_CYCLES - 1 or relocked.sum() < BOUNDARY_HOLD_CYCLES - 2:
+        raise spice.SimulationError(f"boundary {boundary}: too few ring cycles in a hold")
+    held, crossed = drift_decay_fit(phases[first]), drift_decay_fit(phases[relocked])
+    old = held.base + held.drift * (held.count - 1)
+    new = crossed.base + crossed.drift * (crossed.count - 1)
+
+    # pulses from the cycle before the quadrant changes to PULSE_CYCLES after it
+    pulses = pulse_count(waves, vdd, edges, boundary_at - PERIOD, boundary_at + PULSE_CYCLES * PERIOD)
+    last, following, _ = boundary_codes(boundary)
+    return Crossing(codes=(last, following), phases=(old, new), step_lsb=(new - old) / LSB,
+                    residuals={"first": held.remaining / LSB, "boundary": crossed.remaining / LSB},
+                    pulses=pulses)
+
+
 def analyse_boundary(env, boundary, waves, dac):
-    boundary_at, step_at, stop = boundary_times()
+    boundary_at, step_at, _ = boundary_times()
+    held = analyse_crossing(waves, env.vdd, boundary)
+    old, new = held.phases
     edges, phases = cycle_phases(waves, env.vdd, 1.5e-9)
     levels = cycle_means(waves, list(startup.COUPLER_NETS), edges)
-    first = (edges > FIRST_HOLD_END - WINDOW_CYCLES * PERIOD) & (edges < boundary_at)
     crossing = (edges > boundary_at) & (edges < step_at)
-    relocked = (edges > boundary_at + PERIOD) & (edges < step_at)
     stepped = edges > step_at + PERIOD
-    if first.sum() < WINDOW_CYCLES - 1 or relocked.sum() < BOUNDARY_HOLD_CYCLES - 2 or stepped.sum() < 6:
+    if stepped.sum() < 6:
         raise spice.SimulationError(f"boundary {boundary}: too few ring cycles in a hold")
-    residuals = {}
 
-    # last code of the quadrant, held from the start
-    held = drift_decay_fit(phases[first])
-    residuals["first"] = held.remaining / LSB
-    old = held.base + held.drift * (held.count - 1)
-
-    # the boundary: the dac holds, the ring moves
+    # the ring's excursion beyond both settled phases while it crosses
     new_phases = phases[crossing]
-    crossed = drift_decay_fit(phases[relocked])
-    residuals["boundary"] = crossed.remaining / LSB
-    new = crossed.base + crossed.drift * (crossed.count - 1)
     low, high = min(old, new), max(old, new)
     excursion = np.maximum(new_phases - high, low - new_phases).max()
 
@@ -394,15 +418,12 @@ def analyse_boundary(env, boundary, waves, dac):
     ratio = drift_decay_fit(levels[stepped], ratio_max=STEP_RATIO_MAX).ratio
     time_constant = -PERIOD / np.log(ratio) if 0 < ratio < 1 else 0.0
     stepped_phase = drift_decay_fit(phases[stepped][-WINDOW_CYCLES:])
-    residuals["step"] = stepped_phase.remaining / LSB
     after = stepped_phase.base + stepped_phase.drift * (stepped_phase.count - 1)
-
-    # pulses from the cycle before the quadrant changes to PULSE_CYCLES after it
-    pulses = pulse_count(waves, env.vdd, edges, boundary_at - PERIOD, boundary_at + PULSE_CYCLES * PERIOD)
+    residuals = dict(held.residuals, step=stepped_phase.remaining / LSB)
     return BoundaryResult(codes=boundary_codes(boundary), phases=(old, new, after),
-                          step_lsb=(new - old) / LSB, crossing_error=max(float(excursion), 0.0),
+                          step_lsb=held.step_lsb, crossing_error=max(float(excursion), 0.0),
                           settling_cycles=cycles, time_constant=time_constant, residuals=residuals,
-                          pulses=pulses)
+                          pulses=held.pulses)
 
 
 def analyse_sweep(env, quadrant, waves, dac):

@@ -228,10 +228,11 @@ def continued_levels(raw, stop):
     """The front end's nodes at the end of a replica round, the clock phase of time zero, for the next
     round. Nodes between the clock sources' harmonics and the models' internal nodes are left out,
     because KLU takes no .ic where the matrix has no element."""
+    probed = {f"v({net})" for net in COUPLER_NETS + ("dac",)}
     levels = {}
     for name, values in raw.items():
         node = front_node(name)
-        if node is None and name.lower() in tuple(f"v({net})" for net in COUPLER_NETS + ("dac",)):
+        if node is None and name.lower() in probed:
             node = name.lower()[2:-1]
         if node is not None and "#" not in node:
             levels[node] = float(np.interp(stop, raw["time"], values))

@@ -54,3 +54,43 @@ Not fixed is the CPU time. Four points of 5 ns at about 112 CPU s per ns and fou
 about 130 CPU s come to about 46 CPU minutes a corner, over the 35 aimed for. The bench's run at tt
 (run drift tt2, schematic, eight cores shared) cost 2834 CPU s (47 minutes). A shorter deck needs the
 rings to start sooner after reset or the decks to start from a running ring.
+
+The window at ss
+----------------
+
+At ss the code-127 skew settled more slowly, and the window moved to 5.5 to 6.5 ns (run drift/ss1).
+The bench's run at ss after the bias loop's compensation went to 2 pF (run drift_ss, schematic, the
+same run read over four windows) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window (far pads)
+     - largest skew movement, code 63
+     - largest skew movement, code 127
+     - drift, code 63
+     - drift, code 127
+   * - 4.0 to 5.0 ns
+     - +0.14 ps
+     - -1.57 ps
+     - 2.81 ps
+     - 2.70 ps
+   * - 4.5 to 5.5 ns
+     - +0.06 ps
+     - -1.09 ps
+     - 2.78 ps
+     - 2.29 ps
+   * - 5.0 to 6.0 ns
+     - +0.14 ps
+     - -0.63 ps
+     - 2.75 ps
+     - 2.23 ps
+   * - 5.5 to 6.5 ns
+     - +0.07 ps
+     - -0.31 ps
+     - 2.75 ps
+     - 2.10 ps
+
+The edges are now taken from 5.0 to 6.0 ns. The drift row, set by code 63, is the same there as a
+nanosecond later, and the code-127 skew moves well inside the 1 ps that the bench allows. The
+deck is 0.5 ns shorter, about 8 % of the bench's transient time.
