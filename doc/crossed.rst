@@ -20,15 +20,26 @@ runs' command logs (schematic).
 
 .. include:: crossed_table.rst
 
-Run of this revision after its clean-clone CI run (``make crossed`` on commit c265462, schematic): every
-case completed at every crossing, and nothing failed. Every boundary steps forward by at least 6.34 LSB
-(ss devices with the fast passives), the largest transient error while a boundary is crossed is
-0.99 ps, the idle survey predicts at least 43.7 ps of retiming margin (ff at 105 C and 0.665 V), and
-the lane's clock run settles ``clk_div2`` to its period at every crossing. The skews are DQ-minus-DQS
-edge times at the pads at one point, on the drift bench's paths and loads; the drift row needs two
-temperatures and supplies and was not run here. The boundary decks' settling check is not applied in
-this bench, so whether the ff oscillation of the first hold (doc/failures/pi-hold-settling.rst) is
-present at the crossings was not judged.
+The table is from ``make crossed`` on the working tree that became commit 5c13a9e (schematic), the
+circuits of the revision that CI ran last. Every case completed at every crossing. Every boundary
+steps forward by at least 6.29 LSB (ss devices with the fast passives), the largest transient error
+while a boundary is crossed is 0.94 ps, the idle survey predicts at least 43.3 ps of retiming margin
+(ff at 105 C and 0.665 V), and the lane's clock run settles ``clk_div2`` to its period at every
+crossing.
+
+One case misses there. At ff devices with the slow passives the ring phase after the 127/128
+boundary rose by 0.25 LSB over its nine-cycle hold and still had 0.33 LSB to move at its end, where
+the ``pi`` bench allows 0.1 LSB, so the ``pi`` bench would stop on its hold check at that crossing.
+The same boundary lost one injection pulse. The least settled hold at the other three crossings has
+0.071 LSB to move. This case stands in signoff/pending (``crossed-ff-slow-passives-hold``).
+
+Read from the same runs' waveforms with the ``pi`` bench's own pulse count (the crossed bench does
+not print it): one injection pulse was lost over the four boundaries at ``ss_cold``,
+``ss_fast_passives`` and ``ff_slow_passives`` and none at ``ff_hot_low``, none was doubled, and the
+narrowest pulse was 0.07 of its usual width (``ss_fast_passives``, boundary 127/128).
+
+The skews are DQ-minus-DQS edge times at the pads at one point, on the drift bench's paths and loads.
+The drift row needs two temperatures and supplies and was not run here.
 
 Not run at the crossings: the pi bench's composite sweeps (so no DNL or INL there), the idle
 bench's long and short idles, the lane's PRBS run, and the blocks outside the interpolator (driver,

@@ -156,8 +156,8 @@ Findings from the first landing and the revised plan
      - The lane looked up band, launch-to-pad, receiver delay and bias start by corner name, so a crossed corner or ``--at pi_wire_scale=2`` failed or reused tt values.
      - moderate
      - No value is keyed by corner name. A centring run gives launch-to-pad, the receiver delay and the code's correction, and the start point gives band and bias levels.
-     - ``make crossed``: the interpolator benches' shortest cases and the lane's clock run at four crossings, all completed (doc/crossed.rst). The lane's PRBS run at the crossings and ``pi_wire_scale=2`` are not run.
-     - partly (``crossed-corners``, ``report-pi-wire-scale-2``)
+     - ``make crossed``: the interpolator benches' shortest cases and the lane's clock run at four crossings, all completed (doc/crossed.rst); at ff devices with the slow passives one boundary hold of the ``pi`` decks was not settled. The lane's PRBS run at the crossings and ``pi_wire_scale=2`` are not run.
+     - partly (``crossed-corners``, ``crossed-ff-slow-passives-hold``, ``report-pi-wire-scale-2``)
    * - C7
      - The aggressors always switched with the victim, the worst phase for width but not for height.
      - moderate
