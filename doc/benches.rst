@@ -33,7 +33,7 @@ The lane's decks depend on one another and run one after another, so the lane is
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 3eae330, with up to eight bench corners and their forked jobs sharing the machine.
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 8045810, with up to eight bench corners and their forked jobs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -44,32 +44,32 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - ff (CPU min)
      - Plan
    * - ``lane``
-     - 55.7
-     - 51.7
-     - 60.6
+     - 42.2
+     - 39.2
+     - 46.9
      - 45
    * - ``pi``
-     - 49.2
-     - 47.2
-     - 52.3
+     - 41.1
+     - 39.5
+     - 43.8
      - 40
    * - ``mismatch``
-     - 84.9
+     - 71.4
      -
      -
      - 60
    * - ``drift``
-     - 57.1
-     - 6.3 (stopped at its start point)
-     - 63.7
+     - 44.6
+     - 40.4
+     - 45.5
      - 35
    * - ``idle``
-     - 35.0
-     - 33.9
-     - 36.2
+     - 25.6
+     - 25.6
+     - 27.1
      - 30
 
-The whole ``.ci/run`` took 91 minutes on 8 cores (635 CPU minutes), within the 95 minutes aimed for with these benches, against the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). The lane is the longest chain: its decks run one after another, so the lane at ff ended last, 91 minutes in. In that run the drift bench at ss stopped at its start point at 0 C and 0.665 V, where the bias loop, slowed by its 2 pF of compensation, was still slewing when the front-end replica ended; the replica now runs on from where it ended, up to three rounds (commit 4f689af). A run of the drift bench alone at ss with that change passed all four start points, the one at 0 C and 0.665 V in its second round (run val/drift_ss, stopped after its start points to leave the machine to CI).
+The whole ``.ci/run`` took 73 minutes on 8 cores (533 CPU minutes in the benches), within the 95 minutes aimed for with these benches, against the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). The lanes ended 40 to 47 minutes in, the ``pi`` corners, ``mismatch`` and ``drift`` at tt 50 to 54 minutes in, and the last five bench corners, which signoff starts as the first ones end (``drift`` at ss and ff from 40 and 43 minutes, ``idle`` from 47 to 51), 69 to 72 minutes in. The run of commit 3eae330, in which each bench ran two decks at a time at the lane's priority, took 91 minutes and 635 CPU minutes with the drift bench at ss stopped early, and the lane's chain ended last. The machine was not otherwise idle in the run of commit 8045810: development decks of ``pi_bias`` ran two at a time through its first 15 minutes, and two development bench runs at the lowest priority (nice 19) from then on. CPU figures depend on how loaded the machine is, so they are compared within one run.
 
 ``mismatch`` runs twelve boundary decks of 11.8 ns, three start points and one without mismatch, 31 DC decks of the DAC and two composite sweeps without mismatch. A deck that walked one seed through all four boundaries cost about a third less, but after each walk the ring phase drifted by more than the settling check allows (doc/failures/pi-mismatch-seeds.rst).
 
