@@ -225,3 +225,342 @@ common ramp-current sigma of about 6 % under mismatch. A feed of many units with
 current taken from the regulated feed, so that the bandwidth holds over the corners, is the next
 step and was not simulated. This is the second attempt on ``pi_inl_mismatch``, after the DAC
 buffer's offset (Interpolator under mismatch: span and lock).
+
+A four-unit feed
+----------------
+
+The third version keeps the loop's dynamics and scales the parts that set the common error. The
+feed is four units (128 fins a side of the stack, an 8-fin switch), and the switched capacitors,
+their switches and the hold capacitor are four times larger, so the pole at ``va``, the loop gain
+and the ripple stay as they were. The capacitors are 38.53 fF, 1.2 % above four units, because the
+0.15 fF wire load on ``sw_a`` and ``sw_b`` is not multiplied with them. Each side of the mirror
+load is a stack of two 8-fin devices, and each side of the input pair a stack of three 12-fin
+devices, both at the currents of the present design. The tail and ``Ccomp`` (2 pF) are unchanged.
+The switches put 80 fins on each clock phase, so each phase has its own two-inverter driver (4 fins
+at the input, 16 fins at the output). The version was run as a development copy of ``pi_bias``
+and has 33 transistors against 19.
+
+Both development decks were rebuilt under build/bias3, with the bench's 50 ohm clock sources. The
+ramp-current deck reproduced the present design's split exactly (feed 4.59 %, input pair 3.20 %,
+mirror load 3.12 %, all 6.41 %, run bias3/runs/split_present). The step deck, run on a copy of the
+present design with 1 pF, reproduced the first design's rows of section Loop response (tt 10.4 %,
+0.58 and 15.7 ns, ss 30.4 ns, runs bias3/runs/step_present_c1_tt and _ss), so those rows are the
+1 pF design's. Every figure below is at schematic level, and the mismatch runs are at tt.
+
+Stacks rather than wide devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A 16-fin mirror of single devices runs in weak inversion above ``ramp_bias`` and left ``va`` 2.9 mV
+low at tt, 4.9 mV at ss and 2.2 mV at ff, for 0.9 %, 2.1 % and 0.9 % less ramp current than the
+present design (runs bias3/runs/settle_mirror16_tt, _ss and _ff, with the 32-fin pair). The stack of two 8-fin devices
+has the same fins at about the single unit's gate voltage.
+
+An input pair of 32 fins a side in parallel took the loop's overshoot at ff from 11 % to 18 %,
+because the pair runs deeper into weak inversion and its gm rises at the same current. Copies of
+the four-unit design, run in the clock-step deck at ff and ss, separate the causes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pair a side
+     - Mirror a side
+     - ``Ccomp``
+     - Overshoot at ff
+     - Damping at ff
+     - Within 1 % at ss
+   * - 4 fins (present)
+     - 2 fins (present)
+     - 2 pF
+     - 11.1 %
+     - 0.57
+     - not run
+   * - 4 fins (present)
+     - two 8-fin devices
+     - 2 pF
+     - 11.4 %
+     - 0.57
+     - not run
+   * - 32 fins
+     - 2 fins (present)
+     - 2 pF
+     - 16.7 %
+     - 0.49
+     - not run
+   * - 16 fins
+     - two 8-fin devices
+     - 2 pF
+     - 16.9 %
+     - 0.49
+     - 50.7 ns
+   * - 32 fins
+     - two 8-fin devices
+     - 2 pF
+     - 18.2 %
+     - 0.48
+     - 47.7 ns
+   * - 32 fins
+     - two 8-fin devices
+     - 2.5 pF
+     - 14.1 %
+     - 0.53
+     - 60.5 ns
+   * - 32 fins
+     - two 8-fin devices
+     - 2.75 pF
+     - 12.3 %
+     - 0.56
+     - 67.0 ns
+   * - 32 fins
+     - two 8-fin devices
+     - 3 pF
+     - 10.8 %
+     - 0.58
+     - 72.5 ns
+   * - four 8-fin devices
+     - two 8-fin devices
+     - 2 pF
+     - 9.0 %
+     - 0.61
+     - 76.1 ns
+   * - three 12-fin devices
+     - two 8-fin devices
+     - 2 pF
+     - 12.9 %
+     - 0.55
+     - 62.4 ns
+
+The first row is the four-unit feed alone (run bias3/runs/step_feedonly_ff), which kept the present
+design's 0.57 at ff. The other runs are bias3/runs/step_stackonly_ff, step_pair32only_ff,
+step_pair16_ff and _ss, step_pair32_ff and _ss, step_c25, step_c275 and step_c3 (ff and ss),
+step_pairstack4_ff and _ss, and step_new_ff and _ss. The settling time at ss and the damping at ff
+move together with the pair's gm and with ``Ccomp``, and no row is better than the present design
+on both. The stack of three 12-fin devices is the version kept for the figures below.
+
+Ramp current and mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ramp current is the mean of one ramp source over the last 20 cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Present design
+     - Four units
+     - Difference
+     - ``va`` - ``vref``, present
+     - ``va`` - ``vref``, four units
+   * - tt
+     - 432.3 uA
+     - 431.6 uA
+     - -0.17 %
+     - +0.57 mV
+     - -0.35 mV
+   * - ss
+     - 467.3 uA
+     - 465.5 uA
+     - -0.39 %
+     - -0.09 mV
+     - -0.97 mV
+   * - ff
+     - 414.0 uA
+     - 412.9 uA
+     - -0.26 %
+     - +1.21 mV
+     - -0.01 mV
+
+The runs are bias3/runs/settle_present_tt, _ss and _ff and bias3/runs/settle_new_tt, _ss and _ff.
+The capacitors were not trimmed further, because the tt difference is within 0.5 %.
+
+Each device was shifted by its own threshold sigma, one at a time (runs bias3/runs/split_new),
+and then every device was given the ``mismatch`` bench's own draw for its path under
+``xcore.xbias`` (runs bias3/runs/mm_new and bias3/runs/mm_present, seeds 1 to 3 for the present
+design and 1 to 20 for the four-unit one):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Present design
+     - Four units
+   * - feed
+     - 4.59 %
+     - 2.33 %
+   * - input pair
+     - 3.20 %
+     - 1.01 %
+   * - mirror load
+     - 3.12 %
+     - 1.28 %
+   * - tail
+     - 0.17 %
+     - 0.07 %
+   * - capacitor switches
+     - 0.04 %
+     - 0.02 %
+   * - clock drivers
+     -
+     - 0.07 %
+   * - ring reference
+     - 0
+     - 0
+   * - all, a sigma
+     - 6.41 %
+     - 2.85 %
+   * - seed 1
+     - +12.38 %
+     - +4.87 %
+   * - seed 2
+     - +7.78 %
+     - +0.25 %
+   * - seed 3
+     - -0.12 %
+     - +2.92 %
+
+The 20 seeds of the four-unit design gave a sigma of 2.02 %, a mean of +1.12 % and a worst seed of
++4.87 % (seed 1). They were within 0.10 % rms of the sum of the single shifts, so the 2.85 % of the
+split is the better estimate of the sigma and the 20 seeds drew low. Seed 16 was rerun with 400
+cycles, because its last 20 cycles differed from the 20 before by more than 0.02 % after 200. The
+mirror's share is above an eighth of the present one because the stacked pair has less gm, which
+refers more of the mirror's offset to the input. With the 32-fin pair it was 1.03 % (run
+bias3/runs/split_pair32). The ``mismatch`` bench itself was not run with this
+design.
+
+Loop response
+~~~~~~~~~~~~~
+
+Both designs ran in the clock-step deck with 240 cycles before the step (600 at ss) and 360 after
+it. The present design is the one with 2 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Design
+     - Current step
+     - Overshoot
+     - Damping
+     - Within 1 % of the step
+     - ``ramp_bias`` ripple
+     - ``va`` - ``vref``
+   * - tt
+     - present
+     - 2.00 %
+     - 1.4 %
+     - 0.80
+     - 16.7 ns
+     - 0.019 mV
+     - +0.53 mV
+   * - tt
+     - four units
+     - 2.00 %
+     - 1.8 %
+     - 0.79
+     - 17.0 ns
+     - 0.011 mV
+     - -0.37 mV
+   * - ss
+     - present
+     - 2.44 %
+     - none
+     - 1 or more
+     - 63.7 ns
+     - 0.009 mV
+     - -0.17 mV
+   * - ss
+     - four units
+     - 2.45 %
+     - none
+     - 1 or more
+     - 62.4 ns
+     - 0.007 mV
+     - -1.01 mV
+   * - ff
+     - present
+     - 1.98 %
+     - 11.1 %
+     - 0.57
+     - 15.7 ns
+     - 0.033 mV
+     - +1.17 mV
+   * - ff
+     - four units
+     - 1.99 %
+     - 12.9 %
+     - 0.55
+     - 16.0 ns
+     - 0.021 mV
+     - -0.02 mV
+
+The runs are bias3/runs/step_present_tt, _ss and _ff and bias3/runs/step_new_tt, _ss and _ff. The
+settling time is read to one cycle (0.33 ns). Note that the present design with 2 pF takes 63.7 ns
+at ss, not the 30.4 ns of the 1 pF design, so neither design settles within the 9 ns that the pi
+bench's first hold needs at ss.
+
+Cost and clock load
+~~~~~~~~~~~~~~~~~~~
+
+The supply current of ``pi_bias`` at tt is 203.1 uA against 119.5 uA. The feed takes 60 uA of the
+difference, and the clock drivers took 18.6 uA in a copy without them (run
+bias3/runs/settle_undriven_tt, with the 32-fin pair). The clock load was read as the charge that the
+``clk_i`` source delivers in a cycle at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Fins on ``clk_i``
+     - Charge a cycle
+   * - present design
+     - 20
+     - 0.48 fC
+   * - four units, switches on the clocks
+     - 80
+     - 1.91 fC
+   * - four units, with drivers
+     - 4
+     - 0.16 fC
+
+The interpolator core puts 244 fins on ``clk_i`` and 220 on ``clk_q`` today. Without drivers the
+four-unit switches would make that 304 against 220, and the difference would move the I edges
+against the Q edges. With the drivers ``clk_i`` carries 228 fins.
+
+In the benches
+~~~~~~~~~~~~~~
+
+The four-unit version was then run through the ``mismatch`` bench at tt and the ``pi`` bench at ff
+on a copy of the project at commit 8045810 with only ``pi_bias`` replaced (runs val_mm and val_pi_ff,
+schematic, the sign-off's own benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Boundary steps 63/64, 127/128, 191/192, 255/0 (LSB), before
+     - after
+     - DNL, INL (LSB), before
+     - after
+   * - 1
+     - +14.69, +15.48, +13.42, +14.80
+     - +11.11, +11.91, +10.02, +11.17
+     - -0.36, 9.34
+     - -0.31, 7.50
+   * - 2
+     - +11.58, +12.18, +12.36, +11.28
+     - +7.68, +8.19, +8.41, +7.31
+     - -0.33, 7.61
+     - -0.26, 5.56
+   * - 3
+     - +7.99, +5.76, +10.89, +6.00
+     - +10.06, +7.70, +12.80, +8.06
+     - -0.26, 6.51
+     - -0.29, 7.49
+
+Every seed kept lock, and the least settled hold left 0.051 LSB. Seed 3, whose common error went
+from -0.1 % to +2.9 %, moved the other way, as the shifts of the new devices are drawn afresh. At ff
+the ``pi`` bench completed with its least settled hold at 0.071 LSB (0.068 before), DNL -0.31 LSB
+and INL 5.94 LSB, so the slightly lower damping at ff does not show in the first hold.
+
+The design keeps the four-unit version. This third attempt on ``pi_inl_mismatch`` meets the row,
+with 0.5 LSB to spare on seeds 1 and 3, so a span loop (signoff/pending, ``pi-span-loop``) is still
+the way to the design target.
