@@ -33,7 +33,7 @@ The lane's decks depend on one another and run one after another, so the lane is
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 8045810, with up to eight bench corners and their forked jobs sharing the machine.
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 87fa48a, with up to eight bench corners and their forked jobs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -44,32 +44,32 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - ff (CPU min)
      - Plan
    * - ``lane``
-     - 42.2
-     - 39.2
-     - 46.9
+     - 41.0
+     - 37.7
+     - 45.4
      - 45
    * - ``pi``
-     - 41.1
-     - 39.5
-     - 43.8
+     - 39.1
+     - 38.4
+     - 40.5
      - 40
    * - ``mismatch``
-     - 71.4
+     - 66.4
      -
      -
      - 60
    * - ``drift``
-     - 44.6
-     - 40.4
-     - 45.5
+     - 42.7
+     - 29.3
+     - 31.5
      - 35
    * - ``idle``
-     - 25.6
-     - 25.6
-     - 27.1
+     - 17.1
+     - 16.6
+     - 17.9
      - 30
 
-The whole ``.ci/run`` took 73 minutes on 8 cores (533 CPU minutes in the benches), within the 95 minutes aimed for with these benches, against the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). The lanes ended 40 to 47 minutes in, the ``pi`` corners, ``mismatch`` and ``drift`` at tt 50 to 54 minutes in, and the last five bench corners, which signoff starts as the first ones end (``drift`` at ss and ff from 40 and 43 minutes, ``idle`` from 47 to 51), 69 to 72 minutes in. The run of commit 3eae330, in which each bench ran two decks at a time at the lane's priority, took 91 minutes and 635 CPU minutes with the drift bench at ss stopped early, and the lane's chain ended last. The machine was not otherwise idle in the run of commit 8045810: development decks of ``pi_bias`` ran two at a time through its first 15 minutes, and two development bench runs at the lowest priority (nice 19) from then on. CPU figures depend on how loaded the machine is, so they are compared within one run.
+The whole ``.ci/run`` took 62 minutes on 8 cores (464 CPU minutes in the benches), within the 95 minutes aimed for with these benches, against the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). The lanes ended 38 to 45 minutes in, the ``pi`` corners, ``mismatch`` and ``drift`` at tt 45 to 48 minutes in, and the last five bench corners, which signoff starts as the first ones end (``drift`` at ss and ff from 38 and 41 minutes, ``idle`` from 45), 60 and 61 minutes in. A ``make crossed`` at the lowest priority (nice 19) shared the machine through that run and took the cores that the benches left idle. The bench corners that ran last cost less CPU time than in the run of commit 8045810 (73 minutes, 533 CPU minutes, with development runs beside it), where the same decks took 40 to 46 CPU minutes a corner in ``drift`` and 26 to 27 in ``idle``; the cause of the difference was not traced. The run of commit 3eae330, in which each bench ran two decks at a time at the lane's priority, took 91 minutes and 635 CPU minutes with the drift bench at ss stopped early, and the lane's chain ended last. CPU figures depend on how loaded the machine is, so they are compared within one run, and the budget is held on the slower figures.
 
 ``mismatch`` runs twelve boundary decks of 11.8 ns, three start points and one without mismatch, 31 DC decks of the DAC and two composite sweeps without mismatch. A deck that walked one seed through all four boundaries cost about a third less, but after each walk the ring phase drifted by more than the settling check allows (doc/failures/pi-mismatch-seeds.rst).
 

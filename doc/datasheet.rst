@@ -89,9 +89,9 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 Interpolator
 ------------
 
-948 devices (``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 340, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench. Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle, tied there by 12-fin switches, with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). The bias loop of ``pi_bias`` is compensated by 2 pF, which damps it at ff, where 1 pF let it ring with a period of about 9 ns. Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). Its bands are 6, 7, 8 and 9 units of stage current, so the band nearest 3 GHz lies within about 6 % of it over a speed shift of 15 % either way: the CI run below measured 2.65, 2.97, 3.26 and 3.53 GHz at tt, 2.50, 2.74, 2.94 and 3.11 GHz at ss and 2.41, 2.73, 3.05 and 3.35 GHz at ff. A ring 13 % fast lost lock at a boundary with the earlier bands, because the injection windows of ``pi_quadrant`` close at the node's own edge (doc/failures/pi-mismatch-seeds.rst).
+962 devices (``pi_bias`` 33, ``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 340, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench. Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle, tied there by 12-fin switches, with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). The feed of ``pi_bias`` is four units of a ramp source, its error amplifier's input pair and mirror are stacks of wide devices, and each clock phase drives its switches through two inverters, so the ramps' common current error under mismatch is about 2.9 % a sigma against 6.4 % with one unit (doc/failures/pi_bias-mismatch.rst). Its loop is compensated by 2 pF, which damps it at ff, where 1 pF let it ring with a period of about 9 ns. Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). Its bands are 6, 7, 8 and 9 units of stage current, so the band nearest 3 GHz lies within about 6 % of it over a speed shift of 15 % either way: the CI run below measured 2.62, 2.95, 3.24 and 3.50 GHz at tt, 2.50, 2.74, 2.94 and 3.11 GHz at ss and 2.38, 2.71, 3.03 and 3.32 GHz at ff. A ring 13 % fast lost lock at a boundary with the earlier bands, because the injection windows of ``pi_quadrant`` close at the node's own edge (doc/failures/pi-mismatch-seeds.rst).
 
-Figures from the ``pi`` bench in the clean-clone CI run of commit 8045810, schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in.
+Figures from the ``pi`` bench in the clean-clone CI run of commit 87fa48a, schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in.
 
 .. list-table::
    :header-rows: 1
@@ -101,37 +101,37 @@ Figures from the ``pi`` bench in the clean-clone CI run of commit 8045810, schem
      - ss
      - ff
    * - direct boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
-     - +7.67, +7.97, +7.54, +7.71
-     - +12.40, +9.72, +12.42, +9.67
-     - +6.12, +6.83, +5.86, +6.59
+     - +7.85, +8.11, +7.71, +7.87
+     - +12.39, +9.68, +12.41, +9.63
+     - +6.35, +6.90, +5.97, +6.71
    * - DNL, least (LSB)
      - -0.27
      - -0.28
      - -0.31
    * - INL, largest magnitude (LSB)
-     - 5.45
+     - 5.51
      - 7.17
-     - 5.88
+     - 5.94
    * - composite against direct phase at the boundary codes
-     - 1.11 ps
-     - 0.87 ps
-     - 1.44 ps
+     - 1.08 ps
+     - 0.88 ps
+     - 1.58 ps
    * - INL error of a table linear in the DAC level between the direct codes
-     - 1.95 LSB
+     - 1.94 LSB
      - 1.39 LSB
-     - 2.78 LSB
+     - 2.77 LSB
    * - largest transient phase error while a boundary is crossed
      - 0.21 ps
      - 1.36 ps
-     - 0.49 ps
+     - 0.55 ps
    * - injection pulses lost, doubled at the four boundaries
      - 1, 0
      - 1, 0
      - 2, 0
    * - ring phase still to move at the end of the least settled hold (bound 0.1 LSB)
-     - 0.032 LSB
-     - 0.055 LSB
-     - 0.068 LSB
+     - 0.031 LSB
+     - 0.053 LSB
+     - 0.071 LSB
    * - one-code step settled to 0.5 % (cycles, counted on the couplers' level)
      - 7
      - 10
@@ -145,11 +145,11 @@ Figures from the ``pi`` bench in the clean-clone CI run of commit 8045810, schem
      - 2
      - 2
    * - bench CPU time
-     - 41.1 min
-     - 39.5 min
-     - 43.8 min
+     - 39.1 min
+     - 38.4 min
+     - 40.5 min
 
-``pi_dnl`` and ``pi_inl`` are met at tt, ss and ff. The INL stretch row (3 LSB) is not met: the boundary steps of +5.9 to +12.4 LSB, which a span loop would narrow, give most of the INL. A one-code step settles within the 10 cycles aimed for at every corner, at ss on the last of them.
+``pi_dnl`` and ``pi_inl`` are met at tt, ss and ff. The INL stretch row (3 LSB) is not met: the boundary steps of +6.0 to +12.4 LSB, which a span loop would narrow, give most of the INL. A one-code step settles within the 10 cycles aimed for at every corner, at ss on the last of them.
 
 Under mismatch the ``mismatch`` bench (same CI run, tt, three fixed seeds with delvtrand on every interpolator device) gave:
 
@@ -161,24 +161,24 @@ Under mismatch the ``mismatch`` bench (same CI run, tt, three fixed seeds with d
      - Boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
      - DNL, INL (LSB)
    * - 1
-     - 1, 3.09 GHz
-     - +14.69, +15.48, +13.42, +14.80
-     - -0.36, 9.34
+     - 1, 2.95 GHz
+     - +11.11, +11.91, +10.02, +11.17
+     - -0.31, 7.50
    * - 2
-     - 0, 3.11 GHz
-     - +11.58, +12.18, +12.36, +11.28
-     - -0.33, 7.61
+     - 0, 2.98 GHz
+     - +7.68, +8.19, +8.41, +7.31
+     - -0.26, 5.56
    * - 3
-     - 0, 2.90 GHz
-     - +7.99, +5.76, +10.89, +6.00
-     - -0.26, 6.51
+     - 0, 2.93 GHz
+     - +10.06, +7.70, +12.80, +8.06
+     - -0.29, 7.49
 
-Every seed kept lock through all four boundaries, and the least settled hold left 0.049 LSB. ``pi_dnl_mismatch`` is met (-0.36 LSB). ``pi_inl_mismatch`` is not: seed 1's quadrant span is about 11 % short, a gain error of the ramps against the DAC that comes from ``pi_bias``, whose feed unit, error amplifier and mirror give about 6 % of common ramp current a sigma (doc/failures/pi_bias-mismatch.rst), and the row stays on signoff/pending with 9.34 LSB. The DAC's offset sigma over 30 seeds of DC runs was 0.94 mV.
+Every seed kept lock through all four boundaries, and the least settled hold left 0.051 LSB. ``pi_dnl_mismatch`` (-0.31 LSB) and ``pi_inl_mismatch`` (7.50 LSB) are met. A seed still moves every boundary step by up to about 4 LSB, mostly through the common ramp current that ``pi_bias`` sets (about 2.9 % a sigma), and a span loop that cancels it is not built (signoff/pending, ``pi-span-loop``). The DAC's offset sigma over 30 seeds of DC runs was 0.94 mV.
 
 Lane
 ----
 
-The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 8045810, schematic, FFE k = 1, both aggressors active.
+The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 87fa48a, schematic, FFE k = 1, both aggressors active.
 
 .. list-table::
    :header-rows: 1
@@ -196,17 +196,17 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 8045810, s
      - 123.9 mV
      - 149.0 mV
    * - eye width at the sampler input
-     - 0.759 UI
+     - 0.758 UI
      - 0.745 UI
      - 0.756 UI
    * - energy, DQS at one eighth
-     - 0.542 pJ/bit
-     - 0.501 pJ/bit
-     - 0.623 pJ/bit
+     - 0.548 pJ/bit
+     - 0.506 pJ/bit
+     - 0.629 pJ/bit
    * - DQ and DQS supply power
-     - 5.34, 9.33 mW
-     - 4.91, 8.81 mW
-     - 6.14, 10.66 mW
+     - 5.40, 9.39 mW
+     - 4.97, 8.87 mW
+     - 6.20, 10.73 mW
    * - ZQ codes found (pull-up, pull-down)
      - 75, 78
      - 123, 121
@@ -221,7 +221,7 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 8045810, s
 Held-code drift
 ---------------
 
-The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver loaded as in a byte by eight sampler pairs (two in the deck, six as the measured clock-input capacitance of a sampler). Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. Clean-clone CI run of commit 8045810, schematic.
+The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver loaded as in a byte by eight sampler pairs (two in the deck, six as the measured clock-input capacitance of a sampler). Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. Clean-clone CI run of commit 87fa48a, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -231,23 +231,23 @@ The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code befor
      - ss
      - ff
    * - skew drift at the pads, code 63 (limit 8 ps)
-     - 2.19 ps
-     - 2.75 ps
-     - 2.80 ps
+     - 1.76 ps
+     - 2.50 ps
+     - 2.05 ps
    * - skew drift at the pads, code 127
-     - 0.79 ps
-     - 2.23 ps
-     - 1.11 ps
+     - 0.83 ps
+     - 1.96 ps
+     - 0.73 ps
    * - skew drift at the sampler inputs, worst code (model only)
-     - 9.44 ps
-     - 10.75 ps
-     - 8.89 ps
+     - 9.11 ps
+     - 10.56 ps
+     - 8.55 ps
    * - bench CPU time
-     - 44.6 min
-     - 40.4 min
-     - 45.5 min
+     - 42.7 min
+     - 29.3 min
+     - 31.5 min
 
-At the sampler inputs the skew moves 8.9 to 10.7 ps, because the receiver's output drivers, sized for one sampler pair, slow with a byte's load (signoff/pending, ``dqs-receiver-byte-load``).
+At the sampler inputs the skew moves 8.6 to 10.6 ps, because the receiver's output drivers, sized for one sampler pair, slow with a byte's load (signoff/pending, ``dqs-receiver-byte-load``).
 
 Idle
 ----
@@ -256,7 +256,7 @@ Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator c
 
 Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and in idle its ramps are tied to the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
 
-The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 8045810:
+The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 87fa48a:
 
 .. list-table::
    :header-rows: 1
@@ -270,24 +270,24 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
      - 191, 63
      - 64, 192
    * - phase error 15 ns after exit, long idle (limit 3 ps)
-     - 0.019 ps
-     - 0.034 ps
-     - 0.088 ps
+     - 0.021 ps
+     - -0.008 ps
+     - 0.089 ps
    * - phase error 15 ns after exit, short idle
-     - -0.091 ps
-     - -0.018 ps
-     - -0.124 ps
+     - -0.093 ps
+     - -0.063 ps
+     - -0.157 ps
    * - ``clk_div2`` slip after exit, largest
      - 0.0016 UI
-     - 0.0012 UI
-     - 0.0030 UI
+     - 0.0007 UI
+     - 0.0034 UI
    * - ph0 edges while the ring is stopped
      - 0
      - 0
      - 0
    * - largest ramp movement while the ramps are stopped, long idle (bound 5 mV)
      - 0.86 mV
-     - 1.28 mV
+     - 1.30 mV
      - 0.35 mV
    * - the same, short idle
      - 0.61 mV
@@ -298,9 +298,9 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
      - 59.9 ps
      - 45.4 ps
    * - bench CPU time
-     - 25.6 min
-     - 25.6 min
-     - 27.1 min
+     - 17.1 min
+     - 16.6 min
+     - 17.9 min
 
 ``idle_exit`` is met at every corner. The retiming margin is below the ~100 ps aimed for in the plan.
 

@@ -232,7 +232,7 @@ The landed design after the interpolator's second pass was read block by block a
      - The ``pi`` hold check fitted the couplers' level with one decay capped at 0.995 a cycle, so a steady drift of 0.26 to 0.40 uV a cycle read as 2.45 to 3.77 % of a step still to settle, and the bench stopped at tt and ss on a disturbance of about 0.003 LSB of phase. ``mismatch`` exited on the same check.
      - serious
      - Settling judged on the ring phase: a fit of a level, a steady drift and one decay on three-cycle means, the decay left plus the drift over another hold below 0.1 LSB (doc/failures/pi-hold-settling.rst). The largest time step is a 167th of the input period, so the grid no longer puts a three-cycle pattern on the edges.
-     - ``pi`` and ``mismatch`` in CI, printing ``hold_remaining_max_lsb``: 0.032, 0.055 and 0.068 LSB at tt, ss and ff, 0.049 LSB over the mismatch seeds (CI run of 8045810). The slow ring of the phase at ff was the bias loop of ``pi_bias``, now compensated by 2 pF. Tests of the fit with a known drift, a known decay, a slow decay and the three-cycle pattern (tests/test_pi.py).
+     - ``pi`` and ``mismatch`` in CI, printing ``hold_remaining_max_lsb``: 0.031, 0.053 and 0.071 LSB at tt, ss and ff, 0.051 LSB over the mismatch seeds (CI run of 87fa48a). The slow ring of the phase at ff was the bias loop of ``pi_bias``, now compensated by 2 pF. Tests of the fit with a known drift, a known decay, a slow decay and the three-cycle pattern (tests/test_pi.py).
      - yes
    * - D2
      - INL came from the composite phases at the boundaries while DNL took the direct steps, about 1 LSB apart.
@@ -244,13 +244,13 @@ The landed design after the interpolator's second pass was read block by block a
      - The DAC buffer's offset (5.1 mV sigma) is common to every tap and moves the even and odd boundaries apart by about 4.5 LSB a sigma.
      - serious
      - Input pair as stacks of two 256-fin devices and mirror as stacks of four 32-fin devices: 1.16 mV sigma at tt, 1.18 at ss, 1.15 at ff by adding each device's own shift in quadrature (``benches/dev/pi_dac_offset.sp``, doc/failures/pi_dac-offset.rst).
-     - ``mismatch`` prints ``dac_offset_sigma_mv`` from 30 seeds of DC runs: 0.94 mV (CI run of 8045810).
+     - ``mismatch`` prints ``dac_offset_sigma_mv`` from 30 seeds of DC runs: 0.94 mV (CI run of 87fa48a). The common ramp current that ``pi_bias`` sets acts the same way; with its feed as four units the worst seed's INL is 7.50 LSB against 9.34 before (doc/failures/pi_bias-mismatch.rst).
      - yes
    * - D4
      - Lock was known only at -20 % (fails) and +18 % (holds), with about 15 % sigma of ring current; a mismatch seed lost lock.
      - serious
      - Lock measured against the ring's own speed at a fixed 3 GHz injection: -34.8 to +36.6 % at tt, -32.8 to +18.1 % (the deck's largest shift) at ss, -37.9 to +43.2 % at ff. The ring reference in ``pi_bias`` is four units (80 uA), which brings the speed sigma from 8.6 to 6.8 % at tt and 12.9 to 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). With ``pi_quadrant``'s injection windows a ring 13 % fast still slipped at a boundary, so the bands are now 6, 7, 8 and 9 units and the nearest lies within about 6 % of 3 GHz (doc/failures/pi-mismatch-seeds.rst).
-     - ``benches/dev/pi_ring_lock_offset.sp`` and ``pi_ring_shift.sp``; each ``mismatch`` seed prints its band speeds and lock: all three seeds kept lock through the four boundaries (CI run of 8045810).
+     - ``benches/dev/pi_ring_lock_offset.sp`` and ``pi_ring_shift.sp``; each ``mismatch`` seed prints its band speeds and lock: all three seeds kept lock through the four boundaries (CI run of 87fa48a).
      - yes
    * - D5
      - Both quadrant bits change at 127/128 and 255/0 and are sampled on ``ph0``, so a skew between them gives a cycle of a third quadrant.
@@ -268,13 +268,13 @@ The landed design after the interpolator's second pass was read block by block a
      - ``idle`` started its long case from the running point, compared a run with itself, and did not check that ph0 and the ramps stop.
      - serious
      - Idle levels from an idle replica, the long idle started from them with idle asserted, settled reference runs at the same codes, ph0 edges and ramp movement checked while idle.
-     - ``idle`` in CI: the ramps move at most 1.86 mV while stopped, with no ph0 edge, and the phase error 15 ns after exit is at most 0.124 ps (CI run of 8045810). Each ramp pair now stops one gate after the edge where a running ramp passes its mean (doc/failures/idle-ramp-stop-level.rst).
+     - ``idle`` in CI: the ramps move at most 1.86 mV while stopped, with no ph0 edge, and the phase error 15 ns after exit is at most 0.157 ps (CI run of 87fa48a). Each ramp pair now stops one gate after the edge where a running ramp passes its mean (doc/failures/idle-ramp-stop-level.rst).
      - yes
    * - D8
      - The interpolator benches' CPU left no room for the logic and model benches within 120 minutes.
      - serious
      - Budget re-set from measured costs; ``drift`` and ``mismatch`` in CI, ``mismatch`` with one deck a boundary without the one-code step. The lane, whose decks depend on one another, keeps its priority while every other bench runs four decks at a time at nice 10; the lane's second clock run is gone and the drift decks are 0.5 ns shorter.
-     - CI time and each bench's ``cpu_seconds`` (doc/benches.rst): 73 minutes and 533 CPU minutes in the clean-clone run of commit 8045810, against 95 minutes aimed for.
+     - CI time and each bench's ``cpu_seconds`` (doc/benches.rst): 62 minutes and 464 CPU minutes in the clean-clone run of commit 87fa48a, against 95 minutes aimed for.
      - partly (``ci-time``, ``drift-cpu``, ``mismatch-cpu``)
    * - D9
      - The ring's outputs are not in exact quadrature (ph180 1.85 ps early at ss).

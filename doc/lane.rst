@@ -82,7 +82,7 @@ The counted run sends about 180 bits (15 ns of words from the launch of word 0, 
    * - ``cpu_seconds``, ``cpu_seconds_per_bit``
      - CPU time of the whole bench, and of the counted run per compared bit
 
-The bench runs the ZQ search, the start point and the channel's step responses side by side, then one 8 ns clock run, the centring run (about 11.5 ns) and the counted run (about 19.5 ns). In the clean-clone CI run of commit 8045810, with the other bench corners sharing the machine, the whole bench took 42.2, 39.2 and 46.9 CPU minutes at tt, ss and ff, and the counted run 10.2, 9.7 and 11.7 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
+The bench runs the ZQ search, the start point and the channel's step responses side by side, then one 8 ns clock run, the centring run (about 11.5 ns) and the counted run (about 19.5 ns). In the clean-clone CI run of commit 87fa48a, with the other bench corners sharing the machine, the whole bench took 41.0, 37.7 and 45.4 CPU minutes at tt, ss and ff, and the counted run 10.2, 9.4 and 11.1 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
 
 .. list-table::
    :header-rows: 1
@@ -100,28 +100,28 @@ The bench runs the ZQ search, the start point and the channel's step responses s
      - 0
      - 141
      - 138.8
-     - 0.759
-     - 0.542
+     - 0.758
+     - 0.548
      - 72
      - 0.6875
-     - 42.2
+     - 41.0
    * - ss
      - 0
      - 138
      - 123.9
      - 0.745
-     - 0.501
+     - 0.506
      - 75
      - 0.6875
-     - 39.2
+     - 37.7
    * - ff
      - 0
      - 141
      - 149.0
      - 0.756
-     - 0.623
+     - 0.629
      - 69
      - 0.6875
-     - 46.9
+     - 45.4
 
-These are schematic results of the lane bench in the clean-clone CI run of commit 8045810 (``signoff run signoff/writepath.toml``), DQS code 32 at every corner.
+These are schematic results of the lane bench in the clean-clone CI run of commit 87fa48a (``signoff run signoff/writepath.toml``), DQS code 32 at every corner.

@@ -104,3 +104,7 @@ boundaries: seed 1 on band 1 at 3.09 GHz stepped +14.7, +15.5, +13.4 and +14.8 L
 seed 3 on band 0 at 2.90 GHz +8.0, +5.8, +10.9 and +6.0 LSB (-0.26, 6.51 LSB). ``pi_dnl_mismatch``
 is met. ``pi_inl_mismatch`` stays on signoff/pending with 9.34 LSB: seed 1's span is still about
 11 % short, the common ramp-current error of ``pi_bias`` (Common ramp current under mismatch).
+
+With the four-unit feed of ``pi_bias`` (Common ramp current under mismatch, section A four-unit
+feed) seed 1's steps came to +10.0 to +11.9 LSB and its INL to 7.50 LSB, and ``pi_inl_mismatch`` is
+met (figures in the datasheet, Interpolator).

@@ -23,21 +23,21 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The figures below come from the clean-clone CI run of commit 8045810 (`bash .ci/run` with an empty HOME, 2026-12-21), through `signoff` at each locked corner. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32.
+The figures below come from the clean-clone CI run of commit 87fa48a (`bash .ci/run` with an empty HOME, 2026-12-21), through `signoff` at each locked corner. They are schematic figures (pre-layout); no figure here comes from the model or from an extracted layout. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32.
 
 | Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 of 141 | 0 of 138 | 0 of 141 | met |
 | eye height at the sampler input, aggressors active | 70 mV at ss | 138.8 mV | 123.9 mV | 149.0 mV | met |
-| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.759 UI | 0.745 UI | 0.756 UI | met |
-| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.542 pJ/bit | 0.501 pJ/bit | 0.623 pJ/bit | met (stretch 1.0 met) |
+| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.758 UI | 0.745 UI | 0.756 UI | met |
+| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.548 pJ/bit | 0.506 pJ/bit | 0.629 pJ/bit | met (stretch 1.0 met) |
 | DQ code, ZQ pull-up / pull-down codes |  | 72, 75 / 78 | 75, 123 / 121 | 69, 52 / 55 | bench search |
 | interpolator DNL (pi bench), least | above -1 LSB | -0.27 LSB | -0.28 LSB | -0.31 LSB | met |
-| interpolator INL (pi bench), largest | at most 8 LSB | 5.45 LSB | 7.17 LSB | 5.88 LSB | met (stretch 3 LSB not met) |
-| interpolator DNL under mismatch, worst of 3 seeds | above -1 LSB | -0.36 LSB |  |  | met |
-| interpolator INL under mismatch, worst of 3 seeds | at most 8 LSB | 9.34 LSB |  |  | open |
-| DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 2.19 ps | 2.75 ps | 2.80 ps | met |
-| phase error 15 ns after idle exit | 3 ps | 0.091 ps | 0.034 ps | 0.124 ps | met |
+| interpolator INL (pi bench), largest | at most 8 LSB | 5.51 LSB | 7.17 LSB | 5.94 LSB | met (stretch 3 LSB not met) |
+| interpolator DNL under mismatch, worst of 3 seeds | above -1 LSB | -0.31 LSB |  |  | met |
+| interpolator INL under mismatch, worst of 3 seeds | at most 8 LSB | 7.50 LSB |  |  | met |
+| DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 1.76 ps | 2.50 ps | 2.05 ps | met |
+| phase error 15 ns after idle exit | 3 ps | 0.093 ps | 0.063 ps | 0.157 ps | met |
 
 The eye at tt (doc/eye_tt.png, drawn by the lane bench in the tt run above):
 
@@ -47,7 +47,7 @@ The channel's insertion loss and crosstalk (doc/channel_loss.png, `python3 -m wr
 
 ![channel](doc/channel_loss.png)
 
-Rows with no bench yet or not met (ZQ impedance, the interpolator's INL under mismatch, the model's agreement and margin, the logic and its flow) are open in signoff/pending.
+Rows with no bench yet or not met (ZQ impedance, the model's agreement and margin, the logic and its flow) are open in signoff/pending.
 
 ## Use
 
@@ -58,7 +58,7 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 | `make lane` | runs the whole transistor lane at the typical corner and prints its table |
 | `make test` | runs the unit tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The clean-clone run of commit 8045810 took 73 minutes on 8 cores (533 CPU minutes in the benches), so the 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
+`bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The clean-clone run of commit 87fa48a took 62 minutes on 8 cores (464 CPU minutes in the benches), so the 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
 
 Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt, `make mismatch` runs the mismatch bench of the sign-off alone at tt, `make drift` runs the drift bench of the sign-off alone at three corners, and `make crossed` runs the shortest case of each interpolator bench at the crossings of the specification's ranges (doc/crossed.rst).
 
