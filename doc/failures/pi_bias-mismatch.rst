@@ -561,6 +561,6 @@ from -0.1 % to +2.9 %, moved the other way, as the shifts of the new devices are
 the ``pi`` bench completed with its least settled hold at 0.071 LSB (0.068 before), DNL -0.31 LSB
 and INL 5.94 LSB, so the slightly lower damping at ff does not show in the first hold.
 
-The design keeps the four-unit version. This third attempt on ``pi_inl_mismatch`` meets the row,
+The design keeps the four-unit version. Its clean-clone CI run (commit 87fa48a) gave the same mismatch figures, and the ``pi`` bench completed at tt, ss and ff with its least settled holds at 0.031, 0.053 and 0.071 LSB. This third attempt on ``pi_inl_mismatch`` meets the row,
 with 0.5 LSB to spare on seeds 1 and 3, so a span loop (signoff/pending, ``pi-span-loop``) is still
 the way to the design target.
