@@ -240,13 +240,18 @@ def sampler_strobes(waves, vdd, start):
     return times[order], bits[order]
 
 
+def settled_divided_edges(waves, vdd):
+    """Rising clk_div2 edges in the last 2 ns of a clock run's length, where the ring has locked."""
+    edges = crossings(waves["time"], waves["clk_div2"], vdd / 2)
+    return edges[edges > CLOCK_RUN_STOP - 2e-9]
+
+
 def divided_edge(env, dq_code, start, name):
     """First clk_div2 rising edge after the clock run has settled."""
     deck = Deck(env, name, clock_deck(env, dq_code, start))
     deck.run(fallback=SOLVER_OPTIONS)
     waves = spice.read_wrdata(env.folder / "clock.dat", list(CLOCK_PROBES))
-    edges = crossings(waves["time"], waves["clk_div2"], env.vdd / 2)
-    edges = edges[edges > CLOCK_RUN_STOP - 2e-9]
+    edges = settled_divided_edges(waves, env.vdd)
     if len(edges) < 2:
         raise spice.SimulationError(f"{name} run: clk_div2 does not toggle after start-up")
     period = float(np.median(np.diff(edges)))
@@ -264,8 +269,7 @@ def moved_edge(first_edge, move):
 
 def check_launch(waves, expected, vdd, name):
     """The run's own first settled clk_div2 edge against the one its word schedule was built on."""
-    edges = crossings(waves["time"], waves["clk_div2"], vdd / 2)
-    edges = edges[edges > CLOCK_RUN_STOP - 2e-9]
+    edges = settled_divided_edges(waves, vdd)
     if edges.size == 0:
         raise spice.SimulationError(f"{name} run: clk_div2 does not toggle after start-up")
     # the schedule only needs the edge modulo a divided period

@@ -375,11 +375,11 @@ class Crossing:
     pulses: tuple
 
 
-def analyse_crossing(waves, vdd, boundary):
+def analyse_crossing(waves, vdd, boundary, cycles=None):
     """The first hold over its last WINDOW_CYCLES cycles and the boundary's hold from its second cycle,
-    since the ring moves within the first."""
+    since the ring moves within the first; cycles gives the run's (edges, phases) where already read."""
     boundary_at, step_at, _ = boundary_times()
-    edges, phases = cycle_phases(waves, vdd, 1.5e-9)
+    edges, phases = cycles if cycles is not None else cycle_phases(waves, vdd, 1.5e-9)
     first = (edges > FIRST_HOLD_END - WINDOW_CYCLES * PERIOD) & (edges < boundary_at)
     relocked = (edges > boundary_at + PERIOD) & (edges < step_at)
     if first.sum() < WINDOW_CYCLES - 1 or relocked.sum() < BOUNDARY_HOLD_CYCLES - 2:
@@ -398,9 +398,9 @@ def analyse_crossing(waves, vdd, boundary):
 
 def analyse_boundary(env, boundary, waves, dac):
     boundary_at, step_at, _ = boundary_times()
-    held = analyse_crossing(waves, env.vdd, boundary)
-    old, new = held.phases
     edges, phases = cycle_phases(waves, env.vdd, 1.5e-9)
+    held = analyse_crossing(waves, env.vdd, boundary, (edges, phases))
+    old, new = held.phases
     levels = cycle_means(waves, list(startup.COUPLER_NETS), edges)
     crossing = (edges > boundary_at) & (edges < step_at)
     stepped = edges > step_at + PERIOD
