@@ -27,8 +27,8 @@ Nxbp xb x vdd vdd pmos_lvt l=20n nfin=3 nf={units} $ 3 fins: fo3
 Nxbn xb x vss vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: matches the p side
 Nxbbp xbb xb vdd vdd pmos_lvt l=20n nfin=8 nf={units} $ 8 fins: fo3
 Nxbbn xbb xb vss vss nmos_lvt l=20n nfin=8 nf={units} $ 8 fins: matches the p side
-Ngatep gate xbb vdd vdd pmos_lvt l=20n nfin=16 nf={units} $ 16 fins: 254 leg gate fins, about 16 fF, in 15 ps
-Ngaten gate xbb vss vss nmos_lvt l=20n nfin=26 nf={units} $ 26 fins: a faster fall evens out the slower pull-up legs
+Ngatep gate xbb vdd vdd pmos_lvt l=20n nfin=19 nf={units} $ 19 fins: 302 leg gate fins, about 19 fF, in 15 ps
+Ngaten gate xbb vss vss nmos_lvt l=20n nfin=31 nf={units} $ 31 fins: a faster fall evens out the slower pull-up legs
 
 * code enables
 Npub0p pub0 zq_pu0 vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: code gates of 128 fins settle in 100 ps
@@ -47,6 +47,11 @@ Npub6p pub6 zq_pu6 vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: code gates
 Npub6n pub6 zq_pu6 vss vss nmos_lvt l=20n nfin=2 nf={units} $ 2 fins: matches the p side
 
 * pull-up legs, one unit per lsb is a 3-stack of single fins, about 30 kohm at ss
+* the base leg is always enabled, so the seven code bits only span the spread over corners and the
+* ss code stays about 10 % of the impedance inside the top of the range
+Npubc1 pumba vss vdd vdd pmos_slvt l=20n nfin=1 nf={24*units} $ 24 units: code switch held on
+Npubc2 pumbb vss pumba vdd pmos_slvt l=20n nfin=1 nf={24*units} $ 24 units: code switch held on
+Npubd pun gate pumbb vdd pmos_slvt l=20n nfin=1 nf={24*units} $ 24 units: data switch next to the resistor
 Npu0c1 pum0a pub0 vdd vdd pmos_slvt l=20n nfin=1 nf={1*units} $ 1 unit: code switch at the rail
 Npu0c2 pum0b pub0 pum0a vdd pmos_slvt l=20n nfin=1 nf={1*units} $ 1 unit: code switch
 Npu0d pun gate pum0b vdd pmos_slvt l=20n nfin=1 nf={1*units} $ 1 unit: data switch next to the resistor
@@ -70,6 +75,10 @@ Npu6c2 pum6b pub6 pum6a vdd pmos_slvt l=20n nfin=1 nf={64*units} $ 64 units: cod
 Npu6d pun gate pum6b vdd pmos_slvt l=20n nfin=1 nf={64*units} $ 64 units: data switch next to the resistor
 
 * pull-down legs, one unit per lsb is a 4-stack of single fins, about 27 kohm at ss
+Npdbc1 pdmba vdd vss vss nmos_slvt l=20n nfin=1 nf={24*units} $ 24 units: code switch held on
+Npdbc2 pdmbb vdd pdmba vss nmos_slvt l=20n nfin=1 nf={24*units} $ 24 units: code switch held on
+Npdbc3 pdmbc vdd pdmbb vss nmos_slvt l=20n nfin=1 nf={24*units} $ 24 units: code switch held on
+Npdbd pdn gate pdmbc vss nmos_slvt l=20n nfin=1 nf={24*units} $ 24 units: data switch next to the resistor
 Npd0c1 pdm0a zq_pd0 vss vss nmos_slvt l=20n nfin=1 nf={1*units} $ 1 unit: code switch at the rail
 Npd0c2 pdm0b zq_pd0 pdm0a vss nmos_slvt l=20n nfin=1 nf={1*units} $ 1 unit: code switch
 Npd0c3 pdm0c zq_pd0 pdm0b vss nmos_slvt l=20n nfin=1 nf={1*units} $ 1 unit: code switch
@@ -100,8 +109,7 @@ Npd6c3 pdm6c zq_pd6 pdm6b vss nmos_slvt l=20n nfin=1 nf={64*units} $ 64 units: c
 Npd6d pdn gate pdm6c vss nmos_slvt l=20n nfin=1 nf={64*units} $ 64 units: data switch next to the resistor
 
 * series resistors
-* the pull-up resistor is smaller than the pull-down one because the p legs spread more
-* over corners; these values put the ss codes near 122 and keep the ff step under 1.5%
+* the pull-up resistor is smaller than the pull-down one because the p legs spread more over corners
 Rpu pun pad {175*res_scale/units}
 Rpd pdn pad {200*res_scale/units}
 
@@ -161,6 +169,11 @@ Cw_pdm5c pdm5c vss {0.15f*cap_scale*units}
 Cw_pdm6a pdm6a vss {0.15f*cap_scale*units}
 Cw_pdm6b pdm6b vss {0.15f*cap_scale*units}
 Cw_pdm6c pdm6c vss {0.15f*cap_scale*units}
+Cw_pumba pumba vss {0.15f*cap_scale*units}
+Cw_pumbb pumbb vss {0.15f*cap_scale*units}
+Cw_pdmba pdmba vss {0.15f*cap_scale*units}
+Cw_pdmbb pdmbb vss {0.15f*cap_scale*units}
+Cw_pdmbc pdmbc vss {0.15f*cap_scale*units}
 Cw_pun pun vss {0.15f*cap_scale*units}
 Cw_pdn pdn vss {0.15f*cap_scale*units}
 Cw_pad pad vss {0.15f*cap_scale*units}

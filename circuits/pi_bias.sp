@@ -30,7 +30,7 @@ Nsw_b_dump sw_b drive_i vss vss nmos_lvt l=20n nfin=4 nf=4 $ as phase a
 * feed current, four copies of one ramp source unit with its switch
 Nfeed_top vdd ramp_bias feed_mid vdd pmos_lvt l=20n nfin=4 nf=32 $ four units: 80 uA in 128 fins, the ramp source's density
 Nfeed_bottom feed_mid ramp_bias feed_sw vdd pmos_slvt l=20n nfin=4 nf=32 $ cascode half, as in the ramp source
-Nfeed_switch feed_sw vss va vdd pmos_slvt l=20n nfin=2 nf=4 $ four units of the steering switch replica, always on
+Nfeed_switch feed_sw vss va vdd pmos_slvt l=20n nfin=4 nf=4 $ always on; 16 fins copy the running ramp's current per unit within 1 % at tt, ss and ff
 Chold va vss {400f*cap_scale}
 * dc path for the operating point, 35 nA against 80 uA
 Rleak va vss {10meg*res_scale}
@@ -65,7 +65,7 @@ Ccomp ramp_bias vdd {2p*cap_scale}
 * ring's speed spread under mismatch and a single unit left 3 sigma close to the lock limit at ff
 Nring_top vdd ramp_bias ring_mid vdd pmos_lvt l=20n nfin=4 nf=32 $ four units of the feed
 Nring_bottom ring_mid ramp_bias ring_sw vdd pmos_slvt l=20n nfin=4 nf=32 $ four units of the feed
-Nring_switch ring_sw vss ring_bias vdd pmos_lvt l=20n nfin=2 nf=4 $ switch replica, four units
+Nring_switch ring_sw vss ring_bias vdd pmos_slvt l=20n nfin=4 nf=5 $ slvt at the ramp switch's density, so the ring current follows the feed at ss as well
 Nring_diode ring_bias ring_bias vss vss nmos_lvt l=20n nfin=2 nf=4 $ 8 fins: 10 uA a fin, the legs' density
 
 * wire load

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading and hand calculation against the specification: once for ordinary operation, limits and mode changes and budgets (findings A1 to A7), and once more for the logic's sequences and the clocking at power-up (findings B1 to B6). No circuit was simulated for either review. The first landed lane was then rerun block by block at tt, ss and ff (findings C1 to C12), and the revised plan was reviewed once more by reading and hand calculation (findings R1 to R3). The landed corners work was then read and rerun once more (findings D1 to D9). Each finding has a test or run that covers it. Where that test does not exist yet, the finding stands on the pending list (signoff/pending) under the key given.
+The plan was reviewed twice before design work, by reading and hand calculation against the specification: once for ordinary operation, limits and mode changes and budgets (findings A1 to A7), and once more for the logic's sequences and the clocking at power-up (findings B1 to B6). No circuit was simulated for either review. The first landed lane was then rerun block by block at tt, ss and ff (findings C1 to C12), and the revised plan was reviewed once more by reading and hand calculation (findings R1 to R3). The landed corners work was then read and rerun once more (findings D1 to D9), and so were the closed corners together with the revised logic and model plan (findings E1 to E11). Each finding has a test or run that covers it. Where that test does not exist yet, the finding stands on the pending list (signoff/pending) under the key given.
 
 Architecture findings
 ---------------------
@@ -280,5 +280,87 @@ The landed design after the interpolator's second pass was read block by block a
      - The ring's outputs are not in exact quadrature (ph180 1.85 ps early at ss).
      - minor
      - The model takes the serialiser's per-phase offsets from the corner's block runs.
-     - ``blocks`` printing the four phase offsets.
-     - no (``bench-blocks``)
+     - ``blocks`` printing the four phase offsets (``phase_offset_ph0_ps`` to ``phase_offset_ph270_ps``) from the whole-interpolator decks of the model, which take them into the timing margin.
+     - yes (``blocks``)
+
+Findings from the closed corners and the logic and model plan
+-------------------------------------------------------------
+
+The landed design with its corners closed was read as a designer reads it at a review (every netlist, the deck builders, the lane and drift benches, the eye extractor), its clean-clone CI was rerun, and the revised Logic and Model sections of the plan were reviewed by reading and hand calculation (findings E1 to E11). E7, E8 and E10 bind the logic, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - E1
+     - Every interpolator deck, the lane's included, held twelve slow-loop nodes of each interpolator at their start levels through ideal switches that stayed in the deck.
+     - serious
+     - The switches are gone and no transient runs with ``uic``. Newton finds no operating point on these decks, so each deck first solves its start by ngspice's pseudo-transient with the ``.ic`` nodes held by sources and writes every node's level; the transient then runs in a deck of the bench's circuit alone, whose own operating point holds those levels by ``.ic`` and lets them go at time zero (doc/failures/bench-start-levels.rst, doc/failures/bench-operating-point.rst).
+     - ``ramp_bias`` within 0.59, 0.58 and 0.70 mV of its start 20 ps after time zero at tt, ss and ff (copies of the lane's clock deck); ``pi``, ``lane`` and ``idle`` at tt gave the switched decks' figures within 0.01 LSB, 0.7 mV of eye height and 0.007 ps of idle error (runs of the change before CI); every bench in CI.
+     - yes
+   * - E2
+     - ``dqs_receiver``'s 8-fin clock outputs, sized for one sampler, let the skew at the sampler inputs move 9.1 to 10.6 ps with a byte's load.
+     - serious
+     - A three-stage tapered slvt buffer on each output, a 16-fin tail, a first inverter that switches where the amplifier output is steepest, and a byte's 320 um spine with eight sampler clock inputs on each output, carried by the lane, ``drift`` and ``blocks`` (doc/failures/dqs_receiver-byte-load.rst).
+     - ``drift`` prints the sampler-input drift: 4.08, 6.40 and 2.43 ps at tt, ss and ff in the runs of the change; the 5 ps aim is missed at ss (``dqs-receiver-drift-aim``).
+     - yes
+   * - E3
+     - ``pi_bias``'s feed switch replica ran at more than twice the ramp switch's current a fin, and the ring's copy was lvt.
+     - moderate
+     - Feed switch 16 slvt fins, ring switch 20 slvt fins; ``benches/dev/pi_bias_feed.sp`` puts the feed within 0.75 % of the ramp source a unit at ss (4.1 % before) and within 0.14 % at tt and ff (doc/failures/pi_bias-feed-copy.rst).
+     - ``benches/dev/pi_bias_feed.sp`` at tt, ss and ff; ``pi`` at ss: boundary steps +9.51, +6.81, +9.46, +6.63 LSB against +12.39 to +9.63 before; ``mismatch`` worst INL 7.33 LSB against 7.50.
+     - yes
+   * - E4
+     - The eye's height at its best phase and its width at VREF can both pass while a 70 mV by 0.40 UI box fails.
+     - moderate
+     - The eye extractor also gives the least height over the central 0.40 UI around the eye centre.
+     - ``lane`` prints ``eye_least_height_mv`` and the model's ``model_eye_least_height_mv``; tests of a diamond eye.
+     - yes
+   * - E5
+     - 248 of 256 codes in ``pi`` are measured with the DAC replaced by a source through its DC resistance.
+     - minor
+     - The model's own table, built from block runs by its equations, printed against the bench's table.
+     - ``pi`` prints ``model_table_max_diff_lsb`` and ``model_table_rms_diff_lsb`` at every corner (0.26 and 0.10 LSB at tt in the run of the change).
+     - yes
+   * - E6
+     - The composite sweeps were never run at ss and 0 C, where the ramp source's headroom is least.
+     - moderate
+     - ``make crossed`` to run the ``pi`` composite at ss cold once.
+     - not run yet
+     - no (``crossed-pi-composite-ss-cold``)
+   * - E7
+     - Band search leaves each divider in either state and can relock a ring half a period off, so the byte's lanes come out up to a turn apart.
+     - serious
+     - Every interpolator reset with its band kept and released on one reference edge after band search.
+     - Logic case: band search then training of the byte with equal word latency.
+     - no (``bench-logic``)
+   * - E8
+     - A 256-code sweep from code 0 cuts a window that lies across its start and never exercises the centre's carry.
+     - serious
+     - A sweep of 320 codes from a failing code, turn and code held as one number, the centre computed with its carry.
+     - The model's reference search does it (tests of a window across 255/0 that fail a centre without its carry); the logic case and the carry fault are not built.
+     - partly (``bench-logic``, ``fault-training-carry``)
+   * - E9
+     - Training at 105 C against a ramp that starts at 0 C spends the whole drift at once.
+     - serious
+     - Each ramp direction trained at its own start temperature.
+     - ``blocks`` prints ``margin_rising_ui`` and ``margin_falling_ui``.
+     - yes
+   * - E10
+     - Training centres in code space, so a window that holds a +12 LSB boundary is centred about 7 ps off, and a retracking step across it moves 16 ps.
+     - serious
+     - The DQS code is walked within its quadrant to keep the byte's centres at least 8 codes from a boundary where the spread allows, and a retracking step across a boundary takes the boundary's step in the model.
+     - ``blocks`` prints each lane's code and distance to the nearest boundary; the logic case is not built, and the model's codes are relative (``model-code-reference``).
+     - partly (``bench-logic``)
+   * - E11
+     - ZQ at ss found codes 123 and 121 of 127, 1.3 % of impedance from the end of the range.
+     - serious
+     - A base leg of 24 units on each side, always on, so the binary legs cover only the spread (doc/failures/driver_slice-zq-range.rst).
+     - ``zq`` prints the distance to each end of the range at every corner: at least 11.2 % (ss) in the runs of the change, and DC sweeps put every crossing of ``make crossed`` at 16 % or more.
+     - yes

@@ -30,7 +30,7 @@ The deck is written by ``writepath/lane.py`` from ``$SIGNOFF_HEADER`` (models, t
 
 FFE is set to k = 1 (one slice on the post stream). Slices that share every input are in parallel, so each group is one ``driver_slice`` instance whose ``units`` parameter multiplies its fingers and wire loads and divides its resistors: eleven units on the main stream and one on the post stream for DQ, and twelve for each DQS line. Without mismatch the twelve-unit instance draws the DC pad current of twelve separate slices to within 0.02 % (at tt, codes 75 and 78), and it saves 2800 devices. The DQS interpolator is held at code 32 (tap 31, mid-range), because an interpolator held at an end tap starts several nanoseconds late (doc/failures/interpolator-odd-quadrant-start.rst), and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
 
-The deck starts with ``uic``. The supplies are at VDD from time zero and the interpolators' slow bias loops (``ramp_bias``, ``ring_bias``, ``vth_ctl_p``, ``vth_ctl_n``) start at the levels that ``startup.operating_point`` measures at the corner in the bench's own run, because the whole lane has no DC operating point and a loop started from zero slews for tens of nanoseconds. The ramps and couplers start at their means and each ring in its stopped state. Every filter of the bench starts at its level by ``.ic``: VREF at 0.273 VDD, each output register's 1 kohm input at its first bit and each aggressor's near pad at its first level. Under ``uic`` VREF would otherwise still be 3.5 mV low at 8 ns (doc/failures/lane-filter-start.rst). The transient runs gear integration with KLU and a largest step of 2 ps. Where the step still collapses, the deck is run once more with trapezoidal integration (doc/failures/lane-timestep.rst).
+The supplies are at VDD from time zero and the interpolators' slow bias loops (``ramp_bias``, ``ring_bias``, ``vth_ctl_p``, ``vth_ctl_n``, the bias loop's own nodes and each ramp pair's common mode) start at the levels that ``startup.operating_point`` measures at the corner in the bench's own run, because the whole lane has no DC operating point and a loop started from zero slews for tens of nanoseconds. The ramps and couplers start at their means and each ring in its stopped state. Every filter of the bench starts at its level: VREF at 0.273 VDD, each output register's 1 kohm input at its first bit and each aggressor's near pad at its first level. These levels are ``.ic`` values that the transient's own operating point holds, with no ``uic``. Newton's method finds no operating point for the lane without them, so the deck first solves one by ngspice's pseudo-transient with the ``.ic`` nodes held by sources, writes every node's level, and then runs the transient in a deck of the lane's circuit alone, whose operating point holds every node at that level and lets it go at time zero (doc/failures/bench-start-levels.rst, doc/failures/bench-operating-point.rst). No ideal switch or source sits on a node inside the IP in the transient. The transient runs gear integration with KLU and a largest step of 2 ps. Where the step still collapses, the deck is run once more with trapezoidal integration (doc/failures/lane-timestep.rst).
 
 Codes and timing
 ----------------

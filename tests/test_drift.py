@@ -284,10 +284,9 @@ def test_clock_charge_fails_on_a_source_that_is_no_load():
 
 def test_point_deck_carries_the_lane_loads(tmp_path):
     from writepath.bench import Environment
-    from writepath.deck import FORCED_NETS
-    from writepath.startup import StartPoint
+    from writepath.startup import LOOP_NETS, StartPoint
     env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
-    start = StartPoint(1, {f"xcore.{net}": 0.3 for net in FORCED_NETS})
+    start = StartPoint(1, {f"xcore.{net}": 0.3 for net in LOOP_NETS})
     text = drift.point_deck(env, 105, (75, 78), start, 0.9e-15)
     for code in drift.DQ_CODES:
         name = f"dq{code}"
@@ -300,9 +299,12 @@ def test_point_deck_carries_the_lane_loads(tmp_path):
             assert f"x{name}_sampler_{edge} {name}_far vref clk_{edge} " in text
     assert "xdqs_ser_c tie_lo tie_hi tie_lo tie_hi" in text
     assert "xdqs_c_line dqs_c_near dqs_c_far 0 channel_line\n" in text
-    assert "xdqs_rx dqs_t_far dqs_c_far clk_rise clk_fall vdd_rx 0 dqs_receiver\n" in text
+    assert "xdqs_rx dqs_t_far dqs_c_far rx_clk_rise rx_clk_fall vdd_rx 0 dqs_receiver\n" in text
     assert text.count(" 0 sampler\n") == 2 * len(drift.DQ_CODES)
-    assert f"cbyte_rise clk_rise 0 {6 * 0.9e-15:.4e}\n" in text
+    for clock in ("clk_rise", "clk_fall"):
+        lumped = sum(float(line.split()[3]) for line in text.splitlines() if line.startswith(f"cinput_{clock}"))
+        assert lumped == pytest.approx(6 * 0.9e-15, rel=1e-3)
+        assert text.count(f"rspine_{clock}_") == 8
     assert text.count(" 0 48\n") == 3 * len(drift.DQ_CODES) + 2
     assert f".ic v(vref)={0.273 * 0.7:.4f}" in text
 

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from writepath.eye import ClosedEyeError, EyeError, measure, plot, read_waveform
+from writepath.eye import ClosedEyeError, EyeError, least_height, measure, plot, read_waveform
 from writepath.prbs import prbs7
 
 UI = 1 / 12e9
@@ -309,3 +309,52 @@ def test_plot_writes_png(tmp_path):
     path = tmp_path / "eye.png"
     plot(eye, path)
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# least height over the central 0.40 UI
+
+def ramps(bits, delay, rise, high=0.3, shifts=None):
+    """NRZ as a sum of linear edges, which may overlap, sampled every 0.5 ps."""
+    shifts = np.zeros(bits.size) if shifts is None else shifts
+    time = np.arange(0.0, delay + (bits.size + 2) * UI, 0.5 * PS)
+    steps = high * np.diff(np.concatenate([[0], bits.astype(float)]))
+    volts = np.zeros(time.size)
+    for k in np.flatnonzero(steps):
+        centre = delay + k * UI + shifts[k]
+        volts += steps[k] * np.clip((time - centre) / rise + 0.5, 0.0, 1.0)
+    return time, volts
+
+
+def test_diamond_least_height():
+    # edges a whole UI long make a diamond, 300 mV at its centre and 0.6 of that 0.2 UI either side
+    time, volts = ramps(BITS, delay=0.5e-9, rise=UI)
+    eye = measure(time, volts, BITS, UI, vref=0.15)
+    check(eye, 300.0, 1.0)
+    assert eye.least_height_mv == pytest.approx(180.0, rel=0.01)
+    assert eye.least_height_mv < eye.height_mv - 100.0
+
+
+@pytest.mark.parametrize("shift", [+0.1, -0.1])
+def test_lopsided_diamond_least_height(shift):
+    # rising edges after a run move by shift UI, which lowers the diamond's far side from a late edge
+    # and its near side from an early one by 300 mV times the shift
+    moved = (BITS == 1) & after_run(BITS)
+    time, volts = ramps(BITS, delay=0.5e-9, rise=UI, shifts=np.where(moved, shift * UI, 0.0))
+    eye = measure(time, volts, BITS, UI, vref=0.15)
+    centre = eye.delay_s / UI + eye.centre_ui - 0.5e-9 / UI
+    assert centre == pytest.approx((1 + shift) / 2, abs=0.01)
+    assert eye.width_ui == pytest.approx(1 - abs(shift), abs=0.01)
+    assert eye.least_height_mv == pytest.approx(300.0 * (0.6 - abs(shift)), rel=0.01)
+
+
+def test_flat_eye_least_height_is_its_height():
+    time, volts = nrz(BITS, delay=0.5e-9, rise=20 * PS)
+    eye = measure(time, volts, BITS, UI, vref=0.15)
+    assert eye.least_height_mv == pytest.approx(eye.height_mv, rel=1e-6)
+
+
+def test_least_height_window_outside_fold_raises():
+    phase = np.linspace(-0.5, 1.5, 257)
+    inner = 1.0 - np.abs(phase - 0.5)
+    with pytest.raises(EyeError, match="leaves the fold window"):
+        least_height(phase, inner, centre=1.4)

@@ -329,13 +329,11 @@ def test_idle_start_replaces_the_ramp_levels():
     from writepath import startup
     running = startup.StartPoint(band=1, nodes={"xcore.xramp_i.cm": 0.33, "xcore.xramp_i.cm_c": 0.34,
                                                 "xcore.ramp0": 0.36, "xcore.ramp_bias": 0.44},
-                                 couplers={"x0": 5e-3}, released={"xcore.xramp_i.cm_c": 0.341,
-                                                                  "xcore.ramp_bias": 0.439})
+                                 couplers={"x0": 5e-3})
     held = idle.idle_start(running, {"xramp_i.cm": 0.30, "xramp_i.cm_c": 0.30, "ramp0": 0.30},
                            {"x0": 0.0})
     assert held.nodes == {"xcore.xramp_i.cm": 0.30, "xcore.xramp_i.cm_c": 0.30, "xcore.ramp0": 0.30,
                           "xcore.ramp_bias": 0.44}
-    assert held.released == {"xcore.xramp_i.cm_c": 0.30, "xcore.ramp_bias": 0.439}
     assert held.couplers == {"x0": 0.0} and running.couplers == {"x0": 5e-3}
     with pytest.raises(idle.IdleError):
         idle.idle_start(running, {"xramp_q.cm": 0.30}, {})

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -238,16 +240,92 @@ def test_lane_deck_starts_every_bench_filter_at_its_level(tmp_path):
     from writepath.startup import StartPoint
     env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
     bits = lane.sent_bits()
-    from writepath.deck import FORCED_NETS
-    start = StartPoint(1, {f"xcore.{net}": 0.3 for net in FORCED_NETS})
-    text = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, 3.9e-9, 6e-9, start)
+    from writepath.startup import LOOP_NETS
+    start = StartPoint(1, {f"xcore.{net}": 0.3 for net in LOOP_NETS})
+    text = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, 3.9e-9, 6e-9, start, sampler_farads=0.9e-15)
     assert f".ic v(vref)={0.273 * 0.7:.4f}" in text
     for register in range(8):
         assert f".ic v(word{register})={0.7 * (1 - bits[codes.WIRE_SLOT[register]]):.4f}" in text
     for index, seed in enumerate(lane.AGGRESSOR_SEEDS, start=1):
         assert f".ic v(a{index}_near)={0.7 * prbs.prbs7(1, seed=seed)[0]:.4f}" in text
-    quiet = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, None, 6e-9, start)
+    quiet = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, None, 6e-9, start, sampler_farads=0.9e-15)
     assert "vaggr1 aggr_src1 0 0\n" in quiet and ".ic v(a2_near)=0.0000" in quiet
+
+
+def test_lane_deck_hangs_the_receiver_on_the_byte_spine(tmp_path):
+    from writepath.bench import Environment
+    from writepath.startup import LOOP_NETS
+    from writepath.startup import StartPoint
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    start = StartPoint(1, {f"xcore.{net}": 0.3 for net in LOOP_NETS})
+    text = lane.lane_deck(env, 20, (75, 78), lane.sent_bits(), 3.2e-9, None, 6e-9, start, sampler_farads=0.9e-15)
+    lines = text.splitlines()
+    assert "xdqs_rx dqs_t_far dqs_c_far rx_clk_rise rx_clk_fall vdd_rx 0 dqs_receiver" in lines
+    for clock in ("clk_rise", "clk_fall"):
+        edge = clock.split("_")[1]
+        assert f"xsampler_{edge} dq_far vref {clock} q_{edge} qb_{edge} vdd_rx 0 sampler" in lines
+        assert spine_hops(lines, clock) == lane.SPINE_SEGMENTS
+        assert input_farads(lines, clock) == pytest.approx(7 * 0.9e-15, rel=1e-3)
+
+
+class Lines:
+    def __init__(self):
+        self.lines = []
+
+    def add(self, *lines):
+        self.lines.extend(lines)
+
+
+def spine_hops(lines, clock):
+    """Resistors from the receiver output to the clock net, or None where they do not join."""
+    links = {}
+    for line in lines:
+        name, *nodes = line.split()[:3]
+        if name.startswith(f"rspine_{clock}_"):
+            for one, other in (nodes, nodes[::-1]):
+                links.setdefault(one, []).append(other)
+    seen, frontier, hops = {f"rx_{clock}"}, [f"rx_{clock}"], 0
+    while frontier:
+        if clock in frontier:
+            return hops
+        frontier = [other for node in frontier for other in links.get(node, []) if other not in seen]
+        seen.update(frontier)
+        hops += 1
+    return None
+
+
+def input_farads(lines, clock):
+    return sum(float(line.split()[3]) for line in lines if line.startswith(f"cinput_{clock}"))
+
+
+@pytest.mark.parametrize("samplers", [1, 2])
+def test_byte_clock_load_holds_eight_inputs_and_the_spine(samplers):
+    deck = Lines()
+    lane.byte_clock_load(deck, "clk_rise", samplers, 1.0e-15)
+    assert input_farads(deck.lines, "clk_rise") == pytest.approx((8 - samplers) * 1.0e-15, rel=1e-3)
+    assert spine_hops(deck.lines, "clk_rise") == 4
+    wire = sum(float(line.split()[3].strip("{").split("*")[0]) for line in deck.lines
+               if line.startswith("cspine_"))
+    assert wire == pytest.approx(64e-15, rel=1e-3)
+    assert sum(line.startswith("rspine_") for line in deck.lines) == 8
+    assert all("*res_scale}" in line for line in deck.lines if line.startswith("rspine_"))
+    assert not any(line.split()[1] == "clk_rise" for line in deck.lines if line.startswith("cinput_"))
+
+
+def test_byte_clock_load_puts_a_second_sampler_in_place_of_the_other_arms_far_input():
+    one, two = Lines(), Lines()
+    lane.byte_clock_load(one, "clk_fall", 1, 1.0e-15)
+    lane.byte_clock_load(two, "clk_fall", 2, 1.0e-15)
+    assert "cinput_clk_fall_b4 clk_fall_b4 0 1.0000e-15" in one.lines
+    assert not any(line.startswith("cinput_clk_fall_b4") for line in two.lines)
+    assert "cinput_clk_fall_a3 clk_fall_a3 0 1.0000e-15" in two.lines
+
+
+@pytest.mark.parametrize("samplers, farads", [(0, 1e-15), (3, 1e-15), (1, 0.0), (1, -1e-15), (1, float("nan")),
+                                              (1, 1e-12)])
+def test_byte_clock_load_fails_on_a_garbled_load(samplers, farads):
+    with pytest.raises(ValueError):
+        lane.byte_clock_load(Lines(), "clk_rise", samplers, farads)
 
 
 def test_circular_mean_wraps_at_the_ui_boundary():
@@ -309,20 +387,112 @@ def test_initial_dq_code_is_half_a_ui_after_dqs():
     assert codes.initial_dq_code(250) == (250 + codes.initial_dq_code(0)) % 256
 
 
-def test_interpolator_start_holds_each_slow_loop_node_until_release(tmp_path):
+def test_interpolator_start_gives_each_slow_loop_node_its_own_level(tmp_path):
     from writepath.bench import Environment
-    from writepath.deck import FORCE_RELEASE, FORCED_NETS, Netlist
-    from writepath.startup import StartPoint
+    from writepath.deck import Netlist
+    from writepath.startup import LOOP_NETS, StartPoint
     env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
     deck = Netlist(env, "* test")
-    levels = {f"xcore.{net}": 0.3 + 0.01 * k for k, net in enumerate(FORCED_NETS)}
-    deck.interpolator("dq", 20, "vdd_dq", StartPoint(1, levels))
-    deck.interpolator("dqs", 32, "vdd_dqs", StartPoint(1, levels))
+    dq = {f"xcore.{net}": 0.3 + 0.01 * k for k, net in enumerate(LOOP_NETS)}
+    dqs = {f"xcore.{net}": 0.5 - 0.01 * k for k, net in enumerate(LOOP_NETS)}
+    deck.interpolator("dq", 20, "vdd_dq", StartPoint(1, dq))
+    deck.interpolator("dqs", 32, "vdd_dqs", StartPoint(1, dqs))
     text = deck.text()
-    assert text.count("vforce_ctl ") == 1 and f"{FORCE_RELEASE:.4e} 1 " in text
-    for k, net in enumerate(FORCED_NETS):
-        assert f"sforce_xdq_pi_xcore_{k} xdq_pi.xcore.{net} force_xdq_pi_xcore_{k} force_ctl 0 swforce" in text
-        assert f"vforce_xdqs_pi_xcore_{k} force_xdqs_pi_xcore_{k} 0 {0.3 + 0.01 * k:.5f}" in text
+    for k, net in enumerate(LOOP_NETS):
+        assert f"v(xdq_pi.xcore.{net})={0.3 + 0.01 * k:.5f}" in text
+        assert f"v(xdqs_pi.xcore.{net})={0.5 - 0.01 * k:.5f}" in text
+    # held only through the operating point, by .ic, never by a switch or a source on the node
+    assert "swforce" not in text and "force_ctl" not in text
+
+
+@pytest.mark.parametrize("builder", ["transient", "raw_transient"])
+def test_transients_solve_their_operating_point(tmp_path, builder):
+    from writepath.bench import Environment
+    from writepath.deck import Netlist
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    deck = Netlist(env, "* test")
+    if builder == "transient":
+        deck.transient(6e-9, {"ph0": "v(dq_ph0)"}, "out.dat")
+    else:
+        deck.raw_transient(6e-9, 5e-9, "out.raw")
+    line = next(line for line in deck.text().splitlines() if line.startswith("tran "))
+    assert line.split()[2] == "6.00000e-09" and "uic" not in line.split()
+
+
+def start_decks(tmp_path, lines):
+    from writepath.bench import Environment
+    from writepath.deck import Netlist
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    deck = Netlist(env, "* test")
+    deck.controls()
+    deck.add(*lines)
+    deck.transient(6e-9, {"ph0": "v(dq_ph0)"}, "out.dat")
+    text = deck.text()
+    source = next(line.split()[1] for line in text.splitlines() if line.startswith("source "))
+    return text, Path(source).read_text()
+
+
+def test_start_point_holds_every_ic_node_only_before_the_transient(tmp_path):
+    text, run = start_decks(tmp_path, ["xa a b vdd_bench 0 cell", ".ic v(a)=0.31 v(xa.mid)=0.42"])
+    main = text.split(".control")[0]
+    assert "vstart_" in main and " a 0 0.31\n" in main and " xa.mid 0 0.42\n" in main
+    # held clock nodes behind their 50 ohm, never the supply, which a source already drives
+    assert " clk_i 0 " in main and " vdd_bench 0 0." not in main.replace("vbench vdd_bench 0 0.7", "")
+    # the transient's own deck: no source on a node of the circuit, the levels by .ic, no uic
+    assert "vstart_" not in run and ".control" not in run and "uic" not in text
+    assert ".ic v(a)=0.31 v(xa.mid)=0.42" in run
+    head, control = text.split(".control")
+    for step in ("optran 0 0 0", "\nop\n", "wrnodev", "shell sed", "optran 1 1 1 0", "source ", "tran 1p"):
+        assert step in control
+    assert control.index("\nop\n") < control.index("source ") < control.index("tran 1p")
+    assert ".include " + str(tmp_path.resolve()) in run and run.rstrip().endswith(".end")
+
+
+def test_start_point_options_follow_a_fallback(tmp_path):
+    from writepath.deck import SOLVER_OPTIONS
+    text, _ = start_decks(tmp_path, [".ic v(a)=0.3"])
+    # Deck.run edits every '.options X' line of the deck, the line that writes the options file included
+    edited = text.replace(f".options {SOLVER_OPTIONS[0]}\n", f".options {SOLVER_OPTIONS[1]}\n")
+    echo = next(line for line in edited.splitlines() if line.startswith("echo > "))
+    assert echo.endswith(f".options {SOLVER_OPTIONS[1]}") and SOLVER_OPTIONS[0] not in edited
+
+
+def test_start_levels_and_sources_of_deck_lines():
+    from writepath.deck import source_nodes, start_levels
+    lines = ["va a a#h1 sin(0 1 1g)", "vb a#h1 0 sin(0 1 3g)", "ra a out 50", "vs s 0 0.7",
+             "xinv 0 s s in out INVx1", ".ic v(out)=0.1 v(Xcore.ramp_bias)=0.438", ".ic v(s)=0.7"]
+    assert start_levels(lines) == {"out": "0.1", "xcore.ramp_bias": "0.438", "s": "0.7"}
+    assert source_nodes(lines) == {"a", "a#h1", "0", "s"}
+    assert start_levels(["* nothing"]) == {}
+
+
+def test_start_point_leaves_the_channels_to_the_operating_point(tmp_path):
+    from writepath.deck import line_instances
+    lines = ["xchannel a1_near dq_near a2_near a1_far dq_far a2_far 0 channel",
+             "xdqs_t_line dqs_t_near dqs_t_far 0 channel_line", "xdq_slices a b c d e driver_slice units=11",
+             "xchannelish a b c cell"]
+    instances, ports = line_instances(lines)
+    assert instances == ["xchannel", "xdqs_t_line"]
+    assert ports == {"a1_near", "dq_near", "a2_near", "a1_far", "dq_far", "a2_far", "dqs_t_near", "dqs_t_far"}
+    text, run = start_decks(tmp_path, lines[:2] + [".ic v(dq_near)=0.2"])
+    copy = next(line for line in text.splitlines() if line.startswith("shell sed"))
+    assert copy.startswith("shell sed -n -e /v.xchannel./d -e /v.xdqs_t_line./d -e /v.a1_far.[^a-z0-9_.]/d ")
+    assert "-e /v.dqs_t_near.[^a-z0-9_.]/d -e w" in copy and "xchannelish" not in copy
+    # a level the bench gives stays
+    assert ".ic v(dq_near)=0.2" in run
+    assert line_instances(["* none"]) == ([], set())
+
+
+def test_clock_harmonics_chain_through_nodes_the_start_point_skips(tmp_path):
+    # ngspice's wrnodev leaves out names with '#', and KLU takes no .ic between two sources
+    from writepath.bench import Environment
+    from writepath.deck import Netlist
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    deck = Netlist(env, "* test")
+    deck.clocks()
+    inner = [line.split()[2] for line in deck.lines if line.startswith("vclk_")]
+    assert len(inner) == 24 and inner.count("0") == 4
+    assert all("#h" in node for node in inner if node != "0")
 
 
 def test_interpolator_start_without_a_loop_level_fails(tmp_path):
@@ -334,20 +504,11 @@ def test_interpolator_start_without_a_loop_level_fails(tmp_path):
         Netlist(env, "* test").interpolator("dq", 20, "vdd_dq", StartPoint(1, {"xcore.ring_bias": 0.3}))
 
 
-
-def test_force_takes_the_release_levels_where_given(tmp_path):
-    from writepath.bench import Environment
-    from writepath.deck import FORCED_NETS, Netlist
-    from writepath.startup import StartPoint
-    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
-    deck = Netlist(env, "* test")
-    levels = {f"xcore.{net}": 0.3 + 0.01 * k for k, net in enumerate(FORCED_NETS)}
-    released = {"xcore.ramp_bias": 0.4321}
-    deck.interpolator("dq", 20, "vdd_dq", StartPoint(1, levels, released=released))
-    text = deck.text()
-    index = FORCED_NETS.index("ramp_bias")
-    # the .ic stays at the level of time zero, the force holds the level at its release
-    assert "v(xdq_pi.xcore.ramp_bias)=0.30000" in text
-    assert f"vforce_xdq_pi_xcore_{index} force_xdq_pi_xcore_{index} 0 0.43210" in text
-    other = FORCED_NETS.index("ring_bias")
-    assert f"vforce_xdq_pi_xcore_{other} force_xdq_pi_xcore_{other} 0 {0.3 + 0.01 * other:.5f}" in text
+def test_model_error_is_a_magnitude_in_percent_of_the_lane():
+    assert lane.relative_error(110.0, 100.0) == pytest.approx(10.0)
+    assert lane.relative_error(90.0, 100.0) == pytest.approx(10.0)
+    assert lane.relative_error(100.0, 50.0) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        lane.relative_error(1.0, 0.0)
+    with pytest.raises(ValueError):
+        lane.relative_error(1.0, float("nan"))

@@ -101,40 +101,15 @@ def test_start_nodes_sit_under_the_core():
     assert nodes["xcore.x1"] == pytest.approx(0.3)
 
 
-def test_release_levels_at_the_phase_where_the_force_lets_go():
-    from writepath.deck import FORCE_RELEASE, FORCED_NETS
-
-    stop = 30 * CLOCK_PERIOD
-    time = np.linspace(stop - 8 * CLOCK_PERIOD, stop, 8001)
-    phase = 2 * np.pi * time / CLOCK_PERIOD
-    raw = {"time": time}
-    for k, net in enumerate(FORCED_NETS):
-        raw[f"v({net})"] = 0.3 + 0.001 * k + 0.002 * np.sin(phase)
-    levels = startup.release_levels(raw, stop)
-    expected = 0.002 * np.sin(2 * np.pi * FORCE_RELEASE / CLOCK_PERIOD)
-    # a ripple of 2 mV: the level at the release phase, not at time zero (sin 0) nor half a period away
-    assert abs(expected) > 1e-3
-    for k, net in enumerate(FORCED_NETS):
-        if net.endswith(".cm_c"):
-            continue
-        assert levels[net] == pytest.approx(0.3 + 0.001 * k + expected, abs=2e-6)
-    # each cascode gate is let go at the cycle mean of its pair's cm, not at its own unsettled level
-    for instance in startup.RAMP_PAIRS:
-        k = FORCED_NETS.index(f"{instance}.cm")
-        assert levels[f"{instance}.cm_c"] == pytest.approx(0.3 + 0.001 * k, abs=2e-6)
-
-
-def test_release_levels_missing_net_fails():
-    from writepath.deck import FORCED_NETS
-
-    stop = 30 * CLOCK_PERIOD
-    time = np.linspace(stop - 8 * CLOCK_PERIOD, stop, 801)
-    raw = {"time": time, **{f"v({net})": np.full_like(time, 0.3) for net in FORCED_NETS[1:]}}
-    with pytest.raises(spice.SimulationError, match=FORCED_NETS[0]):
-        startup.release_levels(raw, stop)
-    late = {"time": time[-10:], **{f"v({net})": np.full(10, 0.3) for net in FORCED_NETS}}
-    with pytest.raises(spice.SimulationError, match="release phase"):
-        startup.release_levels(late, stop)
+def test_settled_levels_give_every_loop_node_a_deck_needs():
+    raw, stop = replica(0.0)
+    for node in startup.LOOP_NETS:
+        raw.setdefault(f"v({node})", np.full_like(raw["time"], 0.33))
+    del raw["v(xramp_i.cm_c)"], raw["v(xramp_q.cm_c)"]
+    levels, _ = startup.settled_levels(raw, stop, 6, 0.5e-3)
+    assert all(node in levels for node in startup.LOOP_NETS)
+    # the cascode gates from their pair's cycle mean, not left out
+    assert levels["xramp_i.cm_c"] == pytest.approx(0.33)
 
 
 def full_replica(slope):

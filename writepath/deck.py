@@ -1,3 +1,7 @@
+import hashlib
+import re
+from pathlib import Path
+
 import numpy as np
 
 from . import codes, startup
@@ -13,14 +17,12 @@ RESET_RELEASE = 1.0e-9
 IDLE_RELEASE = 2.0e-9
 SOURCE_EDGE = 20e-12
 CLOCK_HARMONICS = (1, 3, 5, 7, 9, 11)
-
-# nodes of the slow loops, held at their start levels through a switch until FORCE_RELEASE, because a
-# uic run loads a node's .ic only into the capacitors on it and the transistors' charge moves the rest
-# at the first step (doc/failures/bench-start-levels.rst); the release falls inside reset
-FORCED_NETS = ("ramp_bias", "ring_bias", "vth_ctl_p", "vth_ctl_n", "xbias.va", "xbias.load",
-               "xramp_i.cm", "xramp_q.cm", "xramp_i.cm_c", "xramp_q.cm_c", "xthreshold.control",
-               "xthreshold.mid")
-FORCE_RELEASE = 0.3e-9
+# the start point's pseudo-transient: step and length, long enough for every node that no .ic holds
+START_STEP = 1e-12
+START_LENGTH = 1e-9
+# lines longer than the start point's pseudo-transient, whose nodes and ports the transient's own operating
+# point solves, because held at unsettled levels their inductors would short the difference
+LINE_CELLS = ("channel", "channel_line")
 
 # kit cells: VSS VDD A Y and VSS VDD CLK D QN
 INVERTER = "INVx1_ASAP7_75t_R"
@@ -33,8 +35,8 @@ class Netlist:
     def __init__(self, env, title):
         self.env = env
         self.vdd = env.vdd
-        self.forcing = False
         self.lines = [title, env.includes("interpolator").rstrip()]
+        self.analysis = None
 
     def add(self, *lines):
         self.lines.extend(lines)
@@ -64,7 +66,9 @@ class Netlist:
             node = f"clk_src_{name}"
             start = self.vdd / 2
             for order, amplitude in clock_harmonics(self.vdd):
-                after = f"clk_src_{name}_h{order}" if order != CLOCK_HARMONICS[-1] else "0"
+                # '#' keeps these nodes out of the start point's levels, because KLU takes no .ic on a node
+                # that only sources connect to
+                after = f"clk_src_{name}#h{order}" if order != CLOCK_HARMONICS[-1] else "0"
                 phase = -360.0 * order * delay / CLOCK_PERIOD
                 offset = self.vdd / 2 if order == 1 else 0
                 self.add(f"vclk_{name}_h{order} {node} {after} sin({offset:.4f} {sign * amplitude:.6f} "
@@ -102,30 +106,15 @@ class Netlist:
 
     def interpolator_start(self, instance, tap, start, level=None):
         """Loops at their start levels, couplers at the tap's level, ring stopped."""
+        missing = [net for net in startup.LOOP_NETS if f"{startup.CORE}.{net}" not in start.nodes]
+        if missing:
+            raise ValueError(f"no start level for {', '.join(missing)}")
         level = codes.dac_level(tap, self.vdd) if level is None else level
         values = dict(start.nodes)
         values.update(startup.ring_stop(self.vdd))
         values["dac"] = level
         values.update(startup.coupler_nodes(level, start))
         self.add(".ic " + " ".join(f"v({instance}.{node})={value:.5f}" for node, value in values.items()))
-        self.force(f"{instance}.{startup.CORE}", core_levels(values), core_levels(start.released))
-
-    def force(self, core, values, released=None):
-        """Hold the slow loops' nodes of one interpolator core (instance path core) at their start levels
-        until FORCE_RELEASE, at their levels for that instant where released gives them."""
-        values = dict(values)
-        values.update(released or {})
-        if not self.forcing:
-            self.add(f"vforce_ctl force_ctl 0 pwl(0 1 {FORCE_RELEASE:.4e} 1 {FORCE_RELEASE + SOURCE_EDGE:.4e} 0)",
-                     ".model swforce sw vt=0.5 ron=10 roff=1e12")
-            self.forcing = True
-        missing = [net for net in FORCED_NETS if net not in values]
-        if missing:
-            raise ValueError(f"no start level for {', '.join(missing)}")
-        tag = core.replace(".", "_")
-        for k, net in enumerate(FORCED_NETS):
-            self.add(f"vforce_{tag}_{k} force_{tag}_{k} 0 {values[net]:.5f}",
-                     f"sforce_{tag}_{k} {core}.{net} force_{tag}_{k} force_ctl 0 swforce")
 
     def controls_free(self):
         """Bench supply and clocks with idle low and no reset, for the replica decks."""
@@ -150,20 +139,72 @@ class Netlist:
 
     def transient(self, stop, probes, data_file):
         vectors = " ".join(probes.values())
-        self.add(f".options {SOLVER_OPTIONS[0]}",
-                 ".control", "set wr_singlescale", f"save {vectors}",
-                 f"tran 1p {stop:.5e} 0 {MAX_STEP:.6e} uic",
-                 f"wrdata {data_file} {vectors}", "echo DONE", ".endc", ".end")
+        self.analysis = (["set wr_singlescale", f"save {vectors}"], f"tran 1p {stop:.5e} 0 {MAX_STEP:.6e}",
+                         [f"wrdata {data_file} {vectors}"])
 
     def raw_transient(self, stop, window, raw_file):
         """Every node over the last stretch of the run, as an ascii raw file."""
-        self.add(f".options {SOLVER_OPTIONS[0]}",
-                 ".control", "set filetype=ascii",
-                 f"tran 1p {stop:.5e} {window:.5e} {MAX_STEP:.6e} uic",
-                 f"write {raw_file}", "echo DONE", ".endc", ".end")
+        self.analysis = (["set filetype=ascii"], f"tran 1p {stop:.5e} {window:.5e} {MAX_STEP:.6e}",
+                         [f"write {raw_file}"])
 
     def text(self):
-        return "\n".join(self.lines) + "\n"
+        """The deck that ngspice runs, which finds the start point and then runs the transient.
+
+        Newton's method finds no operating point for these decks, with stack nodes that have no DC path,
+        and ngspice's pseudo-transient fallback ignores .ic. So the deck first solves the operating point
+        by pseudo-transient with every .ic node held by a source, and writes every node's level. The
+        transient then runs in a second deck, the bench's own circuit with no source added, whose
+        operating point holds each node at that level by .ic and lets it go at time zero.
+        """
+        if self.analysis is None:
+            return "\n".join(self.lines) + "\n"
+        before, analysis, after = self.analysis
+        circuit = "\n".join(self.lines) + "\n"
+        digest = hashlib.sha1((circuit + analysis).encode()).hexdigest()[:12]
+        stem = Path(self.env.folder).resolve() / f"start_{digest}"
+        options = f".options {SOLVER_OPTIONS[0]}"
+        Path(f"{stem}.sp").write_text(circuit + f".include {stem}.ic\n.include {stem}.options\n.end\n")
+
+        sources = source_nodes(self.lines)
+        held = [f"vstart_{k} {node} 0 {value}" for k, (node, value) in enumerate(start_levels(self.lines).items())
+                if node not in sources]
+        # wrnodev writes its file name in lower case, so it writes into the run's own folder and sed copies
+        # it without the lines' nodes. The options go to a file from here, so that a fallback to other
+        # options, which edits every options line of this deck, reaches the transient as well.
+        instances, ports = line_instances(self.lines)
+        removed = "".join([*(f"-e /v.{instance}./d " for instance in instances),
+                           *(f"-e /v.{node}.[^a-z0-9_.]/d " for node in sorted(ports))])
+        control = [".control", f"echo > {stem}.options {options}",
+                   f"optran 0 0 0 {START_STEP:g} {START_LENGTH:g} 0", "op", f"wrnodev start_{digest}.all",
+                   f"shell sed -n {removed}-e w{stem}.ic start_{digest}.all", "optran 1 1 1 0 1 0",
+                   f"source {stem}.sp",
+                   *before, analysis, *after, "echo DONE", ".endc", ".end"]
+        return "\n".join([*self.lines, *held, options, *control]) + "\n"
+
+
+def source_nodes(lines):
+    """Nodes on a voltage source's terminals."""
+    return {node.lower() for line in lines if line[:1].lower() == "v" for node in line.split()[1:3]}
+
+
+def line_instances(lines):
+    """(instances, their port nodes) of LINE_CELLS among deck lines."""
+    instances, ports = [], set()
+    for line in lines:
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if line[:1].lower() == "x" and len(words) > 2 and words[-1] in LINE_CELLS:
+            instances.append(words[0])
+            ports.update(words[1:-1])
+    return instances, ports - {"0"}
+
+
+def start_levels(lines):
+    """.ic levels of deck lines, by node."""
+    levels = {}
+    for line in lines:
+        if line.startswith(".ic"):
+            levels.update((node.lower(), value) for node, value in re.findall(r"v\(([^)]+)\)=(\S+)", line))
+    return levels
 
 
 def core_levels(values):

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from . import lane, spice, startup
+from . import codes, lane, pi_model, spice, startup
 from .bench import UI, Deck, figure, own_cpu_seconds
 from .deck import SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 
@@ -41,9 +41,8 @@ AGGRESSOR_OHMS = 40
 VREF_FRACTION = 0.273
 VREF_FILTER = ("1k", "2p")
 
-# a byte's receiver clocks eight sampler pairs; two pairs are in the deck, and each clock carries the other
-# six inputs as a capacitor of six times one sampler's clock input, from the charge a step puts into it
-BYTE_SAMPLER_PAIRS = 8
+# two of the byte's eight sampler pairs are in the deck, and every other clock input on the spine is a
+# capacitor equal to one sampler's clock input, from the charge a step puts into it
 SAMPLER_CLOCK_STEP = (100e-12, 400e-12)
 SAMPLER_CLOCK_STOP = 700e-12
 SAMPLER_CLOCK_SPREAD = 0.5
@@ -328,11 +327,10 @@ def point_deck(env, temp, zq, start, sampler_farads):
         deck.add(f"x{line}_line {line}_near {line}_far 0 channel_line")
         dram_end(deck, f"{line}_far")
 
-    # receiver with a byte's sampler clock inputs
-    lumped = BYTE_SAMPLER_PAIRS - len(DQ_CODES)
-    deck.add("xdqs_rx dqs_t_far dqs_c_far clk_rise clk_fall vdd_rx 0 dqs_receiver",
-             f"cbyte_rise clk_rise 0 {lumped * sampler_farads:.4e}",
-             f"cbyte_fall clk_fall 0 {lumped * sampler_farads:.4e}")
+    # receiver with a byte's spine and sampler clock inputs
+    deck.add("xdqs_rx dqs_t_far dqs_c_far rx_clk_rise rx_clk_fall vdd_rx 0 dqs_receiver")
+    for clock in ("clk_rise", "clk_fall"):
+        lane.byte_clock_load(deck, clock, len(DQ_CODES), sampler_farads)
 
     deck.transient(STOP, PROBES, "drift.dat")
     return deck.text()
@@ -344,6 +342,15 @@ def held_band(frequencies, target=startup.TARGET_FREQUENCY):
     if table.ndim != 2 or table.shape[0] < 1 or table.shape[1] != startup.BANDS or not np.all(np.isfinite(table)):
         raise DriftError(f"band speeds {frequencies} are not {startup.BANDS} numbers for each point")
     return int(np.argmin(np.abs(table - target).max(axis=0)))
+
+
+def model_drift(points, starts):
+    """The model's interpolator skew drift of each DQ code against DQS over the points, from block decks
+    alone, and their CPU seconds. The injection offsets are taken as the same at every point."""
+    taps = sorted({codes.split(code)[1] for code in DQ_CODES + (lane.DQS_CODE,)})
+    built = [pi_model.point_pieces(point, starts[name], taps, jobs=1) for name, (point, _) in points.items()]
+    return (pi_model.skew_drifts(built, DQ_CODES, lane.DQS_CODE),
+            sum(pieces.cpu_seconds for pieces, _ in built))
 
 
 def point_start(point):
@@ -391,10 +398,13 @@ def run(env):
         zq = search.result()
     band = held_band([start.band_frequencies for start in starts.values()])
     figure("band", band)
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    # the model's block decks at each point run beside the points' own decks
+    with ThreadPoolExecutor(max_workers=JOBS) as pool, ThreadPoolExecutor(max_workers=1) as side:
+        model = side.submit(model_drift, points, starts)
         futures = {name: pool.submit(point_run, point, temp, zq, replace(starts[name], band=band))
                    for name, (point, temp) in points.items()}
         waves = {name: future.result() for name, future in futures.items()}
+        model_drifts, model_cpu = model.result()
 
     pads = {code: {} for code in DQ_CODES}
     samplers = {code: {} for code in DQ_CODES}
@@ -423,6 +433,10 @@ def run(env):
     code, value = worst(sampler_drifts)
     figure("sampler_worst_code", code)
     figure("sampler_skew_drift_ps", value * 1e12)
+    for code in DQ_CODES:
+        figure(f"model_skew_drift_code{code}_ps", model_drifts[code] * 1e12)
+    figure("model_skew_drift_ps", worst(model_drifts)[1] * 1e12)
+    figure("model_cpu_seconds", model_cpu)
 
     # the entry point prints cpu_seconds for a bench that stops
     if faults:

@@ -12,7 +12,10 @@ eye. The figures are:
 - eye width: the widest contiguous span of phases over which every one bit lies
   above VREF and every zero bit lies below it, in UI, with its ends placed by
   linear interpolation between phase samples;
-- centre: the middle of that span, in UI from the start of the bit.
+- centre: the middle of that span, in UI from the start of the bit;
+- least height: the lowest one-bit level minus the highest zero-bit level over
+  the central 0.40 UI around the centre, in mV, so that an eye shaped like a
+  diamond cannot pass on its height and width taken separately.
 
 Only bits whose whole two-UI trace lies after the start-up time and whose
 neighbours were also sent are used. An eye with no open span is an error,
@@ -31,6 +34,7 @@ CORRELATION_STEPS = 32
 PHASE_STEPS = 128
 FOLD_UI = (-0.5, 1.5)
 MIN_CORRELATION = 0.3
+CENTRAL_SPAN_UI = 0.40
 
 
 class EyeError(ValueError):
@@ -56,6 +60,7 @@ class Eye:
     phase_ui: np.ndarray
     traces: np.ndarray
     ones: np.ndarray
+    least_height_mv: float
 
 
 def _array(values, name):
@@ -141,6 +146,16 @@ def _span(margin, phase):
     return best
 
 
+def least_height(phase, inner, centre, span=CENTRAL_SPAN_UI):
+    """Lowest inner height over `span` UI around `centre`, with the window's ends interpolated."""
+    left, right = centre - span / 2, centre + span / 2
+    if left < phase[0] or right > phase[-1]:
+        raise EyeError(f"the central {span} UI around {centre:.3f} UI leaves the fold window")
+    inside = (phase > left) & (phase < right)
+    ends = np.interp([left, right], phase, inner)
+    return float(min(ends.min(), inner[inside].min(initial=np.inf)))
+
+
 def measure(time, volts, bits, ui, vref, start=0.0, min_bits=PERIOD):
     """Eye of `volts` against `vref` (scalar or array on `time`) for the sent `bits`.
 
@@ -223,6 +238,7 @@ def measure(time, volts, bits, ui, vref, start=0.0, min_bits=PERIOD):
         phase_ui=phase,
         traces=traces,
         ones=ones,
+        least_height_mv=1e3 * least_height(phase, inner, centre),
     )
 
 

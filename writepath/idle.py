@@ -231,17 +231,12 @@ def divider_start(deck, state, vdd):
     deck.add(".ic " + " ".join(f"v({node})={level * vdd:.4f}" for node, level in levels.items()))
 
 
-def interpolator_deck(env, code, start, idle_changes, stop, data_file, serialisers=True, held_idle=False):
+def interpolator_deck(env, code, start, idle_changes, stop, data_file, serialisers=True):
     deck = Netlist(env, f"* idle stop and release, code {code}, {env.corner}")
     controls(deck, idle_changes)
     deck.supply("pi")
     phases = deck.interpolator("pi", code, "vdd_pi", start)
     core = "xpi_pi.xcore"
-
-    # ramp_stop starts at 0 V in a uic run and its chain takes about 60 ps to raise it, long enough for
-    # a ramp pair's latch to restart the ramps for a cycle; an idle start holds it high until the force lets go
-    if held_idle:
-        deck.add(f"shold_ramp_stop {core}.ramp_stop vdd_pi force_ctl 0 swforce")
 
     # two dividers on ph0, one from each power-up state, so ph0 carries one divider load more than in the lane
     for state in DIVIDER_STATES:
@@ -334,12 +329,7 @@ def idle_start(start, nodes, couplers):
         raise IdleError(f"running start point has no level for {', '.join(missing)}")
     held = dict(start.nodes)
     held.update({prefix + node: value for node, value in nodes.items() if prefix + node in start.nodes})
-    released = dict(start.released)
-    for node in released:
-        inner = node[len(prefix):]
-        if inner in nodes:
-            released[node] = nodes[inner]
-    return replace(start, nodes=held, couplers=dict(couplers), released=released)
+    return replace(start, nodes=held, couplers=dict(couplers))
 
 
 def idle_operating_point(env, start):
@@ -595,7 +585,7 @@ def run(env):
         point = job(env, case.name)
         from_idle = case.kind == "long"
         text, probes = interpolator_deck(point, case.code, idle_point if from_idle else start, case.idle_changes,
-                                         case.stop, "idle.dat", held_idle=from_idle)
+                                         case.stop, "idle.dat")
         decks[case.name] = (case, point, Deck(point, "idle", text), probes)
     run_parallel(deck for _, _, deck, _ in decks.values())
 

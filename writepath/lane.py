@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 from scipy.signal import fftconvolve
 
-from . import channel, codes, eye, prbs, spice, startup
+from . import channel, codes, eye, model, prbs, pulses, spice, startup
 from .bench import CLOCK_PERIOD, UI, Deck, crossings, figure, own_cpu_seconds
 from .deck import REGISTER, SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 
@@ -36,6 +36,7 @@ NEAR_ERROR_FRACTION = 0.02
 MODEL_SAMPLES = 64
 PHASE_STEPS = 16
 MODEL_SETTLE = 1e-9
+MODEL_VREF_FRACTION = 0.273
 
 
 PROBES = {
@@ -44,6 +45,12 @@ PROBES = {
     "i_dq": "i(vdq)", "i_dqs": "i(vdqs)", "dqs_t_far": "v(dqs_t_far)", "dqs_c_far": "v(dqs_c_far)",
 }
 CLOCK_PROBES = {"clk_div2": "v(clk_div2)", "dq_ph0": "v(dq_ph0)"}
+
+# the DQS receiver sits mid-byte, and each clock runs 160 um either way past four samplers at a 40 um
+# lane pitch, on a wide upper-metal track of 2 ohm/um and 0.2 fF/um
+SPINE_SEGMENTS = 4
+SPINE_SEGMENT_OHMS = 80
+SPINE_SEGMENT_FARADS = 8e-15
 
 
 def pwl_levels(changes, vdd, invert=False):
@@ -84,8 +91,10 @@ def clock_deck(env, dq_code, start):
     return deck.text()
 
 
-def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, start, data_file="lane.dat"):
-    """The whole lane; with aggressor_start None both aggressors are held low."""
+def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, start, data_file="lane.dat",
+              sampler_farads=None):
+    """The whole lane; with aggressor_start None both aggressors are held low, and with sampler_farads None
+    the byte's other sampler clock inputs are sized from a run of the sampler at this corner."""
     deck = Netlist(env, f"* whole write lane, {env.corner}")
     deck.controls()
     for name in ("dq", "dqs", "rx"):
@@ -139,11 +148,47 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, st
     # dram side
     deck.add("vvref vref_src 0 {0.273*vdd}", "rvref vref_src vref 1k", "cvref vref 0 2p",
              f".ic v(vref)={0.273 * env.vdd:.4f}",
-             "xdqs_rx dqs_t_far dqs_c_far clk_rise clk_fall vdd_rx 0 dqs_receiver",
+             "xdqs_rx dqs_t_far dqs_c_far rx_clk_rise rx_clk_fall vdd_rx 0 dqs_receiver",
              "xsampler_rise dq_far vref clk_rise q_rise qb_rise vdd_rx 0 sampler",
              "xsampler_fall dq_far vref clk_fall q_fall qb_fall vdd_rx 0 sampler")
+    if sampler_farads is None:
+        # drift imports this module
+        from .drift import sampler_clock_farads
+        sampler_farads = sampler_clock_farads(env)
+    for clock in ("clk_rise", "clk_fall"):
+        byte_clock_load(deck, clock, 1, sampler_farads)
     deck.transient(stop, PROBES, data_file)
     return deck.text()
+
+
+def byte_clock_load(deck, clock, samplers, sampler_farads):
+    """The byte's spine on the receiver output rx_<clock>, whose far end on one arm is the net <clock>.
+
+    The deck's own samplers hang on <clock>, and every other sampler clock input of the byte is a
+    capacitor of sampler_farads at its place along the spine. A second sampler in the deck takes the
+    place of the input at the far end of the other arm.
+    """
+    if samplers not in (1, 2):
+        raise ValueError(f"{samplers} samplers on {clock}, the spine holds one or two")
+    if not np.isfinite(sampler_farads) or not 0 < sampler_farads < 1e-13:
+        raise ValueError(f"sampler clock input of {sampler_farads} F is not a clock input")
+    inputs = {}
+    for arm in ("a", "b"):
+        previous = f"rx_{clock}"
+        deck.add(f"cspine_{clock}_{arm}0 {previous} 0 {{{SPINE_SEGMENT_FARADS / 2:.4e}*cap_scale}}")
+        for place in range(1, SPINE_SEGMENTS + 1):
+            far = place == SPINE_SEGMENTS
+            node = clock if arm == "a" and far else f"{clock}_{arm}{place}"
+            farads = SPINE_SEGMENT_FARADS / 2 if far else SPINE_SEGMENT_FARADS
+            deck.add(f"rspine_{clock}_{arm}{place} {previous} {node} {{{SPINE_SEGMENT_OHMS}*res_scale}}",
+                     f"cspine_{clock}_{arm}{place} {node} 0 {{{farads:.4e}*cap_scale}}")
+            inputs[node] = 1
+            previous = node
+    inputs[clock] -= 1
+    inputs[f"{clock}_b{SPINE_SEGMENTS}"] -= samplers - 1
+    for node, count in inputs.items():
+        if count:
+            deck.add(f"cinput_{node} {node} 0 {count * sampler_farads:.4e}")
 
 
 def slice_groups(post_slices):
@@ -420,12 +465,14 @@ def lane_run(env, name, code, zq, wire_bits, launch, aggressor_start, stop, star
 
 def run(env):
     wire_bits = sent_bits()
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        search = pool.submit(zq_codes, env)
-        model = pool.submit(model_aggressor_phase, env, wire_bits)
-        start = startup.operating_point(env)
-        zq = search.result()
-        phase, lag = model.result()
+    pool = ThreadPoolExecutor(max_workers=3)
+    search = pool.submit(zq_codes, env)
+    aggressors = pool.submit(model_aggressor_phase, env, wire_bits)
+    start = startup.operating_point(env)
+    zq = search.result()
+    phase, lag = aggressors.result()
+    # the model's pulses at the lane's codes, beside the lane's own runs
+    pulse_job = pool.submit(pulses.measure, env, zq, FFE_POST_SLICES, env.folder / "pulses")
 
     # centring run, aggressors held low
     code = codes.initial_dq_code(DQS_CODE)
@@ -467,11 +514,44 @@ def run(env):
         figure("strobe_offset_ui", strobe_offset(waves, opening, env.vdd))
         figure("eye_height_mv", opening.height_mv)
         figure("eye_width_ui", opening.width_ui)
+        figure("eye_least_height_mv", opening.least_height_mv)
         plot_eye(env.corner, phase, opening, env.folder / "eye.png")
     report_energy(env, waves)
+    compare_model(env, pulse_job.result(), wire_bits, phase, opening)
+    pool.shutdown()
     figure("cpu_seconds_per_bit", deck.cpu_seconds / result.bits)
     figure("cpu_seconds", own_cpu_seconds())
     return waves, opening
+
+
+def compare_model(env, pulse_run, wire_bits, phase, opening):
+    """The model's noise-free eye from the pulses at the lane's codes, beside the lane's own.
+
+    The model's eye takes the lane's bits, its aggressors at the lane's phase and VREF at its nominal
+    level; the serialiser's phase offsets are left at zero here, because the lane runs no block decks
+    of the interpolator.
+    """
+    for name, value in pulses.figures(pulse_run).items():
+        figure(name, value)
+    if opening is None:
+        raise spice.SimulationError("the lane's eye is closed, so the model has nothing to be compared with")
+    aggressor_bits = [prbs.prbs7(len(wire_bits), seed=seed) for seed in AGGRESSOR_SEEDS]
+    model_pulses = replace(pulse_run.pulses, baseline=pulse_run.baseline)
+    found = model.noise_free_eye(model_pulses, wire_bits, aggressor_bits, model.Terms(aggressor_phase=phase),
+                                 MODEL_VREF_FRACTION * env.vdd)
+    figure("model_eye_height_mv", found.height_mv)
+    figure("model_eye_width_ui", found.width_ui)
+    figure("model_eye_least_height_mv", found.least_height_mv)
+    figure("model_height_error_pct", relative_error(found.height_mv, opening.height_mv))
+    figure("model_width_error_pct", relative_error(found.width_ui, opening.width_ui))
+    figure("model_least_height_error_pct", relative_error(found.least_height_mv, opening.least_height_mv))
+
+
+def relative_error(model_value, lane_value):
+    """Magnitude of the model's difference from the lane, in percent of the lane's figure."""
+    if not lane_value > 0:
+        raise ValueError(f"lane figure {lane_value} is not positive")
+    return 100 * abs(model_value - lane_value) / lane_value
 
 
 def compare_bits(waves, wire_bits, vdd):

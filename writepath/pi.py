@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import interpolate, optimize
 
-from . import codes, inl, spice, startup
+from . import codes, inl, pi_model, spice, startup
 from .bench import CLOCK_PERIOD, Deck, crossings, figure, own_cpu_seconds
 from .deck import SOLVER_OPTIONS, Netlist, core_levels
 
@@ -47,6 +47,9 @@ SWEEP_START = 4.0e-9
 FIRST_HOLD_END = 26 * PERIOD
 WINDOW_CYCLES = 9
 BOUNDARY_HOLD_CYCLES = 9
+# pi_quadrant retimes a new quadrant on a ring tap, so the last edge of the old code can reach the ring
+# up to about a period and a quarter after the code changes
+RELOCK_DELAY = 1.5 * PERIOD
 # the step at ss settles in about 8 to 11 cycles, so its hold runs long enough to show its own settled end
 STEP_HOLD_CYCLES = 12
 STEP_OFFSET = 0.5 * PERIOD
@@ -269,7 +272,6 @@ def sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop):
     values = core_start(start, low, env.vdd)
     deck.add(".ic " + " ".join(f"v(xpi.{node})={value:.5f}" for node, value in values.items()),
              f".ic v(pi_dac)={low:.5f} v(sweep_src)={low:.5f}")
-    deck.force("xpi", values, core_levels(start.released))
     probes = dict(CORE_PROBES)
     probes.update(startup.core_coupler_probes("xpi"))
     deck.transient(end, probes, f"sweep{quadrant}.dat")
@@ -381,7 +383,7 @@ def analyse_crossing(waves, vdd, boundary, cycles=None):
     boundary_at, step_at, _ = boundary_times()
     edges, phases = cycles if cycles is not None else cycle_phases(waves, vdd, 1.5e-9)
     first = (edges > FIRST_HOLD_END - WINDOW_CYCLES * PERIOD) & (edges < boundary_at)
-    relocked = (edges > boundary_at + PERIOD) & (edges < step_at)
+    relocked = (edges > boundary_at + RELOCK_DELAY) & (edges < step_at)
     if first.sum() < WINDOW_CYCLES - 1 or relocked.sum() < BOUNDARY_HOLD_CYCLES - 2:
         raise spice.SimulationError(f"boundary {boundary}: too few ring cycles in a hold")
     held, crossed = drift_decay_fit(phases[first]), drift_decay_fit(phases[relocked])
@@ -501,13 +503,18 @@ def run(env, start=None, prefix=""):
     figure(f"{prefix}dac_capacitance_ff", float(np.mean(dac.capacitance)) * 1e15)
     figure(f"{prefix}band", start.band)
 
-    # direct boundaries on the whole interpolator, which also give the couplers' time constant
-    boundaries = direct_boundaries(env, start, dac)
-    for index, result in enumerate(boundaries):
-        figure(f"{prefix}boundary_step_{index}_lsb", result.step_lsb)
+    # the model's decks run one at a time beside the bench's own
+    with ThreadPoolExecutor(max_workers=1) as side:
+        model = side.submit(pi_model.build, env, start, dac, 1)
 
-    phases, sweeps = composite_sweeps(env, start, dac)
-    return report(env, prefix, phases, boundaries, sweeps, dac, before)
+        # direct boundaries on the whole interpolator, which also give the couplers' time constant
+        boundaries = direct_boundaries(env, start, dac)
+        for index, result in enumerate(boundaries):
+            figure(f"{prefix}boundary_step_{index}_lsb", result.step_lsb)
+
+        phases, sweeps = composite_sweeps(env, start, dac)
+        pieces = model.result()
+    return report(env, prefix, phases, boundaries, sweeps, dac, before, pieces)
 
 
 def composite_sweeps(env, start, dac, quadrants=range(4)):
@@ -585,10 +592,11 @@ def linear_table(levels, direct):
     return table % PERIOD
 
 
-def report(env, prefix, phases, boundaries, sweeps, dac, before):
+def report(env, prefix, phases, boundaries, sweeps, dac, before, model):
     composite = inl.linearity(phases)
     table, disagreement = spliced(phases, boundaries)
     result = inl.linearity(table)
+    model_report(env, prefix, model, table)
     inl.write_table(env.folder / f"{prefix}pi_phases.txt", table, result,
                     f"interpolator code to phase at {env.corner}, composite method with the direct boundary "
                     f"codes spliced in, schematic; boundary steps direct: "
@@ -622,6 +630,33 @@ def report(env, prefix, phases, boundaries, sweeps, dac, before):
                            f"left to move, above {SETTLED_PHASE_LSB} LSB, so the phases above are not settled",
                            result=result)
     return result
+
+
+def model_report(env, prefix, model, table):
+    """The model's table from its block runs against the spliced table."""
+    own = pi_model.table(model)
+    comparison = pi_model.compare(own, table)
+    inl.write_table(env.folder / f"{prefix}pi_model_phases.txt", own, inl.linearity(own),
+                    f"interpolator code to phase at {env.corner}, model from block runs, schematic")
+    figure(f"{prefix}model_table_max_diff_lsb", comparison.max_diff_lsb)
+    figure(f"{prefix}model_table_rms_diff_lsb", comparison.rms_diff_lsb)
+    for code, step in zip(inl.BOUNDARIES, comparison.boundary_steps_lsb):
+        figure(f"{prefix}model_boundary_step_{code}_lsb", step)
+    figure(f"{prefix}model_threshold_mv", model.threshold * 1e3)
+    figure(f"{prefix}model_coupler_ratio", model.coupler_ratio)
+    figure(f"{prefix}model_comparator_delay_rising_ps", float(model.rising_delay(model_slope(model, True))) * 1e12)
+    figure(f"{prefix}model_comparator_delay_falling_ps", float(model.falling_delay(model_slope(model, False))) * 1e12)
+    figure(f"{prefix}model_pulse_delay_ps", model.pulse_delay * 1e12)
+    figure(f"{prefix}model_injection_offset_even_ps", model.offsets[0] * 1e12)
+    figure(f"{prefix}model_injection_offset_odd_ps", model.offsets[1] * 1e12)
+    for name, offset in zip(pi_model.RING_PHASES, model.ring_offsets):
+        figure(f"{prefix}model_ring_offset_{name}_ps", offset * 1e12)
+    figure(f"{prefix}model_cpu_seconds", model.cpu_seconds)
+
+
+def model_slope(model, rising):
+    """Input slope at the middle tap's crossing on comparator 0."""
+    return pi_model.crossing(model, 0, float(model.dac_levels[TAPS // 2]), rising)[1]
 
 
 def hold_check(boundaries):

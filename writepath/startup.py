@@ -12,6 +12,10 @@ FRONT_NETS = ("ramp_bias", "ring_bias", "vth_ctl_p", "vth_ctl_n", "ramp0", "ramp
 COUPLER_NETS = ("x0", "x1", "x2", "x3")
 CORE = "xcore"
 RAMP_PAIRS = ("xramp_i", "xramp_q")
+# slow loops' nodes, which every interpolator deck must start at their settled levels
+LOOP_NETS = ("ramp_bias", "ring_bias", "vth_ctl_p", "vth_ctl_n", "xbias.va", "xbias.load",
+             "xramp_i.cm", "xramp_q.cm", "xramp_i.cm_c", "xramp_q.cm_c", "xthreshold.control",
+             "xthreshold.mid")
 BANDS = 4
 TARGET_FREQUENCY = 3e9
 
@@ -32,8 +36,6 @@ class StartPoint:
     nodes: dict = field(default_factory=dict)
     band_frequencies: tuple = ()
     couplers: dict = field(default_factory=dict)
-    # the forced nodes' levels at the clock phase at which the force lets go (deck.FORCE_RELEASE)
-    released: dict = field(default_factory=dict)
 
 
 def ring_stop(vdd):
@@ -246,7 +248,7 @@ def operating_point(env):
     """Ring band nearest 3 GHz and the front end's settled levels, both measured at this corner."""
     stop = FRONT_CYCLES * CLOCK_PERIOD
     window = stop - (FRONT_WINDOW_CYCLES + 1) * CLOCK_PERIOD
-    levels, raw, front_cpu = front_rounds(env, stop, window)
+    levels, _, front_cpu = front_rounds(env, stop, window)
 
     band_stop = BAND_CYCLES * CLOCK_PERIOD
     text, probes = band_deck(env, levels, band_stop)
@@ -262,35 +264,7 @@ def operating_point(env):
     couplers = {node.split(":")[1]: value for node, value in levels.items() if node.startswith("coupler:")}
     nodes = {f"{CORE}.{node}": value for node, value in levels.items() if not node.startswith("coupler:")}
     nodes.update(ring_stop(env.vdd))
-    released = {f"{CORE}.{node}": value for node, value in release_levels(raw, stop).items()}
-    return StartPoint(band=band, nodes=nodes, band_frequencies=frequencies, couplers=couplers, released=released)
-
-
-def release_levels(raw, stop):
-    """The forced nodes' levels at the clock phase at which the decks' force lets go.
-
-    The bias, threshold and common-mode nodes carry a ripple of up to 1 mV at the clock rate; held at
-    their level at time zero, they were let go up to half the ripple off their mean and the loops took
-    3 ns to drift back (doc/failures/pi-hold-settling.rst). The decks' time zero is the replica's stop.
-    """
-    from .deck import FORCE_RELEASE, FORCED_NETS
-
-    time = raw["time"]
-    instant = stop - CLOCK_PERIOD + FORCE_RELEASE % CLOCK_PERIOD
-    if instant < time[0] - 1e-15:
-        raise spice.SimulationError("front-end replica: the release phase is before the saved points")
-    levels = {}
-    for net in FORCED_NETS:
-        vector = f"v({net})"
-        if vector not in raw:
-            raise spice.SimulationError(f"front-end replica: no level for {net}")
-        levels[net] = float(np.interp(instant, time, raw[vector]))
-    # the cascode gates are still far from settled in the replica, so they are let go at the level
-    # they start from; held at the replica's own level, up to 6 mV off at ss and ff, they drifted back
-    # over 25 ns through every hold (doc/failures/pi-hold-settling.rst)
-    for instance in RAMP_PAIRS:
-        levels[f"{instance}.cm_c"] = pair_mean(raw, instance, stop)
-    return levels
+    return StartPoint(band=band, nodes=nodes, band_frequencies=frequencies, couplers=couplers)
 
 
 def read_raw(path):

@@ -50,7 +50,7 @@ let zpu = vector(128)
 let zpd = vector(128)
 
 * impedance at the end of each half step, and the largest change over its last 60 ps
-* (code 0 carries leakage only and is left out of the settling check)
+* (code 0 is left out of the settling check)
 let settle = 0
 let settlecode = 0
 let code = 0
@@ -90,7 +90,7 @@ end
 
 * code nearest 40 ohm, its step and the reset code
 let target = 40
-let reset = 64
+let reset = 52
 foreach side pu pd
   let z = z{$side}
   let best = 1
