@@ -9,17 +9,26 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
    * - Bench
      - Does
      - In CI
+   * - ``zq``
+     - ``zq_cal`` in Icarus under cocotb, each comparator decision a transient of ``zq_replica`` and ``zq_comparator`` at the code reached; the driver's impedance at the found and reset codes; a case with the reference out of range that must time out
+     - yes
+   * - ``sampler``
+     - 20 fixed seeds of threshold mismatch on the sampler, each one's offset by a DC search of short clocked transients; the decision time at 5 and 50 mV at the corner and at 0 and 105 C
+     - yes
+   * - ``blocks``
+     - everything the model takes at the corner (ZQ codes, the start point and band speeds, the pulse responses, the sampler seeds' offsets, the DQS receiver's delay and the interpolator's table by the model's equations at 0 and 105 C, the serialiser's phase offsets), then the byte's training and the temperature ramp in both directions on the model, the timing margin, and the model description that the logic bench will read
+     - yes
    * - ``lane``
-     - the whole transistor lane with PRBS7: ZQ search, start point, a clock run, a centring run and the counted run of about 180 bits (doc/lane.rst)
+     - the whole transistor lane with PRBS7: ZQ search, start point, a centring run and the counted run of about 180 bits (doc/lane.rst), with the model's noise-free eye from the pulse responses at the lane's codes beside its own
      - yes
    * - ``pi``
-     - the DAC's 64 taps by DC, the four boundaries stepped directly on the whole interpolator, the composite sweep of each quadrant on ``interpolator_core``, and INL and DNL from the composite with the direct boundary codes spliced in
+     - the DAC's 64 taps by DC, the four boundaries stepped directly on the whole interpolator, the composite sweep of each quadrant on ``interpolator_core``, and INL and DNL from the composite with the direct boundary codes spliced in; the model's table from its block decks printed against the bench's
      - yes
    * - ``idle``
      - a survey of the retiming margin at four codes, then at the two codes with the least margin a settled reference run each, a long idle started from the idle levels with idle asserted and a short idle, both power-up states of ``clock_divider`` in every case, ph0 and the ramps checked still while idle
      - yes
    * - ``drift``
-     - DQ at codes 63 and 127 and DQS at code 32 through both 4:1 stages, the drivers, pads, channel and termination, with the DQS receiver loaded as in a byte, at 0 and 105 C and 0.665 and 0.735 V; skew at the pads and at the sampler inputs
+     - DQ at codes 63 and 127 and DQS at code 32 through both 4:1 stages, the drivers, pads, channel and termination, with the DQS receiver on a byte's spine, at 0 and 105 C and 0.665 and 0.735 V; skew at the pads and at the sampler inputs, and the model's drift from its block decks beside it
      - yes
    * - ``mismatch``
      - three fixed seeds at tt with delvtrand on every interpolator device, each with its own start point, its DAC by DC and the four boundary decks of ``pi`` without their one-code step, beside composite sweeps without mismatch of one even and one odd quadrant for the curvature within a quadrant; the DAC's offset sigma from 30 seeds of DC runs

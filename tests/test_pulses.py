@@ -74,7 +74,8 @@ def test_linear_rc_gives_its_analytic_pulse():
 def test_lag_puts_the_near_pads_together():
     waves, plan, bits, streams = synthetic()
     result = pulses.analyse(waves, plan, bits, streams)
-    assert result.pulses.aggressor_lag[0] == pytest.approx(45 * PS, abs=0.5 * PS)
+    assert result.aggressor_lag == pytest.approx(45 * PS, abs=0.5 * PS)
+    assert result.pulses.aggressor_lag == (0.0, 0.0)
     assert result.pad_delays["victim"] > result.pad_delays["a1"]
 
 
@@ -83,13 +84,13 @@ def test_lag_sign_follows_the_later_line():
                                            aggressors=(Line(10 * MV, 290 * PS, 40 * PS),
                                                        Line(-8 * MV, 295 * PS, 40 * PS)))
     result = pulses.analyse(waves, plan, bits, streams)
-    assert result.pulses.aggressor_lag[0] == pytest.approx(-30 * PS, abs=0.5 * PS)
+    assert result.aggressor_lag == pytest.approx(-30 * PS, abs=0.5 * PS)
 
 
 def test_aggressor_pulses_are_cut_on_the_victim_grid():
     waves, plan, bits, streams = synthetic()
     result = pulses.analyse(waves, plan, bits, streams)
-    lag = result.pulses.aggressor_lag[0]
+    lag = result.aggressor_lag
     grid = -pulses.LEAD + np.arange(len(result.pulses.victim)) * pulses.STEP
     # sample k of an aggressor is its response k steps after LEAD before a launch lag earlier than its own
     assert result.pulses.aggressors[0] == pytest.approx(rc_pulse(grid - lag - 290 * PS, 10 * MV), abs=0.05 * MV)
@@ -207,16 +208,30 @@ def test_superpose_adds_a_pulse_at_every_one():
     assert pulses.superpose(set_, times, bits) == pytest.approx(expected, abs=1e-4)
 
 
-def test_superpose_places_aggressors_by_their_lag():
+def test_superpose_places_aggressors_by_their_shift():
     grid = -pulses.LEAD + np.arange(64 * 20) * pulses.STEP
-    lag = 20 * PS
-    aggressor = rc_pulse(grid - lag, 0.01)
+    aggressor = rc_pulse(grid, 0.01)
     set_ = Pulses(step=pulses.STEP, victim=rc_pulse(grid), aggressors=(aggressor, np.zeros(grid.size)),
-                  aggressor_lag=lag)
+                  aggressor_lag=0.0)
     times = np.linspace(0, 6 * UI, 300)
-    launched = 35 * PS
-    total = pulses.superpose(set_, times, [0, 0], ([1, 0], [0, 0]), aggressor_launch=launched)
-    assert total == pytest.approx(rc_pulse(times - launched, 0.01), abs=1e-5)
+    later = 35 * PS
+    total = pulses.superpose(set_, times, [0, 0], ([1, 0], [0, 0]), aggressor_shift=later)
+    assert total == pytest.approx(rc_pulse(times - later, 0.01), abs=1e-5)
+    earlier = pulses.superpose(set_, times, [0, 0], ([1, 0], [0, 0]), aggressor_shift=-later)
+    assert earlier == pytest.approx(rc_pulse(times + later, 0.01), abs=1e-5)
+
+
+def test_model_places_the_aggressor_at_the_lanes_phase():
+    # phase 0 puts the aggressor's near-pad edge with the victim's, as the lane's aggressor phase
+    from writepath import model
+    grid = np.arange(64 * 20) * pulses.STEP
+    victim = rc_pulse(grid - pulses.LEAD)
+    aggressor = rc_pulse(grid - pulses.LEAD, 0.01)
+    set_ = Pulses(step=pulses.STEP, victim=victim, aggressors=(aggressor,), aggressor_lag=0.0)
+    for phase in (0.0, 0.25):
+        time, volts = model.noise_free_waveform(set_, [0, 0, 0, 0], ([1, 0, 0, 0],), model.Terms(aggressor_phase=phase))
+        expected = np.interp(time - phase * UI, grid, aggressor, left=0.0, right=0.0)
+        assert volts == pytest.approx(expected, abs=1e-5)
 
 
 def test_superpose_rejects_a_missing_aggressor_stream():

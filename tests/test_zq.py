@@ -225,3 +225,14 @@ def test_search_out_of_range_times_out_with_reset_codes(rtl_build, tmp_path, thr
 def test_search_without_settings_fails(rtl_build, tmp_path):
     with pytest.raises(zq.ZqError, match="wrote no result"):
         zq.run_search(rtl_build, tmp_path, {"rzq": 240.0})
+
+
+def test_zq_logic_lints_clean():
+    import shutil
+    import subprocess
+    from writepath.spice import ROOT
+    tool = shutil.which("verilator")
+    assert tool, "verilator is not on PATH"
+    result = subprocess.run([tool, "--lint-only", "-Wall", str(ROOT / "rtl" / "zq_cal.sv")],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr

@@ -91,6 +91,21 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def checked_waveform(time, volts, error=ValueError):
+    """A waveform's time and values as arrays, raising error where they are not one finite waveform."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if time.ndim != 1 or time.shape != volts.shape:
+        raise error(f"time and voltage differ in shape: {time.shape} and {volts.shape}")
+    if time.size < 2:
+        raise error("waveform has fewer than two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
+        raise error("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise error("time does not increase")
+    return time, volts
+
+
 def crossings(time, volts, level, rising=True):
     """Times at which a waveform crosses a level, by linear interpolation."""
     volts = np.asarray(volts) - level

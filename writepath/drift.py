@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import codes, lane, pi_model, spice, startup
-from .bench import UI, Deck, figure, own_cpu_seconds
+from .bench import UI, Deck, checked_waveform, figure, own_cpu_seconds
 from .deck import SOLVER_OPTIONS, SOURCE_EDGE, Netlist
 
 # the last tap of quadrant 0 and tap 63 of quadrant 1, the half the lane trains into
@@ -69,17 +69,7 @@ class Skew:
 
 
 def check_waveform(time, volts):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape:
-        raise DriftError(f"time and voltage differ in shape: {time.shape} and {volts.shape}")
-    if time.size < 2:
-        raise DriftError("waveform has fewer than two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise DriftError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise DriftError("time does not increase")
-    return time, volts
+    return checked_waveform(time, volts, DriftError)
 
 
 def edge_times(time, volts, after, level=None):

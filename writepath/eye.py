@@ -63,7 +63,7 @@ class Eye:
     least_height_mv: float
 
 
-def _array(values, name):
+def checked_trace(values, name):
     if values is None:
         raise EyeError(f"{name}: missing")
     try:
@@ -162,14 +162,14 @@ def measure(time, volts, bits, ui, vref, start=0.0, min_bits=PERIOD):
     Raises EyeError on a missing, short or malformed input and ClosedEyeError on
     an eye that cannot be aligned or has no open span.
     """
-    time = _array(time, "time")
-    volts = _array(volts, "volts")
+    time = checked_trace(time, "time")
+    volts = checked_trace(volts, "volts")
     if volts.size != time.size:
         raise EyeError(f"{time.size} time points but {volts.size} voltages")
     if np.ndim(vref) == 0:
-        reference = np.full(time.size, float(_array([vref], "vref")[0]))
+        reference = np.full(time.size, float(checked_trace([vref], "vref")[0]))
     else:
-        reference = _array(vref, "vref")
+        reference = checked_trace(vref, "vref")
         if reference.size != time.size:
             raise EyeError(f"{time.size} time points but {reference.size} reference values")
     if np.any(np.diff(time) < 0):
@@ -247,7 +247,26 @@ def plot(eye, path, title=None):
     from matplotlib.figure import Figure
 
     figure = Figure(figsize=(5.0, 3.4), dpi=120)
-    axes = figure.subplots()
+    draw(eye, figure.subplots(), title)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def plot_pair(eyes, titles, path, title):
+    """Write two eyes side by side on one voltage scale, as a small PNG."""
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(9.0, 3.4), dpi=120)
+    axes = figure.subplots(1, 2, sharey=True)
+    for each, heading, panel in zip(eyes, titles, axes):
+        draw(each, panel, heading)
+    figure.suptitle(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def draw(eye, axes, title=None):
+    """The folded eye with VREF, height and width marked, on one set of axes."""
     millivolts = 1e3 * eye.traces
     axes.plot(eye.phase_ui, millivolts[eye.ones].T, color="tab:blue", lw=0.4, alpha=0.25)
     axes.plot(eye.phase_ui, millivolts[~eye.ones].T, color="tab:orange", lw=0.4, alpha=0.25)
@@ -274,5 +293,3 @@ def plot(eye, path, title=None):
     axes.set_xlabel("phase from bit start (UI)")
     axes.set_ylabel("DQ - VREF (mV)")
     axes.set_title(title or f"{eye.bits_used} bits", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(path)

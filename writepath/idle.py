@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import codes, lane, spice, startup
-from .bench import CLOCK_PERIOD, UI, Deck, child_cpu_seconds, figure
+from .bench import CLOCK_PERIOD, UI, Deck, checked_waveform, child_cpu_seconds, figure
 from .deck import SOLVER_OPTIONS, Netlist, core_levels
 
 DIVIDED_PERIOD = 2 * CLOCK_PERIOD
@@ -103,15 +103,7 @@ class Case:
 
 
 def check_waveform(time, volts):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
-        raise IdleError(f"waveform of {volts.shape} samples against {time.shape} times")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise IdleError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise IdleError("time does not increase")
-    return time, volts
+    return checked_waveform(time, volts, IdleError)
 
 
 def rising_edges(time, volts, level):

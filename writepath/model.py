@@ -60,17 +60,10 @@ def _scalar(value, name):
 
 
 def _trace(values, name):
-    if values is None:
-        raise ModelError(f"{name}: missing")
     try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ModelError(f"{name}: not numeric ({error})") from None
-    if array.ndim != 1 or array.size == 0:
-        raise ModelError(f"{name}: expected a non-empty 1-D array, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ModelError(f"{name}: {np.count_nonzero(~np.isfinite(array))} values are not finite")
-    return array
+        return eye.checked_trace(values, name)
+    except eye.EyeError as error:
+        raise ModelError(str(error)) from None
 
 
 @dataclass(frozen=True)

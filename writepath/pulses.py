@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import lane, prbs, spice
-from .bench import UI, Deck, Environment, crossings, figure
+from .bench import UI, Deck, Environment, checked_waveform, crossings, figure
 from .deck import INVERTER, SOLVER_OPTIONS
 from .model import Pulses
 
@@ -60,15 +60,7 @@ def schedule(check_bits=CHECK_BITS):
 
 
 def check_waveform(time, volts):
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape or time.size < 2:
-        raise PulseError(f"time and voltage shapes {time.shape} and {volts.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(volts))):
-        raise PulseError("waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise PulseError("time does not increase")
-    return time, volts
+    return checked_waveform(time, volts, PulseError)
 
 
 def cut(time, volts, start, count, step=STEP):
@@ -121,12 +113,13 @@ def cursors(pulses):
     return found
 
 
-def superpose(pulses, times, bits, aggressor_bits=(), aggressor_launch=0.0, lead=LEAD):
+def superpose(pulses, times, bits, aggressor_bits=(), aggressor_shift=0.0, lead=LEAD):
     """Noise-free response at times (from the launch of the victim's bit 0) to victim bits a UI apart
-    and aggressor bits launched aggressor_launch after them, by superposing the pulses.
+    and aggressor bits whose near-pad edges come aggressor_shift after the victim's, by superposing the
+    pulses.
 
-    Sample k of every pulse is at lead before its launch plus k steps, and the aggressors' pulses
-    were launched pulses.aggressor_lag after the victim's.
+    Sample k of every pulse is at lead before its launch plus k steps, and the aggressors' pulses are cut
+    so that at equal launches all three near-pad edges come together.
     """
     times = np.asarray(times, dtype=float)
     grid = -lead + np.arange(len(pulses.victim)) * pulses.step
@@ -134,8 +127,8 @@ def superpose(pulses, times, bits, aggressor_bits=(), aggressor_launch=0.0, lead
     streams = [(bits, pulses.victim, 0.0)]
     if len(aggressor_bits) != 0 and len(aggressor_bits) != len(pulses.aggressors):
         raise PulseError(f"{len(aggressor_bits)} aggressor streams for {len(pulses.aggressors)} pulses")
-    for stream, response, lag in zip(aggressor_bits, pulses.aggressors, pulses.aggressor_lag):
-        streams.append((stream, response, aggressor_launch - lag))
+    for stream, response in zip(aggressor_bits, pulses.aggressors):
+        streams.append((stream, response, aggressor_shift))
     for stream, response, shift in streams:
         stream = prbs.as_bits(stream)
         for n in np.flatnonzero(stream):
@@ -210,6 +203,8 @@ def deck_text(env, zq, post_slices, plan, bits, aggressor_bits, data_file):
 @dataclass
 class PulseRun:
     pulses: Pulses
+    # how much later than the victim's source each aggressor's must launch to reach its near pad together
+    aggressor_lag: float
     baseline: float
     tails: dict
     check_error: float
@@ -227,7 +222,7 @@ def analyse(waves, plan, bits, aggressor_bits):
     near = baseline(time, waves["dq_near"], QUIET_START, plan.victim - 0.05e-9)
 
     # each source's delay to its near pad; the aggressors are cut as if launched lag after the victim,
-    # which puts all three near-pad edges together, as the lane's aggressor phase 0
+    # which puts all three near-pad edges together at equal launches, as the lane's aggressor phase 0
     delays = {"victim": arrival(time, waves["dq_near"], near, plan.victim) - plan.victim}
     for index, launch in enumerate(plan.aggressors, start=1):
         delays[f"a{index}"] = arrival(time, waves[f"a{index}_near"], 0.0, launch) - launch
@@ -237,7 +232,7 @@ def analyse(waves, plan, bits, aggressor_bits):
     victim = cut(time, waves["dq_far"], plan.victim - LEAD, count) - level
     aggressors = tuple(cut(time, waves["dq_far"], launch - lag - LEAD, count) - level
                        for launch in plan.aggressors)
-    pulses = Pulses(step=STEP, victim=victim, aggressors=aggressors, aggressor_lag=lag, baseline=level)
+    pulses = Pulses(step=STEP, victim=victim, aggressors=aggressors, aggressor_lag=0.0, baseline=level)
     tails = {name: float(np.max(np.abs(response[-SAMPLES_PER_UI:])))
              for name, response in (("victim", victim), ("a1", aggressors[0]), ("a2", aggressors[1]))}
     limit = TAIL_FRACTION * float(np.max(victim))
@@ -247,11 +242,12 @@ def analyse(waves, plan, bits, aggressor_bits):
                              f"above {limit * 1e3:.3f} mV")
 
     window = time >= plan.check
-    model = level + superpose(pulses, time[window] - plan.check, bits, aggressor_bits)
+    # the check stretch launches all three sources together, so the aggressors reach their pads lag early
+    model = level + superpose(pulses, time[window] - plan.check, bits, aggressor_bits, aggressor_shift=-lag)
     error = waves["dq_far"][window] - model
     sampled = plan.check + cursors(pulses)["main_time"] - LEAD + np.arange(len(bits)) * UI
     at_cursor = np.interp(sampled, time[window], error)
-    return PulseRun(pulses=pulses, baseline=level, tails=tails, check_error=float(np.max(np.abs(error))),
+    return PulseRun(pulses=pulses, aggressor_lag=lag, baseline=level, tails=tails, check_error=float(np.max(np.abs(error))),
                     check_sampled=float(np.max(np.abs(at_cursor))),
                     check_rms=float(np.sqrt(np.mean(error ** 2))), pad_delays=delays, cpu_seconds=0.0)
 
@@ -276,9 +272,9 @@ def pulse_responses(env, zq, post_slices, folder):
     """The victim's and aggressors' pulse responses at the DQ sampler input, from transistors at the
     given ZQ codes (pull-up, pull-down) and number of slices on the post stream.
 
-    Every pulse starts LEAD before its launch, the source edge of its bit. aggressor_lag is how much
-    later than the victim's data the aggressors' sources were launched for all three to reach their
-    near pads together, which is the lane's aggressor phase 0.
+    Every pulse starts LEAD before its launch, the source edge of its bit, and the aggressors' pulses
+    are placed so that at equal launches their near-pad edges come with the victim's, the lane's
+    aggressor phase 0.
     """
     return measure(env, zq, post_slices, folder).pulses
 
@@ -287,7 +283,7 @@ def figures(result, prefix="pulse_"):
     found = cursors(result.pulses)
     values = {"main_mv": found["main"] * 1e3, "pre1_mv": found["pre1"] * 1e3, "post1_mv": found["post1"] * 1e3,
               "a1_largest_mv": found["a1_largest"] * 1e3, "a2_largest_mv": found["a2_largest"] * 1e3,
-              "aggressor_lag_ps": float(np.mean(result.pulses.aggressor_lag)) * 1e12, "baseline_mv": result.baseline * 1e3,
+              "aggressor_lag_ps": result.aggressor_lag * 1e12, "baseline_mv": result.baseline * 1e3,
               "tail_max_mv": max(result.tails.values()) * 1e3,
               "superposition_error_mv": result.check_error * 1e3,
               "superposition_rms_mv": result.check_rms * 1e3,
