@@ -2,21 +2,22 @@
 
 * input select and enable, post inverted, en low pulls the pad low
 Nselbp selb sel vdd vdd pmos_lvt l=20n nfin=1 nf={units} $ 1 fin: static select
-Nselbn selb sel vss vss nmos_lvt l=20n nfin=1 nf={units} $ 1 fin: matches the p side
-Npostbp postb post vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: same input load as the nand3
-Npostbn postb post vss vss nmos_lvt l=20n nfin=2 nf={units} $ 2 fins: matches the p side
+Nselbn selb sel vss vss nmos_lvt l=20n nfin=1 nf={units}
+Npostbp postb post vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: loads the post stream as the main nand loads its own
+Npostbn postb post vss vss nmos_lvt l=20n nfin=2 nf={units}
 Nap1 a main vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: fo1 into the nand2
 Nap2 a selb vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: fo1 into the nand2
 Nap3 a en vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: fo1 into the nand2
 Nan1 a main an1 vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: three-stack as fast as one p device
 Nan2 an1 selb an2 vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: three-stack
 Nan3 an2 en vss vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: three-stack
-Nbp1 b postb vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: same as the main side
-Nbp2 b sel vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: same as the main side
-Nbp3 b en vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: same as the main side
-Nbn1 b postb bn1 vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: same as the main side
-Nbn2 bn1 sel bn2 vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: same as the main side
-Nbn3 bn2 en vss vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: same as the main side
+* post-stream nand, sized as the main one
+Nbp1 b postb vdd vdd pmos_lvt l=20n nfin=2 nf={units}
+Nbp2 b sel vdd vdd pmos_lvt l=20n nfin=2 nf={units}
+Nbp3 b en vdd vdd pmos_lvt l=20n nfin=2 nf={units}
+Nbn1 b postb bn1 vss nmos_lvt l=20n nfin=3 nf={units}
+Nbn2 bn1 sel bn2 vss nmos_lvt l=20n nfin=3 nf={units}
+Nbn3 bn2 en vss vss nmos_lvt l=20n nfin=3 nf={units}
 Nxp1 x a vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: fo2 into the first buffer
 Nxp2 x b vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: fo2 into the first buffer
 Nxn1 x a xn1 vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: two-stack as fast as one p device
@@ -24,27 +25,27 @@ Nxn2 xn1 b vss vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: two-stack
 
 * pre-driver, gate is low to pull the pad up
 Nxbp xb x vdd vdd pmos_lvt l=20n nfin=3 nf={units} $ 3 fins: fo3
-Nxbn xb x vss vss nmos_lvt l=20n nfin=3 nf={units} $ 3 fins: matches the p side
+Nxbn xb x vss vss nmos_lvt l=20n nfin=3 nf={units}
 Nxbbp xbb xb vdd vdd pmos_lvt l=20n nfin=8 nf={units} $ 8 fins: fo3
-Nxbbn xbb xb vss vss nmos_lvt l=20n nfin=8 nf={units} $ 8 fins: matches the p side
+Nxbbn xbb xb vss vss nmos_lvt l=20n nfin=8 nf={units}
 Ngatep gate xbb vdd vdd pmos_lvt l=20n nfin=19 nf={units} $ 19 fins: 302 leg gate fins, about 19 fF, in 15 ps
 Ngaten gate xbb vss vss nmos_lvt l=20n nfin=31 nf={units} $ 31 fins: a faster fall evens out the slower pull-up legs
 
 * code enables
 Npub0p pub0 zq_pu0 vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: code gates of 128 fins settle in 100 ps
-Npub0n pub0 zq_pu0 vss vss nmos_lvt l=20n nfin=2 nf={units} $ 2 fins: matches the p side
+Npub0n pub0 zq_pu0 vss vss nmos_lvt l=20n nfin=2 nf={units}
 Npub1p pub1 zq_pu1 vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: code gates of 128 fins settle in 100 ps
-Npub1n pub1 zq_pu1 vss vss nmos_lvt l=20n nfin=2 nf={units} $ 2 fins: matches the p side
+Npub1n pub1 zq_pu1 vss vss nmos_lvt l=20n nfin=2 nf={units}
 Npub2p pub2 zq_pu2 vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: code gates of 128 fins settle in 100 ps
-Npub2n pub2 zq_pu2 vss vss nmos_lvt l=20n nfin=2 nf={units} $ 2 fins: matches the p side
+Npub2n pub2 zq_pu2 vss vss nmos_lvt l=20n nfin=2 nf={units}
 Npub3p pub3 zq_pu3 vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: code gates of 128 fins settle in 100 ps
-Npub3n pub3 zq_pu3 vss vss nmos_lvt l=20n nfin=2 nf={units} $ 2 fins: matches the p side
+Npub3n pub3 zq_pu3 vss vss nmos_lvt l=20n nfin=2 nf={units}
 Npub4p pub4 zq_pu4 vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: code gates of 128 fins settle in 100 ps
-Npub4n pub4 zq_pu4 vss vss nmos_lvt l=20n nfin=2 nf={units} $ 2 fins: matches the p side
+Npub4n pub4 zq_pu4 vss vss nmos_lvt l=20n nfin=2 nf={units}
 Npub5p pub5 zq_pu5 vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: code gates of 128 fins settle in 100 ps
-Npub5n pub5 zq_pu5 vss vss nmos_lvt l=20n nfin=2 nf={units} $ 2 fins: matches the p side
+Npub5n pub5 zq_pu5 vss vss nmos_lvt l=20n nfin=2 nf={units}
 Npub6p pub6 zq_pu6 vdd vdd pmos_lvt l=20n nfin=2 nf={units} $ 2 fins: code gates of 128 fins settle in 100 ps
-Npub6n pub6 zq_pu6 vss vss nmos_lvt l=20n nfin=2 nf={units} $ 2 fins: matches the p side
+Npub6n pub6 zq_pu6 vss vss nmos_lvt l=20n nfin=2 nf={units}
 
 * pull-up legs, one unit per lsb is a 3-stack of single fins, about 30 kohm at ss
 * the base leg is always enabled, so the seven code bits only span the spread over corners and the

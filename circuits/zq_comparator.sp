@@ -2,9 +2,9 @@
 
 * clock buffer
 Nclkbp clkb clk vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: light load on the logic's strobe
-Nclkbn clkb clk vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as nclkbp
+Nclkbn clkb clk vss vss nmos_lvt l=20n nfin=2
 Nclkip clki clkb vdd vdd pmos_lvt l=20n nfin=4 nf=2 $ 8 fins: tail and four precharge gates
-Nclkin clki clkb vss vss nmos_lvt l=20n nfin=4 nf=2 $ 8 fins: as nclkip
+Nclkin clki clkb vss vss nmos_lvt l=20n nfin=4 nf=2
 
 * input filters
 * equal filters on both inputs take the pair's kickback as a common step, so the replica's and the
@@ -17,35 +17,35 @@ Cinref ref_in vss {100f*cap_scale}
 * tail and input pair, nmos because both inputs sit at mid-rail
 Ntail tail clki vss vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: keeps the pair's sources near ground
 Ninmid p mid_in tail vss nmos_slvt l=20n nfin=4 nf=12 $ 48 fins: 3.1 mV sigma for the pair
-Ninref n ref_in tail vss nmos_slvt l=20n nfin=4 nf=12 $ 48 fins: as ninmid
+Ninref n ref_in tail vss nmos_slvt l=20n nfin=4 nf=12
 
 * regeneration
 Nlatn1 x y p vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: 0.35 of its threshold shift reaches the input
-Nlatn2 y x n vss nmos_lvt l=20n nfin=4 nf=4 $ 16 fins: as nlatn1
+Nlatn2 y x n vss nmos_lvt l=20n nfin=4 nf=4
 Nlatp1 x y vdd vdd pmos_lvt l=20n nfin=4 nf=2 $ 8 fins: 0.1 of its threshold shift reaches the input
-Nlatp2 y x vdd vdd pmos_lvt l=20n nfin=4 nf=2 $ 8 fins: as nlatp1
+Nlatp2 y x vdd vdd pmos_lvt l=20n nfin=4 nf=2
 
 * precharge to vdd while clk is low
 Nprep p clki vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: clears p within a clock's low phase
-Npren n clki vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as nprep
-Nprex x clki vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as nprep
-Nprey y clki vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as nprep
+Npren n clki vdd vdd pmos_lvt l=20n nfin=2
+Nprex x clki vdd vdd pmos_lvt l=20n nfin=2
+Nprey y clki vdd vdd pmos_lvt l=20n nfin=2
 
 * buffers, so x and y see equal loads whatever state the latch holds
 Nxbp xb x vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: light load on x
 Nxbn xb x vss vss nmos_lvt l=20n nfin=2 $ 2 fins: light load on x
-Nybp yb y vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as nxbp
-Nybn yb y vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as nxbn
+Nybp yb y vdd vdd pmos_lvt l=20n nfin=2
+Nybn yb y vss vss nmos_lvt l=20n nfin=2
 
 * nor sr latch, up high once x falls, held through precharge
 Nupp1 upp yb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: two-stack as fast as one n device
-Nupp2 up upb upp vdd pmos_lvt l=20n nfin=4 $ 4 fins: as nupp1
+Nupp2 up upb upp vdd pmos_lvt l=20n nfin=4
 Nupn1 up yb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: clears up one gate after y falls
-Nupn2 up upb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: as nupn1
-Nupbp1 upbp xb vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches the up side
-Nupbp2 upb up upbp vdd pmos_lvt l=20n nfin=4 $ 4 fins: matches the up side
-Nupbn1 upb xb vss vss nmos_lvt l=20n nfin=2 $ 2 fins: matches the up side
-Nupbn2 upb up vss vss nmos_lvt l=20n nfin=2 $ 2 fins: matches the up side
+Nupn2 up upb vss vss nmos_lvt l=20n nfin=2
+Nupbp1 upbp xb vdd vdd pmos_lvt l=20n nfin=4
+Nupbp2 upb up upbp vdd pmos_lvt l=20n nfin=4
+Nupbn1 upb xb vss vss nmos_lvt l=20n nfin=2
+Nupbn2 upb up vss vss nmos_lvt l=20n nfin=2
 
 * wire load
 Cw_clkb clkb vss {0.15f*cap_scale}

@@ -2,19 +2,19 @@
 
 * pull-up code enables, shared by both pull-up copies
 Npub0p pub0 zq_pu0 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ 4 fins: twice a slice's enable for two copies
-Npub0n pub0 zq_pu0 vss vss nmos_lvt l=20n nfin=2 nf=4 $ 4 fins: matches the p side
+Npub0n pub0 zq_pu0 vss vss nmos_lvt l=20n nfin=2 nf=4
 Npub1p pub1 zq_pu1 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ 4 fins: twice a slice's enable for two copies
-Npub1n pub1 zq_pu1 vss vss nmos_lvt l=20n nfin=2 nf=4 $ 4 fins: matches the p side
+Npub1n pub1 zq_pu1 vss vss nmos_lvt l=20n nfin=2 nf=4
 Npub2p pub2 zq_pu2 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ 4 fins: twice a slice's enable for two copies
-Npub2n pub2 zq_pu2 vss vss nmos_lvt l=20n nfin=2 nf=4 $ 4 fins: matches the p side
+Npub2n pub2 zq_pu2 vss vss nmos_lvt l=20n nfin=2 nf=4
 Npub3p pub3 zq_pu3 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ 4 fins: twice a slice's enable for two copies
-Npub3n pub3 zq_pu3 vss vss nmos_lvt l=20n nfin=2 nf=4 $ 4 fins: matches the p side
+Npub3n pub3 zq_pu3 vss vss nmos_lvt l=20n nfin=2 nf=4
 Npub4p pub4 zq_pu4 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ 4 fins: twice a slice's enable for two copies
-Npub4n pub4 zq_pu4 vss vss nmos_lvt l=20n nfin=2 nf=4 $ 4 fins: matches the p side
+Npub4n pub4 zq_pu4 vss vss nmos_lvt l=20n nfin=2 nf=4
 Npub5p pub5 zq_pu5 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ 4 fins: twice a slice's enable for two copies
-Npub5n pub5 zq_pu5 vss vss nmos_lvt l=20n nfin=2 nf=4 $ 4 fins: matches the p side
+Npub5n pub5 zq_pu5 vss vss nmos_lvt l=20n nfin=2 nf=4
 Npub6p pub6 zq_pu6 vdd vdd pmos_lvt l=20n nfin=2 nf=4 $ 4 fins: twice a slice's enable for two copies
-Npub6n pub6 zq_pu6 vss vss nmos_lvt l=20n nfin=2 nf=4 $ 4 fins: matches the p side
+Npub6n pub6 zq_pu6 vss vss nmos_lvt l=20n nfin=2 nf=4
 
 * pull-up against rzq, two slices of the driver's legs with the data switch held on
 Npuabc1 puamba vss vdd vdd pmos_slvt l=20n nfin=1 nf=48 $ base leg, 24 units a slice
@@ -112,8 +112,8 @@ Nphbp phase_b zq_pd_phase vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: static select
 Nphbn phase_b zq_pd_phase vss vss nmos_lvt l=20n nfin=2 $ 2 fins: static select
 Nselun zq_mid phase_b rzq vss nmos_lvt l=20n nfin=2 $ 2 fins: no dc current, only the comparator's input
 Nselup zq_mid zq_pd_phase rzq vdd pmos_lvt l=20n nfin=2 $ 2 fins: with nselun a pass gate at mid-rail
-Nseldn zq_mid zq_pd_phase mid_pd vss nmos_lvt l=20n nfin=2 $ 2 fins: as nselun
-Nseldp zq_mid phase_b mid_pd vdd pmos_lvt l=20n nfin=2 $ 2 fins: as nselup
+Nseldn zq_mid zq_pd_phase mid_pd vss nmos_lvt l=20n nfin=2
+Nseldp zq_mid phase_b mid_pd vdd pmos_lvt l=20n nfin=2
 
 * wire load
 Cw_pub0 pub0 vss {0.15f*cap_scale}

@@ -42,7 +42,7 @@ The lane's decks depend on one another and run one after another, so the lane is
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 87fa48a, with up to eight bench corners and their forked jobs sharing the machine.
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 15e4651, with up to eight bench corners and their forked jobs sharing the machine. In that run the ``sampler`` bench at ss stopped on its decision deck (2.3 CPU minutes before it stopped) and the ``drift`` bench at ss on the model's block deck at 105 C and 0.735 V (41.0 CPU minutes); both decks were repaired after the run and rerun alone (the sampler bench at tt, ss and ff, 2.3 to 2.4 CPU minutes; the model's block decks at that drift point).
 
 .. list-table::
    :header-rows: 1
@@ -52,33 +52,49 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - ss (CPU min)
      - ff (CPU min)
      - Plan
+   * - ``zq``
+     - 2.6
+     - 2.5
+     - 2.6
+     - 3
+   * - ``sampler``
+     - 2.3
+     - 2.3
+     - 2.4
+     - 2
+   * - ``blocks``
+     - 16.8
+     - 16.9
+     - 16.7
+     - 25
    * - ``lane``
-     - 41.0
-     - 37.7
-     - 45.4
+     - 31.6
+     - 29.0
+     - 34.4
      - 45
    * - ``pi``
-     - 39.1
-     - 38.4
-     - 40.5
+     - 33.1
+     - 32.1
+     - 35.7
      - 40
    * - ``mismatch``
-     - 66.4
+     - 51.5
      -
      -
      - 60
    * - ``drift``
-     - 42.7
-     - 29.3
-     - 31.5
+     - 39.0
+     - 41.0
+     - 42.8
      - 35
    * - ``idle``
-     - 17.1
-     - 16.6
-     - 17.9
+     - 22.3
+     - 22.1
+     - 23.4
      - 30
 
-The whole ``.ci/run`` took 62 minutes on 8 cores (464 CPU minutes in the benches), within the 95 minutes aimed for with these benches, against the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). The lanes ended 38 to 45 minutes in, the ``pi`` corners, ``mismatch`` and ``drift`` at tt 45 to 48 minutes in, and the last five bench corners, which signoff starts as the first ones end (``drift`` at ss and ff from 38 and 41 minutes, ``idle`` from 45), 60 and 61 minutes in. A ``make crossed`` at the lowest priority (nice 19) shared the machine through that run and took the cores that the benches left idle. The bench corners that ran last cost less CPU time than in the run of commit 8045810 (73 minutes, 533 CPU minutes, with development runs beside it), where the same decks took 40 to 46 CPU minutes a corner in ``drift`` and 26 to 27 in ``idle``; the cause of the difference was not traced. The run of commit 3eae330, in which each bench ran two decks at a time at the lane's priority, took 91 minutes and 635 CPU minutes with the drift bench at ss stopped early, and the lane's chain ended last. CPU figures depend on how loaded the machine is, so they are compared within one run, and the budget is held on the slower figures.
+
+The whole ``.ci/run`` of commit 15e4651 took 73 minutes on 8 cores (503 CPU minutes in the benches, and the two planted faults rerunning ``zq`` and ``blocks`` at three corners in 7.3 minutes after them), against the 100 minutes aimed for and the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). It ended in SIGNOFF FAIL on the two stopped bench corners above, and on both faults, which were caught at tt and ff but not at ss: there the ZQ fault timed out and the FFE fault closed the model's eye past training, and each bench stopped rather than printing a failing figure. Both benches now print the figure that the product would have (the impedance at the codes kept after a time-out, and a margin of 0 UI where training finds no passing code) and fail by value; at ss, run alone on copies with each fault applied, ``zq`` printed 55.6 and 52.9 ohm (reset codes kept after a time-out) and ``blocks`` 0 UI. No clean-clone CI run of the repaired revision was made. The model adds about 5 CPU minutes a corner to ``pi`` and 3.5 to ``drift``, and the lane's pulse responses about 1.7.
 
 ``mismatch`` runs twelve boundary decks of 11.8 ns, three start points and one without mismatch, 31 DC decks of the DAC and two composite sweeps without mismatch. A deck that walked one seed through all four boundaries cost about a third less, but after each walk the ring phase drifted by more than the settling check allows (doc/failures/pi-mismatch-seeds.rst).
 

@@ -38,7 +38,7 @@ Every block ends its port list with ``vdd vss``. Static controls are CMOS levels
      - rotate high sends each bit one UI later (post-cursor)
    * - ``driver_slice``
      - main post sel en zq_pu0..zq_pu6 zq_pd0..zq_pd6 pad
-     - sel high drives from the inverted post stream; en low pulls the pad low
+     - sel high drives from the inverted post stream; en low pulls the pad low; a base leg of 24 units on each side is always on
    * - ``pad``
      - pad vss
      - 150 fF of pad and ESD
@@ -50,7 +50,13 @@ Every block ends its port list with ``vdd vss``. Static controls are CMOS levels
      - uncoupled line for DQS_t and DQS_c
    * - ``dqs_receiver``
      - dqs_t dqs_c clk_rise clk_fall
-     - PMOS input, common mode about 0.19 V
+     - PMOS input, common mode about 0.19 V; each output drives a byte's eight sampler clock inputs and their wire
+   * - ``zq_replica``
+     - zq_pu0..zq_pu6 zq_pd0..zq_pd6 zq_pd_phase rzq zq_mid
+     - two slices' worth of the driver's legs; zq_pd_phase low puts the pull-up against rzq on zq_mid, high the pull-down against a second pull-up
+   * - ``zq_comparator``
+     - zq_mid ref clk up
+     - StrongARM latch, decides on the rising edge of clk, up high when zq_mid is above ref
    * - ``sampler``
      - dq vref clk q qb
      - StrongARM with SR latch, PMOS input, decides on the rising edge of clk
@@ -89,9 +95,9 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 Interpolator
 ------------
 
-962 devices (``pi_bias`` 33, ``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 340, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench. Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle, tied there by 12-fin switches, with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). The feed of ``pi_bias`` is four units of a ramp source, its error amplifier's input pair and mirror are stacks of wide devices, and each clock phase drives its switches through two inverters, so the ramps' common current error under mismatch is about 2.9 % a sigma against 6.4 % with one unit (doc/failures/pi_bias-mismatch.rst). Its loop is compensated by 2 pF, which damps it at ff, where 1 pF let it ring with a period of about 9 ns. Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). Its bands are 6, 7, 8 and 9 units of stage current, so the band nearest 3 GHz lies within about 6 % of it over a speed shift of 15 % either way: the CI run below measured 2.62, 2.95, 3.24 and 3.50 GHz at tt, 2.50, 2.74, 2.94 and 3.11 GHz at ss and 2.38, 2.71, 3.03 and 3.32 GHz at ff. A ring 13 % fast lost lock at a boundary with the earlier bands, because the injection windows of ``pi_quadrant`` close at the node's own edge (doc/failures/pi-mismatch-seeds.rst).
+962 devices (``pi_bias`` 33, ``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 340, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench. Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle, tied there by 12-fin switches, with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). The feed of ``pi_bias`` is four units of a ramp source, its error amplifier's input pair and mirror are stacks of wide devices, and each clock phase drives its switches through two inverters, so the ramps' common current error under mismatch is about 2.9 % a sigma against 6.4 % with one unit (doc/failures/pi_bias-mismatch.rst). The feed's always-on switch replica (16 slvt fins) and the ring reference's (20 slvt fins) run near the ramp switch's current a fin and threshold flavour, so the feed copies the ramp source a unit within 0.75 % at ss and within 0.14 % at tt and ff (``benches/dev/pi_bias_feed.sp``, schematic), where an 8-fin replica copied it 4.1 % low at ss (doc/failures/pi_bias-feed-copy.rst). Its loop is compensated by 2 pF, which damps it at ff, where 1 pF let it ring with a period of about 9 ns. Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). Its bands are 6, 7, 8 and 9 units of stage current, so the band nearest 3 GHz lies within about 6 % of it over a speed shift of 15 % either way: the CI run below measured 2.73, 3.05, 3.35 and 3.61 GHz at tt, 2.66, 2.89, 3.08 and 3.24 GHz at ss and 2.48, 2.82, 3.14 and 3.44 GHz at ff. A ring 13 % fast lost lock at a boundary with the earlier bands, because the injection windows of ``pi_quadrant`` close at the node's own edge (doc/failures/pi-mismatch-seeds.rst).
 
-Figures from the ``pi`` bench in the clean-clone CI run of commit 87fa48a, schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in.
+Figures from the ``pi`` bench in the clean-clone CI run of commit 15e4651, schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in. The model's table is built by the model's own equations from block decks at the corner (doc/datasheet.rst, Statistical model) and compared after removing its mean.
 
 .. list-table::
    :header-rows: 1
@@ -101,39 +107,47 @@ Figures from the ``pi`` bench in the clean-clone CI run of commit 87fa48a, schem
      - ss
      - ff
    * - direct boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
-     - +7.85, +8.11, +7.71, +7.87
-     - +12.39, +9.68, +12.41, +9.63
-     - +6.35, +6.90, +5.97, +6.71
+     - +7.18, +7.50, +7.18, +7.30
+     - +9.64, +6.98, +9.60, +6.91
+     - +5.76, +6.60, +5.71, +6.31
    * - DNL, least (LSB)
      - -0.27
-     - -0.28
+     - -0.24
      - -0.31
    * - INL, largest magnitude (LSB)
-     - 5.51
-     - 7.17
-     - 5.94
+     - 5.24
+     - 5.93
+     - 5.71
+   * - model's table against the bench's, largest and rms difference (LSB)
+     - 0.28, 0.12
+     - 0.29, 0.12
+     - 0.33, 0.13
+   * - model's boundary steps 63/64, 127/128 (LSB; 191/192 and 255/0 equal them)
+     - +7.31, +7.42
+     - +9.90, +7.09
+     - +5.96, +6.19
    * - composite against direct phase at the boundary codes
-     - 1.08 ps
-     - 0.88 ps
-     - 1.58 ps
+     - 1.23 ps
+     - 0.83 ps
+     - 1.45 ps
    * - INL error of a table linear in the DAC level between the direct codes
-     - 1.94 LSB
-     - 1.39 LSB
-     - 2.77 LSB
+     - 1.99 LSB
+     - 1.50 LSB
+     - 2.79 LSB
    * - largest transient phase error while a boundary is crossed
      - 0.21 ps
-     - 1.36 ps
-     - 0.55 ps
+     - 1.07 ps
+     - 0.43 ps
    * - injection pulses lost, doubled at the four boundaries
      - 1, 0
      - 1, 0
      - 2, 0
    * - ring phase still to move at the end of the least settled hold (bound 0.1 LSB)
      - 0.031 LSB
-     - 0.053 LSB
-     - 0.071 LSB
+     - 0.088 LSB
+     - 0.084 LSB
    * - one-code step settled to 0.5 % (cycles, counted on the couplers' level)
-     - 7
+     - 8
      - 10
      - 6
    * - DAC step, output resistance
@@ -145,11 +159,11 @@ Figures from the ``pi`` bench in the clean-clone CI run of commit 87fa48a, schem
      - 2
      - 2
    * - bench CPU time
-     - 39.1 min
-     - 38.4 min
-     - 40.5 min
+     - 33.1 min
+     - 32.1 min
+     - 35.7 min
 
-``pi_dnl`` and ``pi_inl`` are met at tt, ss and ff. The INL stretch row (3 LSB) is not met: the boundary steps of +6.0 to +12.4 LSB, which a span loop would narrow, give most of the INL. A one-code step settles within the 10 cycles aimed for at every corner, at ss on the last of them.
+``pi_dnl`` and ``pi_inl`` are met at tt, ss and ff. The INL stretch row (3 LSB) is not met: the boundary steps of +5.7 to +9.6 LSB, which a span loop would narrow, give most of the INL. A one-code step settles within the 10 cycles aimed for at every corner, at ss on the last of them. The hold check starts one and a half periods after a boundary's code change, because ``pi_quadrant`` retimes the new quadrant on a ring tap and the last edge of the old code can come a period and a quarter after the change; with the new feed at ss that edge came 1.2 ps after one period (doc/failures/pi_bias-feed-copy.rst).
 
 Under mismatch the ``mismatch`` bench (same CI run, tt, three fixed seeds with delvtrand on every interpolator device) gave:
 
@@ -161,24 +175,24 @@ Under mismatch the ``mismatch`` bench (same CI run, tt, three fixed seeds with d
      - Boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
      - DNL, INL (LSB)
    * - 1
-     - 1, 2.95 GHz
-     - +11.11, +11.91, +10.02, +11.17
-     - -0.31, 7.50
+     - 1, 3.06 GHz
+     - +10.54, +11.13, +9.39, +10.52
+     - -0.30, 7.24
    * - 2
-     - 0, 2.98 GHz
-     - +7.68, +8.19, +8.41, +7.31
-     - -0.26, 5.56
+     - 0, 3.10 GHz
+     - +7.12, +7.69, +7.88, +6.80
+     - -0.26, 5.34
    * - 3
-     - 0, 2.93 GHz
-     - +10.06, +7.70, +12.80, +8.06
-     - -0.29, 7.49
+     - 0, 3.03 GHz
+     - +9.54, +7.23, +12.39, +7.52
+     - -0.29, 7.33
 
-Every seed kept lock through all four boundaries, and the least settled hold left 0.051 LSB. ``pi_dnl_mismatch`` (-0.31 LSB) and ``pi_inl_mismatch`` (7.50 LSB) are met. A seed still moves every boundary step by up to about 4 LSB, mostly through the common ramp current that ``pi_bias`` sets (about 2.9 % a sigma), and a span loop that cancels it is not built (signoff/pending, ``pi-span-loop``). The DAC's offset sigma over 30 seeds of DC runs was 0.94 mV.
+Every seed kept lock through all four boundaries, and the least settled hold left 0.046 LSB. ``pi_dnl_mismatch`` (-0.30 LSB) and ``pi_inl_mismatch`` (7.33 LSB) are met. A seed still moves every boundary step by up to about 4 LSB, mostly through the common ramp current that ``pi_bias`` sets, and a span loop that cancels it is not built (signoff/pending, ``pi-span-loop``). The DAC's offset sigma over 30 seeds of DC runs was 0.94 mV.
 
 Lane
 ----
 
-The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 87fa48a, schematic, FFE k = 1, both aggressors active.
+The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 15e4651, schematic, FFE k = 1, both aggressors active, the DQS receiver on the byte's spine. The model's figures come from the statistical model's noise-free eye of the lane's own bits, built from transistor pulse responses at the lane's ZQ codes.
 
 .. list-table::
    :header-rows: 1
@@ -188,40 +202,187 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 87fa48a, s
      - ss
      - ff
    * - PRBS7 bit errors, bits compared
-     - 0, 141
-     - 0, 138
+     - 0, 142
+     - 0, 139
      - 0, 141
    * - eye height at the sampler input
-     - 138.8 mV
-     - 123.9 mV
-     - 149.0 mV
+     - 137.9 mV
+     - 124.0 mV
+     - 146.3 mV
    * - eye width at the sampler input
-     - 0.758 UI
-     - 0.745 UI
-     - 0.756 UI
+     - 0.750 UI
+     - 0.743 UI
+     - 0.752 UI
+   * - least eye height over the central 0.40 UI
+     - 94.8 mV
+     - 85.1 mV
+     - 94.5 mV
+   * - model's noise-free eye: height, width, least height over 0.40 UI
+     - 148.4 mV, 0.835 UI, 103.7 mV
+     - 137.3 mV, 0.861 UI, 101.3 mV
+     - 157.4 mV, 0.824 UI, 101.1 mV
+   * - model against the lane: height, width (rows at most 20 %)
+     - 7.6 %, 11.4 %
+     - 10.7 %, 15.9 %
+     - 7.6 %, 9.7 %
    * - energy, DQS at one eighth
-     - 0.548 pJ/bit
-     - 0.506 pJ/bit
-     - 0.629 pJ/bit
+     - 0.555 pJ/bit
+     - 0.513 pJ/bit
+     - 0.638 pJ/bit
    * - DQ and DQS supply power
-     - 5.40, 9.39 mW
-     - 4.97, 8.87 mW
-     - 6.20, 10.73 mW
-   * - ZQ codes found (pull-up, pull-down)
-     - 75, 78
-     - 123, 121
-     - 52, 55
+     - 5.46, 9.62 mW
+     - 5.02, 9.09 mW
+     - 6.28, 11.02 mW
+   * - ZQ codes found by the lane's own search (pull-up, pull-down)
+     - 51, 54
+     - 99, 97
+     - 28, 31
    * - DQ code found (DQS at code 32)
-     - 72
-     - 75
-     - 69
+     - 82
+     - 88
+     - 77
+   * - DQS crossing at the far pads to ``clk_rise``
+     - 32.1 ps
+     - 42.5 ps
+     - 26.1 ps
+
+The model's eye is 7.6 to 10.7 % taller and 9.7 to 15.9 % wider than the lane's. It carries no serialiser phase offsets or jitter, and the transistor lane's crossings are visibly spread by the serialiser's and driver's edge timing (below), so most of the width difference is timing that the pulse responses do not hold. The lane's DQ code moved from 72 to 82 at tt against the earlier receiver, because the spine adds about 10 ps to the strobe's path.
+
+.. image:: eye_model_ss.png
 
 .. image:: eye_tt.png
+
+Driver and ZQ
+-------------
+
+Each of the twelve driver slices has a pull-up and a pull-down, each a series resistor (175 and 200 ohm) and legs of stacked single-fin slvt devices. A base leg of 24 units is always on, and seven binary-weighted legs of 1 to 64 units trim the rest, so the codes cover only the spread over corners and the found code lies well inside the range at every corner and crossing (doc/failures/driver_slice-zq-range.rst). Before the base leg, ZQ found codes 123 and 121 of 127 at ss, 1.3 % of impedance from the end of the range.
+
+``zq_replica`` holds two slices' worth of these legs: a pull-up against the external 240 ohm reference on ``rzq``, a second pull-up at the same code, and a pull-down against that second pull-up. ``zq_pd_phase`` selects which midpoint reaches ``zq_mid``. Without mismatch the replica's impedance is within 0.19 % of the driver's at every corner. ``zq_comparator`` is a StrongARM latch with an NMOS input pair of 48 fins a side and a 2 kohm, 100 fF filter on each input against kickback; its threshold lies within 0.5 mV of zero at tt, ss and ff (``benches/dev/zq_comparator_offset.sp``), and the threshold shifts of its devices add to about 3.7 mV sigma (single-device sensitivities, not a seeded run). ``rtl/zq_cal.sv`` searches the pull-up and then the pull-down: seven successive-approximation decisions and eight single steps, each decision six core cycles with the comparator clocked for four of them. Where the last eight decisions never change, it raises ``timeout``, keeps the reset code 52 on both sides and skips the pull-down phase.
+
+The ``zq`` bench runs ``zq_cal`` in Icarus under cocotb, and answers each comparator decision with a transient of ``zq_replica`` and ``zq_comparator`` at the code the search has reached, with the 240 ohm reference and a 4 kohm divider for ``ref``. The driver's impedance is then measured with twelve slices at the found and the reset codes, as (VDD - V)/I and V/I with the pad held at VDD/2. A second case with a 2 kohm reference, which no code can reach, must end in the time-out flag with the reset codes kept.
+
+Figures from the ``zq`` bench in the clean-clone CI run of commit 15e4651, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - codes found, pull-up and pull-down (15 decisions a phase)
+     - 51, 53
+     - 99, 96
+     - 27, 30
+   * - impedance at the found codes, pull-up and pull-down (rows 36 to 44 ohm)
+     - 40.00, 40.20 ohm
+     - 40.10, 40.20 ohm
+     - 40.31, 40.62 ohm
+   * - impedance at the reset code 52 (untrimmed)
+     - 39.64, 40.53 ohm
+     - 55.58, 52.94 ohm
+     - 30.33, 32.37 ohm
+   * - step at the found code
+     - 0.93, 0.82 %
+     - 0.50, 0.45 %
+     - 1.52, 1.34 %
+   * - impedance to the strong end of the range (code 127)
+     - 33.7, 29.8 %
+     - 11.2, 10.9 %
+     - 48.8, 44.3 %
+   * - impedance to the weak end (code 0)
+     - 152, 143 %
+     - 267, 230 %
+     - 87, 90 %
+   * - replica against driver at the found code
+     - 0.00, 0.05 %
+     - -0.07, -0.16 %
+     - 0.06, 0.19 %
+   * - reference out of range (2 kohm): time-out flag, codes kept
+     - 1, 52 and 52
+     - 1, 52 and 52
+     - 1, 52 and 52
+   * - bench CPU time
+     - 3.3 min
+     - 3.2 min
+     - 3.3 min
+
+``rout_pullup`` and ``rout_pulldown`` are met at every corner. The step at ff is 1.52 % on the pull-up, at the 1.5 % aimed for. DC sweeps of all 128 codes (the change's development runs) put the found codes at least 16 % of impedance inside the strong end at the four crossings of ``make crossed`` (ss at 0 °C 19.6 and 16.1 %, ff hot at low supply 42.2 and 38.9 %, ss with the fast passives 24.0 and 26.1 %, ff with the slow passives 34.4 and 27.2 %); the ``zq`` bench itself was not run at the crossings.
+
+Receiver and samplers
+---------------------
+
+``dqs_receiver`` drives a byte's eight sampler clock inputs on each of ``clk_rise`` and ``clk_fall`` through a three-stage tapered slvt buffer (6, 24 and 96 fins a device). It sits mid-byte, and each clock runs 160 um either way on a wide upper-metal track (2 ohm/um, 0.2 fF/um, four RC sections an arm, scaled by ``res_scale`` and ``cap_scale``), with a sampler every 40 um. The lane, ``drift`` and ``blocks`` carry this spine, with the deck's own samplers at the far end of one arm and every other clock input as the measured input capacitance of a sampler. The first inverter after each amplifier switches near 0.2 V, below the amplifier's balance level, where its output is steepest and its timing moves least with temperature. Each clock therefore rises about 20 mV before the DQS crossing and has a duty cycle of 53 to 55 %. The samplers decide on the rising edge only (doc/failures/dqs_receiver-byte-load.rst).
+
+The ``sampler`` bench puts a threshold shift of sigma 15 mV for a one-fin, one-finger device, scaled by one over the square root of fins times fingers, on every device of 20 samplers with fixed seeds, and finds each one's offset by a DC search of short clocked transients. Every trial follows a preset decision of each sign, because the trip point moves by up to 1.3 mV with the decision before it (doc/failures/sampler-decision-memory.rst). The offset is not trimmed.
+
+Statistical model and timing margin
+-----------------------------------
+
+The model (``writepath/model.py``) is a statistical eye at the DRAM sampler. Its terms are:
+
+- the victim's pulse response and the two aggressors' far-end pulse responses at the sampler input, from one transient of the twelve driver slices at the corner's ZQ codes and FFE k = 1, pads, the coupled channel, the terminations and the samplers' input loads (``writepath/pulses.py``), checked against a 40-bit PRBS stretch of the same run;
+- ISI and crosstalk as the convolution of the two-level distributions of every cursor, the aggressors at their worst phase at every point;
+- the serialiser's four phase offsets, from the ring's phases in the model's whole-interpolator decks;
+- random jitter of 0.3 ps rms on each of the DQ and DQS clocks (0.42 ps together) and 1 mV rms sampler noise, both Gaussian;
+- the samplers' offset, the mean of the ``sampler`` seeds, as a static shift of the threshold;
+- the interpolator's code-to-phase table at 0 and 105 °C, built by the model's own equations from block runs (the ramp pair, the threshold loop and the comparators at three held DAC levels, the DAC by DC, and one whole-interpolator deck at an even and an odd code for the injection offsets), and the DQS receiver's delay with the byte's spine at 0 and 105 °C.
+
+The ``blocks`` bench trains a byte of eight lanes, whose own delays spread over 13 ps, with the plan's training sequence (a sweep of 320 codes from a failing code, turn and code held as one number, edges refined by single steps, the centre with its carry, then the DQS code walked within its quadrant to keep every centre at least 8 codes from a boundary). It trains at the start of the temperature ramp, runs the ramp from 0 to 105 °C over 64 retracking intervals and back from 105 to 0 °C, each retrack moving a lane by at most one code (a boundary's step where it crosses one), and takes the margin as twice the smaller of setup and hold on the 1e-12 contour at VREF, worst over the ramp, both directions, the eight lanes and the four serialiser phases. Each lane of the byte has the same pulse responses, and the byte's codes are relative to the DQS code: the DQ-to-DQS launch relation of the transistor lane is not in the model (signoff/pending, ``model-code-reference``).
+
+Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of commit 15e4651 (model, from schematic block runs); the ``sampler`` bench at ss stopped there on its decision deck's operating point, and its ss figures come from ``signoff sim signoff/writepath.toml sampler --corner ss`` on the repaired deck (the same offsets as the ``blocks`` bench's own seeds at ss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - sampler offset over 20 seeds: worst magnitude, mean, sigma
+     - 31.7, -2.1, 10.9 mV
+     - 36.7, -2.4, 12.9 mV
+     - 31.2, -2.1, 11.5 mV
+   * - sampler decision time at 5 mV (0 C, corner, 105 C)
+     - 25.5, 26.3, 28.6 ps
+     - 33.0, 36.5, 36.5 ps
+     - 20.5, 20.5, 23.1 ps
+   * - DQS receiver to the sampler clock with the byte's spine, 0 and 105 C
+     - 31.3, 33.6 ps
+     - 38.8, 41.8 ps
+     - 26.0, 27.7 ps
+   * - serialiser phase offsets ph0, ph90, ph180, ph270
+     - +0.83, +0.12, -0.64, -0.32 ps
+     - +1.15, +0.19, -0.85, -0.49 ps
+     - +0.65, +0.19, -0.58, -0.27 ps
+   * - eye width at 1e-12 and VREF, worst serialiser phase
+     - 0.507 UI
+     - 0.534 UI
+     - 0.480 UI
+   * - timing margin, ramp 0 to 105 C and 105 to 0 C (limit 0.25 UI)
+     - 0.452, 0.454 UI
+     - 0.476, 0.480 UI
+     - 0.419, 0.421 UI
+   * - lanes at least 8 codes from a boundary after the DQS walk
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+   * - bench CPU time (``blocks``)
+     - 16.8 min
+     - 16.9 min
+     - 16.7 min
+
+``timing_margin`` is met at every corner, worst at ff (0.419 UI). The margin is taken at the samplers' mean offset. At the worst seed's offset (31 to 37 mV) the model's eye at 1e-12 and VREF has no edge within 1.5 UI at any corner, so a sampler at that offset needs its VREF trained, and the item is open (signoff/pending, ``model-sampler-offset``, doc/failures/sampler-offset.rst). The bathtub at ss (doc/bathtub_ss.png) and the training trace (doc/training_ss.png) were drawn by the ``blocks`` bench in the same run.
+
+.. image:: bathtub_ss.png
+
+.. image:: training_ss.png
+
 
 Held-code drift
 ---------------
 
-The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver loaded as in a byte by eight sampler pairs (two in the deck, six as the measured clock-input capacitance of a sampler). Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. Clean-clone CI run of commit 87fa48a, schematic.
+The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver on the byte's spine with two sampler pairs in the deck and the other clock inputs as the measured input capacitance of a sampler. Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. The model's drift is the difference of its interpolator tables, built from block decks at each point, with the corner's injection offsets. Clean-clone CI run of commit 15e4651, schematic, at tt and ff. At ss that run stopped on the model's block deck at 105 C and 0.735 V, whose operating point did not converge; the block decks now solve their start as the other decks do, and that point was rerun alone (its pieces built), but the whole ``drift`` bench at ss was not rerun. The ss column comes from ``signoff sim signoff/writepath.toml drift --corner ss`` on the receiver design before the model was added.
 
 .. list-table::
    :header-rows: 1
@@ -231,23 +392,27 @@ The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code befor
      - ss
      - ff
    * - skew drift at the pads, code 63 (limit 8 ps)
-     - 1.76 ps
-     - 2.50 ps
-     - 2.05 ps
+     - 1.49 ps
+     - 2.48 ps
+     - 1.90 ps
    * - skew drift at the pads, code 127
-     - 0.83 ps
-     - 1.96 ps
-     - 0.73 ps
-   * - skew drift at the sampler inputs, worst code (model only)
-     - 9.11 ps
-     - 10.56 ps
-     - 8.55 ps
+     - 1.25 ps
+     - not recorded
+     - 0.71 ps
+   * - skew drift at the sampler inputs, worst code (model only, aim 5 ps)
+     - 3.57 ps
+     - 6.40 ps
+     - 2.25 ps
+   * - the model's drift, code 63 and 127
+     - 1.56, 1.19 ps
+     - not run
+     - 1.95, 0.68 ps
    * - bench CPU time
-     - 42.7 min
-     - 29.3 min
-     - 31.5 min
+     - 39.0 min
+     - 30.8 min (before the model)
+     - 42.8 min
 
-At the sampler inputs the skew moves 8.6 to 10.6 ps, because the receiver's output drivers, sized for one sampler pair, slow with a byte's load (signoff/pending, ``dqs-receiver-byte-load``).
+At the sampler inputs the skew moves at most 6.4 ps, inside 8 ps but above the 5 ps aimed for at ss, where the receiver's delay rises about 3 ps from 0 to 105 C while the pad skew falls (signoff/pending, ``dqs-receiver-drift-aim``).
 
 Idle
 ----
@@ -256,7 +421,7 @@ Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator c
 
 Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and in idle its ramps are tied to the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
 
-The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 87fa48a:
+The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 15e4651:
 
 .. list-table::
    :header-rows: 1
@@ -270,37 +435,37 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
      - 191, 63
      - 64, 192
    * - phase error 15 ns after exit, long idle (limit 3 ps)
-     - 0.021 ps
-     - -0.008 ps
-     - 0.089 ps
+     - 0.030 ps
+     - 0.255 ps
+     - 0.088 ps
    * - phase error 15 ns after exit, short idle
-     - -0.093 ps
-     - -0.063 ps
-     - -0.157 ps
+     - -0.057 ps
+     - 0.180 ps
+     - -0.038 ps
    * - ``clk_div2`` slip after exit, largest
-     - 0.0016 UI
-     - 0.0007 UI
-     - 0.0034 UI
+     - 0.001 UI
+     - 0.004 UI
+     - 0.002 UI
    * - ph0 edges while the ring is stopped
      - 0
      - 0
      - 0
    * - largest ramp movement while the ramps are stopped, long idle (bound 5 mV)
-     - 0.86 mV
-     - 1.30 mV
-     - 0.35 mV
+     - 0.43 mV
+     - 0.61 mV
+     - 0.39 mV
    * - the same, short idle
      - 0.61 mV
-     - 1.86 mV
-     - 0.84 mV
+     - 1.70 mV
+     - 0.83 mV
    * - least retiming margin of stop and release
-     - 54.3 ps
-     - 59.9 ps
-     - 45.4 ps
+     - 54.1 ps
+     - 57.0 ps
+     - 45.3 ps
    * - bench CPU time
-     - 17.1 min
-     - 16.6 min
-     - 17.9 min
+     - 22.3 min
+     - 22.1 min
+     - 23.4 min
 
 ``idle_exit`` is met at every corner. The retiming margin is below the ~100 ps aimed for in the plan.
 

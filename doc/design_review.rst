@@ -302,31 +302,31 @@ The landed design with its corners closed was read as a designer reads it at a r
      - Every interpolator deck, the lane's included, held twelve slow-loop nodes of each interpolator at their start levels through ideal switches that stayed in the deck.
      - serious
      - The switches are gone and no transient runs with ``uic``. Newton finds no operating point on these decks, so each deck first solves its start by ngspice's pseudo-transient with the ``.ic`` nodes held by sources and writes every node's level; the transient then runs in a deck of the bench's circuit alone, whose own operating point holds those levels by ``.ic`` and lets them go at time zero (doc/failures/bench-start-levels.rst, doc/failures/bench-operating-point.rst).
-     - ``ramp_bias`` within 0.59, 0.58 and 0.70 mV of its start 20 ps after time zero at tt, ss and ff (copies of the lane's clock deck); ``pi``, ``lane`` and ``idle`` at tt gave the switched decks' figures within 0.01 LSB, 0.7 mV of eye height and 0.007 ps of idle error (runs of the change before CI); every bench in CI.
+     - ``ramp_bias`` within 0.59, 0.58 and 0.70 mV of its start 20 ps after time zero at tt, ss and ff (copies of the lane's clock deck); ``pi``, ``lane`` and ``idle`` at tt gave the switched decks' figures within 0.01 LSB, 0.7 mV of eye height and 0.007 ps of idle error (runs of the change alone); every bench in the CI run of 15e4651.
      - yes
    * - E2
      - ``dqs_receiver``'s 8-fin clock outputs, sized for one sampler, let the skew at the sampler inputs move 9.1 to 10.6 ps with a byte's load.
      - serious
      - A three-stage tapered slvt buffer on each output, a 16-fin tail, a first inverter that switches where the amplifier output is steepest, and a byte's 320 um spine with eight sampler clock inputs on each output, carried by the lane, ``drift`` and ``blocks`` (doc/failures/dqs_receiver-byte-load.rst).
-     - ``drift`` prints the sampler-input drift: 4.08, 6.40 and 2.43 ps at tt, ss and ff in the runs of the change; the 5 ps aim is missed at ss (``dqs-receiver-drift-aim``).
+     - ``drift`` prints the sampler-input drift: 3.57 and 2.25 ps at tt and ff in the CI run of 15e4651, 6.40 ps at ss in the run of the change; the 5 ps aim is missed at ss (``dqs-receiver-drift-aim``).
      - yes
    * - E3
      - ``pi_bias``'s feed switch replica ran at more than twice the ramp switch's current a fin, and the ring's copy was lvt.
      - moderate
      - Feed switch 16 slvt fins, ring switch 20 slvt fins; ``benches/dev/pi_bias_feed.sp`` puts the feed within 0.75 % of the ramp source a unit at ss (4.1 % before) and within 0.14 % at tt and ff (doc/failures/pi_bias-feed-copy.rst).
-     - ``benches/dev/pi_bias_feed.sp`` at tt, ss and ff; ``pi`` at ss: boundary steps +9.51, +6.81, +9.46, +6.63 LSB against +12.39 to +9.63 before; ``mismatch`` worst INL 7.33 LSB against 7.50.
+     - ``benches/dev/pi_bias_feed.sp`` at tt, ss and ff; ``pi`` at ss in the CI run of 15e4651: boundary steps +9.64, +6.98, +9.60, +6.91 LSB against +12.39 to +9.63 before; ``mismatch`` worst INL 7.33 LSB against 7.50.
      - yes
    * - E4
      - The eye's height at its best phase and its width at VREF can both pass while a 70 mV by 0.40 UI box fails.
      - moderate
      - The eye extractor also gives the least height over the central 0.40 UI around the eye centre.
-     - ``lane`` prints ``eye_least_height_mv`` and the model's ``model_eye_least_height_mv``; tests of a diamond eye.
+     - ``lane`` prints ``eye_least_height_mv`` (94.8, 85.1 and 94.5 mV at tt, ss and ff in the CI run of 15e4651) and the model's ``model_eye_least_height_mv``; tests of a diamond eye.
      - yes
    * - E5
      - 248 of 256 codes in ``pi`` are measured with the DAC replaced by a source through its DC resistance.
      - minor
      - The model's own table, built from block runs by its equations, printed against the bench's table.
-     - ``pi`` prints ``model_table_max_diff_lsb`` and ``model_table_rms_diff_lsb`` at every corner (0.26 and 0.10 LSB at tt in the run of the change).
+     - ``pi`` prints ``model_table_max_diff_lsb`` and ``model_table_rms_diff_lsb`` at every corner: 0.28 and 0.12, 0.29 and 0.12, 0.33 and 0.13 LSB at tt, ss and ff in the CI run of 15e4651.
      - yes
    * - E6
      - The composite sweeps were never run at ss and 0 C, where the ramp source's headroom is least.
@@ -350,7 +350,7 @@ The landed design with its corners closed was read as a designer reads it at a r
      - Training at 105 C against a ramp that starts at 0 C spends the whole drift at once.
      - serious
      - Each ramp direction trained at its own start temperature.
-     - ``blocks`` prints ``margin_rising_ui`` and ``margin_falling_ui``.
+     - ``blocks`` prints ``margin_rising_ui`` and ``margin_falling_ui``: 0.452 and 0.454, 0.476 and 0.480, 0.419 and 0.421 UI at tt, ss and ff in the CI run of 15e4651.
      - yes
    * - E10
      - Training centres in code space, so a window that holds a +12 LSB boundary is centred about 7 ps off, and a retracking step across it moves 16 ps.
@@ -362,5 +362,5 @@ The landed design with its corners closed was read as a designer reads it at a r
      - ZQ at ss found codes 123 and 121 of 127, 1.3 % of impedance from the end of the range.
      - serious
      - A base leg of 24 units on each side, always on, so the binary legs cover only the spread (doc/failures/driver_slice-zq-range.rst).
-     - ``zq`` prints the distance to each end of the range at every corner: at least 11.2 % (ss) in the runs of the change, and DC sweeps put every crossing of ``make crossed`` at 16 % or more.
+     - ``zq`` prints the distance to each end of the range at every corner: at least 10.9 % (ss) in the CI run of 15e4651, and DC sweeps put every crossing of ``make crossed`` at 16 % or more.
      - yes

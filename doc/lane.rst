@@ -77,12 +77,30 @@ The counted run sends about 180 bits (15 ns of words from the launch of word 0, 
      - from the centring run, launch of word 0 to bit 0 at the near pad, and DQS crossing at the far pads to ``clk_rise``
    * - ``aggressor_phase_ui``
      - aggressor phase after the victim at the near end
+   * - ``eye_least_height_mv``
+     - least eye height over the central 0.40 UI around the eye centre
    * - ``model_eye_height_aligned_mv``, ``model_eye_height_worst_mv``
-     - linear model's eye height with aligned aggressors and at the chosen phase, scaled to VDD
+     - the aggressor-phase model's eye height (ideal 40 ohm sources) with aligned aggressors and at the chosen phase, scaled to VDD
+   * - ``pulse_*``
+     - the statistical model's pulse responses at the lane's ZQ codes: main, first pre- and post-cursor, the aggressors' largest cursor, and the superposition check against a PRBS stretch of the same run
+   * - ``model_eye_height_mv``, ``model_eye_width_ui``, ``model_eye_least_height_mv``
+     - the model's noise-free eye of the lane's bits, its aggressors at the lane's phase
+   * - ``model_height_error_pct``, ``model_width_error_pct``, ``model_least_height_error_pct``
+     - magnitude of the model's difference from the lane, in percent of the lane's figure
    * - ``cpu_seconds``, ``cpu_seconds_per_bit``
      - CPU time of the whole bench, and of the counted run per compared bit
 
-The bench runs the ZQ search, the start point and the channel's step responses side by side, then one 8 ns clock run, the centring run (about 11.5 ns) and the counted run (about 19.5 ns). In the clean-clone CI run of commit 87fa48a, with the other bench corners sharing the machine, the whole bench took 41.0, 37.7 and 45.4 CPU minutes at tt, ss and ff, and the counted run 10.2, 9.4 and 11.1 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
+Model against the lane
+----------------------
+
+Beside its own runs the bench makes the statistical model's pulse responses at the lane's ZQ codes (``writepath/pulses.py``: the twelve driver slices fed through kit inverters, the pads, the coupled channel, the terminations and the samplers' inputs, one transient) and builds the model's noise-free waveform of the lane's own bit streams, its aggressors at the lane's phase. The lane's eye extractor measures it as it measures the lane, and the bench prints the model's height, width and least height over 0.40 UI beside the lane's, with their differences (rows ``model_eye_height`` and ``model_eye_width``, at most 20 %). The model's eye here carries no serialiser phase offsets, because the lane runs no block decks of the interpolator, and no jitter or noise. The bench draws both eyes side by side (``eye_model.png`` in its run folder).
+
+The DQS receiver drives the byte's spine on each of ``clk_rise`` and ``clk_fall`` (a 320 um track with eight sampler clock inputs, doc/datasheet.rst), with the lane's two samplers at the far end of one arm, where the clock comes last.
+
+Run time
+--------
+
+The bench runs the ZQ search, the start point and the channel's step responses side by side, then one 8 ns clock run, the centring run (about 11.5 ns) and the counted run (about 19.5 ns), with the model's pulse deck beside the centring run. In the clean-clone CI run of commit 15e4651, with the other bench corners sharing the machine, the whole bench took 31.6, 29.0 and 34.4 CPU minutes at tt, ss and ff, and the counted run 7.3, 6.9 and 8.1 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
 
 .. list-table::
    :header-rows: 1
@@ -92,36 +110,44 @@ The bench runs the ZQ search, the start point and the channel's step responses s
      - Bits
      - Eye height (mV)
      - Eye width (UI)
+     - Least height over 0.40 UI (mV)
+     - Model height, width error
      - Energy (pJ/bit)
      - DQ code
      - Aggressor phase (UI)
      - CPU (min)
    * - tt
      - 0
-     - 141
-     - 138.8
-     - 0.758
-     - 0.548
-     - 72
+     - 142
+     - 137.9
+     - 0.750
+     - 94.8
+     - 7.6 %, 11.4 %
+     - 0.555
+     - 82
      - 0.6875
-     - 41.0
+     - 31.6
    * - ss
      - 0
-     - 138
-     - 123.9
-     - 0.745
-     - 0.506
-     - 75
+     - 139
+     - 124.0
+     - 0.743
+     - 85.1
+     - 10.7 %, 15.9 %
+     - 0.513
+     - 88
      - 0.6875
-     - 37.7
+     - 29.0
    * - ff
      - 0
      - 141
-     - 149.0
-     - 0.756
-     - 0.629
-     - 69
+     - 146.3
+     - 0.752
+     - 94.5
+     - 7.6 %, 9.7 %
+     - 0.638
+     - 77
      - 0.6875
-     - 45.4
+     - 34.4
 
-These are schematic results of the lane bench in the clean-clone CI run of commit 87fa48a (``signoff run signoff/writepath.toml``), DQS code 32 at every corner.
+These are schematic results of the lane bench in the clean-clone CI run of commit 15e4651 (``signoff run signoff/writepath.toml``), DQS code 32 at every corner; the model's errors are against its noise-free eye from the transistor pulse responses at the lane's codes.

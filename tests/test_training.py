@@ -386,3 +386,8 @@ def test_plot_names_the_run(tmp_path):
     assert path.stat().st_size > 5000
     with pytest.raises(TrainingError):
         plot_training(result.rising.training, result, tmp_path / "unnamed.png", run="")
+
+
+def test_a_lane_that_never_passes_has_no_window():
+    with pytest.raises(training.NoWindow):
+        training.sweep(lambda position: False, 0)

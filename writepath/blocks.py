@@ -191,7 +191,15 @@ def run(env):
     except model.ModelError as error:
         print(f"no width at the worst seed's sampler offset: {error}", file=sys.stderr, flush=True)
     table = training.PhaseTable(tables[0], tables[105])
-    result = training.ramp(byte_lanes(opening, lane_skews()), table, receiver_drift(receiver), lane.DQS_CODE)
+    try:
+        result = training.ramp(byte_lanes(opening, lane_skews()), table, receiver_drift(receiver), lane.DQS_CODE)
+    except training.NoWindow as error:
+        # the eye at 1e-12 is narrower than the sweep's coarse step, so the byte cannot be trained and
+        # has no margin
+        print(f"training on the model: {error}", file=sys.stderr, flush=True)
+        figure("margin_ui", 0.0)
+        figure("cpu_seconds", own_cpu_seconds())
+        return
     for name in ("rising", "falling"):
         ramp = getattr(result, name)
         figure(f"margin_{name}_ui", ramp.margin)

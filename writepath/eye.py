@@ -256,7 +256,7 @@ def plot_pair(eyes, titles, path, title):
     """Write two eyes side by side on one voltage scale, as a small PNG."""
     from matplotlib.figure import Figure
 
-    figure = Figure(figsize=(9.0, 3.4), dpi=120)
+    figure = Figure(figsize=(9.0, 3.4), dpi=90)
     axes = figure.subplots(1, 2, sharey=True)
     for each, heading, panel in zip(eyes, titles, axes):
         draw(each, panel, heading)

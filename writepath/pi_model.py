@@ -6,7 +6,7 @@ import numpy as np
 
 from . import codes, pi, spice, startup
 from .bench import CLOCK_PERIOD, Deck, crossings
-from .deck import MAX_STEP, SOLVER_OPTIONS, Netlist
+from .deck import SOLVER_OPTIONS, Netlist
 
 PERIOD = CLOCK_PERIOD
 LSB = PERIOD / 256
@@ -315,11 +315,10 @@ def block_deck(env, start, level, resistance, name="model_block"):
 
 
 def steady_transient(deck, stop, probes, data_file):
-    """A transient from the operating point that holds the .ic levels. Under uic the devices' charge knocks
-    the ramps' common mode off at the first step, and its 25 ns filter keeps it off through the run."""
-    vectors = " ".join(probes.values())
-    deck.add(f".options {SOLVER_OPTIONS[0]}", ".control", "set wr_singlescale", f"save {vectors}",
-             f"tran 1p {stop:.5e} 0 {MAX_STEP:.6e}", f"wrdata {data_file} {vectors}", "echo DONE", ".endc", ".end")
+    """A transient from the operating point that holds the .ic levels, solved as every bench deck solves
+    its start. Under uic the devices' charge knocks the ramps' common mode off at the first step, and its
+    25 ns filter keeps it off through the run."""
+    deck.transient(stop, probes, data_file)
 
 
 def threshold_deck(env, resistance, name="model_threshold"):

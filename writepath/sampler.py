@@ -166,9 +166,10 @@ def sampler_lines(tag, subcircuit, dq_source, vref_source, clock, supply):
             *(f"cw_{net}_{tag} {net}_{tag} 0 {{0.15f*cap_scale}}" for net in ("dq", "vref", "lq", "lqb"))]
 
 
-def transient_lines(stop, vectors, data_file, max_step=MAX_STEP):
+def transient_lines(stop, vectors, data_file, max_step=MAX_STEP, from_zero=False):
+    start = " uic" if from_zero else ""
     return [f".options {SOLVER_OPTIONS[0]}", ".control", "set wr_singlescale", f"save {' '.join(vectors)}",
-            f"tran 0.5p {stop:.5e} 0 {max_step:.4e}", f"wrdata {data_file} {' '.join(vectors)}",
+            f"tran 0.5p {stop:.5e} 0 {max_step:.4e}{start}", f"wrdata {data_file} {' '.join(vectors)}",
             "echo DONE", ".endc", ".end"]
 
 
@@ -286,7 +287,9 @@ def decision_deck(env, header, overdrives, name):
         vectors += [f"v(clk_{tag})", f"v(q_{tag})"]
     lines += ["cw_clk_rise clk_rise 0 {0.15f*cap_scale}", "cw_clk_fall clk_fall 0 {0.15f*cap_scale}"]
     stop = (count + 0.5) * CLOCK_PERIOD + codes.SAMPLER_READ_DELAY
-    lines += transient_lines(stop, vectors, f"{name}.dat", max_step=1e-12)
+    # Newton finds no operating point for the receiver at ss and 105 C, so the run starts from zero with
+    # the supply already up; the first decision, which is not timed, lets every node settle
+    lines += transient_lines(stop, vectors, f"{name}.dat", max_step=1e-12, from_zero=True)
     return "\n".join(lines) + "\n", vectors, count
 
 
@@ -305,7 +308,10 @@ def decision_times(env, temp=None, overdrives=OVERDRIVES):
     worst = {}
     for tag in ("rise", "fall"):
         time, clock, output = waves["time"], waves[f"v(clk_{tag})"], waves[f"v(q_{tag})"]
+        # the run starts from zero, and the receiver's outputs pass vdd/2 once before the first dqs crossing
+        # a quarter period in
         edges = crossings(time, clock, env.vdd / 2)
+        edges = edges[edges > CLOCK_PERIOD / 4]
         if edges.size < count:
             raise SamplerError(f"{name}: {edges.size} clk_{tag} edges, {count} expected")
         for index, overdrive in enumerate(overdrives):

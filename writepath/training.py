@@ -29,6 +29,10 @@ class TrainingError(ValueError):
     pass
 
 
+class NoWindow(TrainingError):
+    """A sweep found no code at which the lane passes."""
+
+
 def unwrapped(table):
     """Phases of codes 0 to 255 counted on from code 0 without wrapping, s."""
     try:
@@ -272,7 +276,7 @@ def sweep(passes_at, start):
         elif passed:
             runs.append([place, place])
     if not runs:
-        raise TrainingError(f"no passing code in the sweep from position {start}")
+        raise NoWindow(f"no passing code in the sweep from position {start}")
     low, high = max(runs, key=lambda run: run[1] - run[0])
     if high == coarse[-1][0]:
         raise TrainingError(f"window runs past the end of the sweep from position {start}")

@@ -50,6 +50,10 @@ LARGEST_STEP = 2e-12
 READ_DELAY = 300e-12
 
 
+# the driver's impedance rows, 40 ohm within 10 %
+ROUT_RANGE = (36.0, 44.0)
+
+
 class ZqError(RuntimeError):
     pass
 
@@ -338,8 +342,6 @@ def run(env):
     delays = [decision["delay"] for decision in result["decisions"] + timeout_case["decisions"]]
     figure("zq_comparator_decision_max_ps", max(delays) * 1e12)
     figure("zq_timeout", result["timeout"])
-    if result["timeout"]:
-        raise ZqError(f"calibration against {RZQ_OHMS:.0f} ohm timed out")
 
     # driver at the found and reset codes
     driver_folder = env.folder / "driver"
@@ -349,6 +351,21 @@ def run(env):
                        for code in (found[side] - 1, found[side], found[side] + 1, 0, TOP_CODE, RESET_CODE)
                        if 0 <= code <= TOP_CODE})
     impedances = driver_impedances(replace(env, folder=driver_folder), requests)
+    if result["timeout"]:
+        # the driver keeps the reset codes, so those are the impedances it drives with; a time-out never
+        # passes, so the bench stops where they would meet the rows
+        kept = {side: impedances[side, found[side]] for side in ("pu", "pd")}
+        for side in ("pu", "pd"):
+            figure(f"zq_{side}_code", found[side])
+            figure(f"rout_{side}_ohm", kept[side])
+            figure(f"rout_{side}_untrimmed_ohm", impedances[side, RESET_CODE])
+        if all(ROUT_RANGE[0] <= ohms <= ROUT_RANGE[1] for ohms in kept.values()):
+            raise ZqError(f"calibration against {RZQ_OHMS:.0f} ohm timed out, and the kept codes would meet "
+                          f"the rows")
+        print(f"calibration against {RZQ_OHMS:.0f} ohm timed out; the driver keeps codes {found['pu']} and "
+              f"{found['pd']}", file=sys.stderr, flush=True)
+        figure("cpu_seconds", own_cpu_seconds() - before)
+        return
     for phase, side in enumerate(("pu", "pd")):
         impedance = {code: ohms for (which, code), ohms in impedances.items() if which == side}
         figures = code_figures(impedance, found[side])

@@ -172,3 +172,5 @@ schematic) against the CI run of the design before this change:
 
 Every seed kept lock, and the least settled hold left 0.058 LSB. The worst INL is 7.33 LSB against
 the limit of 8, 0.17 LSB lower than before.
+
+The hold window now opens one and a half periods after the code change, since ``pi_quadrant`` retimes a new quadrant on a ring tap and the last edge of the old code can come up to about a period and a quarter after the change. Read again with that window, the four boundary decks of the ss run above left at most 0.012 LSB and the mismatch seeds at most 0.032 LSB. In the clean-clone CI run of commit 15e4651 the least settled hold left 0.031, 0.088 and 0.084 LSB at tt, ss and ff.
