@@ -42,7 +42,7 @@ The lane's decks depend on one another and run one after another, so the lane is
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 15e4651, with up to eight bench corners and their forked jobs sharing the machine. In that run the ``sampler`` bench at ss stopped on its decision deck (2.3 CPU minutes before it stopped) and the ``drift`` bench at ss on the model's block deck at 105 C and 0.735 V (41.0 CPU minutes); both decks were repaired after the run and rerun alone (the sampler bench at tt, ss and ff, 2.3 to 2.4 CPU minutes; the model's block decks at that drift point).
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 15e4651, with up to eight bench corners and their forked jobs sharing the machine. In that run the ``sampler`` bench at ss stopped on its decision deck (2.3 CPU minutes before it stopped) and the ``drift`` bench at ss on the model's block deck at 105 C and 0.735 V (41.0 CPU minutes); both decks were repaired after the run and rerun alone (the sampler bench at tt, ss and ff, 2.3 to 2.4 CPU minutes; the whole drift bench at ss on commit 4ee206a, 37.8 CPU minutes).
 
 .. list-table::
    :header-rows: 1

@@ -382,7 +382,7 @@ Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of
 Held-code drift
 ---------------
 
-The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver on the byte's spine with two sampler pairs in the deck and the other clock inputs as the measured input capacitance of a sampler. Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. The model's drift is the difference of its interpolator tables, built from block decks at each point, with the corner's injection offsets. Clean-clone CI run of commit 15e4651, schematic, at tt and ff. At ss that run stopped on the model's block deck at 105 C and 0.735 V, whose operating point did not converge; the block decks now solve their start as the other decks do, and that point was rerun alone (its pieces built), but the whole ``drift`` bench at ss was not rerun. The ss column comes from ``signoff sim signoff/writepath.toml drift --corner ss`` on the receiver design before the model was added.
+The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver on the byte's spine with two sampler pairs in the deck and the other clock inputs as the measured input capacitance of a sampler. Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. The model's drift is the difference of its interpolator tables, built from block decks at each point, with the corner's injection offsets. Clean-clone CI run of commit 15e4651, schematic, at tt and ff. At ss that run stopped on the model's block deck at 105 C and 0.735 V, whose operating point did not converge; the block decks now solve their start as the other decks do, and the ss column comes from ``signoff sim signoff/writepath.toml drift --corner ss`` on commit 4ee206a.
 
 .. list-table::
    :header-rows: 1
@@ -393,26 +393,26 @@ The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code befor
      - ff
    * - skew drift at the pads, code 63 (limit 8 ps)
      - 1.49 ps
-     - 2.48 ps
+     - 1.51 ps
      - 1.90 ps
    * - skew drift at the pads, code 127
      - 1.25 ps
-     - not recorded
+     - 1.89 ps
      - 0.71 ps
    * - skew drift at the sampler inputs, worst code (model only, aim 5 ps)
      - 3.57 ps
-     - 6.40 ps
+     - 5.46 ps
      - 2.25 ps
    * - the model's drift, code 63 and 127
      - 1.56, 1.19 ps
-     - not run
+     - 1.56, 1.78 ps
      - 1.95, 0.68 ps
    * - bench CPU time
      - 39.0 min
-     - 30.8 min (before the model)
+     - 37.8 min
      - 42.8 min
 
-At the sampler inputs the skew moves at most 6.4 ps, inside 8 ps but above the 5 ps aimed for at ss, where the receiver's delay rises about 3 ps from 0 to 105 C while the pad skew falls (signoff/pending, ``dqs-receiver-drift-aim``).
+At the sampler inputs the skew moves at most 5.5 ps, inside 8 ps but above the 5 ps aimed for at ss, where the receiver's delay rises about 3 ps from 0 to 105 C while the pad skew falls (signoff/pending, ``dqs-receiver-drift-aim``).
 
 Idle
 ----

@@ -308,7 +308,7 @@ The landed design with its corners closed was read as a designer reads it at a r
      - ``dqs_receiver``'s 8-fin clock outputs, sized for one sampler, let the skew at the sampler inputs move 9.1 to 10.6 ps with a byte's load.
      - serious
      - A three-stage tapered slvt buffer on each output, a 16-fin tail, a first inverter that switches where the amplifier output is steepest, and a byte's 320 um spine with eight sampler clock inputs on each output, carried by the lane, ``drift`` and ``blocks`` (doc/failures/dqs_receiver-byte-load.rst).
-     - ``drift`` prints the sampler-input drift: 3.57 and 2.25 ps at tt and ff in the CI run of 15e4651, 6.40 ps at ss in the run of the change; the 5 ps aim is missed at ss (``dqs-receiver-drift-aim``).
+     - ``drift`` prints the sampler-input drift: 3.57 and 2.25 ps at tt and ff in the CI run of 15e4651, 5.46 ps at ss in the bench rerun alone on 4ee206a; the 5 ps aim is missed at ss (``dqs-receiver-drift-aim``).
      - yes
    * - E3
      - ``pi_bias``'s feed switch replica ran at more than twice the ramp switch's current a fin, and the ring's copy was lvt.

@@ -23,7 +23,7 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The figures below come from the clean-clone CI run of commit 15e4651 (`bash .ci/run` with an empty HOME, 2026-12-22), through `signoff` at each locked corner. They are schematic figures (pre-layout) unless the row says model; no figure comes from an extracted layout. That run ended in SIGNOFF FAIL: the `sampler` bench at ss and the `drift` bench at ss stopped on two decks whose operating points did not converge, and the two planted faults were caught at tt and ff but stopped their benches at ss. All four were repaired after the run and rerun alone (doc/benches.rst); no whole CI run of the repaired revision was made. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32.
+The figures below come from the clean-clone CI run of commit 15e4651 (`bash .ci/run` with an empty HOME, 2026-12-22), through `signoff` at each locked corner. They are schematic figures (pre-layout) unless the row says model; no figure comes from an extracted layout. That run ended in SIGNOFF FAIL: the `sampler` bench at ss and the `drift` bench at ss stopped on two decks whose operating points did not converge, and the two planted faults were caught at tt and ff but stopped their benches at ss. All four were repaired after the run and rerun alone at ss on commit 4ee206a (doc/benches.rst); no whole CI run of the repaired revision was made. The lane chose its own codes (doc/lane.rst), not yet the logic's, and holds its DQS interpolator at code 32.
 
 | Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below come from the clean-clone CI run of commit 15e4651 (`bash .ci/
 | interpolator INL (pi bench), largest | at most 8 LSB | 5.24 LSB | 5.93 LSB | 5.71 LSB | met (stretch 3 LSB not met) |
 | interpolator DNL under mismatch, worst of 3 seeds | above -1 LSB | -0.30 LSB |  |  | met |
 | interpolator INL under mismatch, worst of 3 seeds | at most 8 LSB | 7.33 LSB |  |  | met |
-| DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 1.49 ps | 2.48 ps (bench run before the model, see doc/datasheet.rst) | 1.90 ps | met |
+| DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 1.49 ps | 1.89 ps (bench rerun alone on 4ee206a) | 1.90 ps | met |
 | phase error 15 ns after idle exit | 3 ps | 0.057 ps | 0.255 ps | 0.088 ps | met |
 | sampler offset, worst of 20 seeds | reported | 31.7 mV | 36.7 mV (bench rerun alone) | 31.2 mV | reported |
 
