@@ -456,9 +456,9 @@ def model_aggressor_phase(env, victim_bits):
     return phase, pad_lag(steps)
 
 
-def lane_run(env, name, code, zq, wire_bits, launch, aggressor_start, stop, start):
+def lane_run(env, name, code, zq, wire_bits, launch, aggressor_start, stop, start, sampler_farads):
     deck = Deck(env, name, lane_deck(env, code, zq, wire_bits, launch, aggressor_start, stop, start,
-                                     f"{name}.dat"))
+                                     f"{name}.dat", sampler_farads))
     deck.run(fallback=SOLVER_OPTIONS)
     figure(f"{name}_cpu_seconds", deck.cpu_seconds)
     return deck, spice.read_wrdata(env.folder / f"{name}.dat", list(PROBES))
@@ -480,7 +480,10 @@ def run(env):
     first_edge = divided_edge(env, code, start, "clock0")
     launch = words_start(first_edge)
     stop = launch + CENTRING_BITS * UI + FLIGHT_TIME
-    _, waves = lane_run(env, "centring", code, zq, wire_bits, launch, None, stop, start)
+    # the byte's other sampler clock inputs, measured once for both runs
+    from .drift import sampler_clock_farads
+    sampler_farads = sampler_clock_farads(env)
+    _, waves = lane_run(env, "centring", code, zq, wire_bits, launch, None, stop, start, sampler_farads)
     check_launch(waves, first_edge, env.vdd, "centring")
     pad_delay = launch_to_pad(waves["time"], waves["dq_near"], wire_bits, launch)
     try:
@@ -501,7 +504,7 @@ def run(env):
     launch = words_start(first_edge)
     stop = launch + SENT_BITS * UI + FLIGHT_TIME
     aggressor_start = launch + pad_delay - lag + phase * UI
-    deck, waves = lane_run(env, "lane", code, zq, wire_bits, launch, aggressor_start, stop, start)
+    deck, waves = lane_run(env, "lane", code, zq, wire_bits, launch, aggressor_start, stop, start, sampler_farads)
     check_launch(waves, first_edge, env.vdd, "lane")
     result = compare_bits(waves, wire_bits, env.vdd)
     opening = measure_eye(waves, wire_bits)

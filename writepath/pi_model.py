@@ -310,15 +310,10 @@ def block_deck(env, start, level, resistance, name="model_block"):
     probes.update({f"ramp{k}": f"v(ramp{k})" for k in range(COMPARATORS)})
     probes.update({f"x{k}": f"v(x{k})" for k in range(COMPARATORS)})
     probes.update({f"pwm{k}": f"v(pwm{k})" for k in range(COMPARATORS)})
-    steady_transient(deck, stop, probes, f"{name}.dat")
+    # from the operating point that holds the .ic levels, not uic, whose first step knocks the ramps'
+    # common mode off for the length of its 25 ns filter
+    deck.transient(stop, probes, f"{name}.dat")
     return deck.text(), probes
-
-
-def steady_transient(deck, stop, probes, data_file):
-    """A transient from the operating point that holds the .ic levels, solved as every bench deck solves
-    its start. Under uic the devices' charge knocks the ramps' common mode off at the first step, and its
-    25 ns filter keeps it off through the run."""
-    deck.transient(stop, probes, data_file)
 
 
 def threshold_deck(env, resistance, name="model_threshold"):
