@@ -16,10 +16,13 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
      - 20 fixed seeds of threshold mismatch on the sampler, each one's offset by a DC search of short clocked transients; the decision time at 5 and 50 mV at the corner and at 0 and 105 C
      - yes
    * - ``blocks``
-     - everything the model takes at the corner (ZQ codes, the start point and band speeds, the pulse responses, the sampler seeds' offsets, the DQS receiver's delay and the interpolator's table by the model's equations at 0 and 105 C, the serialiser's phase offsets), then the byte's training and the temperature ramp in both directions on the model, the timing margin, and the model description that the logic bench will read
+     - everything the model takes at the corner (the ZQ replica's curve by DC, the start point and band speeds, the pulse responses, the sampler seeds' offsets, the DQS receiver's delay and the interpolator's table by the model's equations at 0 and 105 C, the serialiser's phase offsets, the DQ-to-DQS reference), the model description, then the byte's RTL in Icarus around the model (ZQ, band search, training and retracking through the temperature ramp in both directions) with the timing margin at the codes it chose, and the model's own reference search beside it
      - yes
    * - ``lane``
-     - the whole transistor lane with PRBS7: ZQ search, start point, a centring run and the counted run of about 180 bits (doc/lane.rst), with the model's noise-free eye from the pulse responses at the lane's codes beside its own
+     - the corner's model from the lane's own block runs, the byte's RTL around it at the corner's temperature, then the whole transistor lane with PRBS7 at the ZQ codes, band, DQ code and DQS code that the RTL found (about 180 bits, doc/lane.rst), with the model's noise-free eye and strobe offset beside its own
+     - yes
+   * - ``logic``
+     - fifteen cases of the byte's RTL in Icarus under cocotb around the model description ``tests/cases/model_tt.json``, and the reset test (doc/logic.rst); no corner
      - yes
    * - ``pi``
      - the DAC's 64 taps by DC, the four boundaries stepped directly on the whole interpolator, the composite sweep of each quadrant on ``interpolator_core``, and INL and DNL from the composite with the direct boundary codes spliced in; the model's table from its block decks printed against the bench's

@@ -469,6 +469,101 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
 
 ``idle_exit`` is met at every corner. The retiming margin is below the ~100 ps aimed for in the plan.
 
+Logic and registers
+-------------------
+
+The byte's logic (``rtl/``, top ``write_byte``, doc/logic.rst) runs on ``clk_core`` at 750 MHz with a 16-bit word a lane a cycle and on each lane's ``clk_div2``. After reset it calibrates ZQ, searches the ring band with the injection blocked, releases every interpolator on one core edge and trains the byte: each DQ lane sweeps 320 codes from a failing code with its turn and code held as one position, takes the centre of its window with its carry, and the DQS code is walked within its quadrant to keep the DQ centres at least 8 codes from a quadrant boundary. Retracking then asks for the byte every ``RETRACK`` core cycles, probes both edges of every lane only while the controller grants it with writes withheld, and moves each lane by at most one code.
+
+Registers
+^^^^^^^^^
+
+Registers are 32 bits at word addresses on ``reg_addr``. A write takes effect on the next ``clk_core`` edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Reset
+   * - 0x00
+     - ``CONTROL``
+     - [0] ``zq_start``, [1] ``band_start``, [2] ``train_start``, [3] ``clear_errors`` (pulses, read as 0); [8] ``retrack_enable``, [9] ``idle``, [10] ``user_mode``, [11] ``dqs_walk``
+     - rw
+     - ``dqs_walk`` 1, others 0
+   * - 0x01
+     - ``STATUS``
+     - [0] ZQ busy, [1] ZQ done, [2] ZQ time-out, [3] band search busy, [4] byte released, [5] training, [6] trained, [7] training failed (no window), [8] training time-out, [9] retracking, [10] idle, [11] a lane lost its window in retracking, [23:16] wrong polarity seen (sticky, a bit a lane)
+     - r
+     - 0
+   * - 0x02
+     - ``ZQ``
+     - [6:0] pull-up code, [14:8] pull-down code
+     - r
+     - 52, 52
+   * - 0x03
+     - ``FFE``
+     - [1:0] FFE setting k, on ``ffe``
+     - rw
+     - 0
+   * - 0x04
+     - ``BAND``
+     - [1:0] ring band; a write sets the band outside a search
+     - rw
+     - 0
+   * - 0x05, 0x06
+     - ``BAND_COUNT``
+     - [15:0] and [31:16] the count of bands 0 and 1 (0x05), 2 and 3 (0x06)
+     - r
+     - 0
+   * - 0x07
+     - ``DQS``
+     - [11:0] DQS position, [23:16] DQS start code (rw), the reset code of every interpolator and the DQS code at the start of a training
+     - rw
+     - start 32
+   * - 0x08
+     - ``RETRACK``
+     - [15:0] retracking interval in core cycles (rw), [31:16] retracks done (r)
+     - rw
+     - 256
+   * - 0x09
+     - ``PROBE``
+     - [7:0] words counted by one probe
+     - rw
+     - 32
+   * - 0x0a
+     - ``SETTLE``
+     - [7:0] core cycles after each code step
+     - rw
+     - 4
+   * - 0x0b
+     - ``TIMEOUT``
+     - [15:0] training time-out in units of 256 core cycles, 0 for none
+     - rw
+     - 1024
+   * - 0x0c
+     - ``IDLE_SETTLE``
+     - [7:0] core cycles after idle before writes resume
+     - rw
+     - 12
+   * - 0x10 + l
+     - ``POSITION``
+     - [11:0] lane l's position (signed, turn * 256 + code)
+     - r
+     - 32
+   * - 0x18 + l
+     - ``WINDOW``
+     - [11:0] lowest and [27:16] highest passing position of lane l's last sweep or retrack
+     - r
+     - 0
+   * - 0x20 + l
+     - ``ERRORS``
+     - [15:0] lane l's PRBS errors since ``clear_errors``, saturating
+     - r
+     - 0
+
+
 Open items
 ----------
 

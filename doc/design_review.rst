@@ -76,38 +76,38 @@ Logic and clocking findings
      - Retracking probes both eye edges on the lane's own interpolator, so user words written during a probe are sent at a failing phase. No signal holds writes off.
      - serious
      - Retrack request and grant. Edges are probed only while the controller withholds writes, then the centre code is restored and settled before the lane is released.
-     - Logic case that writes user words while a retrack falls due and checks every stored word.
-     - no (``logic-retrack-grant``)
+     - ``logic`` case ``retrack``: 64 retracks from 0 to 105 C with user writes, every stored word checked and ``wr_ready`` low while granted.
+     - yes
    * - B2
      - The code range spans 4 UI, so a sweep passes four eyes and the self-synchronising checker accepts each. Two skewed DQ of one byte can be trained one beat apart.
      - serious
      - Train with a pattern whose beat is fixed to the word and common to all lanes, and accept only the eye on that beat.
-     - Byte case with 13 ps of lane skew, checking the beat of every DQ.
-     - no (``logic-byte-beat``)
+     - ``logic`` case ``skew``: eight lanes over 13 ps of skew trained on the one checker latency, every strobe within 4 ps of its eye centre.
+     - yes
    * - B3
      - Nothing set the start phase of ``clk_div2`` or of the divide-by-four of I, so two lanes can start 4 UI apart.
      - serious
      - ``clock_divider`` and the divide-by-four in ``pi_quadrant`` have a reset, asserted while the ring is stopped. The divide-by-four must also be aligned to ``clk_core`` and every lane released on the same reference edge.
-     - The lane asserts the reset on every run. A divider run from both power-up states and a byte case are still to come.
-     - partly (``idle`` starts from both power-up states of ``clock_divider``; ``byte-divider-release``)
+     - The lane asserts the reset on every run, ``idle`` starts from both power-up states of ``clock_divider``, and the ``logic`` cases ``band_slow``, ``band_fast`` and ``polarity`` release the lanes on one core edge and check one word latency for the byte.
+     - yes
    * - B4
      - A code jump of 182 codes back after the sweep is taken by the injection-locked ring the short way, 74 codes forward, so the lane slips a whole turn (4 UI).
      - serious
      - Every code change is a walk in small settled steps, and the net turn is tracked so training returns to its original turn. The model keeps the turn.
-     - Logic case with repeated training, checking word latency. A transistor run of a large code walk.
-     - no (``logic-code-walk``)
+     - ``logic`` case ``retrain`` (same positions and word latency after a second training), and every case fails on a code move of more than 4 codes. No transistor run of a large code walk was made.
+     - yes
    * - B5
      - Idle stops only the FIFO read clock, so after an odd number of core cycles the pointers read the other entry and words leave 16 UI late.
      - serious
      - Both pointers stop for idle and restart in their reset relation once the ring has locked.
-     - Logic cases with odd and even idle lengths checking word latency.
-     - no (``logic-idle-fifo``)
+     - ``logic`` cases ``idle_odd`` and ``idle_even`` (37 and 38 core cycles), checking word latency after exit.
+     - yes
    * - B6
      - No mode measures the ring's free-running speed, so a die cannot find its band on the chip, and every bench is given the right band.
      - serious
      - A start-up mode blocks the injection pulses, counts ``clk_div2`` against ``clk_core`` in each band and keeps the closest. The benches use the band that this logic selects.
-     - Logic case on the model with a slow and a fast ring, and the lane run with the band the logic found.
-     - no (``logic-band-search``)
+     - ``logic`` cases ``band_slow`` and ``band_fast`` (bands at 0.88 and 1.12 times the model's speeds), and ``lane`` runs in the band that the logic finds around its corner's model.
+     - yes
 
 Findings from the first landing and the revised plan
 ---------------------------------------------------
@@ -185,9 +185,9 @@ Findings from the first landing and the revised plan
    * - C11
      - The lane's ZQ search returns code 127 without a word when 40 ohm is out of reach.
      - minor
-     - The ZQ logic's time-out flag.
-     - Logic case with the reference out of range.
-     - no (``bench-logic``)
+     - The ZQ logic's time-out flag, with the reset code kept.
+     - ``logic`` case ``zq_out_of_range`` (2000 ohm: time-out flag, codes 52 kept, no code reported), and ``zq`` runs the same case on transistors at every corner.
+     - yes
    * - C12
      - Quadrant and polarity were retimed by an 18-stage inverter chain, and the blanking dropped a real pulse.
      - moderate
@@ -286,7 +286,7 @@ The landed design after the interpolator's second pass was read block by block a
 Findings from the closed corners and the logic and model plan
 -------------------------------------------------------------
 
-The landed design with its corners closed was read as a designer reads it at a review (every netlist, the deck builders, the lane and drift benches, the eye extractor), its clean-clone CI was rerun, and the revised Logic and Model sections of the plan were reviewed by reading and hand calculation (findings E1 to E11). E7, E8 and E10 bind the logic, which is not built yet.
+The landed design with its corners closed was read as a designer reads it at a review (every netlist, the deck builders, the lane and drift benches, the eye extractor), its clean-clone CI was rerun, and the revised Logic and Model sections of the plan were reviewed by reading and hand calculation (findings E1 to E11). E7, E8 and E10 bind the logic, and the ``logic`` bench covers them.
 
 .. list-table::
    :header-rows: 1
@@ -338,14 +338,14 @@ The landed design with its corners closed was read as a designer reads it at a r
      - Band search leaves each divider in either state and can relock a ring half a period off, so the byte's lanes come out up to a turn apart.
      - serious
      - Every interpolator reset with its band kept and released on one reference edge after band search.
-     - Logic case: band search then training of the byte with equal word latency.
-     - no (``bench-logic``)
+     - ``logic`` cases ``band_slow`` and ``band_fast``: band search, release, then training of the byte on one word latency. With the rings' reset after band search left out (a copy of the logic, not kept), ``band_slow`` fails.
+     - yes
    * - E8
      - A 256-code sweep from code 0 cuts a window that lies across its start and never exercises the centre's carry.
      - serious
      - A sweep of 320 codes from a failing code, turn and code held as one number, the centre computed with its carry.
-     - The model's reference search does it (tests of a window across 255/0 that fail a centre without its carry); the logic case and the carry fault are not built.
-     - partly (``bench-logic``, ``fault-training-carry``)
+     - ``logic`` case ``wrap`` (lane 0's window across codes 255 to 0, centre within 3 codes of the model's reference search) and the planted fault ``training-carry``, which the ``wrap`` case catches.
+     - yes
    * - E9
      - Training at 105 C against a ramp that starts at 0 C spends the whole drift at once.
      - serious
@@ -356,8 +356,8 @@ The landed design with its corners closed was read as a designer reads it at a r
      - Training centres in code space, so a window that holds a +12 LSB boundary is centred about 7 ps off, and a retracking step across it moves 16 ps.
      - serious
      - The DQS code is walked within its quadrant to keep the byte's centres at least 8 codes from a boundary where the spread allows, and a retracking step across a boundary takes the boundary's step in the model.
-     - ``blocks`` prints each lane's code and distance to the nearest boundary; the logic case is not built, and the model's codes are relative (``model-code-reference``).
-     - partly (``bench-logic``)
+     - ``logic`` case ``boundary`` (the DQS walked within its quadrant, at least as many lanes clear as in the model's reference search); ``blocks`` prints each lane's RTL code and distance to the nearest boundary, with the model's codes now absolute (the DQ-to-DQS relation from the pulses and the receiver's delay).
+     - yes
    * - E11
      - ZQ at ss found codes 123 and 121 of 127, 1.3 % of impedance from the end of the range.
      - serious

@@ -22,34 +22,32 @@ The deck is written by ``writepath/lane.py`` from ``$SIGNOFF_HEADER`` (models, t
    * - output registers of the logic
      - eight ``DFFHQNx1_ASAP7_75t_R`` on ``clk_div2``, fed through 1 kohm with the complement of each bit (QN carries the bit), changing half a ``clk_div2`` period before the edge that launches the word
    * - aggressors
-     - two PRBS7 streams of other seeds (0x25 and 0x5A) at 12 Gb/s through 40 ohm, switching at the phase chosen below, and held low in the centring run
+     - two PRBS7 streams of other seeds (0x25 and 0x5A) at 12 Gb/s through 40 ohm, switching at the phase chosen below
    * - terminations and reference
      - 48 ohm to ground at the far end of every line, VREF at 0.273 VDD through 1 kohm with 2 pF
    * - supplies
      - the DQ path (interpolator, divider, output registers, serialisers, driver), the DQS path, the DRAM side and the bench each have their own source
 
-FFE is set to k = 1 (one slice on the post stream). Slices that share every input are in parallel, so each group is one ``driver_slice`` instance whose ``units`` parameter multiplies its fingers and wire loads and divides its resistors: eleven units on the main stream and one on the post stream for DQ, and twelve for each DQS line. Without mismatch the twelve-unit instance draws the DC pad current of twelve separate slices to within 0.02 % (at tt, codes 75 and 78), and it saves 2800 devices. The DQS interpolator is held at code 32 (tap 31, mid-range), because an interpolator held at an end tap starts several nanoseconds late (doc/failures/interpolator-odd-quadrant-start.rst), and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
+FFE is set to k = 1 (one slice on the post stream). Slices that share every input are in parallel, so each group is one ``driver_slice`` instance whose ``units`` parameter multiplies its fingers and wire loads and divides its resistors: eleven units on the main stream and one on the post stream for DQ, and twelve for each DQS line. Without mismatch the twelve-unit instance draws the DC pad current of twelve separate slices to within 0.02 % (at tt, codes 75 and 78), and it saves 2800 devices. The DQS interpolator is held at the code that the logic chose, which starts at 32 (tap 31, mid-range) and is walked within quadrant 0, and DQS_t and DQS_c carry 1010 and 0101 from their own 4:1 stages.
 
 The supplies are at VDD from time zero and the interpolators' slow bias loops (``ramp_bias``, ``ring_bias``, ``vth_ctl_p``, ``vth_ctl_n``, the bias loop's own nodes and each ramp pair's common mode) start at the levels that ``startup.operating_point`` measures at the corner in the bench's own run, because the whole lane has no DC operating point and a loop started from zero slews for tens of nanoseconds. The ramps and couplers start at their means and each ring in its stopped state. Every filter of the bench starts at its level: VREF at 0.273 VDD, each output register's 1 kohm input at its first bit and each aggressor's near pad at its first level. These levels are ``.ic`` values that the transient's own operating point holds, with no ``uic``. Newton's method finds no operating point for the lane without them, so the deck first solves one by ngspice's pseudo-transient with the ``.ic`` nodes held by sources, writes every node's level, and then runs the transient in a deck of the lane's circuit alone, whose operating point holds every node at that level and lets it go at time zero (doc/failures/bench-start-levels.rst, doc/failures/bench-operating-point.rst). No ideal switch or source sits on a node inside the IP in the transient. The transient runs gear integration with KLU and a largest step of 2 ps. Where the step still collapses, the deck is run once more with trapezoidal integration (doc/failures/lane-timestep.rst).
 
 Codes and timing
 ----------------
 
-Until the logic exists, the bench chooses its own codes. These codes are not yet the logic's, and signoff/pending says so. No value of the bench is looked up by corner name, so the same bench serves a crossed corner and an ``--at`` run (doc/failures/lane-corner-values.rst).
+The lane runs at the codes that the byte's RTL finds around the corner's model, as the chip would after its start-up. The bench first builds that model from its own block runs (the ZQ replica's curve by DC, the start point and band speeds, the interpolator's code-to-phase table by the model's equations, the DQS receiver's delay, the samplers' offsets and the pulse responses), writes the model description into its run folder, and runs ``writepath.logic.close_loops`` at the corner's temperature: ZQ, band search and the byte's training in Icarus (doc/logic.rst). The lane then takes the ZQ codes, the band, lane 0's DQ code and the DQS code that the RTL ended on. No value of the bench is looked up by corner name, so the same bench serves a crossed corner and an ``--at`` run (doc/failures/lane-corner-values.rst).
 
-- ZQ: each side's 7-bit code is found by bisection for 40 ohm, with twelve slices in parallel and the pad held at VDD/2 (DC runs, impedance (VDD - V)/I for the pull-up and V/I for the pull-down).
-- Ring band: the band whose free-running speed lies nearest 3 GHz, measured by ``startup.operating_point`` at the corner.
-- ``clk_div2`` phase: a short run of the DQ interpolator and divider from a stopped ring (8 ns) gives the ``clk_div2`` edge that times the output registers' data. When the centring run moves the DQ code, the edge is moved by the same number of code steps, since the divider's state is set by reset before the ring starts. The words change half a divided period before their launch edge, and each lane run checks its own first settled ``clk_div2`` edge against the one its words were scheduled on (``centring_launch_error_ps``, ``lane_launch_error_ps``); the run fails beyond an eighth of a divided period (83 ps). A divider started in its other state would put the edge half a period away.
-- DQ code: the centring run starts at the DQS code plus half a UI. Its strobes' mean position against the measured eye centre moves the code by that offset, so the strobes of the counted run fall mid-eye whatever the receiver delay. The counted run is made at the new code, which is the one reported.
+The model places the DQ eye against the DQS strobe absolutely. The DQ and DQS paths are copies from the ring phases onward, so the strobe is the DQS far-pad crossing plus the receiver's delay, and the eye centre lies a reference time after its own bit's far-end crossing, both taken from the pulse responses (``model_reference_ps``). The bench prints the strobe offset that the model predicts for the RTL's codes (``model_strobe_offset_ui``, and the beat, 0 for the right bit) beside the one it measures (``strobe_offset_ui``), and their difference (``strobe_offset_model_error_ps``).
 
-The centring run is the whole lane with the aggressors held low and 84 bits sent. Besides the strobe offset it gives the time from the ``clk_div2`` edge that launches word 0 to the start of bit 0 at the near pad. The UI fraction comes from the near pad's edges, and the whole UIs from aligning the bits sampled mid-UI, from 2 ns after the launch on, with the sent stream.
+- ``clk_div2`` phase: a short run of the DQ interpolator and divider from a stopped ring (8 ns) gives the ``clk_div2`` edge that times the output registers' data. The words change half a divided period before their launch edge, and the lane run checks its own first settled ``clk_div2`` edge against the one its words were scheduled on (``lane_launch_error_ps``); the run fails beyond an eighth of a divided period (83 ps). A divider started in its other state would put the edge half a period away.
+- Launch to pad: the time from the ``clk_div2`` edge that launches word 0 to the start of bit 0 at the near pad. The UI fraction comes from the near pad's edges, and the whole UIs from aligning the bits sampled mid-UI, from 2 ns after the launch on, with the sent stream.
 
 Aggressor phase
 ---------------
 
 The aggressors switch at the phase that closes the eye height most. Before the lane runs, the channel with the lane's pads, 40 ohm sources and 48 ohm terminations is stepped from each source (``writepath.channel.lane_steps``, a linear transient at the corner). The victim's and both aggressors' PRBS7 streams are superposed from these step responses, and the eye height of the sum is found with each aggressor bit n switching 0 to 15/16 UI after the victim's bit n at the near end, in sixteenths of a UI. The phase of the lowest height is used, and the earliest of equal ones. It is about 0.69 UI at tt and ss (doc/failures/lane-aggressor-phase.rst).
 
-In the counted run bit 0 of each aggressor leaves its source at the launch-to-pad time plus the phase, less the 15 ps that a 40 ohm source with 20 ps edges takes to bring its pad to half level (from the same step responses).
+In the counted run bit 0 of each aggressor leaves its source 8.5 UI after the launch of word 0 (about the launch-to-pad time at every corner) plus the phase, less the 15 ps that a 40 ohm source with 20 ps edges takes to bring its pad to half level (from the same step responses). The phase that the aggressors then had is read back from the run's own launch-to-pad time and printed (``aggressor_phase_ui``).
 
 Measurement
 -----------
@@ -69,12 +67,16 @@ The counted run sends about 180 bits (15 ns of words from the launch of word 0, 
      - energy per bit and the two supplies' mean power
    * - ``dq_code``, ``dqs_code``
      - interpolator codes of the counted run
-   * - ``centring_dq_code``, ``centring_strobe_offset_ui``
-     - code of the centring run and its strobes' offset from the eye centre (positive: late)
+   * - ``rtl_zq_pu_code``, ``rtl_zq_pd_code``, ``rtl_band``
+     - ZQ codes and band that the RTL found around the corner's model
    * - ``strobe_offset_ui``
-     - the same offset in the counted run
-   * - ``launch_to_pad_ps``, ``receiver_delay_ps``
-     - from the centring run, launch of word 0 to bit 0 at the near pad, and DQS crossing at the far pads to ``clk_rise``
+     - the strobes' mean offset from the eye centre in the counted run (positive: late)
+   * - ``model_strobe_offset_ui``, ``model_beat``, ``strobe_offset_model_error_ps``
+     - the model's strobe offset and beat at the RTL's codes, and the model's offset less the measured one
+   * - ``model_reference_ps``, ``receiver_delay_ps``
+     - the model's eye centre after its bit's far-end crossing, and the receiver deck's delay from the DQS crossing at the far pads to ``clk_rise``
+   * - ``launch_to_pad_ps``, ``receiver_delay_lane_ps``
+     - from the counted run, launch of word 0 to bit 0 at the near pad, and the receiver's delay in the lane
    * - ``aggressor_phase_ui``
      - aggressor phase after the victim at the near end
    * - ``eye_least_height_mv``

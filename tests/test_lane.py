@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from writepath import codes, lane, prbs
+from writepath import codes, lane, prbs, spice
 from writepath.bench import UI
 
 
@@ -351,12 +351,6 @@ def divided_clock(first_edge, stop=12e-9, vdd=0.7):
     return {"time": time, "clk_div2": np.where(phase < 0.5, vdd, 0.0)}
 
 
-def test_moved_edge_follows_the_code_steps():
-    assert lane.moved_edge(6.2e-9, 8) == pytest.approx(6.2e-9 + 8 * codes.STEP)
-    assert lane.moved_edge(6.2e-9, -5) == pytest.approx(6.2e-9 - 5 * codes.STEP)
-    assert lane.moved_edge(6.2e-9, 0) == 6.2e-9
-
-
 def test_check_launch_reads_the_runs_own_edge():
     expected = 6.3e-9
     error = lane.check_launch(divided_clock(expected + 4e-12), expected, 0.7, "test")
@@ -512,3 +506,39 @@ def test_model_error_is_a_magnitude_in_percent_of_the_lane():
         lane.relative_error(1.0, 0.0)
     with pytest.raises(ValueError):
         lane.relative_error(1.0, float("nan"))
+
+
+def test_lane_deck_runs_dqs_at_the_code_and_band_it_is_given(tmp_path):
+    from dataclasses import replace
+
+    from writepath.bench import Environment
+    from writepath.startup import LOOP_NETS, StartPoint
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    start = StartPoint(1, {f"xcore.{net}": 0.3 for net in LOOP_NETS})
+    bits = lane.sent_bits()
+    # code 100 is quadrant 1 (Gray 01), tap 36; code 32 is quadrant 0, tap 31
+    text = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, None, 6e-9, replace(start, band=2),
+                          sampler_farads=0.9e-15, dqs_code=100)
+    assert "vstatic_dqs_tap2 static_dqs_tap2 0 0.0\n" in text and "vstatic_dqs_tap0 static_dqs_tap0 0 0.7\n" in text
+    assert "vstatic_dqs_quad0 static_dqs_quad0 0 0.0\n" in text
+    assert "vstatic_dq_band1 static_dq_band1 0 0.0\n" in text and "vstatic_dqs_band0 static_dqs_band0 0 0.7\n" in text
+    default = lane.lane_deck(env, 20, (75, 78), bits, 3.2e-9, None, 6e-9, start, sampler_farads=0.9e-15)
+    assert "vstatic_dqs_tap5 static_dqs_tap5 0 0.7\n" in default and "vstatic_dqs_tap0 static_dqs_tap0 0 0.0\n" in default
+
+
+def test_corner_temperature_is_read_from_the_header(tmp_path):
+    from writepath.bench import Environment
+    header = tmp_path / "header.spice"
+    env = Environment("tt", 0.7, header, tmp_path / "netlist.spice", tmp_path)
+    header.write_text("* tt\n.include models\n.temp 105\n.param vdd=0.665\n")
+    assert lane.corner_temperature(env) == 105.0
+    header.write_text("* tt\n.param vdd=0.7\n")
+    with pytest.raises(spice.SimulationError):
+        lane.corner_temperature(env)
+
+
+@pytest.mark.parametrize("pad_delay, expected", [(lane.PAD_DELAY_GUESS, 0.3), (lane.PAD_DELAY_GUESS + 0.1 * UI, 0.2),
+                                                 (lane.PAD_DELAY_GUESS - 0.2 * UI, 0.5),
+                                                 (lane.PAD_DELAY_GUESS + 0.4 * UI, 0.9)])
+def test_achieved_phase_follows_the_near_pad(pad_delay, expected):
+    assert lane.achieved_phase(0.3, pad_delay) == pytest.approx(expected)

@@ -391,3 +391,35 @@ def test_plot_names_the_run(tmp_path):
 def test_a_lane_that_never_passes_has_no_window():
     with pytest.raises(training.NoWindow):
         training.sweep(lambda position: False, 0)
+
+
+def logic_ramp(start, stop):
+    trace = [(position, 40 <= position <= 80) for position in range(-100, 220, 4)]
+    return {"dqs_code": 32, "positions": [60 + lane for lane in range(8)], "traces": [trace] * 8,
+            "ramp": [{"temperature": start + (stop - start) * step / 4,
+                      "positions": [60 + lane + step for lane in range(8)]} for step in range(5)]}
+
+
+def test_logic_plot_draws_both_ramps(tmp_path):
+    ramps = {"rising": logic_ramp(0.0, 105.0), "falling": logic_ramp(105.0, 0.0)}
+    path = tmp_path / "training.png"
+    training.plot_logic_training(ramps, path, run="blocks_tt")
+    assert path.stat().st_size > 5000
+
+
+@pytest.mark.parametrize("spoil", ["no_falling", "empty_trace", "seven_lanes", "one_point", "no_run"])
+def test_logic_plot_refuses_a_garbled_result(tmp_path, spoil):
+    ramps = {"rising": logic_ramp(0.0, 105.0), "falling": logic_ramp(105.0, 0.0)}
+    run = "blocks_tt"
+    if spoil == "no_falling":
+        del ramps["falling"]
+    elif spoil == "empty_trace":
+        ramps["rising"]["traces"] = [[]] * 8
+    elif spoil == "seven_lanes":
+        ramps["rising"]["positions"] = ramps["rising"]["positions"][:7]
+    elif spoil == "one_point":
+        ramps["falling"]["ramp"] = ramps["falling"]["ramp"][:1]
+    else:
+        run = " "
+    with pytest.raises(TrainingError):
+        training.plot_logic_training(ramps, tmp_path / "training.png", run=run)

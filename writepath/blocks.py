@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import drift, lane, model, pi, pi_model, pulses, sampler, spice, startup, training
+from . import drift, lane, logic_model, model, pi, pi_model, pulses, sampler, spice, startup, training, zq_curve
 from .bench import UI, Deck, figure, own_cpu_seconds
 from .deck import SOLVER_OPTIONS
 
@@ -81,52 +81,75 @@ def receiver_delay(env):
 
 
 def lane_skews():
-    return tuple(np.linspace(-LANE_SKEW_SPAN / 2, LANE_SKEW_SPAN / 2, LANES))
+    """Lane 0 is the lane that the lane bench runs on transistors, three lanes lead it and four lag."""
+    steps = np.roll(np.arange(LANES) - 3, -3)
+    return tuple(float(step) * LANE_SKEW_SPAN / (LANES - 1) for step in steps)
 
 
-def byte_lanes(opening, skews):
-    """The byte's lanes, each with the model's opening at VREF around its own eye centre."""
-    def margin(offset):
-        found = opening.margin(opening.centre + offset)
-        return found.setup, found.hold
-
-    def passes(offset):
-        return bool(min(margin(offset)) > 0)
-
-    return [training.Lane(skew=float(skew), passes=passes, margin=margin) for skew in skews]
-
-
-def receiver_drift(delays):
-    """Drift of the DQ path against the DQS path outside the interpolators, (temperature, s) rows: the
-    receiver's delay is on the DQS side, so a slower receiver moves the strobe late."""
-    return [(temp, -delays[temp]) for temp in sorted(delays)]
-
-
-def describe(path, env, found):
-    """The model description that the logic bench reads, as JSON."""
-    pulses_found = found["pulses"]
-    text = {
-        "generator": GENERATOR,
-        "corner": env.corner,
-        "vdd": env.vdd,
-        "zq_codes": list(found["zq"]),
-        "band": found["band"],
-        "band_frequencies_hz": list(found["band_frequencies"]),
-        "phase_table_s": {str(temp): list(map(float, table)) for temp, table in found["tables"].items()},
-        "receiver_delay_s": {str(temp): value for temp, value in found["receiver"].items()},
-        "sampler_offsets_v": list(found["offsets"]),
-        "phase_offsets_s": list(map(float, found["terms"].phase_offsets)),
-        "random_jitter_s": found["terms"].random_jitter,
-        "noise_v": found["terms"].noise,
-        "vref_v": found["vref"],
-        "pulses": {"step_s": pulses_found.step, "baseline_v": pulses_found.baseline,
-                   "victim_v": list(map(float, pulses_found.victim)),
-                   "aggressors_v": [list(map(float, pulse)) for pulse in pulses_found.aggressors],
-                   "aggressor_lag_s": list(pulses_found.aggressor_lag)},
-        "lane_skews_s": list(lane_skews()),
-        "opening_s": [found["opening"].left, found["opening"].right],
-    }
+def describe(path, env, found, run=None):
+    """Write the model description that the logic bench reads, as JSON, and return it."""
+    found = dict(found)
+    found.setdefault("skews", lane_skews())
+    text = logic_model.description(GENERATOR, run or f"blocks at {env.corner}", env.corner, env.vdd, found)
     path.write_text(json.dumps(text, indent=1) + "\n")
+    return text
+
+
+def ramp_margin(byte_model, loops):
+    """Worst margin of each lane through one ramp of the logic, UI, at the positions it chose."""
+    points = loops["ramp"]
+    if not points:
+        raise BlocksError("the logic's ramp holds no point")
+    margins = [[byte_model.margin_ui(index, loops["dqs_code"], position, point["temperature"])
+                for index, position in enumerate(point["positions"])] for point in points]
+    return np.array(margins).min(axis=0)
+
+
+def close_ramps(description, folder):
+    """The logic around the model through both ramps, side by side, each trained at its start."""
+    from . import logic
+
+    ends = {"rising": (training.COLD, training.HOT), "falling": (training.HOT, training.COLD)}
+    with ThreadPoolExecutor(max_workers=len(ends)) as pool:
+        jobs = {name: pool.submit(logic.close_loops, description, folder / f"logic_{name}", start,
+                                  ramp_to=stop, intervals=training.INTERVALS)
+                for name, (start, stop) in ends.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def report_logic(description, byte_model, reference_ramps, folder, run_name):
+    """The logic around the model through both ramps, its margin at the positions it chose, and the
+    reference search's codes beside its own."""
+    from . import logic
+
+    try:
+        loops = close_ramps(description, folder)
+    except logic.LogicError as error:
+        print(f"logic around the model: {error}", file=sys.stderr, flush=True)
+        figure("margin_ui", 0.0)
+        return
+    margins = {}
+    for name in ("rising", "falling"):
+        found, reference_ramp = loops[name], getattr(reference_ramps, name)
+        margins[name] = ramp_margin(byte_model, found)
+        figure(f"margin_{name}_ui", margins[name].min())
+        figure(f"reference_margin_{name}_ui", reference_ramp.margin)
+        figure(f"rtl_dqs_code_{name}", found["dqs_code"])
+        figure(f"reference_dqs_code_{name}", reference_ramp.training.dqs_code)
+        figure(f"logic_{name}_cpu_seconds", found["cpu_seconds"])
+    rising = loops["rising"]
+    figure("rtl_zq_pu_code", rising["zq_pu"])
+    figure("rtl_zq_pd_code", rising["zq_pd"])
+    figure("rtl_band", rising["band"])
+    for index, (position, each) in enumerate(zip(rising["positions"], reference_ramps.rising.training.lanes)):
+        figure(f"rtl_lane{index}_code", position % training.CODES)
+        figure(f"reference_lane{index}_code", each.code)
+        figure(f"lane{index}_boundary_distance", training.boundary_distance(position))
+        figure(f"reference_lane{index}_boundary_distance", each.distance)
+    figure("lanes_clear", sum(training.boundary_distance(position) >= training.CLEARANCE
+                              for position in rising["positions"]))
+    figure("margin_ui", min(each.min() for each in margins.values()))
+    training.plot_logic_training(loops, folder / "training.png", run_name)
 
 
 def point_table(env, start, corner_pieces):
@@ -146,14 +169,15 @@ def run(env):
 
     # block runs at the corner and at both ends of the ramp, side by side
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        zq_job = pool.submit(lane.zq_codes, env)
+        curve_job = pool.submit(zq_curve.measure, env)
         start_jobs = {temp: pool.submit(startup.operating_point, points[temp]) for temp in RAMP_TEMPERATURES}
         offsets_job = pool.submit(sampler.input_offsets, sampler_env)
         receiver_jobs = {temp: pool.submit(receiver_delay, points[temp]) for temp in RAMP_TEMPERATURES}
         start = startup.operating_point(env)
         dac = pi.measure_dac(env)
         corner_pieces = pi_model.build(env, start, dac)
-        zq = zq_job.result()
+        curve = curve_job.result()
+        zq = curve.settled_codes()
         pulse_job = pool.submit(pulses.measure, env, zq, lane.FFE_POST_SLICES, env.folder / "pulses")
         table_jobs = {temp: pool.submit(point_table, points[temp], start_jobs[temp].result(), corner_pieces)
                       for temp in RAMP_TEMPERATURES}
@@ -163,6 +187,9 @@ def run(env):
         pulse_run = pulse_job.result()
 
     # what the model takes
+    figure("zq_curve_pu_code", zq[0])
+    figure("zq_curve_pd_code", zq[1])
+    figure("zq_curve_cpu_seconds", curve.cpu_seconds)
     for name, value in pulses.figures(pulse_run).items():
         figure(name, value)
     worst_offset, mean_offset, sigma_offset = sampler.statistics(offsets.values())
@@ -178,8 +205,8 @@ def run(env):
     for band, frequency in enumerate(start.band_frequencies):
         figure(f"band{band}_ghz", frequency / 1e9)
 
-    # margin at 1e-12 through the temperature ramp, with the samplers' common offset; a die's own
-    # offset is shown beside it at the worst seed
+    # statistical eye at 1e-12 with the samplers' common offset; a die's own offset is shown beside it
+    # at the worst seed
     vref = VREF_FRACTION * env.vdd
     terms = model.Terms(sampler_offset=abs(mean_offset), phase_offsets=tuple(ring_offsets))
     model_pulses = pulse_run.pulses
@@ -190,9 +217,23 @@ def run(env):
         figure("model_width_1e12_worst_sampler_ui", worst.width / UI)
     except model.ModelError as error:
         print(f"no width at the worst seed's sampler offset: {error}", file=sys.stderr, flush=True)
-    table = training.PhaseTable(tables[0], tables[105])
+
+    # model description
+    reference = logic_model.far_end_reference(model_pulses, terms.phase_offsets, opening.centre)
+    figure("model_reference_ps", reference * 1e12)
+    run_name = f"blocks at {env.corner}"
+    description = describe(env.folder / DESCRIPTION, env, {
+        "pulses": model_pulses, "zq": zq, "curve": curve.description(), "band": start.band,
+        "band_frequencies": start.band_frequencies, "tables": tables, "receiver": receiver,
+        "reference": reference, "bathtub": logic_model.bathtub_points(model_pulses, terms, vref, opening.centre),
+        "offsets": list(offsets.values()), "terms": terms, "vref": vref, "opening": opening}, run_name)
+    byte_model = logic_model.LogicModel.from_description(description)
+    model.plot_bathtub(model_pulses, terms, vref, env.folder / "bathtub.png", run_name)
+
+    # the model's own reference search through both ramps
     try:
-        result = training.ramp(byte_lanes(opening, lane_skews()), table, receiver_drift(receiver), lane.DQS_CODE)
+        reference_ramps = training.ramp(byte_model.lanes(), byte_model.table, byte_model.drift_rows(),
+                                        lane.DQS_CODE)
     except training.NoWindow as error:
         # the eye at 1e-12 is narrower than the sweep's coarse step, so the byte cannot be trained and
         # has no margin
@@ -200,23 +241,6 @@ def run(env):
         figure("margin_ui", 0.0)
         figure("cpu_seconds", own_cpu_seconds())
         return
-    for name in ("rising", "falling"):
-        ramp = getattr(result, name)
-        figure(f"margin_{name}_ui", ramp.margin)
-        figure(f"dqs_code_{name}", ramp.training.dqs_code)
-    trained = result.rising.training
-    for index, each in enumerate(trained.lanes):
-        figure(f"lane{index}_code", each.code)
-        figure(f"lane{index}_boundary_distance", each.distance)
-    figure("lanes_clear", sum(each.clear for each in trained.lanes))
-    figure("margin_ui", result.margin)
-
-    # model description and plots
-    describe(env.folder / DESCRIPTION, env, {
-        "pulses": model_pulses, "zq": zq, "band": start.band, "band_frequencies": start.band_frequencies,
-        "tables": tables, "receiver": receiver, "offsets": list(offsets.values()), "terms": terms,
-        "vref": vref, "opening": opening})
-    run_name = f"blocks at {env.corner}"
-    model.plot_bathtub(model_pulses, terms, vref, env.folder / "bathtub.png", run_name)
-    training.plot_training(trained, result, env.folder / "training.png", run_name)
+    figure("reference_margin_ui", reference_ramps.margin)
+    report_logic(description, byte_model, reference_ramps, env.folder, run_name)
     figure("cpu_seconds", own_cpu_seconds())

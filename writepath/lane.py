@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,8 +24,6 @@ CLOCK_RUN_STOP = 8e-9
 # state would put the edge half a period away
 LAUNCH_TOLERANCE = DIVIDED_PERIOD / 8
 SENT_BITS = 180
-CENTRING_BITS = 84
-CENTRING_EYE_BITS = 32
 FLIGHT_TIME = 1.3e-9
 AGGRESSOR_SEEDS = (0x25, 0x5A)
 
@@ -32,6 +31,13 @@ AGGRESSOR_SEEDS = (0x25, 0x5A)
 LATENCY_LIMIT = 2e-9
 ALIGNED_BITS = 48
 NEAR_ERROR_FRACTION = 0.02
+
+# the near pad's bit edge after the launching clk_div2 edge, about 8.5 UI at every corner; the lane
+# sets its aggressors from it and then reads the phase they had from its own near pad
+PAD_DELAY_GUESS = 8.5 * UI
+
+DESCRIPTION = "model.json"
+GENERATOR = "python3 -m writepath lane"
 
 # aggressor phase model
 MODEL_SAMPLES = 64
@@ -93,7 +99,7 @@ def clock_deck(env, dq_code, start):
 
 
 def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, start, data_file="lane.dat",
-              sampler_farads=None):
+              sampler_farads=None, dqs_code=DQS_CODE):
     """The whole lane; with aggressor_start None both aggressors are held low, and with sampler_farads None
     the byte's other sampler clock inputs are sized from a run of the sampler at this corner."""
     deck = Netlist(env, f"* whole write lane, {env.corner}")
@@ -119,7 +125,7 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, st
     slices(deck, "dq", "dq_main", "dq_post", FFE_POST_SLICES, "dq_near", "vdd_dq")
 
     # dqs path, 1010 and 0101 from the same interpolator design at a fixed code
-    phases = deck.interpolator("dqs", DQS_CODE, "vdd_dqs", start)
+    phases = deck.interpolator("dqs", dqs_code, "vdd_dqs", start)
     deck.add(f"xdqs_ser_t tie_hi tie_lo tie_hi tie_lo {phases} tie_lo dqs_t_data vdd_dqs 0 ser4to1",
              f"xdqs_ser_c tie_lo tie_hi tie_lo tie_hi {phases} tie_lo dqs_c_data vdd_dqs 0 ser4to1")
     slices(deck, "dqs_t", "dqs_t_data", "tie_lo", 0, "dqs_t_near", "vdd_dqs")
@@ -307,12 +313,6 @@ def divided_edge(env, dq_code, start, name):
     return float(edges[0])
 
 
-def moved_edge(first_edge, move):
-    """First clk_div2 edge after the DQ code moves by move steps: the ring's edges move with the code, and
-    the divider's state is set by reset before the ring starts, so it is the same edge."""
-    return first_edge + move * codes.STEP
-
-
 def check_launch(waves, expected, vdd, name):
     """The run's own first settled clk_div2 edge against the one its word schedule was built on."""
     edges = settled_divided_edges(waves, vdd)
@@ -456,72 +456,134 @@ def model_aggressor_phase(env, victim_bits):
     return phase, pad_lag(steps)
 
 
-def lane_run(env, name, code, zq, wire_bits, launch, aggressor_start, stop, start, sampler_farads):
+def lane_run(env, name, code, zq, wire_bits, launch, aggressor_start, stop, start, sampler_farads,
+             dqs_code=DQS_CODE):
     deck = Deck(env, name, lane_deck(env, code, zq, wire_bits, launch, aggressor_start, stop, start,
-                                     f"{name}.dat", sampler_farads))
+                                     f"{name}.dat", sampler_farads, dqs_code))
     deck.run(fallback=SOLVER_OPTIONS)
     figure(f"{name}_cpu_seconds", deck.cpu_seconds)
     return deck, spice.read_wrdata(env.folder / f"{name}.dat", list(PROBES))
 
 
-def run(env):
-    wire_bits = sent_bits()
-    pool = ThreadPoolExecutor(max_workers=3)
-    search = pool.submit(zq_codes, env)
-    aggressors = pool.submit(model_aggressor_phase, env, wire_bits)
-    start = startup.operating_point(env)
-    zq = search.result()
-    phase, lag = aggressors.result()
-    # the model's pulses at the lane's codes, beside the lane's own runs
-    pulse_job = pool.submit(pulses.measure, env, zq, FFE_POST_SLICES, env.folder / "pulses")
+def corner_temperature(env):
+    """The temperature that the corner's header sets, C."""
+    found = re.search(r"^\.temp\s+(\S+)", Path(env.header).read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise spice.SimulationError(f"{env.header} sets no temperature")
+    return float(found.group(1))
 
-    # centring run, aggressors held low
-    code = codes.initial_dq_code(DQS_CODE)
+
+def corner_model(env, pool):
+    """The model of this corner from the bench's own block runs, as the logic reads it: the corner's
+    code-to-phase table and receiver delay held at every temperature, because the logic runs here at
+    the corner's temperature alone."""
+    from . import blocks, logic_model, pi, pi_model, sampler, zq_curve
+
+    def folder(name):
+        path = env.folder / name
+        path.mkdir(parents=True, exist_ok=True)
+        return replace(env, folder=path)
+
+    curve_job = pool.submit(zq_curve.measure, env)
+    receiver_job = pool.submit(blocks.receiver_delay, folder("receiver"))
+    offsets_job = pool.submit(sampler.input_offsets, folder("sampler"))
+    start = startup.operating_point(env)
+    pieces = pi_model.build(env, start, pi.measure_dac(env))
+    table = pi_model.table(pieces)
+    curve = curve_job.result()
+    zq = curve.settled_codes()
+    pulse_run = pulses.measure(env, zq, FFE_POST_SLICES, env.folder / "pulses")
+    receiver = receiver_job.result()
+    offsets, _ = offsets_job.result()
+
+    _, mean_offset, _ = sampler.statistics(offsets.values())
+    terms = model.Terms(sampler_offset=abs(mean_offset), phase_offsets=tuple(pieces.ring_offsets))
+    vref = MODEL_VREF_FRACTION * env.vdd
+    opening = model.openings(pulse_run.pulses, terms, vref)
+    reference = logic_model.far_end_reference(pulse_run.pulses, terms.phase_offsets, opening.centre)
+    figure("receiver_delay_ps", receiver * 1e12)
+    figure("model_reference_ps", reference * 1e12)
+    figure("model_width_1e12_ui", opening.width / UI)
+    description = logic_model.description(GENERATOR, f"lane at {env.corner}", env.corner, env.vdd, {
+        "pulses": pulse_run.pulses, "zq": zq, "curve": curve.description(), "band": start.band,
+        "band_frequencies": start.band_frequencies, "tables": {temp: table for temp in logic_model.TEMPERATURES},
+        "receiver": {temp: receiver for temp in logic_model.TEMPERATURES}, "reference": reference,
+        "bathtub": logic_model.bathtub_points(pulse_run.pulses, terms, vref, opening.centre),
+        "offsets": list(offsets.values()), "terms": terms, "vref": vref, "opening": opening,
+        "skews": blocks.lane_skews()})
+    (env.folder / DESCRIPTION).write_text(json.dumps(description, indent=1) + "\n")
+    return description, start, pulse_run
+
+
+def achieved_phase(phase, pad_delay):
+    """The aggressor phase of a run whose aggressors were set from PAD_DELAY_GUESS, UI from 0 to 1: a
+    victim that reaches its near pad later than the guess sees its aggressors earlier."""
+    return float((phase + (PAD_DELAY_GUESS - pad_delay) / UI) % 1.0)
+
+
+def run(env):
+    from . import logic, logic_model
+
+    wire_bits = sent_bits()
+    # one queue of small decks beside the start point and the interpolator's block decks, because the
+    # sampler's offset search runs two decks of its own
+    pool = ThreadPoolExecutor(max_workers=1)
+    aggressors = pool.submit(model_aggressor_phase, env, wire_bits)
+    description, start, pulse_run = corner_model(env, pool)
+    phase, lag = aggressors.result()
+
+    # the logic around this corner's model
+    temperature = corner_temperature(env)
+    loops = logic.close_loops(description, env.folder / "logic", temperature)
+    zq = (loops["zq_pu"], loops["zq_pd"])
+    code, dqs_code = loops["codes"][0], loops["dqs_code"]
+    figure("rtl_zq_pu_code", zq[0])
+    figure("rtl_zq_pd_code", zq[1])
+    figure("rtl_band", loops["band"])
+    figure("logic_cpu_seconds", loops["cpu_seconds"])
+    if loops["zq_timeout"]:
+        raise spice.SimulationError("the logic's ZQ search timed out around the model")
+    if loops["band"] != start.band:
+        start = replace(start, band=loops["band"])
+    byte_model = logic_model.LogicModel.from_description(description)
+    predicted = byte_model.offset(0, dqs_code, loops["positions"][0], temperature)
+    figure("model_strobe_offset_ui", predicted / UI)
+    figure("model_beat", byte_model.beat(predicted))
+    if zq != tuple(description["zq_codes"]):
+        pulse_run = pulses.measure(env, zq, FFE_POST_SLICES, env.folder / "pulses_rtl")
+
+    # counted run at the logic's codes, aggressors at the model's worst phase
     first_edge = divided_edge(env, code, start, "clock0")
     launch = words_start(first_edge)
-    stop = launch + CENTRING_BITS * UI + FLIGHT_TIME
-    # the byte's other sampler clock inputs, measured once for both runs
+    stop = launch + SENT_BITS * UI + FLIGHT_TIME
     from .drift import sampler_clock_farads
     sampler_farads = sampler_clock_farads(env)
-    _, waves = lane_run(env, "centring", code, zq, wire_bits, launch, None, stop, start, sampler_farads)
-    check_launch(waves, first_edge, env.vdd, "centring")
-    pad_delay = launch_to_pad(waves["time"], waves["dq_near"], wire_bits, launch)
-    try:
-        opening = eye.measure(waves["time"], waves["dq_far"], wire_bits, UI, waves["vref"], COMPARE_START,
-                              min_bits=CENTRING_EYE_BITS)
-    except eye.EyeError as error:
-        raise spice.SimulationError(f"centring run: {error}") from None
-    offset = strobe_offset(waves, opening, env.vdd)
-    figure("centring_dq_code", code)
-    figure("centring_strobe_offset_ui", offset)
-    figure("launch_to_pad_ps", pad_delay * 1e12)
-    figure("receiver_delay_ps", receiver_delay(waves, env.vdd, COMPARE_START) * 1e12)
-
-    # counted run, re-centred, aggressors at the model's worst phase
-    move = int(round(offset * UI / codes.STEP))
-    code = (code + move) % 256
-    first_edge = moved_edge(first_edge, move)
-    launch = words_start(first_edge)
-    stop = launch + SENT_BITS * UI + FLIGHT_TIME
-    aggressor_start = launch + pad_delay - lag + phase * UI
-    deck, waves = lane_run(env, "lane", code, zq, wire_bits, launch, aggressor_start, stop, start, sampler_farads)
+    aggressor_start = launch + PAD_DELAY_GUESS - lag + phase * UI
+    deck, waves = lane_run(env, "lane", code, zq, wire_bits, launch, aggressor_start, stop, start, sampler_farads,
+                           dqs_code)
     check_launch(waves, first_edge, env.vdd, "lane")
+    pad_delay = launch_to_pad(waves["time"], waves["dq_near"], wire_bits, launch)
+    phase = achieved_phase(phase, pad_delay)
     result = compare_bits(waves, wire_bits, env.vdd)
     opening = measure_eye(waves, wire_bits)
 
     figure("dq_code", code)
-    figure("dqs_code", DQS_CODE)
+    figure("dqs_code", dqs_code)
+    figure("launch_to_pad_ps", pad_delay * 1e12)
+    figure("receiver_delay_lane_ps", receiver_delay(waves, env.vdd, COMPARE_START) * 1e12)
     figure("aggressor_phase_ui", phase)
     figure("errors", result.errors)
     figure("bits", result.bits)
     if opening is not None:
-        figure("strobe_offset_ui", strobe_offset(waves, opening, env.vdd))
+        measured = strobe_offset(waves, opening, env.vdd)
+        figure("strobe_offset_ui", measured)
+        figure("strobe_offset_model_error_ps", ((measured - predicted / UI + 0.5) % 1.0 - 0.5) * UI * 1e12)
         figure("eye_height_mv", opening.height_mv)
         figure("eye_width_ui", opening.width_ui)
         figure("eye_least_height_mv", opening.least_height_mv)
         plot_eye(env.corner, phase, opening, env.folder / "eye.png")
     report_energy(env, waves)
-    compare_model(env, pulse_job.result(), wire_bits, phase, opening)
+    compare_model(env, pulse_run, wire_bits, phase, opening)
     pool.shutdown()
     figure("cpu_seconds_per_bit", deck.cpu_seconds / result.bits)
     figure("cpu_seconds", own_cpu_seconds())

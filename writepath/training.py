@@ -563,3 +563,53 @@ def plot_training(training, result, path, run):
     figure.suptitle(f"Byte training and retracking from the model, run {run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
+
+
+def plot_logic_training(ramps, path, run):
+    """Write a small PNG of the logic's last sweep of every lane and its retracking moves through both
+    ramps, from the results of writepath.logic.close_loops keyed rising and falling."""
+    try:
+        rising, falling = ramps["rising"], ramps["falling"]
+        traces = [np.array(trace, dtype=float).reshape(-1, 2) for trace in rising["traces"]]
+        positions = rising["positions"]
+        moves = {name: np.array([point["positions"] for point in ramp["ramp"]], dtype=float)
+                 for name, ramp in (("rising", rising), ("falling", falling))}
+        temperatures = {name: [float(point["temperature"]) for point in ramp["ramp"]]
+                        for name, ramp in (("rising", rising), ("falling", falling))}
+    except (KeyError, TypeError, ValueError):
+        raise TrainingError("plot needs the logic's rising and falling ramps with their traces") from None
+    if len(traces) != LANES or any(trace.size == 0 for trace in traces) or len(positions) != LANES:
+        raise TrainingError("plot needs a sweep trace and a position for every lane")
+    if any(move.ndim != 2 or move.shape[1] != LANES or move.shape[0] < 2 for move in moves.values()):
+        raise TrainingError("plot needs every lane's position at two or more ramp points")
+    if not isinstance(run, str) or not run.strip():
+        raise TrainingError("plot needs the name of the run")
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(8.0, 3.6), dpi=120)
+    sweeps_axes, ramp_axes = figure.subplots(1, 2)
+
+    # pass and fail of each lane's last sweep
+    for index, trace in enumerate(traces):
+        passed = trace[:, 1] > 0
+        sweeps_axes.plot(trace[passed, 0], np.full(passed.sum(), index), "|", color="tab:green", ms=6)
+        sweeps_axes.plot(trace[~passed, 0], np.full((~passed).sum(), index), ".", color="tab:red", ms=2)
+        sweeps_axes.plot([positions[index]], [index], "kv", ms=4)
+    sweeps_axes.set_yticks(range(LANES))
+    sweeps_axes.set_yticklabels([f"DQ{index}" for index in range(LANES)])
+    sweeps_axes.set_xlabel("DQ position, turn and code")
+    sweeps_axes.set_title(f"RTL sweeps at {temperatures['rising'][0]:g} C, DQS code {rising['dqs_code']}",
+                          fontsize=8)
+
+    # code moves from each direction's trained position
+    for name, style in (("rising", "-"), ("falling", "--")):
+        move = moves[name]
+        for index in range(LANES):
+            ramp_axes.plot(temperatures[name], move[:, index] - move[0, index], style, color=f"C{index}", lw=0.8)
+    ramp_axes.set_xlabel("temperature (C)")
+    ramp_axes.set_ylabel("code moved by retracking")
+    ramp_axes.set_title("RTL retracking, 0 to 105 C solid, back dashed", fontsize=8)
+
+    figure.suptitle(f"Byte training and retracking by the RTL around the model, run {run}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)

@@ -73,8 +73,8 @@ Longer runs are make targets whose results are recorded in doc/: `make dev-decks
 | `signoff` | the project's sign-off command, installed on the machine; it runs the benches at the locked corners and judges every row |
 | ngspice 45 with the BSIM-CMG OSDI model | every circuit simulation |
 | ASAP7 under `$PDK_ROOT` | device models and the kit cells (inverters and flip-flops in the benches) |
-| Python 3.11 with numpy, scipy, matplotlib, scikit-rf, pytest, cocotb | benches, measurements, the statistical model, the channel fit and the tests; cocotb drives the ZQ logic in the `zq` bench |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the ZQ logic's simulation under cocotb |
+| Python 3.11 with numpy, scipy, matplotlib, scikit-rf, pytest, cocotb | benches, measurements, the statistical model, the channel fit and the tests; cocotb drives the byte's logic in the `zq`, `logic`, `blocks` and `lane` benches |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic's simulation under cocotb |
 | Verilator | `verilator --lint-only -Wall` of the RTL |
 
 ## Layout
@@ -83,10 +83,11 @@ Longer runs are make targets whose results are recorded in doc/: `make dev-decks
 |---|---|
 | `circuits/` | one block a file, hand-written SPICE subcircuits, and `interpolator.sp`, the level above the interpolator's blocks |
 | `benches/dev/` | development decks for single blocks, run with `python3 -m writepath.spice DECK --corner tt` |
-| `rtl/` | synthesisable SystemVerilog of the byte's logic; so far `zq_cal.sv`, the ZQ search |
+| `rtl/` | synthesisable SystemVerilog of the byte's logic, top `write_byte` |
+| `tb/` | the logic's testbench wrapper and the DRAM-side lane model that cocotb drives |
 | `writepath/` | the bench entry point (`python3 -m writepath lane`), the lane deck, the statistical model (`model.py`, `pulses.py`, `pi_model.py`, `training.py`), the eye extractor, PRBS7, the channel fit and the sizing-table generator |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | the datasheet (datasheet.rst), the lane bench (lane.rst), the rules for the logic (logic.rst), the design review, the sizing tables, design failure notes and plots |
+| `doc/` | the datasheet (datasheet.rst), the lane bench (lane.rst), the logic (logic.rst), the design review, the sizing tables, design failure notes and plots |
 | `tests/` | pytest tests, with inputs written by the project in `tests/cases/` and the planted faults in `tests/faults/` |
 
-The byte's logic beyond the ZQ search (training, retracking, band search, FIFO, PRBS7, registers), its cocotb bench and its OpenROAD flow are not built yet, and stand in signoff/pending. Every bench (`zq`, `sampler`, `blocks`, `lane`, `pi`, `mismatch`, `drift`, `idle`) runs in CI (doc/benches.rst).
+The logic's OpenROAD flow is not built yet and stands in signoff/pending. Every bench (`zq`, `sampler`, `blocks`, `lane`, `logic`, `pi`, `mismatch`, `drift`, `idle`) runs in CI (doc/benches.rst).
