@@ -4,13 +4,12 @@ import json
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from xml.etree import ElementTree
 
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 from cocotb_tools.runner import get_runner
 
-from . import training
+from . import icarus, training
 from .bench import figure, own_cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -842,28 +841,8 @@ def build(folder):
 
 def simulate(build_folder, folder, settings):
     """One simulation in its own folder; the result file it wrote."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    result_path = folder / "result.json"
-    if result_path.exists():
-        result_path.unlink()
-    settings = dict(settings, result=str(result_path))
-    path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH", "")]))
-    try:
-        get_runner("icarus").test(test_module="writepath.logic", hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
-                                  build_dir=build_folder, test_dir=folder, seed=1,
-                                  extra_env={"LOGIC_SETTINGS": json.dumps(settings), "PYTHONPATH": path},
-                                  results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
-    except SystemExit:
-        # the runner exits on a failed test; the result file and the failure say what happened
-        pass
-    if not result_path.exists():
-        failures = []
-        if (folder / "results.xml").exists():
-            failures = [element.get("message", "") for element in
-                        ElementTree.parse(folder / "results.xml").getroot().iter("failure")]
-        raise LogicError(f"simulation in {folder} wrote no result: {'; '.join(failures) or 'no test ran'}")
-    return json.loads(result_path.read_text())
+    return icarus.run_test("writepath.logic", TOP, build_folder, folder, "LOGIC_SETTINGS", settings, "result.json",
+                           LogicError)
 
 
 def close_loops(description, folder, temperature, ramp_to=None, intervals=RAMP_INTERVALS):

@@ -10,14 +10,13 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
-from xml.etree import ElementTree
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, RisingEdge, Timer
 from cocotb_tools.runner import get_runner
 
-from . import spice
+from . import icarus, spice
 from .bench import Deck, Environment, figure, own_cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -202,28 +201,8 @@ def build(folder):
 
 def run_search(build_folder, folder, settings):
     """One search in its own folder; the result as the cocotb test wrote it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    result_path = folder / "search.json"
-    if result_path.exists():
-        result_path.unlink()
-    settings = dict(settings, result=str(result_path))
-    path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH", "")]))
-    # a runner a search, because a runner keeps the environment of its last test
-    try:
-        get_runner("icarus").test(test_module="writepath.zq", hdl_toplevel="zq_cal", hdl_toplevel_lang="verilog",
-                                  build_dir=build_folder, test_dir=folder, seed=1,
-                                  extra_env={"ZQ_SETTINGS": json.dumps(settings), "PYTHONPATH": path},
-                                  results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
-    except SystemExit:
-        # the runner exits on a failed test; the result file and the failure message say what happened
-        pass
-    if not result_path.exists():
-        failures = []
-        if (folder / "results.xml").exists():
-            failures = [element.get("message", "") for element in
-                        ElementTree.parse(folder / "results.xml").getroot().iter("failure")]
-        raise ZqError(f"search in {folder} wrote no result: {'; '.join(failures) or 'no test ran'}")
-    return check_search(json.loads(result_path.read_text()))
+    return check_search(icarus.run_test("writepath.zq", "zq_cal", build_folder, folder, "ZQ_SETTINGS", settings,
+                                        "search.json", ZqError))
 
 
 def check_search(result):
