@@ -210,7 +210,15 @@ def run(env):
     vref = VREF_FRACTION * env.vdd
     terms = model.Terms(sampler_offset=abs(mean_offset), phase_offsets=tuple(ring_offsets))
     model_pulses = pulse_run.pulses
-    opening = model.openings(model_pulses, terms, vref)
+    try:
+        opening = model.openings(model_pulses, terms, vref)
+    except model.ClosedEyeError as error:
+        # no span of the eye is open at 1e-12, so the byte has nothing to train on and no margin
+        print(f"the model's eye at the corner: {error}", file=sys.stderr, flush=True)
+        figure("model_width_1e12_ui", 0.0)
+        figure("margin_ui", 0.0)
+        figure("cpu_seconds", own_cpu_seconds())
+        return
     figure("model_width_1e12_ui", opening.width / UI)
     try:
         worst = model.openings(model_pulses, dataclasses.replace(terms, sampler_offset=worst_offset), vref)
