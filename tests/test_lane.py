@@ -537,8 +537,19 @@ def test_corner_temperature_is_read_from_the_header(tmp_path):
         lane.corner_temperature(env)
 
 
-@pytest.mark.parametrize("pad_delay, expected", [(lane.PAD_DELAY_GUESS, 0.3), (lane.PAD_DELAY_GUESS + 0.1 * UI, 0.2),
-                                                 (lane.PAD_DELAY_GUESS - 0.2 * UI, 0.5),
-                                                 (lane.PAD_DELAY_GUESS + 0.4 * UI, 0.9)])
+ESTIMATE = 700e-12
+
+
+@pytest.mark.parametrize("pad_delay, expected", [(ESTIMATE, 0.3), (ESTIMATE + 0.1 * UI, 0.2),
+                                                 (ESTIMATE - 0.2 * UI, 0.5),
+                                                 (ESTIMATE + 0.4 * UI, 0.9)])
 def test_achieved_phase_follows_the_near_pad(pad_delay, expected):
-    assert lane.achieved_phase(0.3, pad_delay) == pytest.approx(expected)
+    assert lane.achieved_phase(0.3, ESTIMATE, pad_delay) == pytest.approx(expected)
+
+
+def test_pad_delay_estimate_adds_the_pulse_runs_pad_delay():
+    class Run:
+        pad_delays = {"victim": 60e-12, "a1": 90e-12}
+    assert lane.pad_delay_estimate(Run()) == pytest.approx(lane.SERIALISER_PATH + 60e-12)
+    Run.pad_delays = {"victim": 72e-12}
+    assert lane.pad_delay_estimate(Run()) == pytest.approx(lane.SERIALISER_PATH + 72e-12)

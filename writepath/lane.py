@@ -32,9 +32,11 @@ LATENCY_LIMIT = 2e-9
 ALIGNED_BITS = 48
 NEAR_ERROR_FRACTION = 0.02
 
-# the near pad's bit edge after the launching clk_div2 edge, about 8.5 UI at every corner; the lane
-# sets its aggressors from it and then reads the phase they had from its own near pad
-PAD_DELAY_GUESS = 8.5 * UI
+# the near pad's bit edge after the launching clk_div2 edge is this path to the driver slices' input,
+# which moves by a few ps over the corners, plus the driver's and pad's delay, which the pulse run
+# measures at the corner; the lane sets its aggressors from the sum and then reads the phase they had
+# from its own near pad
+SERIALISER_PATH = 647.6e-12
 
 DESCRIPTION = "model.json"
 GENERATOR = "python3 -m writepath lane"
@@ -515,10 +517,16 @@ def corner_model(env, pool):
     return description, start, pulse_run
 
 
-def achieved_phase(phase, pad_delay):
-    """The aggressor phase of a run whose aggressors were set from PAD_DELAY_GUESS, UI from 0 to 1: a
-    victim that reaches its near pad later than the guess sees its aggressors earlier."""
-    return float((phase + (PAD_DELAY_GUESS - pad_delay) / UI) % 1.0)
+def pad_delay_estimate(pulse_run):
+    """The launch-to-pad time that the counted run's aggressors are set from, s."""
+    return SERIALISER_PATH + pulse_run.pad_delays["victim"]
+
+
+def achieved_phase(phase, estimate, pad_delay):
+    """The aggressor phase of a run whose aggressors were set from an estimate of its launch-to-pad time,
+    UI from 0 to 1: a victim that reaches its near pad later than the estimate sees its aggressors
+    earlier."""
+    return float((phase + (estimate - pad_delay) / UI) % 1.0)
 
 
 def run(env):
@@ -558,12 +566,14 @@ def run(env):
     stop = launch + SENT_BITS * UI + FLIGHT_TIME
     from .drift import sampler_clock_farads
     sampler_farads = sampler_clock_farads(env)
-    aggressor_start = launch + PAD_DELAY_GUESS - lag + phase * UI
+    estimate = pad_delay_estimate(pulse_run)
+    aggressor_start = launch + estimate - lag + phase * UI
     deck, waves = lane_run(env, "lane", code, zq, wire_bits, launch, aggressor_start, stop, start, sampler_farads,
                            dqs_code)
     check_launch(waves, first_edge, env.vdd, "lane")
     pad_delay = launch_to_pad(waves["time"], waves["dq_near"], wire_bits, launch)
-    phase = achieved_phase(phase, pad_delay)
+    figure("model_aggressor_phase_ui", phase)
+    phase = achieved_phase(phase, estimate, pad_delay)
     result = compare_bits(waves, wire_bits, env.vdd)
     opening = measure_eye(waves, wire_bits)
 
