@@ -527,8 +527,7 @@ async def same_latency(bench, checks, figures, cycles=512):
 
 async def case_skew(bench, checks, figures):
     temperature = bench.lanes.temperature
-    for name, check in (await bench.bring_up(FRAME_CODE)).items():
-        checks[name] = check
+    checks.update(await bench.bring_up(FRAME_CODE))
     positions = await bench.positions()
     dqs = await bench.dqs()
     reference = bench.model.reference_search(temperature, FRAME_CODE)
@@ -547,8 +546,7 @@ async def case_wrap(bench, checks, figures):
     temperature = bench.lanes.temperature
     lane = 0
     dqs_code = crossing_dqs(bench.model, lane, temperature)
-    for name, check in (await bench.bring_up(dqs_code, walk=False)).items():
-        checks[name] = check
+    checks.update(await bench.bring_up(dqs_code, walk=False))
     first, last = (await bench.windows())[lane]
     position = (await bench.positions())[lane]
     reference = reference_sweep(bench.model, lane, dqs_code, temperature)
@@ -563,8 +561,7 @@ async def case_wrap(bench, checks, figures):
 async def case_boundary(bench, checks, figures):
     temperature = bench.lanes.temperature
     dqs_code = boundary_dqs(bench.model, temperature)
-    for name, check in (await bench.bring_up(dqs_code)).items():
-        checks[name] = check
+    checks.update(await bench.bring_up(dqs_code))
     positions = await bench.positions()
     walked = await bench.dqs()
     reference = bench.model.reference_search(temperature, dqs_code)
@@ -606,8 +603,7 @@ async def ramp(bench, start, stop, intervals, traffic):
 
 
 async def case_retrack(bench, checks, figures):
-    for name, check in (await bench.bring_up(FRAME_CODE)).items():
-        checks[name] = check
+    checks.update(await bench.bring_up(FRAME_CODE))
     points = await ramp(bench, bench.lanes.temperature, 105.0, RAMP_INTERVALS, traffic=True)
     flags = await bench.status()
     counts = bench.counts()
@@ -632,8 +628,7 @@ async def case_retrack(bench, checks, figures):
 
 
 async def case_retrain(bench, checks, figures):
-    for name, check in (await bench.bring_up(FRAME_CODE)).items():
-        checks[name] = check
+    checks.update(await bench.bring_up(FRAME_CODE))
     first = await bench.positions()
     flags = await bench.train()
     second = await bench.positions()
@@ -644,8 +639,7 @@ async def case_retrain(bench, checks, figures):
 
 
 async def case_idle(bench, checks, figures, cycles):
-    for name, check in (await bench.bring_up(FRAME_CODE)).items():
-        checks[name] = check
+    checks.update(await bench.bring_up(FRAME_CODE))
     errors = await bench.prbs_errors()
     verdict(checks, "prbs_before", errors, sum(errors) == 0)
     dut = bench.dut
@@ -683,8 +677,7 @@ async def case_idle(bench, checks, figures, cycles):
 
 
 async def case_prbs_error(bench, checks, figures):
-    for name, check in (await bench.bring_up(FRAME_CODE)).items():
-        checks[name] = check
+    checks.update(await bench.bring_up(FRAME_CODE))
     dut = bench.dut
     lane = 3
     await bench.command(CLEAR_ERRORS)
@@ -709,14 +702,12 @@ async def case_reset_in_training(bench, checks, figures):
     await bench.reset()
     flags = await bench.status()
     verdict(checks, "clean", flags, not any(flags[name] for name in STATUS_BITS) and flags["polarity"] == 0)
-    for name, check in (await bench.bring_up(FRAME_CODE)).items():
-        checks[name] = check
+    checks.update(await bench.bring_up(FRAME_CODE))
     await same_latency(bench, checks, figures)
 
 
 async def case_polarity(bench, checks, figures):
-    for name, check in (await bench.bring_up(FRAME_CODE)).items():
-        checks[name] = check
+    checks.update(await bench.bring_up(FRAME_CODE))
     dut = bench.dut
     lane = 5
     before = await bench.positions()
