@@ -45,7 +45,7 @@ The lane's decks depend on one another and run one after another, so the lane is
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 15e4651, with up to eight bench corners and their forked jobs sharing the machine. In that run the ``sampler`` bench at ss stopped on its decision deck (2.3 CPU minutes before it stopped) and the ``drift`` bench at ss on the model's block deck at 105 C and 0.735 V (41.0 CPU minutes); both decks were repaired after the run and rerun alone (the sampler bench at tt, ss and ff, 2.3 to 2.4 CPU minutes; the whole drift bench at ss on commit 4ee206a, 37.8 CPU minutes).
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 28e0476, with up to eight bench corners and their forked jobs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -56,48 +56,56 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - ff (CPU min)
      - Plan
    * - ``zq``
-     - 2.6
-     - 2.5
-     - 2.6
+     - 2.4
+     - 2.3
+     - 2.3
      - 3
    * - ``sampler``
-     - 2.3
-     - 2.3
-     - 2.4
+     - 1.9
+     - 2.0
+     - 1.9
      - 2
    * - ``blocks``
-     - 16.8
-     - 16.9
-     - 16.7
+     - 15.3
+     - 15.2
+     - 15.4
      - 25
    * - ``lane``
-     - 31.6
-     - 29.0
-     - 34.4
-     - 45
+     - 26.8
+     - 25.4
+     - 28.4
+     - 25 after ``blocks``
+   * - ``logic``
+     - 3.0 (no corner)
+     - 
+     - 
+     - 5
    * - ``pi``
-     - 33.1
-     - 32.1
-     - 35.7
+     - 30.7
+     - 29.7
+     - 32.8
      - 40
    * - ``mismatch``
-     - 51.5
+     - 47.4
+     - 
+     - 
+     - 60
      -
      -
      - 60
    * - ``drift``
-     - 39.0
-     - 41.0
-     - 42.8
+     - 36.5
+     - 35.6
+     - 37.5
      - 35
    * - ``idle``
-     - 22.3
-     - 22.1
-     - 23.4
+     - 18.6
+     - 18.1
+     - 19.3
      - 30
 
 
-The whole ``.ci/run`` of commit 15e4651 took 73 minutes on 8 cores (503 CPU minutes in the benches, and the two planted faults rerunning ``zq`` and ``blocks`` at three corners in 7.3 minutes after them), against the 100 minutes aimed for and the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). It ended in SIGNOFF FAIL on the two stopped bench corners above, and on both faults, which were caught at tt and ff but not at ss: there the ZQ fault timed out and the FFE fault closed the model's eye past training, and each bench stopped rather than printing a failing figure. Both benches now print the figure that the product would have (the impedance at the codes kept after a time-out, and a margin of 0 UI where training finds no passing code) and fail by value; at ss, run alone on copies with each fault applied, ``zq`` printed 55.6 and 52.9 ohm (reset codes kept after a time-out) and ``blocks`` 0 UI. No clean-clone CI run of the repaired revision was made. The model adds about 5 CPU minutes a corner to ``pi`` and 3.5 to ``drift``, and the lane's pulse responses about 1.7.
+The whole ``.ci/run`` of commit 28e0476 took 73 minutes on 8 cores (448 CPU minutes in the benches, then the three planted faults rerunning ``zq``, ``blocks`` and ``logic`` in 10.9 minutes), against the 100 minutes aimed for and the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). It ended in SIGNOFF OPEN with every fault caught. The lane now builds its own corner's model and runs the RTL around it in place of its ZQ search and centring run, and ``blocks`` runs the RTL through both ramps beside the model's reference search.
 
 ``mismatch`` runs twelve boundary decks of 11.8 ns, three start points and one without mismatch, 31 DC decks of the DAC and two composite sweeps without mismatch. A deck that walked one seed through all four boundaries cost about a third less, but after each walk the ring phase drifted by more than the settling check allows (doc/failures/pi-mismatch-seeds.rst).
 

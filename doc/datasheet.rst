@@ -192,7 +192,7 @@ Every seed kept lock through all four boundaries, and the least settled hold lef
 Lane
 ----
 
-The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 15e4651, schematic, FFE k = 1, both aggressors active, the DQS receiver on the byte's spine. The model's figures come from the statistical model's noise-free eye of the lane's own bits, built from transistor pulse responses at the lane's ZQ codes.
+The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 28e0476, schematic, FFE k = 1, both aggressors active, the DQS receiver on the byte's spine, at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around the corner's model (built by the bench from its own block runs). The model's figures come from the statistical model's noise-free eye of the lane's own bits, built from transistor pulse responses at the lane's ZQ codes.
 
 .. list-table::
    :header-rows: 1
@@ -202,51 +202,55 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 15e4651, s
      - ss
      - ff
    * - PRBS7 bit errors, bits compared
-     - 0, 142
-     - 0, 139
-     - 0, 141
+     - 0, 137
+     - 0, 138
+     - 0, 136
    * - eye height at the sampler input
-     - 137.9 mV
-     - 124.0 mV
-     - 146.3 mV
+     - 135.8 mV
+     - 125.4 mV
+     - 144.3 mV
    * - eye width at the sampler input
-     - 0.750 UI
-     - 0.743 UI
-     - 0.752 UI
+     - 0.748 UI
+     - 0.742 UI
+     - 0.736 UI
    * - least eye height over the central 0.40 UI
-     - 94.8 mV
-     - 85.1 mV
-     - 94.5 mV
+     - 90.2 mV
+     - 74.3 mV
+     - 92.0 mV
    * - model's noise-free eye: height, width, least height over 0.40 UI
-     - 148.4 mV, 0.835 UI, 103.7 mV
-     - 137.3 mV, 0.861 UI, 101.3 mV
-     - 157.4 mV, 0.824 UI, 101.1 mV
+     - 147.3 mV, 0.829 UI, 103.0 mV
+     - 142.7 mV, 0.860 UI, 95.4 mV
+     - 154.5 mV, 0.812 UI, 100.6 mV
    * - model against the lane: height, width (rows at most 20 %)
-     - 7.6 %, 11.4 %
-     - 10.7 %, 15.9 %
-     - 7.6 %, 9.7 %
+     - 8.4 %, 10.8 %
+     - 13.8 %, 15.9 %
+     - 7.0 %, 10.3 %
    * - energy, DQS at one eighth
-     - 0.555 pJ/bit
-     - 0.513 pJ/bit
-     - 0.638 pJ/bit
+     - 0.552 pJ/bit
+     - 0.512 pJ/bit
+     - 0.634 pJ/bit
    * - DQ and DQS supply power
-     - 5.46, 9.62 mW
-     - 5.02, 9.09 mW
-     - 6.28, 11.02 mW
-   * - ZQ codes found by the lane's own search (pull-up, pull-down)
-     - 51, 54
-     - 99, 97
-     - 28, 31
-   * - DQ code found (DQS at code 32)
-     - 82
-     - 88
-     - 77
+     - 5.43, 9.60 mW
+     - 5.01, 9.09 mW
+     - 6.24, 10.95 mW
+   * - ZQ codes and band found by the RTL around the model (pull-up, pull-down, band)
+     - 50, 52, 1
+     - 99, 96, 2
+     - 27, 30, 2
+   * - DQ code and DQS code found by the RTL
+     - 31, 43
+     - 32, 35
+     - 29, 47
+   * - strobe offset from the eye centre, measured and model (positive late)
+     - 0.021, 0.005 UI
+     - 0.028, 0.008 UI
+     - 0.040, 0.005 UI
    * - DQS crossing at the far pads to ``clk_rise``
      - 32.1 ps
      - 42.5 ps
      - 26.1 ps
 
-The model's eye is 7.6 to 10.7 % taller and 9.7 to 15.9 % wider than the lane's. It carries no serialiser phase offsets or jitter, and the transistor lane's crossings are visibly spread by the serialiser's and driver's edge timing (below), so most of the width difference is timing that the pulse responses do not hold. The lane's DQ code moved from 72 to 82 at tt against the earlier receiver, because the spine adds about 10 ps to the strobe's path.
+The model's eye is 7.0 to 13.8 % taller and 10.3 to 15.9 % wider than the lane's. It carries no serialiser phase offsets or jitter, and the transistor lane's crossings are visibly spread by the serialiser's and driver's edge timing (below), so most of the width difference is timing that the pulse responses do not hold. The RTL chose its codes on the model, and the lane's strobes then sat 0.021, 0.028 and 0.040 UI late of the eye centre at tt, ss and ff, where the model predicted 0.005, 0.008 and 0.005 UI: the model placed the strobe 1.4 to 2.9 ps early of where the lane has it.
 
 .. image:: eye_model_ss.png
 
@@ -261,7 +265,7 @@ Each of the twelve driver slices has a pull-up and a pull-down, each a series re
 
 The ``zq`` bench runs ``zq_cal`` in Icarus under cocotb, and answers each comparator decision with a transient of ``zq_replica`` and ``zq_comparator`` at the code the search has reached, with the 240 ohm reference and a 4 kohm divider for ``ref``. The driver's impedance is then measured with twelve slices at the found and the reset codes, as (VDD - V)/I and V/I with the pad held at VDD/2. A second case with a 2 kohm reference, which no code can reach, must end in the time-out flag with the reset codes kept.
 
-Figures from the ``zq`` bench in the clean-clone CI run of commit 15e4651, schematic:
+Figures from the ``zq`` bench in the clean-clone CI run of commit 28e0476, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -295,19 +299,19 @@ Figures from the ``zq`` bench in the clean-clone CI run of commit 15e4651, schem
      - 267, 230 %
      - 87, 90 %
    * - replica against driver at the found code
-     - 0.00, 0.05 %
+     - 0.00, +0.05 %
      - -0.07, -0.16 %
-     - 0.06, 0.19 %
+     - +0.06, +0.19 %
    * - reference out of range (2 kohm): time-out flag, codes kept
      - 1, 52 and 52
      - 1, 52 and 52
      - 1, 52 and 52
    * - bench CPU time
-     - 3.3 min
-     - 3.2 min
-     - 3.3 min
+     - 2.4 min
+     - 2.3 min
+     - 2.3 min
 
-``rout_pullup`` and ``rout_pulldown`` are met at every corner. The step at ff is 1.52 % on the pull-up, at the 1.5 % aimed for. DC sweeps of all 128 codes (the change's development runs) put the found codes at least 16 % of impedance inside the strong end at the four crossings of ``make crossed`` (ss at 0 °C 19.6 and 16.1 %, ff hot at low supply 42.2 and 38.9 %, ss with the fast passives 24.0 and 26.1 %, ff with the slow passives 34.4 and 27.2 %); the ``zq`` bench itself was not run at the crossings.
+``rout_pullup`` and ``rout_pulldown`` are met at every corner. The step at ff is 1.52 % on the pull-up, at the 1.5 % aimed for. The codes that the RTL found around the model's ZQ curve (DC runs of the replica with its code pins on ideal sources, in ``blocks`` and ``lane``) were 50/52, 99/96 and 27/30 at tt, ss and ff, against 51/53, 99/96 and 27/30 from the transistor comparator in the ``zq`` bench, at most 1 code apart. DC sweeps of all 128 codes (the change's development runs) put the found codes at least 16 % of impedance inside the strong end at the four crossings of ``make crossed`` (ss at 0 °C 19.6 and 16.1 %, ff hot at low supply 42.2 and 38.9 %, ss with the fast passives 24.0 and 26.1 %, ff with the slow passives 34.4 and 27.2 %); the ``zq`` bench itself was not run at the crossings.
 
 Receiver and samplers
 ---------------------
@@ -328,9 +332,11 @@ The model (``writepath/model.py``) is a statistical eye at the DRAM sampler. Its
 - the samplers' offset, the mean of the ``sampler`` seeds, as a static shift of the threshold;
 - the interpolator's code-to-phase table at 0 and 105 °C, built by the model's own equations from block runs (the ramp pair, the threshold loop and the comparators at three held DAC levels, the DAC by DC, and one whole-interpolator deck at an even and an odd code for the injection offsets), and the DQS receiver's delay with the byte's spine at 0 and 105 °C.
 
-The ``blocks`` bench trains a byte of eight lanes, whose own delays spread over 13 ps, with the plan's training sequence (a sweep of 320 codes from a failing code, turn and code held as one number, edges refined by single steps, the centre with its carry, then the DQS code walked within its quadrant to keep every centre at least 8 codes from a boundary). It trains at the start of the temperature ramp, runs the ramp from 0 to 105 °C over 64 retracking intervals and back from 105 to 0 °C, each retrack moving a lane by at most one code (a boundary's step where it crosses one), and takes the margin as twice the smaller of setup and hold on the 1e-12 contour at VREF, worst over the ramp, both directions, the eight lanes and the four serialiser phases. Each lane of the byte has the same pulse responses, and the byte's codes are relative to the DQS code: the DQ-to-DQS launch relation of the transistor lane is not in the model (signoff/pending, ``model-code-reference``).
+The ``blocks`` bench writes these terms into the model description (``writepath/logic_model.py``, JSON that names its generator), which places each lane's eye against the DQS strobe absolutely. The DQ and DQS paths are copies from the ring phases onward, so a lane's strobe lies phase(DQS code) - phase(DQ position) + the receiver's delay - the lane's own skew - the reference after its eye centre, where the reference is the eye centre's time after its own bit's far-end crossing, from a 1010 pattern superposed from the victim pulse and averaged over the four serialiser phases (``model_reference_ps``). The model leaves out that DQS runs on ``channel_line`` rather than the coupled channel, without a post slice, and that the receiver takes the crossing of DQS_t and DQS_c rather than one line's mid level; the lane prints the model's strobe offset beside the one it measures (doc/lane.rst). The byte's eight lanes have the same pulse responses, and their own delays spread over 13 ps.
 
-Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of commit 15e4651 (model, from schematic block runs); the ``sampler`` bench at ss stopped there on its decision deck's operating point, and its ss figures come from ``signoff sim signoff/writepath.toml sampler --corner ss`` on the repaired deck (the same offsets as the ``blocks`` bench's own seeds at ss).
+The bench then runs the byte's RTL (doc/logic.rst) in Icarus under cocotb around this description, once for each direction of the temperature ramp, side by side: ZQ against the replica's curve, the band search, the byte's training at the ramp's start (0 C for the rising ramp, 105 C for the falling one), and 64 retracks on request and grant, one at each temperature step, with the interpolator's table and the receiver's delay interpolated linearly between their runs at 0 and 105 C. The margin is twice the smaller of setup and hold on the 1e-12 contour at VREF at the position that the RTL holds for each lane at each step, worst over both ramps, the eight lanes and the four serialiser phases. Beside it the bench runs the model's own reference search (the plan's training sequence in Python, ``writepath/training.py``) through the same ramps and prints its codes and margins, so that the RTL is judged against a search that is not the same run.
+
+Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of commit 28e0476 (model, from schematic block runs).
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +351,7 @@ Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of
      - 31.2, -2.1, 11.5 mV
    * - sampler decision time at 5 mV (0 C, corner, 105 C)
      - 25.5, 26.3, 28.6 ps
-     - 33.0, 36.5, 36.5 ps
+     - 32.9, 36.5, 36.5 ps
      - 20.5, 20.5, 23.1 ps
    * - DQS receiver to the sampler clock with the byte's spine, 0 and 105 C
      - 31.3, 33.6 ps
@@ -356,23 +362,47 @@ Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of
      - +1.15, +0.19, -0.85, -0.49 ps
      - +0.65, +0.19, -0.58, -0.27 ps
    * - eye width at 1e-12 and VREF, worst serialiser phase
-     - 0.507 UI
+     - 0.496 UI
      - 0.534 UI
-     - 0.480 UI
-   * - timing margin, ramp 0 to 105 C and 105 to 0 C (limit 0.25 UI)
-     - 0.452, 0.454 UI
-     - 0.476, 0.480 UI
-     - 0.419, 0.421 UI
-   * - lanes at least 8 codes from a boundary after the DQS walk
+     - 0.460 UI
+   * - eye centre after its bit's far-end crossing (the model's reference)
+     - 45.7 ps
+     - 44.3 ps
+     - 47.4 ps
+   * - ZQ codes and band: the RTL around the model, the curve's own crossing and the start point's band
+     - 50/52 band 1; 50/52 band 1
+     - 99/96 band 2; 99/96 band 2
+     - 27/30 band 2; 27/30 band 2
+   * - DQS code after training at 0 C and at 105 C: RTL; reference search
+     - 42, 41; 43, 42
+     - 36, 35; 38, 36
+     - 47, 46; 50, 50
+   * - lane codes after training at 0 C, lanes 0 to 7: RTL
+     - 30 27 25 25 24 34 32 32
+     - 30 29 28 26 25 35 34 31
+     - 29 27 24 24 22 34 31 30
+   * - the same, reference search
+     - 29 28 27 25 23 35 33 31
+     - 32 30 29 27 26 37 35 34
+     - 32 30 28 27 25 36 35 33
+   * - timing margin, ramp 0 to 105 C and 105 to 0 C, at the RTL's codes (limit 0.25 UI)
+     - 0.429, 0.435 UI
+     - 0.462, 0.465 UI
+     - 0.396, 0.398 UI
+   * - the same, at the reference search's codes
+     - 0.442, 0.443 UI
+     - 0.479, 0.482 UI
+     - 0.403, 0.404 UI
+   * - lanes at least 8 codes from a boundary after the RTL's DQS walk
      - 8 of 8
      - 8 of 8
      - 8 of 8
-   * - bench CPU time (``blocks``)
-     - 16.8 min
-     - 16.9 min
-     - 16.7 min
+   * - bench CPU time (``blocks``), of which the RTL in Icarus
+     - 15.3 min, 1.8 min
+     - 15.2 min, 1.8 min
+     - 15.4 min, 1.9 min
 
-``timing_margin`` is met at every corner, worst at ff (0.419 UI). The margin is taken at the samplers' mean offset. At the worst seed's offset (31 to 37 mV) the model's eye at 1e-12 and VREF has no edge within 1.5 UI at any corner, so a sampler at that offset needs its VREF trained, and the item is open (signoff/pending, ``model-sampler-offset``, doc/failures/sampler-offset.rst). The bathtub at ss (doc/bathtub_ss.png) and the training trace (doc/training_ss.png) were drawn by the ``blocks`` bench in the same run.
+``timing_margin`` is met at every corner at the codes that the RTL chose, worst at ff (0.396 UI). The RTL's lane codes lie within 4 codes of the reference search's, and its margins 0.014, 0.017 and 0.008 UI below the reference search's at tt, ss and ff. The margin is taken at the samplers' mean offset. At the worst seed's offset (31 to 37 mV) the model's eye at 1e-12 and VREF has no edge within 1.5 UI at any corner, so a sampler at that offset needs its VREF trained, and the item is open (signoff/pending, ``model-sampler-offset``, doc/failures/sampler-offset.rst). The bathtub at ss (doc/bathtub_ss.png) and the training trace (doc/training_ss.png: the last sweep's pass and fail against position for the eight lanes, and the RTL's positions through both ramps) were drawn by the ``blocks`` bench at ss in the same run.
 
 .. image:: bathtub_ss.png
 
@@ -382,7 +412,7 @@ Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of
 Held-code drift
 ---------------
 
-The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver on the byte's spine with two sampler pairs in the deck and the other clock inputs as the measured input capacitance of a sampler. Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. The model's drift is the difference of its interpolator tables, built from block decks at each point, with the corner's injection offsets. Clean-clone CI run of commit 15e4651, schematic, at tt and ff. At ss that run stopped on the model's block deck at 105 C and 0.735 V, whose operating point did not converge; the block decks now solve their start as the other decks do, and the ss column comes from ``signoff sim signoff/writepath.toml drift --corner ss`` on commit 4ee206a.
+The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver on the byte's spine with two sampler pairs in the deck and the other clock inputs as the measured input capacitance of a sampler. Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. The model's drift is the difference of its interpolator tables, built from block decks at each point, with the corner's injection offsets. Clean-clone CI run of commit 28e0476, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -404,13 +434,13 @@ The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code befor
      - 5.46 ps
      - 2.25 ps
    * - the model's drift, code 63 and 127
-     - 1.56, 1.19 ps
+     - 1.56, 1.18 ps
      - 1.56, 1.78 ps
      - 1.95, 0.68 ps
    * - bench CPU time
-     - 39.0 min
-     - 37.8 min
-     - 42.8 min
+     - 36.5 min
+     - 35.6 min
+     - 37.5 min
 
 At the sampler inputs the skew moves at most 5.5 ps, inside 8 ps but above the 5 ps aimed for at ss, where the receiver's delay rises about 3 ps from 0 to 105 C while the pad skew falls (signoff/pending, ``dqs-receiver-drift-aim``).
 
@@ -421,7 +451,7 @@ Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator c
 
 Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and in idle its ramps are tied to the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
 
-The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 15e4651:
+The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 28e0476:
 
 .. list-table::
    :header-rows: 1
@@ -463,9 +493,9 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
      - 57.0 ps
      - 45.3 ps
    * - bench CPU time
-     - 22.3 min
-     - 22.1 min
-     - 23.4 min
+     - 18.6 min
+     - 18.1 min
+     - 19.3 min
 
 ``idle_exit`` is met at every corner. The retiming margin is below the ~100 ps aimed for in the plan.
 
@@ -473,6 +503,8 @@ Logic and registers
 -------------------
 
 The byte's logic (``rtl/``, top ``write_byte``, doc/logic.rst) runs on ``clk_core`` at 750 MHz with a 16-bit word a lane a cycle and on each lane's ``clk_div2``. After reset it calibrates ZQ, searches the ring band with the injection blocked, releases every interpolator on one core edge and trains the byte: each DQ lane sweeps 320 codes from a failing code with its turn and code held as one position, takes the centre of its window with its carry, and the DQS code is walked within its quadrant to keep the DQ centres at least 8 codes from a quadrant boundary. Retracking then asks for the byte every ``RETRACK`` core cycles, probes both edges of every lane only while the controller grants it with writes withheld, and moves each lane by at most one code.
+
+In the clean-clone CI run of commit 28e0476 the ``logic`` bench (doc/logic.rst) ran its 15 cases around the model description at tt with 0 failures, and the reset test found 0 unknown outputs (3.0 CPU minutes). Around each corner's own model, in ``blocks`` and ``lane``, the RTL found the ZQ codes, bands and codes tabled above (Statistical model and timing margin, Lane).
 
 Registers
 ^^^^^^^^^

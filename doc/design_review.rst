@@ -38,8 +38,8 @@ Architecture findings
      - Five binary ZQ legs give 4.8 to 5.7 % steps at ff, so the impedance can end at 44.7 ohm (pull-up) or 35.8 ohm (pull-down).
      - serious
      - Seven binary legs, about 1.4 % a step at ff.
-     - ``zq`` at every corner, printing the codes and the step at the found code. The lane's own ZQ search prints its codes now.
-     - partly (lane search only; ``bench-zq``)
+     - ``zq`` at every corner, printing the codes and the step at the found code (at most 1.52 % at ff, on the pull-up); the lane runs at the codes that the RTL finds around its corner's ZQ curve.
+     - yes
    * - A5
      - A code held 1.2 ns leaves about 20 % of a step unsettled, so a decoder slip that repeats a code reads DNL -0.8 and passes.
      - serious
@@ -150,12 +150,12 @@ Findings from the first landing and the revised plan
      - The band table is wrong at ff, and a ring locked half a period off is never detected.
      - moderate
      - Bands re-centred (one within 5 % at the seven corners of the ring deck). Each bench measures the bands in its own run. A wrong-polarity check stops and releases the ring and latches ``fault``.
-     - The start point of every interpolator bench prints the band speeds. ``benches/dev/interpolator_polarity.sp``. A logic case with a slow and a fast ring is still to come.
-     - partly (``pi-polarity-sequence``, ``logic-band-search``)
+     - The start point of every interpolator bench prints the band speeds. ``benches/dev/interpolator_polarity.sp``. ``logic`` cases ``band_slow`` and ``band_fast`` (rings at 0.88 and 1.12 times the model's speeds, the band nearest 3 GHz kept).
+     - partly (``pi-polarity-sequence``)
    * - C6
      - The lane looked up band, launch-to-pad, receiver delay and bias start by corner name, so a crossed corner or ``--at pi_wire_scale=2`` failed or reused tt values.
      - moderate
-     - No value is keyed by corner name. A centring run gives launch-to-pad, the receiver delay and the code's correction, and the start point gives band and bias levels.
+     - No value is keyed by corner name. The lane builds its corner's model from its own block runs and takes its codes from the RTL around it, its aggressors are timed from the pulse run's pad delay at the corner, and the start point gives band and bias levels.
      - ``make crossed``: the interpolator benches' shortest cases and the lane's clock run at four crossings, all completed (doc/crossed.rst); at ff devices with the slow passives one boundary hold of the ``pi`` decks was not settled. The lane's PRBS run at the crossings and ``pi_wire_scale=2`` are not run.
      - partly (``crossed-corners``, ``crossed-ff-slow-passives-hold``, ``report-pi-wire-scale-2``)
    * - C7
@@ -350,7 +350,7 @@ The landed design with its corners closed was read as a designer reads it at a r
      - Training at 105 C against a ramp that starts at 0 C spends the whole drift at once.
      - serious
      - Each ramp direction trained at its own start temperature.
-     - ``blocks`` prints ``margin_rising_ui`` and ``margin_falling_ui``: 0.452 and 0.454, 0.476 and 0.480, 0.419 and 0.421 UI at tt, ss and ff in the CI run of 15e4651.
+     - ``blocks`` prints ``margin_rising_ui`` and ``margin_falling_ui``, each ramp trained by the RTL at its start: 0.429 and 0.435; 0.462 and 0.465; 0.396 and 0.398 UI at tt, ss and ff in the CI run of 28e0476.
      - yes
    * - E10
      - Training centres in code space, so a window that holds a +12 LSB boundary is centred about 7 ps off, and a retracking step across it moves 16 ps.

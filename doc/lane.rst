@@ -45,9 +45,9 @@ The model places the DQ eye against the DQS strobe absolutely. The DQ and DQS pa
 Aggressor phase
 ---------------
 
-The aggressors switch at the phase that closes the eye height most. Before the lane runs, the channel with the lane's pads, 40 ohm sources and 48 ohm terminations is stepped from each source (``writepath.channel.lane_steps``, a linear transient at the corner). The victim's and both aggressors' PRBS7 streams are superposed from these step responses, and the eye height of the sum is found with each aggressor bit n switching 0 to 15/16 UI after the victim's bit n at the near end, in sixteenths of a UI. The phase of the lowest height is used, and the earliest of equal ones. It is about 0.69 UI at tt and ss (doc/failures/lane-aggressor-phase.rst).
+The aggressors switch at the phase that closes the eye height most. Before the lane runs, the channel with the lane's pads, 40 ohm sources and 48 ohm terminations is stepped from each source (``writepath.channel.lane_steps``, a linear transient at the corner). The victim's and both aggressors' PRBS7 streams are superposed from these step responses, and the eye height of the sum is found with each aggressor bit n switching 0 to 15/16 UI after the victim's bit n at the near end, in sixteenths of a UI. The phase of the lowest height is used, and the earliest of equal ones. It is about 0.69 UI at every corner (doc/failures/lane-aggressor-phase.rst).
 
-In the counted run bit 0 of each aggressor leaves its source 8.5 UI after the launch of word 0 (about the launch-to-pad time at every corner) plus the phase, less the 15 ps that a 40 ohm source with 20 ps edges takes to bring its pad to half level (from the same step responses). The phase that the aggressors then had is read back from the run's own launch-to-pad time and printed (``aggressor_phase_ui``).
+In the counted run bit 0 of each aggressor leaves its source at the launch of word 0 plus an estimate of the launch-to-pad time plus the phase, less the 15 ps that a 40 ohm source with 20 ps edges takes to bring its pad to half level (from the same step responses). The estimate is 647.6 ps for the path from the launch to the driver slices' input plus the driver's and pad's delay from the model's pulse run at the corner (doc/failures/lane-aggressor-estimate.rst). The phase that the aggressors then had is read back from the run's own launch-to-pad time and printed (``aggressor_phase_ui``) beside the one chosen (``model_aggressor_phase_ui``).
 
 Measurement
 -----------
@@ -77,8 +77,8 @@ The counted run sends about 180 bits (15 ns of words from the launch of word 0, 
      - the model's eye centre after its bit's far-end crossing, and the receiver deck's delay from the DQS crossing at the far pads to ``clk_rise``
    * - ``launch_to_pad_ps``, ``receiver_delay_lane_ps``
      - from the counted run, launch of word 0 to bit 0 at the near pad, and the receiver's delay in the lane
-   * - ``aggressor_phase_ui``
-     - aggressor phase after the victim at the near end
+   * - ``aggressor_phase_ui``, ``model_aggressor_phase_ui``
+     - aggressor phase after the victim at the near end, read back from the counted run and as chosen
    * - ``eye_least_height_mv``
      - least eye height over the central 0.40 UI around the eye centre
    * - ``model_eye_height_aligned_mv``, ``model_eye_height_worst_mv``
@@ -102,7 +102,7 @@ The DQS receiver drives the byte's spine on each of ``clk_rise`` and ``clk_fall`
 Run time
 --------
 
-The bench runs the ZQ search, the start point and the channel's step responses side by side, then one 8 ns clock run, the centring run (about 11.5 ns) and the counted run (about 19.5 ns), with the model's pulse deck beside the centring run. In the clean-clone CI run of commit 15e4651, with the other bench corners sharing the machine, the whole bench took 31.6, 29.0 and 34.4 CPU minutes at tt, ss and ff, and the counted run 7.3, 6.9 and 8.1 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
+The bench builds the corner's model from its own block runs, side by side where they do not depend on one another (the ZQ replica's curve, the DQS receiver's delay, the samplers' offsets and the channel's step responses beside the start point, the DAC by DC and the interpolator's block decks; then the pulse responses at the curve's ZQ codes), closes the RTL's loops around it in Icarus, and then runs one 8 ns clock run and the counted run (about 19.5 ns) one after the other. In the clean-clone CI run of commit 28e0476, with the other bench corners sharing the machine, the whole bench took 26.8, 25.4 and 28.4 CPU minutes at tt, ss and ff, the RTL in Icarus 12, 11 and 12 CPU s, and the counted run 7.0, 6.5 and 7.6 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
 
 .. list-table::
    :header-rows: 1
@@ -115,41 +115,49 @@ The bench runs the ZQ search, the start point and the channel's step responses s
      - Least height over 0.40 UI (mV)
      - Model height, width error
      - Energy (pJ/bit)
-     - DQ code
-     - Aggressor phase (UI)
+     - ZQ codes (pull-up, pull-down), band
+     - DQ code, DQS code
+     - Strobe offset, measured and model (UI)
+     - Aggressor phase, read back and chosen (UI)
      - CPU (min)
    * - tt
      - 0
-     - 142
-     - 137.9
-     - 0.750
-     - 94.8
-     - 7.6 %, 11.4 %
-     - 0.555
-     - 82
-     - 0.6875
-     - 31.6
+     - 137
+     - 135.8
+     - 0.748
+     - 90.2
+     - 8.4 %, 10.8 %
+     - 0.552
+     - 50, 52, 1
+     - 31, 43
+     - 0.021, 0.005
+     - 0.688
+     - 26.8
    * - ss
      - 0
-     - 139
-     - 124.0
-     - 0.743
-     - 85.1
-     - 10.7 %, 15.9 %
-     - 0.513
-     - 88
-     - 0.6875
-     - 29.0
+     - 138
+     - 125.4
+     - 0.742
+     - 74.3
+     - 13.8 %, 15.9 %
+     - 0.512
+     - 99, 96, 2
+     - 32, 35
+     - 0.028, 0.008
+     - 0.577
+     - 25.4
    * - ff
      - 0
-     - 141
-     - 146.3
-     - 0.752
-     - 94.5
-     - 7.6 %, 9.7 %
-     - 0.638
-     - 77
-     - 0.6875
-     - 34.4
+     - 136
+     - 144.3
+     - 0.736
+     - 92.0
+     - 7.0 %, 10.3 %
+     - 0.634
+     - 27, 30, 2
+     - 29, 47
+     - 0.040, 0.005
+     - 0.745
+     - 28.4
 
-These are schematic results of the lane bench in the clean-clone CI run of commit 15e4651 (``signoff run signoff/writepath.toml``), DQS code 32 at every corner; the model's errors are against its noise-free eye from the transistor pulse responses at the lane's codes.
+These are schematic results of the lane bench in the clean-clone CI run of commit 28e0476 (``signoff run signoff/writepath.toml``), at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around the corner's model; the model's errors are against its noise-free eye from the transistor pulse responses at the lane's codes. The measured strobe offset is the strobes' mean offset from the eye centre (positive: late); the measured strobe is later than the model's at the same codes by 1.37, 1.67 and 2.94 ps at tt, ss and ff, and the model puts every corner on the right beat (``model_beat`` 0, 0, 0).
