@@ -45,7 +45,7 @@ The lane's decks depend on one another and run one after another, so the lane is
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 28e0476, with up to eight bench corners and their forked jobs sharing the machine.
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 5840442, with up to eight bench corners and their forked jobs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -58,35 +58,35 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
    * - ``zq``
      - 2.4
      - 2.3
-     - 2.3
+     - 2.4
      - 3
    * - ``sampler``
      - 1.9
-     - 2.0
      - 1.9
+     - 1.8
      - 2
    * - ``blocks``
-     - 15.3
-     - 15.2
-     - 15.4
+     - 15.6
+     - 16.1
+     - 16.3
      - 25
    * - ``lane``
-     - 26.8
-     - 25.4
-     - 28.4
+     - 27.1
+     - 25.6
+     - 28.1
      - 25 after ``blocks``
    * - ``logic``
-     - 3.0 (no corner)
+     - 3.1 (no corner)
      - 
      - 
      - 5
    * - ``pi``
-     - 30.7
+     - 31.0
      - 29.7
-     - 32.8
+     - 33.2
      - 40
    * - ``mismatch``
-     - 47.4
+     - 48.0
      - 
      - 
      - 60
@@ -94,18 +94,18 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      -
      - 60
    * - ``drift``
-     - 36.5
-     - 35.6
-     - 37.5
+     - 36.6
+     - 36.0
+     - 37.8
      - 35
    * - ``idle``
      - 18.6
-     - 18.1
-     - 19.3
+     - 18.2
+     - 19.4
      - 30
 
 
-The whole ``.ci/run`` of commit 28e0476 took 73 minutes on 8 cores (448 CPU minutes in the benches, then the three planted faults rerunning ``zq``, ``blocks`` and ``logic`` in 10.9 minutes), against the 100 minutes aimed for and the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). It ended in SIGNOFF OPEN with every fault caught. The lane now builds its own corner's model and runs the RTL around it in place of its ZQ search and centring run, and ``blocks`` runs the RTL through both ramps beside the model's reference search.
+The whole ``.ci/run`` of commit 5840442 took 71 minutes on 8 cores (453 CPU minutes in the benches, then the three planted faults rerunning ``zq``, ``blocks`` and ``logic`` in 11.6 minutes), against the 100 minutes aimed for and the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). It ended in SIGNOFF OPEN with every fault caught. The lane now builds its own corner's model and runs the RTL around it in place of its ZQ search and centring run, and ``blocks`` runs the RTL through both ramps beside the model's reference search.
 
 ``mismatch`` runs twelve boundary decks of 11.8 ns, three start points and one without mismatch, 31 DC decks of the DAC and two composite sweeps without mismatch. A deck that walked one seed through all four boundaries cost about a third less, but after each walk the ring phase drifted by more than the settling check allows (doc/failures/pi-mismatch-seeds.rst).
 

@@ -192,7 +192,7 @@ Every seed kept lock through all four boundaries, and the least settled hold lef
 Lane
 ----
 
-The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 28e0476, schematic, FFE k = 1, both aggressors active, the DQS receiver on the byte's spine, at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around the corner's model (built by the bench from its own block runs). The model's figures come from the statistical model's noise-free eye of the lane's own bits, built from transistor pulse responses at the lane's ZQ codes.
+The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 5840442, schematic, FFE k = 1, both aggressors active, the DQS receiver on the byte's spine, at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around the corner's model (built by the bench from its own block runs). The model's figures come from the statistical model's noise-free eye of the lane's own bits, built from transistor pulse responses at the lane's ZQ codes.
 
 .. list-table::
    :header-rows: 1
@@ -207,24 +207,24 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 28e0476, s
      - 0, 136
    * - eye height at the sampler input
      - 135.8 mV
-     - 125.4 mV
-     - 144.3 mV
+     - 122.2 mV
+     - 147.5 mV
    * - eye width at the sampler input
      - 0.748 UI
+     - 0.744 UI
      - 0.742 UI
-     - 0.736 UI
    * - least eye height over the central 0.40 UI
      - 90.2 mV
-     - 74.3 mV
-     - 92.0 mV
+     - 84.9 mV
+     - 87.8 mV
    * - model's noise-free eye: height, width, least height over 0.40 UI
      - 147.3 mV, 0.829 UI, 103.0 mV
-     - 142.7 mV, 0.860 UI, 95.4 mV
-     - 154.5 mV, 0.812 UI, 100.6 mV
+     - 137.2 mV, 0.861 UI, 101.2 mV
+     - 157.1 mV, 0.812 UI, 99.0 mV
    * - model against the lane: height, width (rows at most 20 %)
      - 8.4 %, 10.8 %
-     - 13.8 %, 15.9 %
-     - 7.0 %, 10.3 %
+     - 12.3 %, 15.7 %
+     - 6.5 %, 9.5 %
    * - energy, DQS at one eighth
      - 0.552 pJ/bit
      - 0.512 pJ/bit
@@ -243,14 +243,14 @@ The lane bench (doc/lane.rst) ran in the clean-clone CI run of commit 28e0476, s
      - 29, 47
    * - strobe offset from the eye centre, measured and model (positive late)
      - 0.021, 0.005 UI
-     - 0.028, 0.008 UI
-     - 0.040, 0.005 UI
+     - 0.020, 0.008 UI
+     - 0.032, 0.005 UI
    * - DQS crossing at the far pads to ``clk_rise``
      - 32.1 ps
-     - 42.5 ps
-     - 26.1 ps
+     - 42.6 ps
+     - 26.0 ps
 
-The model's eye is 7.0 to 13.8 % taller and 10.3 to 15.9 % wider than the lane's. It carries no serialiser phase offsets or jitter, and the transistor lane's crossings are visibly spread by the serialiser's and driver's edge timing (below), so most of the width difference is timing that the pulse responses do not hold. The RTL chose its codes on the model, and the lane's strobes then sat 0.021, 0.028 and 0.040 UI late of the eye centre at tt, ss and ff, where the model predicted 0.005, 0.008 and 0.005 UI: the model placed the strobe 1.4 to 2.9 ps early of where the lane has it.
+The model's eye is 6.5 to 12.3 % taller and 9.5 to 15.7 % wider than the lane's. It carries no serialiser phase offsets or jitter, and the transistor lane's crossings are visibly spread by the serialiser's and driver's edge timing (below), so most of the width difference is timing that the pulse responses do not hold. The RTL chose its codes on the model, and the lane's strobes then sat 0.021, 0.020 and 0.032 UI late of the eye centre at tt, ss and ff, where the model predicted 0.005, 0.008 and 0.005 UI: the model placed the strobe 1.0 to 2.3 ps early of where the lane has it.
 
 .. image:: eye_model_ss.png
 
@@ -265,7 +265,7 @@ Each of the twelve driver slices has a pull-up and a pull-down, each a series re
 
 The ``zq`` bench runs ``zq_cal`` in Icarus under cocotb, and answers each comparator decision with a transient of ``zq_replica`` and ``zq_comparator`` at the code the search has reached, with the 240 ohm reference and a 4 kohm divider for ``ref``. The driver's impedance is then measured with twelve slices at the found and the reset codes, as (VDD - V)/I and V/I with the pad held at VDD/2. A second case with a 2 kohm reference, which no code can reach, must end in the time-out flag with the reset codes kept.
 
-Figures from the ``zq`` bench in the clean-clone CI run of commit 28e0476, schematic:
+Figures from the ``zq`` bench in the clean-clone CI run of commit 5840442, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -309,7 +309,7 @@ Figures from the ``zq`` bench in the clean-clone CI run of commit 28e0476, schem
    * - bench CPU time
      - 2.4 min
      - 2.3 min
-     - 2.3 min
+     - 2.4 min
 
 ``rout_pullup`` and ``rout_pulldown`` are met at every corner. The step at ff is 1.52 % on the pull-up, at the 1.5 % aimed for. The codes that the RTL found around the model's ZQ curve (DC runs of the replica with its code pins on ideal sources, in ``blocks`` and ``lane``) were 50/52, 99/96 and 27/30 at tt, ss and ff, against 51/53, 99/96 and 27/30 from the transistor comparator in the ``zq`` bench, at most 1 code apart. DC sweeps of all 128 codes (the change's development runs) put the found codes at least 16 % of impedance inside the strong end at the four crossings of ``make crossed`` (ss at 0 °C 19.6 and 16.1 %, ff hot at low supply 42.2 and 38.9 %, ss with the fast passives 24.0 and 26.1 %, ff with the slow passives 34.4 and 27.2 %); the ``zq`` bench itself was not run at the crossings.
 
@@ -336,7 +336,7 @@ The ``blocks`` bench writes these terms into the model description (``writepath/
 
 The bench then runs the byte's RTL (doc/logic.rst) in Icarus under cocotb around this description, once for each direction of the temperature ramp, side by side: ZQ against the replica's curve, the band search, the byte's training at the ramp's start (0 C for the rising ramp, 105 C for the falling one), and 64 retracks on request and grant, one at each temperature step, with the interpolator's table and the receiver's delay interpolated linearly between their runs at 0 and 105 C. The margin is twice the smaller of setup and hold on the 1e-12 contour at VREF at the position that the RTL holds for each lane at each step, worst over both ramps, the eight lanes and the four serialiser phases. Beside it the bench runs the model's own reference search (the plan's training sequence in Python, ``writepath/training.py``) through the same ramps and prints its codes and margins, so that the RTL is judged against a search that is not the same run.
 
-Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of commit 28e0476 (model, from schematic block runs).
+Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of commit 5840442 (model, from schematic block runs).
 
 .. list-table::
    :header-rows: 1
@@ -398,9 +398,9 @@ Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of
      - 8 of 8
      - 8 of 8
    * - bench CPU time (``blocks``), of which the RTL in Icarus
-     - 15.3 min, 1.8 min
-     - 15.2 min, 1.8 min
-     - 15.4 min, 1.9 min
+     - 15.6 min, 1.9 min
+     - 16.1 min, 2.1 min
+     - 16.3 min, 2.2 min
 
 ``timing_margin`` is met at every corner at the codes that the RTL chose, worst at ff (0.396 UI). The RTL's lane codes lie within 4 codes of the reference search's, and its margins 0.014, 0.017 and 0.008 UI below the reference search's at tt, ss and ff. The margin is taken at the samplers' mean offset. At the worst seed's offset (31 to 37 mV) the model's eye at 1e-12 and VREF has no edge within 1.5 UI at any corner, so a sampler at that offset needs its VREF trained, and the item is open (signoff/pending, ``model-sampler-offset``, doc/failures/sampler-offset.rst). The bathtub at ss (doc/bathtub_ss.png) and the training trace (doc/training_ss.png: the last sweep's pass and fail against position for the eight lanes, and the RTL's positions through both ramps) were drawn by the ``blocks`` bench at ss in the same run.
 
@@ -412,7 +412,7 @@ Figures from the ``sampler`` and ``blocks`` benches in the clean-clone CI run of
 Held-code drift
 ---------------
 
-The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver on the byte's spine with two sampler pairs in the deck and the other clock inputs as the measured input capacitance of a sampler. Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. The model's drift is the difference of its interpolator tables, built from block decks at each point, with the corner's injection offsets. Clean-clone CI run of commit 28e0476, schematic.
+The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code before a boundary) and 127 (quadrant 1, tap 63) against DQS at code 32, each path loaded as in the lane: both 4:1 stages, the lane's FFE setting, twelve driver slices a line, pads, the coupled channel with quiet aggressors, far pads and the 48 ohm termination, and the DQS receiver on the byte's spine with two sampler pairs in the deck and the other clock inputs as the measured input capacitance of a sampler. Each of the four points (0 and 105 C, 0.665 and 0.735 V, on the corner's devices and passives) has its own start point, and the edges are taken from 5.0 to 6.0 ns, once the rings have locked. The row is held at the DRAM pads, the IP's boundary. The skew at the sampler inputs (DQ at VREF against ``clk_rise`` and ``clk_fall``) is printed for the model and adds the DQS receiver's own drift. The model's drift is the difference of its interpolator tables, built from block decks at each point, with the corner's injection offsets. Clean-clone CI run of commit 5840442, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -438,9 +438,9 @@ The ``drift`` bench holds DQ at codes 63 (quadrant 0, tap 0, the last code befor
      - 1.56, 1.78 ps
      - 1.95, 0.68 ps
    * - bench CPU time
-     - 36.5 min
-     - 35.6 min
-     - 37.5 min
+     - 36.6 min
+     - 36.0 min
+     - 37.8 min
 
 At the sampler inputs the skew moves at most 5.5 ps, inside 8 ps but above the 5 ps aimed for at ss, where the receiver's delay rises about 3 ps from 0 to 105 C while the pad skew falls (signoff/pending, ``dqs-receiver-drift-aim``).
 
@@ -451,7 +451,7 @@ Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator c
 
 Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and in idle its ramps are tied to the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
 
-The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 28e0476:
+The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 5840442:
 
 .. list-table::
    :header-rows: 1
@@ -494,8 +494,8 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
      - 45.3 ps
    * - bench CPU time
      - 18.6 min
-     - 18.1 min
-     - 19.3 min
+     - 18.2 min
+     - 19.4 min
 
 ``idle_exit`` is met at every corner. The retiming margin is below the ~100 ps aimed for in the plan.
 
@@ -504,7 +504,7 @@ Logic and registers
 
 The byte's logic (``rtl/``, top ``write_byte``, doc/logic.rst) runs on ``clk_core`` at 750 MHz with a 16-bit word a lane a cycle and on each lane's ``clk_div2``. After reset it calibrates ZQ, searches the ring band with the injection blocked, releases every interpolator on one core edge and trains the byte: each DQ lane sweeps 320 codes from a failing code with its turn and code held as one position, takes the centre of its window with its carry, and the DQS code is walked within its quadrant to keep the DQ centres at least 8 codes from a quadrant boundary. Retracking then asks for the byte every ``RETRACK`` core cycles, probes both edges of every lane only while the controller grants it with writes withheld, and moves each lane by at most one code.
 
-In the clean-clone CI run of commit 28e0476 the ``logic`` bench (doc/logic.rst) ran its 15 cases around the model description at tt with 0 failures, and the reset test found 0 unknown outputs (3.0 CPU minutes). Around each corner's own model, in ``blocks`` and ``lane``, the RTL found the ZQ codes, bands and codes tabled above (Statistical model and timing margin, Lane).
+In the clean-clone CI run of commit 5840442 the ``logic`` bench (doc/logic.rst) ran its 15 cases around the model description at tt with 0 failures, and the reset test found 0 unknown outputs (3.1 CPU minutes). Around each corner's own model, in ``blocks`` and ``lane``, the RTL found the ZQ codes, bands and codes tabled above (Statistical model and timing margin, Lane).
 
 Registers
 ^^^^^^^^^

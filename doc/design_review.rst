@@ -350,7 +350,7 @@ The landed design with its corners closed was read as a designer reads it at a r
      - Training at 105 C against a ramp that starts at 0 C spends the whole drift at once.
      - serious
      - Each ramp direction trained at its own start temperature.
-     - ``blocks`` prints ``margin_rising_ui`` and ``margin_falling_ui``, each ramp trained by the RTL at its start: 0.429 and 0.435; 0.462 and 0.465; 0.396 and 0.398 UI at tt, ss and ff in the CI run of 28e0476.
+     - ``blocks`` prints ``margin_rising_ui`` and ``margin_falling_ui``, each ramp trained by the RTL at its start: 0.429 and 0.435; 0.462 and 0.465; 0.396 and 0.398 UI at tt, ss and ff in the CI run of 5840442.
      - yes
    * - E10
      - Training centres in code space, so a window that holds a +12 LSB boundary is centred about 7 ps off, and a retracking step across it moves 16 ps.

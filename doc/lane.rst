@@ -102,7 +102,7 @@ The DQS receiver drives the byte's spine on each of ``clk_rise`` and ``clk_fall`
 Run time
 --------
 
-The bench builds the corner's model from its own block runs, side by side where they do not depend on one another (the ZQ replica's curve, the DQS receiver's delay, the samplers' offsets and the channel's step responses beside the start point, the DAC by DC and the interpolator's block decks; then the pulse responses at the curve's ZQ codes), closes the RTL's loops around it in Icarus, and then runs one 8 ns clock run and the counted run (about 19.5 ns) one after the other. In the clean-clone CI run of commit 28e0476, with the other bench corners sharing the machine, the whole bench took 26.8, 25.4 and 28.4 CPU minutes at tt, ss and ff, the RTL in Icarus 12, 11 and 12 CPU s, and the counted run 7.0, 6.5 and 7.6 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
+The bench builds the corner's model from its own block runs, side by side where they do not depend on one another (the ZQ replica's curve, the DQS receiver's delay, the samplers' offsets and the channel's step responses beside the start point, the DAC by DC and the interpolator's block decks; then the pulse responses at the curve's ZQ codes), closes the RTL's loops around it in Icarus, and then runs one 8 ns clock run and the counted run (about 19.5 ns) one after the other. In the clean-clone CI run of commit 5840442, with the other bench corners sharing the machine, the whole bench took 27.1, 25.6 and 28.1 CPU minutes at tt, ss and ff, the RTL in Icarus 11, 11 and 12 CPU s, and the counted run 7.0, 6.4 and 7.4 CPU s per compared bit. doc/failures/lane-runtime.rst gives what the time is spent on.
 
 .. list-table::
    :header-rows: 1
@@ -131,33 +131,33 @@ The bench builds the corner's model from its own block runs, side by side where 
      - 50, 52, 1
      - 31, 43
      - 0.021, 0.005
-     - 0.688
-     - 26.8
+     - 0.688, 0.688
+     - 27.1
    * - ss
      - 0
      - 138
-     - 125.4
-     - 0.742
-     - 74.3
-     - 13.8 %, 15.9 %
+     - 122.2
+     - 0.744
+     - 84.9
+     - 12.3 %, 15.7 %
      - 0.512
      - 99, 96, 2
      - 32, 35
-     - 0.028, 0.008
-     - 0.577
-     - 25.4
+     - 0.020, 0.008
+     - 0.715, 0.688
+     - 25.6
    * - ff
      - 0
      - 136
-     - 144.3
-     - 0.736
-     - 92.0
-     - 7.0 %, 10.3 %
+     - 147.5
+     - 0.742
+     - 87.8
+     - 6.5 %, 9.5 %
      - 0.634
      - 27, 30, 2
      - 29, 47
-     - 0.040, 0.005
-     - 0.745
-     - 28.4
+     - 0.032, 0.005
+     - 0.669, 0.688
+     - 28.1
 
-These are schematic results of the lane bench in the clean-clone CI run of commit 28e0476 (``signoff run signoff/writepath.toml``), at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around the corner's model; the model's errors are against its noise-free eye from the transistor pulse responses at the lane's codes. The measured strobe offset is the strobes' mean offset from the eye centre (positive: late); the measured strobe is later than the model's at the same codes by 1.37, 1.67 and 2.94 ps at tt, ss and ff, and the model puts every corner on the right beat (``model_beat`` 0, 0, 0).
+These are schematic results of the lane bench in the clean-clone CI run of commit 5840442 (``signoff run signoff/writepath.toml``), at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around the corner's model; the model's errors are against its noise-free eye from the transistor pulse responses at the lane's codes. The measured strobe offset is the strobes' mean offset from the eye centre (positive: late); the measured strobe is later than the model's at the same codes by 1.37, 1.01 and 2.30 ps at tt, ss and ff, and the model puts every corner on the right beat (``model_beat`` 0, 0, 0).

@@ -134,7 +134,7 @@ Cases
 
 Every case also checks that no code moved by more than 4 codes. A case that fails still counts in ``failures``. The planted fault ``tests/faults/training_carry.patch`` takes the centre from the 8-bit codes of the edges, and the ``wrap`` case fails under it.
 
-In the clean-clone CI run of commit 28e0476 the bench ran 15 cases with 0 failures, the reset test found 0 unknown outputs, and the bench took 3.0 CPU minutes.
+In the clean-clone CI run of commit 5840442 the bench ran 15 cases with 0 failures, the reset test found 0 unknown outputs, and the bench took 3.1 CPU minutes.
 
 Rules
 -----

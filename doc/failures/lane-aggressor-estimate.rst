@@ -23,6 +23,8 @@ Fix
 Most of that spread is the driver and pad, which the model's pulse run already measures at the corner
 before the counted run (60.7, 72.1 and 54.3 ps in the same CI run). The rest of the launch-to-pad time
 was 647.6, 645.5 and 649.2 ps, so the bench now sets its aggressors from 647.6 ps plus the pulse run's
-pad delay, within 2.1 ps (0.03 UI, under half of the model's 1/16 UI grid) of the counted run's own time
-at the three corners. The bench prints the phase it chose (``model_aggressor_phase_ui``) beside the one
-it read back (``aggressor_phase_ui``).
+pad delay. In the clean-clone CI run of commit 5840442 the phase read back was 0.688, 0.715 and 0.669 UI
+at tt, ss and ff against 0.6875 chosen, within 2.3 ps (0.03 UI, under half of the model's 1/16 UI grid),
+and the eye at ss was 122.2 mV and 0.744 UI against 125.4 mV and 0.742 UI with the aggressors early. The
+bench prints the phase it chose (``model_aggressor_phase_ui``) beside the one it read back
+(``aggressor_phase_ui``).

@@ -23,17 +23,17 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The figures below come from the clean-clone CI run of commit 28e0476 (`bash .ci/run` with an empty HOME, 2026-12-22), through `signoff` at each locked corner. They are schematic figures (pre-layout) unless the row says model; no figure comes from an extracted layout. That run ended in SIGNOFF OPEN, with every planted fault caught and only the rows on signoff/pending open. The lane ran at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around its corner's model (doc/lane.rst), and the timing margin is taken at the codes that the RTL chose through the temperature ramp (doc/datasheet.rst).
+The figures below come from the clean-clone CI run of commit 5840442 (`bash .ci/run` with an empty HOME, 2026-12-22), through `signoff` at each locked corner. They are schematic figures (pre-layout) unless the row says model; no figure comes from an extracted layout. That run ended in SIGNOFF OPEN, with every planted fault caught and only the rows on signoff/pending open. The lane ran at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around its corner's model (doc/lane.rst), and the timing margin is taken at the codes that the RTL chose through the temperature ramp (doc/datasheet.rst).
 
 | Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 of 137 | 0 of 138 | 0 of 136 | met |
-| eye height at the sampler input, aggressors active | 70 mV at ss | 135.8 mV | 125.4 mV | 144.3 mV | met |
-| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.748 UI | 0.742 UI | 0.736 UI | met |
+| eye height at the sampler input, aggressors active | 70 mV at ss | 135.8 mV | 122.2 mV | 147.5 mV | met |
+| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.748 UI | 0.744 UI | 0.742 UI | met |
 | energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.552 pJ/bit | 0.512 pJ/bit | 0.634 pJ/bit | met (stretch 1.0 met) |
 | driver impedance after ZQ, pull-up / pull-down | 36 to 44 ohm | 40.0 / 40.2 | 40.1 / 40.2 | 40.3 / 40.6 | met |
 | driver impedance at the reset code (untrimmed) | reported | 39.6 / 40.5 | 55.6 / 52.9 | 30.3 / 32.4 | reported |
-| model against the lane, eye height / width | 20 % | 8.4 / 10.8 % | 13.8 / 15.9 % | 7.0 / 10.3 % | met |
+| model against the lane, eye height / width | 20 % | 8.4 / 10.8 % | 12.3 / 15.7 % | 6.5 / 9.5 % | met |
 | timing margin at 1e-12 through the 0 to 105 °C ramp, at the RTL's codes (model) | 0.25 UI | 0.429 UI | 0.462 UI | 0.396 UI | met |
 | interpolator DNL (pi bench), least | above -1 LSB | -0.27 LSB | -0.24 LSB | -0.31 LSB | met |
 | interpolator INL (pi bench), largest | at most 8 LSB | 5.24 LSB | 5.93 LSB | 5.71 LSB | met (stretch 3 LSB not met) |
@@ -64,7 +64,7 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 | `make lane` | runs the whole transistor lane at the typical corner and prints its table |
 | `make test` | runs the unit tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The clean-clone run of commit 28e0476 took 73 minutes on 8 cores (448 CPU minutes in the benches), so the 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
+`bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The clean-clone run of commit 5840442 took 71 minutes on 8 cores (453 CPU minutes in the benches), so the 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
 
 Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt, `make mismatch` runs the mismatch bench of the sign-off alone at tt, `make drift` runs the drift bench of the sign-off alone at three corners, and `make crossed` runs the shortest case of each interpolator bench at the crossings of the specification's ranges (doc/crossed.rst).
 
