@@ -103,3 +103,10 @@ def test_close_ramps_runs_both_directions(tmp_path, monkeypatch):
     found = blocks.close_ramps({"generator": "x"}, tmp_path)
     assert found == {"rising": {"start": 0.0}, "falling": {"start": 105.0}}
     assert sorted(calls) == [(0.0, 105.0, 64, "logic_rising"), (105.0, 0.0, 64, "logic_falling")]
+
+
+def test_no_margin_prints_a_margin_of_zero_and_its_reason(capsys):
+    blocks.no_margin("training on the model", ValueError("no window"))
+    out, err = capsys.readouterr()
+    assert "margin_ui = 0" in out
+    assert "training on the model: no window" in err

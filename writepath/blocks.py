@@ -117,6 +117,12 @@ def close_ramps(description, folder):
         return {name: job.result() for name, job in jobs.items()}
 
 
+def no_margin(what, error):
+    """A byte that cannot be trained has no margin: the reason on the log and a margin of 0."""
+    print(f"{what}: {error}", file=sys.stderr, flush=True)
+    figure("margin_ui", 0.0)
+
+
 def report_logic(description, byte_model, reference_ramps, folder, run_name):
     """The logic around the model through both ramps, its margin at the positions it chose, and the
     reference search's codes beside its own."""
@@ -125,8 +131,7 @@ def report_logic(description, byte_model, reference_ramps, folder, run_name):
     try:
         loops = close_ramps(description, folder)
     except logic.LogicError as error:
-        print(f"logic around the model: {error}", file=sys.stderr, flush=True)
-        figure("margin_ui", 0.0)
+        no_margin("logic around the model", error)
         return
     margins = {}
     for name in ("rising", "falling"):
@@ -214,9 +219,8 @@ def run(env):
         opening = model.openings(model_pulses, terms, vref)
     except model.ClosedEyeError as error:
         # no span of the eye is open at 1e-12, so the byte has nothing to train on and no margin
-        print(f"the model's eye at the corner: {error}", file=sys.stderr, flush=True)
         figure("model_width_1e12_ui", 0.0)
-        figure("margin_ui", 0.0)
+        no_margin("the model's eye at the corner", error)
         figure("cpu_seconds", own_cpu_seconds())
         return
     figure("model_width_1e12_ui", opening.width / UI)
@@ -245,8 +249,7 @@ def run(env):
     except training.NoWindow as error:
         # the eye at 1e-12 is narrower than the sweep's coarse step, so the byte cannot be trained and
         # has no margin
-        print(f"training on the model: {error}", file=sys.stderr, flush=True)
-        figure("margin_ui", 0.0)
+        no_margin("training on the model", error)
         figure("cpu_seconds", own_cpu_seconds())
         return
     figure("reference_margin_ui", reference_ramps.margin)
