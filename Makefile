@@ -6,7 +6,7 @@ DEV_DECKS := $(wildcard benches/dev/*.sp)
 export PIP_DISABLE_PIP_VERSION_CHECK = 1
 export PIP_ROOT_USER_ACTION = ignore
 
-.PHONY: lane test unit signoff pending tables channel-plot dev-decks drift mismatch crossed clean
+.PHONY: lane test unit signoff pending tables channel-plot dev-decks drift mismatch crossed wire2x flow clean
 
 # pinned python packages, installed once per build folder
 $(PACKAGES): requirements.txt
@@ -76,6 +76,10 @@ drift: $(PACKAGES)
 		signoff sim signoff/writepath.toml drift --corner $$corner --out build/signoff/drift.$$corner || exit 1; \
 	done
 
+# the logic's OpenROAD flow bench of the sign-off alone
+flow: $(PACKAGES)
+	signoff sim signoff/writepath.toml flow --corner tt --out build/signoff/flow
+
 # the sign-off's mismatch bench alone
 mismatch: $(PACKAGES)
 	signoff sim signoff/writepath.toml mismatch --corner tt --out build/signoff/mismatch.tt
@@ -91,6 +95,21 @@ crossed: $(PACKAGES)
 	wait; \
 	$(PYTHON) -m writepath.crossed build/crossed > doc/crossed_table.rst || failed=1; \
 	cat doc/crossed_table.rst; exit $$failed
+
+# every bench whose deck holds an interpolator, with its wire loads doubled, at tt, ss and ff
+# (mismatch at tt, its rows' corner), then the table in doc/wire2x_table.rst beside the figures of
+# the last sign-off run at the locked loads (make signoff)
+WIRE2X_BENCHES := lane blocks drift pi idle
+
+wire2x: $(PACKAGES)
+	@failed=0; \
+	signoff sim signoff/writepath.toml $(WIRE2X_BENCHES) --corner tt,ss,ff --at pi_wire_scale=2 -j 6 \
+		--out build/wire2x/corners > build/wire2x.corners.log 2>&1 || failed=1; \
+	signoff sim signoff/writepath.toml mismatch --corner tt --at pi_wire_scale=2 \
+		--out build/wire2x/mismatch > build/wire2x.mismatch.log 2>&1 || failed=1; \
+	$(PYTHON) -m writepath.wire2x build/wire2x build/signoff/writepath > build/wire2x_table.rst \
+		&& cp build/wire2x_table.rst doc/wire2x_table.rst || failed=1; \
+	cat build/wire2x_table.rst; exit $$failed
 
 clean:
 	rm -rf build

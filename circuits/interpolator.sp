@@ -21,8 +21,8 @@ Xpulse2 pwm2 pulse2 vdd vss pi_pulse
 Xpulse3 pwm3 pulse3 vdd vss pi_pulse
 
 * rotation and ring
-Xquadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle rst ph0 ph90 ph180 ph270 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss pi_quadrant
-Xring inj0 inj1 inj2 inj3 raw0 raw0b rst ring_bias band0 band1 run ph0 ph90 ph180 ph270 vdd vss pi_ring
+Xquadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle rst ph0 ph90 ph180 ph270 ph315 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss pi_quadrant
+Xring inj0 inj1 inj2 inj3 raw0 raw0b rst ring_bias band0 band1 run ph0 ph90 ph180 ph270 ph315 vdd vss pi_ring
 
 * wire load
 Cw_ramp_bias ramp_bias vss {0.15f*cap_scale*pi_wire_scale}

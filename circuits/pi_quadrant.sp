@@ -1,4 +1,4 @@
-.subckt pi_quadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle rst ph0 ph90 ph180 ph270 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss
+.subckt pi_quadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle rst ph0 ph90 ph180 ph270 ph315 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss
 .subckt pi_quadrant_inv a y vdd vss fins=2
 Np y a vdd vdd pmos_lvt l=20n nfin={fins} $ 2 fins by default, more where a line is driven
 Nn y a vss vss nmos_lvt l=20n nfin={fins} $ fins set per use
@@ -163,9 +163,12 @@ Xck_runb ck_run ck_runb vdd vss pi_quadrant_inv
 Xck_runt ck_runb ck_runt vdd vss pi_quadrant_inv
 Xrun run_cmd ck_runt ck_runb run_b run vdd vss pi_quadrant_flop
 
-* polarity check, ph0 must be high at the ph90-path pulse; a fault needs two divided cycles
-* in a row, so the extra pulse of a quadrant change cannot raise it
-Xwrong ph0 raw1 raw1b ph0_seen wrong vdd vss pi_latch
+* polarity check, the 315 degree tap must be high at the ph90-path pulse; a fault needs two
+* divided cycles in a row, so the extra pulse of a quadrant change cannot raise it.
+* In lock the pulse straddles the rising edge of ph0, so ph0 itself left only about 45 ps
+* before the latch closed, and a slow ring at ss with doubled wire loads read a false fault
+* there. The 315 degree tap rises about 30 ps before the pulse and falls about 75 ps after it.
+Xwrong ph315 raw1 raw1b tap_seen wrong vdd vss pi_latch
 Xm_wrong wrong en_m en_mb wrong_m wrong_mb vdd vss pi_latch
 Xs_wrong wrong_mb en_s en_sb wrong_lastb wrong_last vdd vss pi_latch
 Xm_armed run_cmd en_m en_mb armed_m armed_mb vdd vss pi_latch

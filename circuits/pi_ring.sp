@@ -1,4 +1,4 @@
-.subckt pi_ring inj0 inj1 inj2 inj3 raw0 raw0b rst ring_bias band0 band1 run ph0 ph90 ph180 ph270 vdd vss
+.subckt pi_ring inj0 inj1 inj2 inj3 raw0 raw0b rst ring_bias band0 band1 run ph0 ph90 ph180 ph270 ph315 vdd vss
 
 .subckt pi_ring_starved in out vbp vbn vdd vss starve=2
 Nsp sp vbp vdd vdd pmos_lvt l=20n nfin={starve} $ 2 fins: 20 uA at tt, 1 fin for the cross pair
@@ -95,14 +95,15 @@ Ndb2 b2 vss a2 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
 Nda4 a4 vss b4 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
 Ndb4 b4 vss a4 vss nmos_lvt l=20n nfin=3 $ dummy, equal load on every node
 
-* quadrature taps, and equal loads on the 45 degree nodes
+* quadrature taps, the 315 degree tap for the polarity check, and equal loads on the other
+* 45 degree nodes
 Xt_a1 a1 hold vdd ph0 vdd vss pi_ring_tap
 Xt_b1 b1 vss holdb_gate ph180 vdd vss pi_ring_tap
 Xt_a3 a3 vss vdd ph90 vdd vss pi_ring_tap
 Xt_b3 b3 vss vdd ph270 vdd vss pi_ring_tap
+Xt_a4 a4 vss vdd ph315 vdd vss pi_ring_tap
 Xl_b2 b2 vdd vss pi_ring_load
 Xl_a2 a2 vdd vss pi_ring_load
-Xl_a4 a4 vdd vss pi_ring_load
 Xl_b4 b4 vdd vss pi_ring_load
 
 .ends pi_ring

@@ -20,8 +20,8 @@ Architecture findings
      - DAC span set from the ramp at the ramp node. The ramp reaches the comparator input attenuated by C_series/(C_series + C_x), so 63 steps cover more than a quadrant and every boundary steps back (DNL about -6 LSB).
      - serious
      - Span set from the ramp at x: 0.195 VDD, 2.16 mV a step, about 84 degrees a quadrant. C_series at least 30 C_x.
-     - ``pi`` at every corner and at pi_wire_scale 2, printing the four boundary steps.
-     - yes (``pi``)
+     - ``pi`` at every corner, and at pi_wire_scale 2 in ``make wire2x`` (doc/wire2x.rst), printing the four boundary steps.
+     - yes (``pi``; at ss with doubled loads the bench stops on its hold check, ``wire2x-pi-ss-hold``)
    * - A2
      - Quadrant rotation by switching the ramp clocks leaves a ramp node up to 150 mV off its new triangle, so a boundary crossing corrupts several UI of data.
      - serious
@@ -156,8 +156,8 @@ Findings from the first landing and the revised plan
      - The lane looked up band, launch-to-pad, receiver delay and bias start by corner name, so a crossed corner or ``--at pi_wire_scale=2`` failed or reused tt values.
      - moderate
      - No value is keyed by corner name. The lane builds its corner's model from its own block runs and takes its codes from the RTL around it, its aggressors are timed from the pulse run's pad delay at the corner, and the start point gives band and bias levels.
-     - ``make crossed``: the interpolator benches' shortest cases and the lane's clock run at four crossings, all completed (doc/crossed.rst); at ff devices with the slow passives one boundary hold of the ``pi`` decks was not settled. The lane's PRBS run at the crossings and ``pi_wire_scale=2`` are not run.
-     - partly (``crossed-corners``, ``crossed-ff-slow-passives-hold``, ``report-pi-wire-scale-2``)
+     - ``make crossed``: the interpolator benches' shortest cases and the lane's clock run at four crossings, all completed (doc/crossed.rst); at ff devices with the slow passives one boundary hold of the ``pi`` decks was not settled. ``make wire2x``: the lane and every other interpolator bench at ``pi_wire_scale=2`` at tt, ss and ff (doc/wire2x.rst), with 0 errors at every corner. The lane's PRBS run at the crossings is not run.
+     - partly (``crossed-corners``, ``crossed-ff-slow-passives-hold``)
    * - C7
      - The aggressors always switched with the victim, the worst phase for width but not for height.
      - moderate

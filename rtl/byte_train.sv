@@ -68,13 +68,23 @@ module byte_train #(
     logic [LANES-1:0]        fault_pending;
     logic [LANES-1:0]        fault_lane;
 
-    // DQS walk score of one candidate in the quadrant, the DQ centres moved in code space
+    // DQS walk score of one candidate in the quadrant, the DQ centres moved in code space. It takes
+    // two register stages, each lane's distance to a quadrant boundary and then the candidate's
+    // score, so SCORE compares the score of a candidate two cycles after it set the candidate.
     logic [7:0]              candidate_code;
     logic signed [8:0]       shift;
-    logic [3:0]              clear_count;
-    logic [5:0]              least_distance;
     logic [6:0]              walk_length;
     logic [5:0]              shift_within;
+    logic [5:0]              distance [LANES];
+    logic [5:0]              distance_q [LANES];
+    logic [7:0]              distance_code;
+    logic [6:0]              distance_walk;
+    logic [3:0]              clear_count;
+    logic [5:0]              least_distance;
+    logic [7:0]              score_code;
+    logic [3:0]              score_clear;
+    logic [5:0]              score_distance;
+    logic [6:0]              score_walk;
 
     assign candidate_code = {dqs_code_value[7:6], candidate};
     assign shift = $signed({1'b0, candidate_code}) - $signed({1'b0, dqs_code_value});
@@ -83,14 +93,38 @@ module byte_train #(
 
     always_comb begin
         logic [5:0] moved;
-        logic [5:0] distance;
+        for (int lane = 0; lane < LANES; lane++) begin
+            moved = lane_positions[lane*12 +: 6] + shift_within;
+            distance[lane] = moved < 6'd32 ? moved : 6'd63 - moved;
+        end
+    end
+
+    always_comb begin
         clear_count = '0;
         least_distance = 6'd63;
         for (int lane = 0; lane < LANES; lane++) begin
-            moved = lane_positions[lane*12 +: 6] + shift_within;
-            distance = moved < 6'd32 ? moved : 6'd63 - moved;
-            if (distance >= 6'(CLEARANCE)) clear_count = clear_count + 4'd1;
-            if (distance < least_distance) least_distance = distance;
+            if (distance_q[lane] >= 6'(CLEARANCE)) clear_count = clear_count + 4'd1;
+            if (distance_q[lane] < least_distance) least_distance = distance_q[lane];
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int lane = 0; lane < LANES; lane++) distance_q[lane] <= '0;
+            distance_code <= '0;
+            distance_walk <= '0;
+            score_code <= '0;
+            score_clear <= '0;
+            score_distance <= '0;
+            score_walk <= '0;
+        end else begin
+            for (int lane = 0; lane < LANES; lane++) distance_q[lane] <= distance[lane];
+            distance_code <= candidate_code;
+            distance_walk <= walk_length;
+            score_code <= distance_code;
+            score_clear <= clear_count;
+            score_distance <= least_distance;
+            score_walk <= distance_walk;
         end
     end
 
@@ -184,19 +218,20 @@ module byte_train #(
                         end
                     end
                 end
+                // the candidates set on cycles 0 to 63 are scored on cycles 2 to 65
                 SCORE: begin
-                    if (timer == 16'd0 || clear_count > best_clear
-                            || (clear_count == best_clear && least_distance > best_distance)
-                            || (clear_count == best_clear && least_distance == best_distance
-                                && walk_length < best_walk)) begin
-                        best_code <= candidate_code;
-                        best_clear <= clear_count;
-                        best_distance <= least_distance;
-                        best_walk <= walk_length;
+                    if (timer == 16'd2 || (timer > 16'd2 && (score_clear > best_clear
+                            || (score_clear == best_clear && score_distance > best_distance)
+                            || (score_clear == best_clear && score_distance == best_distance
+                                && score_walk < best_walk)))) begin
+                        best_code <= score_code;
+                        best_clear <= score_clear;
+                        best_distance <= score_distance;
+                        best_walk <= score_walk;
                     end
-                    timer <= 16'd1;
+                    timer <= timer + 16'd1;
                     candidate <= candidate + 6'd1;
-                    if (candidate == 6'd63) state <= DQS_GO;
+                    if (timer == 16'd65) state <= DQS_GO;
                 end
                 DQS_GO: begin
                     second_pass <= 1'b1;

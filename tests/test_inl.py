@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from writepath import inl
 from writepath.inl import PERIOD, PhaseTableError, linearity, read_table, write_table
 
 LSB = PERIOD / 256
@@ -110,3 +111,17 @@ def test_table_with_garbled_line_fails(tmp_path):
     path.write_text("0 0.0\n1 one\n")
     with pytest.raises(PhaseTableError, match="cannot read"):
         read_table(path)
+
+
+def test_plot_draws_each_table_and_fails_on_a_garbled_one(tmp_path):
+    phases = np.arange(inl.CODES) * inl.PERIOD / inl.CODES
+    good = tmp_path / "good.txt"
+    inl.write_table(good, phases, inl.linearity(phases), "ideal")
+    inl.plot([("tt", good), ("ss", good)], tmp_path / "plot.png", "ideal tables")
+    assert (tmp_path / "plot.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    bad = tmp_path / "bad.txt"
+    bad.write_text(good.read_text().replace(" 12 ", " x ", 1))
+    with pytest.raises(inl.PhaseTableError):
+        inl.plot([("tt", good), ("ss", bad)], tmp_path / "other.png", "garbled")
+    with pytest.raises(inl.PhaseTableError):
+        inl.plot([], tmp_path / "none.png", "none")

@@ -553,3 +553,48 @@ def test_pad_delay_estimate_adds_the_pulse_runs_pad_delay():
     assert lane.pad_delay_estimate(Run()) == pytest.approx(lane.SERIALISER_PATH + 60e-12)
     Run.pad_delays = {"victim": 72e-12}
     assert lane.pad_delay_estimate(Run()) == pytest.approx(lane.SERIALISER_PATH + 72e-12)
+
+
+def energy_waves(dq_parts, dqs_parts, count=201):
+    time = np.linspace(0, 20e-9, count)
+    waves = {"time": time}
+    for path, parts in (("dq", dq_parts), ("dqs", dqs_parts)):
+        for name, amps in parts.items():
+            waves[f"i_{path}_{name}"] = np.full(count, -amps)
+    return waves
+
+
+def test_energy_splits_each_group_and_counts_dqs_at_one_eighth():
+    dq = {"pi": 2e-3, "clock": 0.5e-3, "ser": 1e-3, "driver": 4e-3}
+    dqs = {"pi": 2e-3, "ser": 0.8e-3, "driver": 8e-3}
+    total, paths, groups = lane.energy(energy_waves(dq, dqs), 0.7, start=1e-9)
+    assert paths["dq"] == pytest.approx(0.7 * 7.5e-3)
+    assert paths["dqs"] == pytest.approx(0.7 * 10.8e-3)
+    assert total == pytest.approx(0.7 * (7.5e-3 + 10.8e-3 / 8) * lane.UI)
+    assert groups["pi"] == pytest.approx(0.7 * (2e-3 + 2e-3 / 8) * lane.UI)
+    assert groups["clock"] == pytest.approx(0.7 * 0.5e-3 * lane.UI)
+    assert groups["driver"] == pytest.approx(0.7 * (4e-3 + 8e-3 / 8) * lane.UI)
+    assert sum(groups.values()) == pytest.approx(total)
+
+
+def test_energy_fails_where_a_group_is_missing_or_nothing_is_compared():
+    waves = energy_waves({"pi": 2e-3, "clock": 0.5e-3, "ser": 1e-3, "driver": 4e-3},
+                         {"pi": 2e-3, "ser": 0.8e-3, "driver": 8e-3})
+    with pytest.raises(ValueError, match="no supply current"):
+        lane.energy(waves, 0.7, start=1e-6)
+    del waves["i_dqs_ser"]
+    with pytest.raises(KeyError):
+        lane.energy(waves, 0.7, start=1e-9)
+
+
+def test_lane_deck_puts_every_block_of_both_paths_behind_a_meter(tmp_path):
+    from writepath.bench import Environment
+    from writepath.startup import LOOP_NETS, StartPoint
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    start = StartPoint(1, {f"xcore.{net}": 0.3 for net in LOOP_NETS})
+    text = lane.lane_deck(env, 20, (75, 78), lane.sent_bits(), 3.2e-9, 3.9e-9, 6e-9, start, sampler_farads=0.9e-15)
+    lines = text.splitlines()
+    for path in ("dq", "dqs"):
+        assert not [line for line in lines if f"vdd_{path}" in line.split()]
+        for group in lane.ENERGY_GROUPS[path]:
+            assert sum(f"vdd_{path}_{group}" in line.split() for line in lines if line.startswith("x")) >= 1

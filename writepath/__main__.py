@@ -5,7 +5,7 @@ import sys
 
 from .bench import Environment, figure, own_cpu_seconds
 
-BENCHES = ("zq", "sampler", "blocks", "lane", "pi", "mismatch", "drift", "idle", "crossed", "logic")
+BENCHES = ("zq", "sampler", "blocks", "lane", "pi", "mismatch", "drift", "idle", "crossed", "logic", "flow")
 # the lane runs its decks one after another and is the longest chain of the sign-off, while the other
 # benches run theirs side by side, so they give way to it
 YIELDING_NICENESS = 10

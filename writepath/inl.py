@@ -115,3 +115,52 @@ def write_table(path, phases, result, title):
                      f"{result.dnl[code]:8.3f} {result.inl[code]:8.3f}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def plot(tables, path, title):
+    """DNL and INL against code for each (label, phase table file), as one small PNG."""
+    from matplotlib.figure import Figure
+
+    if not tables:
+        raise PhaseTableError("no phase table to plot")
+    figure = Figure(figsize=(7.0, 4.6), dpi=100)
+    dnl_axes, inl_axes = figure.subplots(2, 1, sharex=True)
+    for label, table_path in tables:
+        result = linearity(read_table(table_path))
+        dnl_axes.step(np.arange(CODES), result.dnl, where="mid", linewidth=0.8, label=label)
+        inl_axes.plot(np.arange(CODES), result.inl, linewidth=0.9, label=label)
+    for code in BOUNDARIES[:-1]:
+        for axes in (dnl_axes, inl_axes):
+            axes.axvline(code + 0.5, color="0.8", linewidth=0.6)
+    dnl_axes.axhline(-1, color="red", linewidth=0.8, linestyle="--")
+    inl_axes.axhline(8, color="red", linewidth=0.8, linestyle="--")
+    inl_axes.axhline(-8, color="red", linewidth=0.8, linestyle="--")
+    dnl_axes.set_ylabel("DNL (LSB)")
+    inl_axes.set_ylabel("INL (LSB)")
+    inl_axes.set_xlabel("code")
+    inl_axes.set_xlim(0, CODES - 1)
+    dnl_axes.legend(fontsize=7, ncol=len(tables))
+    dnl_axes.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="python3 -m writepath.inl",
+                                     description="DNL and INL plot of the pi bench's phase tables")
+    parser.add_argument("output")
+    parser.add_argument("title")
+    parser.add_argument("tables", nargs="+", metavar="LABEL=TABLE")
+    args = parser.parse_args()
+    pairs = []
+    for entry in args.tables:
+        label, separator, table_path = entry.partition("=")
+        if not separator or not label or not table_path:
+            raise SystemExit(f"'{entry}' is not LABEL=TABLE")
+        pairs.append((label, table_path))
+    try:
+        plot(pairs, args.output, args.title)
+    except (PhaseTableError, OSError) as error:
+        raise SystemExit(str(error))

@@ -51,8 +51,12 @@ MODEL_VREF_FRACTION = 0.273
 PROBES = {
     "dq_far": "v(dq_far)", "vref": "v(vref)", "clk_rise": "v(clk_rise)", "clk_fall": "v(clk_fall)",
     "q_rise": "v(q_rise)", "q_fall": "v(q_fall)", "clk_div2": "v(clk_div2)", "dq_near": "v(dq_near)",
-    "i_dq": "i(vdq)", "i_dqs": "i(vdqs)", "dqs_t_far": "v(dqs_t_far)", "dqs_c_far": "v(dqs_c_far)",
+    "dqs_t_far": "v(dqs_t_far)", "dqs_c_far": "v(dqs_c_far)",
 }
+# each path has one supply a group of blocks
+ENERGY_GROUPS = {"dq": ("pi", "clock", "ser", "driver"), "dqs": ("pi", "ser", "driver")}
+PROBES.update({f"i_{path}_{group}": f"i(v{path}_{group})"
+               for path, groups in ENERGY_GROUPS.items() for group in groups})
 CLOCK_PROBES = {"clk_div2": "v(clk_div2)", "dq_ph0": "v(dq_ph0)"}
 
 # the DQS receiver sits mid-byte, and each clock runs 160 um either way past four samplers at a 40 um
@@ -106,32 +110,36 @@ def lane_deck(env, dq_code, zq, wire_bits, first_edge, aggressor_start, stop, st
     the byte's other sampler clock inputs are sized from a run of the sampler at this corner."""
     deck = Netlist(env, f"* whole write lane, {env.corner}")
     deck.controls()
-    for name in ("dq", "dqs", "rx"):
-        deck.supply(name)
+    deck.supply("rx")
     for bit in range(7):
         deck.static(f"zq_pu{bit}", (zq[0] >> bit) & 1)
         deck.static(f"zq_pd{bit}", (zq[1] >> bit) & 1)
 
+    # zero-volt meters behind one path supply stop the transient under KLU, so each group has its own
+    for path, groups in ENERGY_GROUPS.items():
+        for group in groups:
+            deck.supply(f"{path}_{group}")
+
     # dq path, output registers fed by the bench through 1 kohm, QN carries the bit
-    phases = deck.interpolator("dq", dq_code, "vdd_dq", start)
-    deck.add("xdq_divider dq_ph0 rst clk_div2 vdd_dq 0 clock_divider")
+    phases = deck.interpolator("dq", dq_code, "vdd_dq_pi", start)
+    deck.add("xdq_divider dq_ph0 rst clk_div2 vdd_dq_clock 0 clock_divider")
     for register, changes in register_schedule(first_edge, wire_bits).items():
         deck.add(f"vword{register} word_src{register} 0 pwl({pwl_levels(changes, env.vdd, invert=True)})",
                  f"rword{register} word_src{register} word{register} 1k",
                  f".ic v(word{register})={env.vdd * (1 - changes[0][1]):.4f}",
-                 f"xregister{register} 0 vdd_dq clk_div2 word{register} launch{register} {REGISTER}")
+                 f"xregister{register} 0 vdd_dq_clock clk_div2 word{register} launch{register} {REGISTER}")
     launches = " ".join(f"launch{register}" for register in range(8))
-    deck.add(f"xdq_ser2 {launches} clk_div2 stream0 stream1 stream2 stream3 vdd_dq 0 ser2to1",
-             f"xdq_main stream0 stream1 stream2 stream3 {phases} tie_lo dq_main vdd_dq 0 ser4to1",
-             f"xdq_post stream0 stream1 stream2 stream3 {phases} tie_hi dq_post vdd_dq 0 ser4to1")
-    slices(deck, "dq", "dq_main", "dq_post", FFE_POST_SLICES, "dq_near", "vdd_dq")
+    deck.add(f"xdq_ser2 {launches} clk_div2 stream0 stream1 stream2 stream3 vdd_dq_ser 0 ser2to1",
+             f"xdq_main stream0 stream1 stream2 stream3 {phases} tie_lo dq_main vdd_dq_ser 0 ser4to1",
+             f"xdq_post stream0 stream1 stream2 stream3 {phases} tie_hi dq_post vdd_dq_ser 0 ser4to1")
+    slices(deck, "dq", "dq_main", "dq_post", FFE_POST_SLICES, "dq_near", "vdd_dq_driver")
 
     # dqs path, 1010 and 0101 from the same interpolator design at a fixed code
-    phases = deck.interpolator("dqs", dqs_code, "vdd_dqs", start)
-    deck.add(f"xdqs_ser_t tie_hi tie_lo tie_hi tie_lo {phases} tie_lo dqs_t_data vdd_dqs 0 ser4to1",
-             f"xdqs_ser_c tie_lo tie_hi tie_lo tie_hi {phases} tie_lo dqs_c_data vdd_dqs 0 ser4to1")
-    slices(deck, "dqs_t", "dqs_t_data", "tie_lo", 0, "dqs_t_near", "vdd_dqs")
-    slices(deck, "dqs_c", "dqs_c_data", "tie_lo", 0, "dqs_c_near", "vdd_dqs")
+    phases = deck.interpolator("dqs", dqs_code, "vdd_dqs_pi", start)
+    deck.add(f"xdqs_ser_t tie_hi tie_lo tie_hi tie_lo {phases} tie_lo dqs_t_data vdd_dqs_ser 0 ser4to1",
+             f"xdqs_ser_c tie_lo tie_hi tie_lo tie_hi {phases} tie_lo dqs_c_data vdd_dqs_ser 0 ser4to1")
+    slices(deck, "dqs_t", "dqs_t_data", "tie_lo", 0, "dqs_t_near", "vdd_dqs_driver")
+    slices(deck, "dqs_c", "dqs_c_data", "tie_lo", 0, "dqs_c_near", "vdd_dqs_driver")
 
     # aggressors, bench PRBS through 40 ohm, aggressor_start sets bit 0's source edge
     count = int(stop / UI) + 2
@@ -645,15 +653,35 @@ def measure_eye(waves, wire_bits):
         return None
 
 
-def report_energy(env, waves):
-    window = waves["time"] > COMPARE_START
+def energy(waves, vdd, start=COMPARE_START):
+    """Energy a bit (J) with DQS at one eighth, each path's supply power (W) and each group's energy a bit."""
+    window = waves["time"] > start
     time = waves["time"][window]
+    if time.size < 2:
+        raise ValueError("no supply current after the start of the compared bits")
     span = time[-1] - time[0]
-    dq_power = -env.vdd * np.trapezoid(waves["i_dq"][window], time) / span
-    dqs_power = -env.vdd * np.trapezoid(waves["i_dqs"][window], time) / span
-    figure("energy_pj_bit", (dq_power + dqs_power / 8) * UI * 1e12)
-    figure("dq_power_mw", dq_power * 1e3)
-    figure("dqs_power_mw", dqs_power * 1e3)
+
+    def power(probe):
+        return -vdd * np.trapezoid(waves[probe][window], time) / span
+
+    paths, groups = {}, {}
+    for path, names in ENERGY_GROUPS.items():
+        share = 1.0 if path == "dq" else 1 / 8
+        parts = {name: power(f"i_{path}_{name}") for name in names}
+        paths[path] = sum(parts.values())
+        for name, value in parts.items():
+            groups[name] = groups.get(name, 0.0) + value * share * UI
+    total = (paths["dq"] + paths["dqs"] / 8) * UI
+    return total, paths, groups
+
+
+def report_energy(env, waves):
+    total, paths, groups = energy(waves, env.vdd)
+    figure("energy_pj_bit", total * 1e12)
+    figure("dq_power_mw", paths["dq"] * 1e3)
+    figure("dqs_power_mw", paths["dqs"] * 1e3)
+    for name, value in groups.items():
+        figure(f"energy_{name}_pj_bit", value * 1e12)
 
 
 def plot_eye(corner, phase, opening, path, generator="python3 -m writepath lane"):

@@ -121,7 +121,7 @@ def band_deck(env, levels, stop):
         deck.static(f"band{band}_0", band & 1)
         deck.static(f"band{band}_1", (band >> 1) & 1)
         deck.add(f"xring{band} tie_lo tie_lo tie_lo tie_lo tie_lo tie_hi tie_lo ring_bias band{band}_0 band{band}_1 "
-                 f"tie_hi ph0_{band} ph90_{band} ph180_{band} ph270_{band} vdd_front 0 {cell(env, 'xring', 'pi_ring')}")
+                 f"tie_hi ph0_{band} ph90_{band} ph180_{band} ph270_{band} ph315_{band} vdd_front 0 {cell(env, 'xring', 'pi_ring')}")
         for phase in ("ph0", "ph90", "ph180", "ph270"):
             deck.add(f"cl_{phase}_{band} {phase}_{band} 0 {{3f*cap_scale}}")
         deck.add(f".ic v(xring{band}.a1)=0 v(xring{band}.b1)={env.vdd} v(xring{band}.hold)=0 "

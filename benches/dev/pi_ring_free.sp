@@ -17,10 +17,10 @@ Cramp_bias ramp_bias 0 {1f*cap_scale}
 
 * one ring a band, no injection, released
 Vhi hi 0 {vdd}
-Xring0 0 0 0 0 0 hi 0 ring_bias 0 0 hi p0_0 p0_90 p0_180 p0_270 vdd 0 pi_ring
-Xring1 0 0 0 0 0 hi 0 ring_bias hi 0 hi p1_0 p1_90 p1_180 p1_270 vdd 0 pi_ring
-Xring2 0 0 0 0 0 hi 0 ring_bias 0 hi hi p2_0 p2_90 p2_180 p2_270 vdd 0 pi_ring
-Xring3 0 0 0 0 0 hi 0 ring_bias hi hi hi p3_0 p3_90 p3_180 p3_270 vdd 0 pi_ring
+Xring0 0 0 0 0 0 hi 0 ring_bias 0 0 hi p0_0 p0_90 p0_180 p0_270 p0_315 vdd 0 pi_ring
+Xring1 0 0 0 0 0 hi 0 ring_bias hi 0 hi p1_0 p1_90 p1_180 p1_270 p1_315 vdd 0 pi_ring
+Xring2 0 0 0 0 0 hi 0 ring_bias 0 hi hi p2_0 p2_90 p2_180 p2_270 p2_315 vdd 0 pi_ring
+Xring3 0 0 0 0 0 hi 0 ring_bias hi hi hi p3_0 p3_90 p3_180 p3_270 p3_315 vdd 0 pi_ring
 Cl0 p0_0 0 {3f*cap_scale}
 Cl1 p1_0 0 {3f*cap_scale}
 Cl2 p2_0 0 {3f*cap_scale}

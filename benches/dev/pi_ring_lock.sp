@@ -37,7 +37,7 @@ Rp1 p1 inj1 100
 Rp2 p2 inj2 100
 Rp3 p3 inj3 100
 
-Xring inj0 inj1 inj2 inj3 raw0 raw0b 0 ring_bias band0 band1 run ph0 ph90 ph180 ph270 vdd 0 pi_ring
+Xring inj0 inj1 inj2 inj3 raw0 raw0b 0 ring_bias band0 band1 run ph0 ph90 ph180 ph270 ph315 vdd 0 pi_ring
 Cl0 ph0 0 {3f*cap_scale}
 Cl90 ph90 0 {3f*cap_scale}
 Cl180 ph180 0 {3f*cap_scale}

@@ -25,7 +25,7 @@ Vband1 band1 0 {b1*vdd}
 Vhi hi 0 {vdd}
 
 * free-running ring, its speed against the pulses is the offset
-Xfree 0 0 0 0 0 hi 0 ring_bias band0 band1 hi f0 f90 f180 f270 vdd 0 pi_ring
+Xfree 0 0 0 0 0 hi 0 ring_bias band0 band1 hi f0 f90 f180 f270 f315 vdd 0 pi_ring
 Cf0 f0 0 {3f*cap_scale}
 Cf90 f90 0 {3f*cap_scale}
 Cf180 f180 0 {3f*cap_scale}
@@ -45,7 +45,7 @@ Rp0b p0b raw0b 100
 Rp1 p1 inj1 100
 Rp2 p2 inj2 100
 Rp3 p3 inj3 100
-Xring inj0 inj1 inj2 inj3 raw0 raw0b 0 ring_bias band0 band1 run ph0 ph90 ph180 ph270 vdd 0 pi_ring
+Xring inj0 inj1 inj2 inj3 raw0 raw0b 0 ring_bias band0 band1 run ph0 ph90 ph180 ph270 ph315 vdd 0 pi_ring
 Cl0 ph0 0 {3f*cap_scale}
 Cl90 ph90 0 {3f*cap_scale}
 Cl180 ph180 0 {3f*cap_scale}

@@ -25,7 +25,7 @@ Vband0 band0 0 {b0*vdd}
 Vband1 band1 0 {b1*vdd}
 Vhi hi 0 {vdd}
 
-Xring 0 0 0 0 0 hi 0 ring_bias band0 band1 hi ph0 ph90 ph180 ph270 vdd 0 pi_ring
+Xring 0 0 0 0 0 hi 0 ring_bias band0 band1 hi ph0 ph90 ph180 ph270 ph315 vdd 0 pi_ring
 Cl0 ph0 0 {3f*cap_scale}
 Cl90 ph90 0 {3f*cap_scale}
 Cl180 ph180 0 {3f*cap_scale}
