@@ -76,9 +76,9 @@ drift: $(PACKAGES)
 		signoff sim signoff/writepath.toml drift --corner $$corner --out build/signoff/drift.$$corner || exit 1; \
 	done
 
-# the logic's OpenROAD flow bench of the sign-off alone
+# the logic's OpenROAD flow bench, outside the sign-off while it costs 110 to 116 CPU minutes
 flow: $(PACKAGES)
-	signoff sim signoff/writepath.toml flow --corner tt --out build/signoff/flow
+	signoff sim benches/flow.toml flow --corner tt --out build/signoff/flow
 
 # the sign-off's mismatch bench alone
 mismatch: $(PACKAGES)

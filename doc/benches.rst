@@ -36,9 +36,15 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
    * - ``mismatch``
      - three fixed seeds at tt with delvtrand on every interpolator device, each with its own start point, its DAC by DC and the four boundary decks of ``pi`` without their one-code step, beside composite sweeps without mismatch of one even and one odd quadrant for the curvature within a quadrant; the DAC's offset sigma from 30 seeds of DC runs
      - yes (tt)
+   * - ``flow``
+     - the byte's logic through the kit's stock OpenROAD-flow-scripts on two threads (``flow/run.sh``), then the detailed router's remaining violations and the worst setup and hold slack of the routed design timed at the slow and fast corners, each in its own OpenROAD session with that corner's Liberty alone; no corner of the table
+     - no, ``make flow``: 110 to 116 CPU minutes would take CI over 100 minutes (signoff/pending, ``flow-cpu``)
    * - ``crossed``
      - the shortest case of each interpolator bench (the pi bench's four boundary decks, the idle survey, one drift point) and the lane's clock run, at ss and 0 C, ff at 105 C and 0.665 V, and ss and ff devices with the other end's passives (doc/crossed.rst)
      - no, ``make crossed``
+   * - all interpolator benches at ``pi_wire_scale=2``
+     - ``lane``, ``blocks``, ``drift``, ``pi`` and ``idle`` at tt, ss and ff and ``mismatch`` at tt, with the interpolator's wire loads doubled (doc/wire2x.rst)
+     - no, ``make wire2x``
 
 The lane's decks depend on one another and run one after another, so the lane is the longest chain of the sign-off. Every other bench runs its decks side by side, up to four at once (``mismatch`` two seeds at a time, four jobs each), and at a lower scheduling priority (nice 10), so that the lanes keep a core each while the rest share the others, and a bench corner that signoff starts late still ends with the rest. A deck's own CPU time is read from its process's wait status, so a bench that runs decks side by side prints each deck's figure without the others'.
 
@@ -90,9 +96,11 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - 
      - 
      - 60
-     -
-     -
-     - 60
+   * - ``flow``
+     - 
+     - 
+     - 
+     - 20
    * - ``drift``
      - 36.6
      - 36.0

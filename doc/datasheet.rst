@@ -3,6 +3,164 @@ emmwritepath datasheet
 
 emmwritepath is the write path of one DQ bit of an LPDDR-style DRAM interface at 12 Gb/s on ASAP7 at 0.7 V ±5%, 0 to 105 °C. A DC-modulated ramp phase interpolator, after "An 8b 6-12GHz 0.18mW/GHz DC Modulated Ramp-Based Phase Interpolator in 65nm CMOS Process" (ISSCC, paper 7.9), sets the phase of the quarter-rate serialiser clocks from the 3 GHz quadrature input clocks, 256 codes over 360°. The serialiser is 8:1 CMOS, and the driver is a segmented source-series-terminated design with ZQ-coded legs and one post-cursor FFE tap. Every figure here is from the schematic (pre-layout) unless it says otherwise. ASAP7 has no layout step for analog blocks in this project, so no figure comes from an extracted layout.
 
+Rows of the specification
+-------------------------
+
+Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 V 105 °C, ff 0.735 V 0 °C), from the clean-clone CI run of commit 5840442, which ended in SIGNOFF OPEN with only the rows on signoff/pending open. The clean-clone run of commit d8752b5, which adds the polarity check's repair (section Interpolator) and the lane's energy groups, reproduced the lane's, ``zq``'s and ``pi``'s figures at the corners where it had ended when this was written (the eye within 0.5 mV and 0.003 UI, DNL and INL the same to two decimals). The From column says whether a figure is the schematic's, the model's, or from the logic's routed layout. A row's limit holds at the corners that the specification names (the eye at ss, energy at tt, mismatch and the logic at tt), and the other corners are printed beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Status
+     - From
+   * - PRBS7 bit errors
+     - 0
+     - 0 of 137
+     - 0 of 138
+     - 0 of 136
+     - met
+     - schematic
+   * - eye height at the sampler input, aggressors active
+     - 70 mV at ss
+     - 135.8 mV
+     - 122.2 mV
+     - 147.5 mV
+     - met
+     - schematic
+   * - eye width at the sampler input, aggressors active
+     - 0.40 UI at ss
+     - 0.748 UI
+     - 0.744 UI
+     - 0.742 UI
+     - met
+     - schematic
+   * - energy, DQS at one eighth
+     - 1.4 pJ/bit at tt
+     - 0.552 pJ/bit
+     - 0.512 pJ/bit
+     - 0.634 pJ/bit
+     - met (stretch 1.0 met)
+     - schematic
+   * - driver impedance after ZQ, pull-up / pull-down
+     - 36 to 44 ohm
+     - 40.0 / 40.2
+     - 40.1 / 40.2
+     - 40.3 / 40.6
+     - met
+     - schematic
+   * - driver impedance at the reset code (untrimmed)
+     - reported
+     - 39.6 / 40.5
+     - 55.6 / 52.9
+     - 30.3 / 32.4
+     - reported
+     - schematic
+   * - model against the lane, eye height / width
+     - 20 %
+     - 8.4 / 10.8 %
+     - 12.3 / 15.7 %
+     - 6.5 / 9.5 %
+     - met
+     - model and schematic
+   * - timing margin at 1e-12 through the 0 to 105 °C ramp, at the RTL's codes (model)
+     - 0.25 UI
+     - 0.429 UI
+     - 0.462 UI
+     - 0.396 UI
+     - met
+     - model
+   * - interpolator DNL (pi bench), least
+     - above -1 LSB
+     - -0.27 LSB
+     - -0.24 LSB
+     - -0.31 LSB
+     - met
+     - schematic
+   * - interpolator INL (pi bench), largest
+     - at most 8 LSB
+     - 5.24 LSB
+     - 5.93 LSB
+     - 5.71 LSB
+     - met (stretch 3 LSB not met)
+     - schematic
+   * - interpolator DNL under mismatch, worst of 3 seeds
+     - above -1 LSB
+     - -0.30 LSB
+     - 
+     - 
+     - met
+     - schematic
+   * - interpolator INL under mismatch, worst of 3 seeds
+     - at most 8 LSB
+     - 7.33 LSB
+     - 
+     - 
+     - met
+     - schematic
+   * - DQ-to-DQS skew drift at a held code, at the pads
+     - 8 ps
+     - 1.49 ps
+     - 1.89 ps
+     - 1.90 ps
+     - met
+     - schematic
+   * - phase error 15 ns after idle exit
+     - 3 ps
+     - 0.057 ps
+     - 0.255 ps
+     - 0.088 ps
+     - met
+     - schematic
+   * - sampler offset, worst of 20 seeds
+     - reported
+     - 31.7 mV
+     - 36.7 mV
+     - 31.2 mV
+     - reported
+     - schematic
+   * - logic bench: failures in its cases (RTL in Icarus, no corner)
+     - 0
+     - 0 of 15
+     - 
+     - 
+     - met
+     - RTL in Icarus
+   * - logic reset test: unknown outputs
+     - 0
+     - 0
+     - 
+     - 
+     - met
+     - RTL in Icarus
+   * - logic's OpenROAD flow: violations after routing
+     - 0
+     - 0
+     - 
+     - 
+     - open: met in a development run, not in CI (``flow-cpu``)
+     - routed layout of the logic
+   * - flow: setup / hold slack at slow, 5 % derate
+     - 0 ns
+     - +0.013 / +0.012 ns
+     - 
+     - 
+     - open: met in a development run, not in CI (``flow-cpu``)
+     - routed layout of the logic
+   * - flow: setup / hold slack at fast, 5 % derate
+     - 0 ns
+     - +0.252 / +0.008 ns
+     - 
+     - 
+     - open: met in a development run, not in CI (``flow-cpu``)
+     - routed layout of the logic
+
+Every binding row is met at every corner where it holds. Of the stretch rows, 1.0 pJ/bit is met and INL of 3 LSB is not (signoff/pending, ``pi-span-loop``). How each row moves when the interpolator's wire loads double is in the section Doubled interpolator wire loads below.
+
 Operation
 ---------
 
@@ -189,6 +347,12 @@ Under mismatch the ``mismatch`` bench (same CI run, tt, three fixed seeds with d
 
 Every seed kept lock through all four boundaries, and the least settled hold left 0.046 LSB. ``pi_dnl_mismatch`` (-0.30 LSB) and ``pi_inl_mismatch`` (7.33 LSB) are met. A seed still moves every boundary step by up to about 4 LSB, mostly through the common ramp current that ``pi_bias`` sets, and a span loop that cancels it is not built (signoff/pending, ``pi-span-loop``). The DAC's offset sigma over 30 seeds of DC runs was 0.94 mV.
 
+The DNL and INL of the spliced tables with the polarity check's repair (``python3 -m writepath.inl`` on the bench's ``pi_phases.txt``): tt and ss from the clean-clone CI run of commit d8752b5, ff from a ``pi`` run of the same circuits, whose steps, DNL and INL equal those above:
+
+.. image:: pi_dnl_inl.png
+
+``pi_quadrant`` checks the ring's polarity at every ph90-path pulse by latching the ring's 315 degree tap, which must be high there. A ring locked half a period off reads low twice in a row, and the check then stops and releases the ring and latches ``fault``. The check first latched ph0, whose rising edge the pulse straddles, and with doubled wire loads at ss it stopped a ring that was locked the right way round (doc/failures/pi_quadrant-polarity-check-margin.rst).
+
 Lane
 ----
 
@@ -254,7 +418,44 @@ The model's eye is 6.5 to 12.3 % taller and 9.5 to 15.7 % wider than the lane's.
 
 .. image:: eye_model_ss.png
 
+.. image:: eye_ss.png
+
 .. image:: eye_tt.png
+
+Energy
+^^^^^^
+
+Each path's blocks draw from one supply a group in the lane deck, so the energy a bit splits by block group (lane bench, clean-clone CI run of commit d8752b5, schematic). DQ counts whole and DQS at one eighth, as in the ``energy`` row. The four 4:1 stages' clock inputs are driven by the ring's tap buffers, so their clock load is booked to the interpolator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group (pJ/bit, DQS at one eighth)
+     - tt
+     - ss
+     - ff
+   * - interpolator (ring taps drive the 4:1 stages' clocks)
+     - 0.159
+     - 0.142
+     - 0.196
+   * - divider and output registers
+     - 0.002
+     - 0.002
+     - 0.003
+   * - serialisers
+     - 0.003
+     - 0.003
+     - 0.004
+   * - driver slices
+     - 0.388
+     - 0.365
+     - 0.431
+   * - total (``energy`` row)
+     - 0.553
+     - 0.513
+     - 0.634
+
+The driver slices take 68 to 71 % of the energy and the interpolator 28 to 31 %. The divider, the output registers and the serialisers' data paths take about 1 %.
 
 Driver and ZQ
 -------------
@@ -499,6 +700,11 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
 
 ``idle_exit`` is met at every corner. The retiming margin is below the ~100 ps aimed for in the plan.
 
+Doubled interpolator wire loads
+-------------------------------
+
+ASAP7 has no layout of the analog blocks in this project, so the risk of layout is carried by the interpolator's wire loads, which ``pi_wire_scale`` multiplies. ``make wire2x`` runs every bench whose deck holds an interpolator with those loads doubled (doc/wire2x.rst, where every row is tabled at 1x and 2x at each corner with its run). The ring slows by about 12 % and the band search moves up one band at tt and ss. The lane closes PRBS7 with no error at every corner, and every binding row that completed stays met (ss eye 121.9 mV and 0.730 UI, margin 0.393 UI at ff, drift at the pads at most 2.18 ps, idle error at most 0.26 ps). The ``pi`` bench at ss first stopped on a false wrong-polarity fault, repaired above. After the repair every boundary completes there (DNL -0.25 LSB, INL 5.61 LSB), but the bench still stops on its settling check, so the ``pi`` rows at ss with doubled loads remain open (signoff/pending, ``wire2x-pi-ss-hold``).
+
 Logic and registers
 -------------------
 
@@ -595,6 +801,31 @@ Registers are 32 bits at word addresses on ``reg_addr``. A write takes effect on
      - r
      - 0
 
+
+Logic implementation
+--------------------
+
+The byte's logic goes through the kit's stock OpenROAD-flow-scripts for asap7 (``flow/run.sh`` with ``flow/config.mk`` and ``flow/write_byte.sdc``). Synthesis reads the SystemVerilog with Yosys's ``read_slang`` and maps against the slow Liberty (``CORNER = WC``). Every later step loads the slow and fast corners (``CORNERS = slow fast``) and repairs hold to 10 ps at each. The SDC puts ``clk_core`` at 750 MHz and each lane's ``clk_div2`` at 1.5 GHz, with a 5 % derate on every delay. The ``flow`` bench (``make flow``) counts the detailed router's remaining violations and times the routed design (``6_final.odb`` with ``6_final.spef``) in a fresh OpenROAD session for each corner, with that corner's Liberty alone. The flow's LVS step is not used.
+
+Figures from a development run of the flow on two threads with the RTL, SDC and floorplan settings as committed, read by the ``flow`` bench's own readers (routed layout of the logic, not of an analog block):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - violations left after detailed routing
+     - 0
+   * - worst setup and hold slack at the slow corner, 5 % derate
+     - +0.013 ns, +0.012 ns
+   * - worst setup and hold slack at the fast corner, 5 % derate
+     - +0.252 ns, +0.008 ns
+   * - cells after routing, cell area, core area
+     - 35,835, 4482 um², 8001 um²
+   * - CPU time (detailed routing)
+     - 116 min (94 min)
+
+The flow costs 110 to 116 CPU minutes against 20 in the plan, and with it in the sign-off the CI run would take over 100 minutes by an estimate from the CPU times, so the ``flow`` bench is not yet in the sign-off configuration and its five rows stand open in signoff/pending with these figures (``flow-cpu``). The planted fault that tells the flow only the slow corner (``tests/faults/flow_slow_only.patch``) is built but not caught: a run of a patched copy through the ``flow`` bench left 0 violations and a hold slack of +0.011 ns at the fast corner, because the hold repaired at slow with its 10 ps margin also holds at fast under the SDC's port constraints (signoff/pending, ``fault-flow-slow-only``).
 
 Open items
 ----------

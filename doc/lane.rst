@@ -52,7 +52,7 @@ In the counted run bit 0 of each aggressor leaves its source at the launch of wo
 Measurement
 -----------
 
-The counted run sends about 180 bits (15 ns of words from the launch of word 0, plus 1.3 ns of flight). The samplers' outputs are read 100 ps after each rising edge of their clocks, which is inside the window where q is valid at every corner (``benches/dev/rx_sampler.sp``). The bits of both samplers from 8 ns on, in time order, are aligned with the sent stream by ``writepath.prbs.compare``, which reports the errors and the bits compared (at least 127). The eye at the DRAM sampler input is measured by ``writepath.eye.measure`` against the VREF node, from 8 ns on, with both aggressors at the chosen phase. Energy per bit is the mean power of the DQ supply plus one eighth of the DQS supply's, over the compared window, divided by 12 Gb/s. A short run proves no low error rate, and ngspice's devices are silent in transient.
+The counted run sends about 180 bits (15 ns of words from the launch of word 0, plus 1.3 ns of flight). The samplers' outputs are read 100 ps after each rising edge of their clocks, which is inside the window where q is valid at every corner (``benches/dev/rx_sampler.sp``). The bits of both samplers from 8 ns on, in time order, are aligned with the sent stream by ``writepath.prbs.compare``, which reports the errors and the bits compared (at least 127). The eye at the DRAM sampler input is measured by ``writepath.eye.measure`` against the VREF node, from 8 ns on, with both aggressors at the chosen phase. Energy per bit is the mean power of the DQ path plus one eighth of the DQS path's, over the compared window, divided by 12 Gb/s. Each path's blocks draw from one supply a group (interpolator, divider and output registers, serialisers, driver slices), so the energy is also printed by group. A short run proves no low error rate, and ngspice's devices are silent in transient.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,9 @@ The counted run sends about 180 bits (15 ns of words from the launch of word 0, 
    * - ``eye_height_mv``, ``eye_width_ui``
      - eye at the sampler input in the counted run
    * - ``energy_pj_bit``, ``dq_power_mw``, ``dqs_power_mw``
-     - energy per bit and the two supplies' mean power
+     - energy per bit and the two paths' mean power
+   * - ``energy_pi_pj_bit``, ``energy_clock_pj_bit``, ``energy_ser_pj_bit``, ``energy_driver_pj_bit``
+     - energy per bit of each group of blocks, DQS at one eighth; they add up to ``energy_pj_bit``
    * - ``dq_code``, ``dqs_code``
      - interpolator codes of the counted run
    * - ``rtl_zq_pu_code``, ``rtl_zq_pd_code``, ``rtl_band``

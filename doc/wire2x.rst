@@ -11,12 +11,12 @@ The 2x figures below come from two runs of ``make wire2x``, both schematic:
 - commit 76af438 (the design before the repair below): every bench at every corner, of which ``pi`` at ss stopped on a false wrong-polarity fault;
 - the working tree of the repair (``pi_quadrant`` checks the 315 degree tap), ``pi`` at ss alone. ``pi`` at ff at the locked loads was run on the same tree and gave the same boundary steps, DNL and INL as before the repair (-0.31 LSB, 5.71 LSB).
 
-The 1x figures are those of the clean-clone CI run named in the generated table's heading in the datasheet (RUN_1X). The other benches at the doubled loads were not rerun after the repair, which adds one tap buffer on a ring node that carried a load of the same size.
+The 1x figures are those of the clean-clone CI run of commit d8752b5, which holds the repair, at the locked loads. A cell that reads not run at 1x is a bench that had not ended in that run when the table was made; its figures from the complete CI run of commit 5840442 are in the datasheet. The other benches at the doubled loads were not rerun after the repair, which adds one tap buffer on a ring node that carried a load of the same size.
 
 What moved
 ----------
 
-The doubled loads slow the ring by about 11 % at every corner (ss: 2.37, 2.57, 2.73 and 2.86 GHz in bands 0 to 3, against 2.66, 2.89, 3.08 and 3.24 GHz), so the band search moves up one band at tt and ss, and at ss the ring runs in its fastest band, 4.6 % below the input clock. Every binding row that completed stays met:
+The doubled loads slow the ring by about 12 % at every corner (ss: 2.37, 2.57, 2.73 and 2.86 GHz in bands 0 to 3, against 2.66, 2.89, 3.08 and 3.24 GHz), so the band search moves up one band at tt and ss, and at ss the ring runs in its fastest band, 4.6 % below the input clock. Every binding row that completed stays met:
 
 - the lane closes PRBS7 with 0 errors at every corner, and the ss eye moves from 122.2 mV and 0.744 UI to 121.9 mV and 0.730 UI;
 - energy at tt rises from 0.552 to 0.561 pJ/bit;

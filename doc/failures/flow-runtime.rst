@@ -34,4 +34,4 @@ The design is 29,000 cells from synthesis and 35,800 placed (4,100 tie cells for
 Fix
 ---
 
-None that meets the budget. A run at 40 % utilisation and density 0.5 took as long in the router's first iteration (about 15 minutes of wall time on two threads) and lengthened ``clk_core``'s tree, so the FIFO's crossing bound missed by 22 ps after global routing; it was stopped there, and the flow keeps 50 % and 0.6. The bench's row in the sign-off configuration allows 150 minutes of wall time.
+None that meets the budget. A run at 40 % utilisation and density 0.5 took as long in the router's first iteration (about 15 minutes of wall time on two threads) and lengthened ``clk_core``'s tree, so the FIFO's crossing bound missed by 22 ps after global routing; it was stopped there, and the flow keeps 50 % and 0.6. With the bench in the sign-off, CI would take over 100 minutes by an estimate from the CPU times: the runs start in the order of the locked rows, so the flow starts last, and its 116 CPU minutes come on top of the benches' 453. The bench is therefore kept out of signoff/writepath.toml and runs with ``make flow`` until its routing time comes down (signoff/pending, ``flow-cpu``).

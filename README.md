@@ -3,6 +3,9 @@
 emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style DRAM interface at 12 Gb/s, with a matched DQS path and the DRAM-side receivers that its benches need. It is designed at transistor level on the ASAP7 predictive FinFET PDK at 0.7 V ±5% from 0 to 105 °C, and simulated in ngspice. Its DQ phase comes from a DC-modulated ramp phase interpolator: ramps on the 3 GHz quadrature clocks are shifted in DC level by a 6-bit resistor DAC through series capacitors, inverter comparators turn the crossings into fixed-width pulses, and the pulses injection-lock a four-stage ring. Two quadrant bits complete an 8-bit code over 360°, 1.3 ps a step.
 
 ```
+ [byte logic, rtl/write_byte: ZQ, band search, training and retracking, PRBS7, FIFO 2x16, 16:8]
+        | ZQ codes, band, DQ and DQS codes, 8-bit words on each lane's clk_div2
+        v
  bench I, Q, Ib, Qb 3 GHz
         |
  [interpolator: pi_bias, pi_ramp x2, pi_dac, pi_coupler x4, pi_threshold,
@@ -23,7 +26,7 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The figures below come from the clean-clone CI run of commit 5840442 (`bash .ci/run` with an empty HOME, 2026-12-22), through `signoff` at each locked corner. They are schematic figures (pre-layout) unless the row says model; no figure comes from an extracted layout. That run ended in SIGNOFF OPEN, with every planted fault caught and only the rows on signoff/pending open. The lane ran at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around its corner's model (doc/lane.rst), and the timing margin is taken at the codes that the RTL chose through the temperature ramp (doc/datasheet.rst).
+The figures below come from the clean-clone CI run of commit 5840442 (`bash .ci/run` with an empty HOME, 2026-12-22), through `signoff` at each locked corner. They are schematic figures (pre-layout) unless the row says model; no figure comes from an extracted layout. That run ended in SIGNOFF OPEN, with every planted fault caught and only the rows on signoff/pending open. The flow rows come from a development run of the flow (doc/datasheet.rst, Logic implementation), and the interpolator's figures with its wire loads doubled are in doc/wire2x.rst. The lane ran at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around its corner's model (doc/lane.rst), and the timing margin is taken at the codes that the RTL chose through the temperature ramp (doc/datasheet.rst).
 
 | Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
 |---|---|---|---|---|---|
@@ -44,6 +47,9 @@ The figures below come from the clean-clone CI run of commit 5840442 (`bash .ci/
 | sampler offset, worst of 20 seeds | reported | 31.7 mV | 36.7 mV | 31.2 mV | reported |
 | logic bench: failures in its cases (RTL in Icarus, no corner) | 0 | 0 of 15 |  |  | met |
 | logic reset test: unknown outputs | 0 | 0 |  |  | met |
+| logic's OpenROAD flow: violations after routing (development run) | 0 | 0 |  |  | open: not in CI (`flow-cpu`) |
+| flow: setup / hold slack at slow, 5 % derate (development run) | 0 ns | +0.013 / +0.012 ns |  |  | open: not in CI (`flow-cpu`) |
+| flow: setup / hold slack at fast, 5 % derate (development run) | 0 ns | +0.252 / +0.008 ns |  |  | open: not in CI (`flow-cpu`) |
 
 The eye at tt (doc/eye_tt.png, drawn by the lane bench in the tt run above):
 
@@ -53,11 +59,15 @@ The channel's insertion loss and crosstalk (doc/channel_loss.png, `python3 -m wr
 
 ![channel](doc/channel_loss.png)
 
-Rows with no bench yet or not met (the logic's OpenROAD flow among them) are open in signoff/pending. The model's eye beside the lane's at ss (doc/eye_model_ss.png), the model's bathtub and the byte's training trace at ss (doc/bathtub_ss.png, doc/training_ss.png) are drawn by the `lane` and `blocks` benches.
+Rows not met and parts not built yet are open in signoff/pending, each with its reason and best figure. The datasheet (doc/datasheet.rst) tables every row at each corner with the run that made it, the idle feature, the energy by block, the interpolator's DNL and INL, the eyes at tt and ss, the bathtub and training trace and the logic's flow, and doc/wire2x.rst gives every row with the interpolator's wire loads doubled.
 
 ## Use
 
-Two commands set up and run everything on a fresh machine of this kind (Debian with the tools below on PATH). Each first installs the pinned Python packages of requirements.txt (once per build folder) and then runs:
+### Setup
+
+The machine needs the tools in the table below on PATH, and three variables set: `PDK_ROOT` (the folder that holds the ASAP7 kit), `FLOW_HOME` (OpenROAD-flow-scripts' `flow` folder with its asap7 platform) and `PYTHON_EXE`. The Python packages are pinned in requirements.txt and installed by make into the `python3` on PATH, once per build folder (`make build/packages.stamp` does only that).
+
+Two commands then run everything. Each first installs the Python packages where they are missing:
 
 | Command | Does |
 |---|---|
@@ -66,7 +76,7 @@ Two commands set up and run everything on a fresh machine of this kind (Debian w
 
 `bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The clean-clone run of commit 5840442 took 71 minutes on 8 cores (453 CPU minutes in the benches), so the 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
 
-Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt, `make mismatch` runs the mismatch bench of the sign-off alone at tt, `make drift` runs the drift bench of the sign-off alone at three corners, and `make crossed` runs the shortest case of each interpolator bench at the crossings of the specification's ranges (doc/crossed.rst).
+Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt, `make mismatch` runs the mismatch bench of the sign-off alone at tt, `make drift` runs the drift bench of the sign-off alone at three corners, `make flow` runs the logic's OpenROAD flow bench alone, `make crossed` runs the shortest case of each interpolator bench at the crossings of the specification's ranges (doc/crossed.rst), and `make wire2x` runs every bench whose deck holds an interpolator with its wire loads doubled, beside the last `make signoff` run (doc/wire2x.rst).
 
 ### Tools
 
@@ -78,7 +88,8 @@ Longer runs are make targets whose results are recorded in doc/: `make dev-decks
 | Python 3.11 with numpy, scipy, matplotlib, scikit-rf, pytest, cocotb | benches, measurements, the statistical model, the channel fit and the tests; cocotb drives the byte's logic in the `zq`, `logic`, `blocks` and `lane` benches |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic's simulation under cocotb |
 | Verilator | `verilator --lint-only -Wall` of the RTL |
-| Yosys with its built-in `read_slang` | the synthesis test of the RTL |
+| Yosys with its built-in `read_slang` | the synthesis test of the RTL and the flow's synthesis |
+| OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`, asap7 platform) | the logic's flow from synthesis to routing, and the `flow` bench's timing at the slow and fast corners |
 
 ## Layout
 
@@ -87,10 +98,11 @@ Longer runs are make targets whose results are recorded in doc/: `make dev-decks
 | `circuits/` | one block a file, hand-written SPICE subcircuits, and `interpolator.sp`, the level above the interpolator's blocks |
 | `benches/dev/` | development decks for single blocks, run with `python3 -m writepath.spice DECK --corner tt` |
 | `rtl/` | synthesisable SystemVerilog of the byte's logic, top `write_byte` |
+| `flow/` | the logic's OpenROAD flow: the run script, its ORFS configuration, the SDC and the per-corner timing script |
 | `tb/` | the logic's testbench wrapper and the DRAM-side lane model that cocotb drives |
 | `writepath/` | the bench entry point (`python3 -m writepath lane`), the lane deck, the statistical model (`model.py`, `pulses.py`, `pi_model.py`, `training.py`), the eye extractor, PRBS7, the channel fit and the sizing-table generator |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `doc/` | the datasheet (datasheet.rst), the lane bench (lane.rst), the logic (logic.rst), the design review, the sizing tables, design failure notes and plots |
 | `tests/` | pytest tests, with inputs written by the project in `tests/cases/` and the planted faults in `tests/faults/` |
 
-The logic's OpenROAD flow is not built yet and stands in signoff/pending. Every bench (`zq`, `sampler`, `blocks`, `lane`, `logic`, `pi`, `mismatch`, `drift`, `idle`) runs in CI (doc/benches.rst).
+Every bench but `flow` (`zq`, `sampler`, `blocks`, `lane`, `logic`, `pi`, `mismatch`, `drift`, `idle`) runs in CI (doc/benches.rst). The `flow` bench runs with `make flow`, and stays out of CI until its routing time comes down (signoff/pending, `flow-cpu`).
