@@ -110,7 +110,7 @@ Logic and clocking findings
      - yes
 
 Findings from the first landing and the revised plan
----------------------------------------------------
+----------------------------------------------------
 
 .. list-table::
    :header-rows: 1
