@@ -6,7 +6,7 @@ emmwritepath is the write path of one DQ bit of an LPDDR-style DRAM interface at
 Rows of the specification
 -------------------------
 
-Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 V 105 °C, ff 0.735 V 0 °C), from the clean-clone CI run of commit 5840442, which ended in SIGNOFF OPEN with only the rows on signoff/pending open. The clean-clone run of commit d8752b5, which adds the polarity check's repair (section Interpolator) and the lane's energy groups, reproduced the lane's, ``zq``'s and ``pi``'s figures at the corners where it had ended when this was written (the eye within 0.5 mV and 0.003 UI, DNL and INL the same to two decimals). The From column says whether a figure is the schematic's, the model's, or from the logic's routed layout. A row's limit holds at the corners that the specification names (the eye at ss, energy at tt, mismatch and the logic at tt), and the other corners are printed beside it.
+Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 V 105 °C, ff 0.735 V 0 °C), from the clean-clone CI run of commit 5840442, which ended in SIGNOFF OPEN with only the rows on signoff/pending open. The clean-clone run of commit d8752b5, which adds the polarity check's repair (section Interpolator) and the lane's energy groups, reproduced the lane's, ``zq``'s and ``pi``'s figures at the corners where it had ended when this was written (the eye within 0.5 mV and 0.003 UI, DNL and INL the same to two decimals). In that run the timing margin at the RTL's codes was 0.417, 0.463 and 0.382 UI at tt, ss and ff, because the RTL's DQS walk now scores its candidates through two register stages for the flow (doc/failures/flow-dqs-score.rst). The From column says whether a figure is the schematic's, the model's, or from the logic's routed layout. A row's limit holds at the corners that the specification names (the eye at ss, energy at tt, mismatch and the logic at tt), and the other corners are printed beside it.
 
 .. list-table::
    :header-rows: 1
