@@ -47,7 +47,7 @@ def command_logs(root, doubled):
         corner, _, rest = folder.partition("_")
         if bench not in BENCHES or corner not in CORNERS:
             continue
-        if (rest == DOUBLED) != doubled or (rest and rest != DOUBLED):
+        if rest != (DOUBLED if doubled else ""):
             raise TableError(f"{path}: a run at other settings than the "
                              f"{'doubled' if doubled else 'locked'} wire loads")
         if (bench, corner) in logs:
