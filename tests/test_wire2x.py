@@ -98,3 +98,11 @@ def test_a_bench_that_stopped_is_not_judged_on_the_figures_it_printed(tmp_path, 
     cells = rows_of(wire2x.table(tmp_path / "doubled", tmp_path / "locked", limits))
     assert cells["pi_dnl", "ss"][3:5] == ["-0.24", "-0.25"]
     assert cells["pi_dnl", "ss"][5] == "not measured, the bench stopped (writepath.pi.BenchFailure: not settled)"
+
+
+def test_the_planted_faults_reruns_of_a_sign_off_run_are_left_out(tmp_path, limits):
+    write_log(tmp_path / "locked", "pi", "tt", "dnl_min_lsb = -0.27\n")
+    write_log(tmp_path / "locked" / "faults" / "zq-msb-leg" / "run", "pi", "tt", "dnl_min_lsb = -3\n")
+    write_log(tmp_path / "doubled" / "corners", "pi", f"tt_{wire2x.DOUBLED}", "dnl_min_lsb = -0.26\n")
+    cells = rows_of(wire2x.table(tmp_path / "doubled", tmp_path / "locked", limits))
+    assert cells["pi_dnl", "tt"][3:6] == ["-0.27", "-0.26", "meets"]

@@ -42,7 +42,9 @@ class TableError(Exception):
 def command_logs(root, doubled):
     """The command log of each (bench, corner) under root, which must hold one of each at most."""
     logs = {}
-    for path in sorted(Path(root).glob("**/spec/*/*/command.log")):
+    # a sign-off run keeps its planted faults' reruns under faults/, which are not the design's figures
+    found = [*Path(root).glob("spec/*/*/command.log"), *Path(root).glob("*/spec/*/*/command.log")]
+    for path in sorted(found):
         bench, folder = path.parent.parent.name, path.parent.name
         corner, _, rest = folder.partition("_")
         if bench not in BENCHES or corner not in CORNERS:
