@@ -11,7 +11,7 @@ The 2x figures below come from two runs of ``make wire2x``, both schematic:
 - commit 76af438 (the design before the repair below): every bench at every corner, of which ``pi`` at ss stopped on a false wrong-polarity fault;
 - the working tree of the repair (``pi_quadrant`` checks the 315 degree tap), ``pi`` at ss alone. ``pi`` at ff at the locked loads was run on the same tree and gave the same boundary steps, DNL and INL as before the repair (-0.31 LSB, 5.71 LSB).
 
-The 1x figures are those of the clean-clone CI run of commit d8752b5, which holds the repair, at the locked loads. A cell that reads not run at 1x is a bench that had not ended in that run when the table was made; its figures from the complete CI run of commit 5840442 are in the datasheet. The other benches at the doubled loads were not rerun after the repair, which adds one tap buffer on a ring node that carried a load of the same size.
+The 1x figures are those of the clean-clone CI run of commit d8752b5, which holds the repair, at the locked loads. Every bench of that run had ended when the table was made. The mismatch rows read not run at ss and ff, because the bench runs at tt alone. The other benches at the doubled loads were not rerun after the repair, which adds one tap buffer on a ring node that carried a load of the same size.
 
 What moved
 ----------
