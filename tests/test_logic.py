@@ -1,6 +1,7 @@
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
 from writepath import logic
@@ -9,24 +10,34 @@ from writepath.spice import ROOT
 
 # codes
 
-@pytest.mark.parametrize("code, output", [(0, 0x00), (5, 0x05), (64, 0x40), (127, 0x7f), (128, 0xc0),
-                                          (133, 0xc5), (191, 0xff), (192, 0x80), (255, 0xbf)])
-def test_gray_quadrant_bits(code, output):
-    assert logic.gray_from_code(code) == output
-    assert logic.code_from_gray(output) == code
+# select words: quad1, quad0 (Gray), tap5..tap0, the tap 63 - code[5:0] in even quadrants
+@pytest.mark.parametrize("code, word", [(0, 0x3f), (5, 0x3a), (63, 0x00), (64, 0x40), (127, 0x7f), (128, 0xff),
+                                        (133, 0xfa), (191, 0xc0), (192, 0x80), (255, 0xbf)])
+def test_select_word_decodes_to_its_code(code, word):
+    assert logic.code_from_pins(word) == code
 
 
-def test_gray_changes_one_bit_at_every_boundary():
-    for boundary in (63, 127, 191, 255):
-        before = logic.gray_from_code(boundary)
-        after = logic.gray_from_code((boundary + 1) % 256)
-        assert bin((before ^ after) >> 6).count("1") == 1
+def test_tap_field_read_unreversed_in_an_even_quadrant_is_another_code():
+    # code 5 with its tap not reversed sets the interpolator to code 58
+    assert logic.code_from_pins(0x05) == 58
 
 
 @pytest.mark.parametrize("value", [-1, 256, 3.0, "12", True, None])
-def test_gray_decode_rejects_garbled_code(value):
+def test_select_word_decode_rejects_garbled_word(value):
     with pytest.raises(logic.LogicError):
-        logic.code_from_gray(value)
+        logic.code_from_pins(value)
+
+
+def test_code_map_errors_adds_held_codes_and_walked_lanes():
+    assert logic.code_map_errors({"held": [0, True], "walked": [0, True]}) == 0
+    assert logic.code_map_errors({"held": [1152, False], "walked": [3, False]}) == 1155
+    assert logic.code_map_errors({"held": [0, True], "walked": [2, False]}) == 2
+
+
+@pytest.mark.parametrize("checks", [{"error": ["no result", False]}, {"held": [0, True]},
+                                    {"held": ["x", False], "walked": [0, True]}])
+def test_code_map_errors_without_both_counts_is_not_a_number(checks):
+    assert np.isnan(logic.code_map_errors(checks))
 
 
 @pytest.mark.parametrize("position, code, moved", [(100, 104, 104), (104, 100, 100), (250, 2, 258),

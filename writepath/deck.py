@@ -90,18 +90,19 @@ class Netlist:
         self.static("tie_lo", 0)
 
     def interpolator(self, prefix, code, supply, start):
-        """One interpolator at a static code, started from start (a startup.StartPoint)."""
-        quad, tap = codes.split(code)
+        """One interpolator at a static code on the pins that the logic drives for it, started from start
+        (a startup.StartPoint)."""
+        pins = codes.driven(code)
         for bit in range(6):
-            self.static(f"{prefix}_tap{bit}", (tap >> bit) & 1)
-        for bit, level in enumerate(codes.quadrant_bits(quad)):
+            self.static(f"{prefix}_tap{bit}", (pins.tap >> bit) & 1)
+        for bit, level in enumerate(pins.quad):
             self.static(f"{prefix}_quad{bit}", level)
             self.static(f"{prefix}_band{bit}", (start.band >> bit) & 1)
         taps = " ".join(f"{prefix}_tap{bit}" for bit in range(6))
         phases = f"{prefix}_ph0 {prefix}_ph90 {prefix}_ph180 {prefix}_ph270"
         self.add(f"x{prefix}_pi clk_i clk_q clk_ib clk_qb {taps} {prefix}_quad0 {prefix}_quad1 "
                  f"{prefix}_band0 {prefix}_band1 idle rst {phases} {prefix}_fault {supply} 0 interpolator")
-        self.interpolator_start(f"x{prefix}_pi", tap, start)
+        self.interpolator_start(f"x{prefix}_pi", pins.tap, start)
         return phases
 
     def interpolator_start(self, instance, tap, start, level=None):

@@ -336,11 +336,13 @@ def held_band(frequencies, target=startup.TARGET_FREQUENCY):
 
 def model_drift(points, starts):
     """The model's interpolator skew drift of each DQ code against DQS over the points, from block decks
-    alone, and their CPU seconds. The injection offsets are taken as the same at every point."""
-    taps = sorted({codes.split(code)[1] for code in DQ_CODES + (lane.DQS_CODE,)})
+    alone, and their CPU seconds. Each code is taken at the pins that the lane's decks drive for it, and
+    the injection offsets are taken as the same at every point."""
+    held = {code: codes.selected(code) for code in DQ_CODES + (lane.DQS_CODE,)}
+    taps = sorted({codes.split(code)[1] for code in held.values()})
     built = [pi_model.point_pieces(point, starts[name], taps, jobs=1) for name, (point, _) in points.items()]
-    return (pi_model.skew_drifts(built, DQ_CODES, lane.DQS_CODE),
-            sum(pieces.cpu_seconds for pieces, _ in built))
+    drifts = pi_model.skew_drifts(built, tuple(held[code] for code in DQ_CODES), held[lane.DQS_CODE])
+    return {code: drifts[held[code]] for code in DQ_CODES}, sum(pieces.cpu_seconds for pieces, _ in built)
 
 
 def point_start(point):

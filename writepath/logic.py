@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
 from cocotb_tools.runner import get_runner
 
-from . import icarus, training
+from . import codes, icarus, training
 from .bench import figure, own_cpu_seconds
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,19 +69,12 @@ class LogicError(RuntimeError):
 
 # codes
 
-def code_from_gray(value):
-    """The interpolator code from its output form, quadrant bits Gray-coded."""
+def code_from_pins(value):
+    """The interpolator code that a lane's select word (quad1, quad0, tap5..tap0) sets, by the
+    interpolator's own map."""
     if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < CODES:
-        raise LogicError(f"code {value!r} is not one of 0 to {CODES - 1}")
-    quadrant = {0b00: 0, 0b01: 1, 0b11: 2, 0b10: 3}[value >> 6]
-    return (quadrant << 6) | (value & 0x3f)
-
-
-def gray_from_code(code):
-    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < CODES:
-        raise LogicError(f"code {code!r} is not one of 0 to {CODES - 1}")
-    quadrant = code >> 6
-    return ((quadrant ^ (quadrant >> 1)) << 6) | (code & 0x3f)
+        raise LogicError(f"select word {value!r} is not one of 0 to {CODES - 1}")
+    return codes.code_of_word(value)
 
 
 def signed12(value):
@@ -219,14 +212,14 @@ class Lanes:
             return
         words = int(dut.dq_code.value)
         reset = int(dut.pi_rst.value)
-        dqs = code_from_gray(int(dut.dqs_code.value))
+        dqs = code_from_pins(int(dut.dqs_code.value))
         if reset >> LANES & 1 or self.dqs_code is None:
             self.dqs_position = dqs
         elif dqs != self.dqs_code:
             self.dqs_position = unwrap(self.dqs_position, dqs)
         self.dqs_code = dqs
         for lane in range(LANES):
-            code = code_from_gray(words >> (8 * lane) & 0xff)
+            code = code_from_pins(words >> (8 * lane) & 0xff)
             if reset >> lane & 1 or self.codes[lane] is None:
                 self.positions[lane] = code
             elif code != self.codes[lane]:
@@ -706,6 +699,27 @@ async def case_reset_in_training(bench, checks, figures):
     await same_latency(bench, checks, figures)
 
 
+async def case_code_map(bench, checks, figures):
+    """Every code held on each of the nine walks while the rings are held, the DQS register's start code,
+    and the codes that the walks reach in training, against the interpolator's own map."""
+    dut = bench.dut
+    wrong = []
+    for code in range(CODES):
+        await bench.write(DQS, code << 8)
+        await ClockCycles(dut.clk_core, 2)
+        await FallingEdge(dut.clk_core)
+        words = [int(dut.dq_code.value) >> (8 * lane) & 0xff for lane in range(LANES)] + [int(dut.dqs_code.value)]
+        wrong += [(code, word) for word in words if word != codes.pins_word(code)]
+    figures["held_wrong"] = wrong[:8]
+    verdict(checks, "held", len(wrong), not wrong)
+
+    checks.update(await bench.bring_up(FRAME_CODE))
+    reached = [position % CODES for position in await bench.positions()] + [await bench.dqs()]
+    selected = list(bench.lanes.codes) + [bench.lanes.dqs_code]
+    figures.update(reached=reached, selected=selected)
+    verdict(checks, "walked", sum(a != b for a, b in zip(reached, selected)), reached == selected)
+
+
 async def case_polarity(bench, checks, figures):
     checks.update(await bench.bring_up(FRAME_CODE))
     dut = bench.dut
@@ -744,6 +758,7 @@ CASES = {
     "prbs_error": (case_prbs_error, {}),
     "reset_in_training": (case_reset_in_training, {}),
     "polarity": (case_polarity, {}),
+    "code_map": (case_code_map, {}),
 }
 
 
@@ -874,6 +889,13 @@ def run_case(build_folder, folder, name, description):
     return case_result(simulate(build_folder, Path(folder) / name, settings))
 
 
+def code_map_errors(checks):
+    """Held codes and walked lanes of the code_map case whose select word is off the interpolator's map."""
+    if not all(isinstance(checks.get(name, [None])[0], int) for name in ("held", "walked")):
+        return float("nan")
+    return checks["held"][0] + checks["walked"][0]
+
+
 def run(env):
     before = own_cpu_seconds()
     if not DESCRIPTION.exists():
@@ -895,6 +917,7 @@ def run(env):
     (env.folder / "cases.json").write_text(json.dumps(results, indent=1, default=int))
     unknown = results["reset"]["checks"].get("unknown_outputs", [None, False])[0]
     figure("reset_unknown_outputs", unknown if isinstance(unknown, int) else float("nan"))
+    figure("code_map_errors", code_map_errors(results["code_map"]["checks"]))
     figure("cases", len(CASES))
     figure("failures", failures)
     figure("cpu_seconds", own_cpu_seconds() - before)

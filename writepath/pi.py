@@ -248,7 +248,7 @@ def sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop):
     deck = Netlist(env, f"* interpolator core, quadrant {quadrant} swept over the dac span, {env.corner}")
     deck.controls(running=True)
     deck.supply("pi")
-    for bit, level in enumerate(codes.quadrant_bits(quadrant)):
+    for bit, level in enumerate(quadrant_pins(quadrant)[0]):
         deck.static(f"pi_quad{bit}", level)
         deck.static(f"pi_band{bit}", (start.band >> bit) & 1)
 
@@ -302,17 +302,17 @@ def boundary_deck(env, boundary, start, dac, step=True):
     times = (0.0, boundary_at, step_at)
     if not step:
         sequence, times, stop = sequence[:2], times[:2], step_at
-    splits = [codes.split(code) for code in sequence]
+    pins = [codes.driven(code) for code in sequence]
     for bit in range(6):
-        deck.stepped(f"pi_tap{bit}", [(time, (tap >> bit) & 1) for time, (_, tap) in zip(times, splits)])
+        deck.stepped(f"pi_tap{bit}", [(time, (code.tap >> bit) & 1) for time, code in zip(times, pins)])
     for bit in range(2):
-        deck.stepped(f"pi_quad{bit}", [(time, codes.quadrant_bits(quad)[bit]) for time, (quad, _) in zip(times, splits)])
+        deck.stepped(f"pi_quad{bit}", [(time, code.quad[bit]) for time, code in zip(times, pins)])
         deck.static(f"pi_band{bit}", (start.band >> bit) & 1)
     taps = " ".join(f"pi_tap{bit}" for bit in range(6))
     deck.add(f"xpi clk_i clk_q clk_ib clk_qb {taps} pi_quad0 pi_quad1 pi_band0 pi_band1 idle rst "
              "pi_ph0 pi_ph90 pi_ph180 pi_ph270 pi_fault vdd_pi 0 interpolator")
     phase_loads(deck, "pi", "vdd_pi")
-    deck.interpolator_start("xpi", splits[0][1], start, level=float(dac.levels[splits[0][1]]))
+    deck.interpolator_start("xpi", pins[0].tap, start, level=float(dac.levels[pins[0].tap]))
     probes = {"clk_i": "v(clk_i)", "ph0": "v(pi_ph0)", "dac": "v(xpi.dac)"}
     probes.update(startup.coupler_probes("xpi"))
     probes.update({name: f"v(xpi.{startup.CORE}.{name})" for name in INJECTION_NETS})
@@ -458,11 +458,16 @@ def analyse_sweep(env, quadrant, waves, dac):
         spread = max(spread, float(np.max(np.abs(smooth - curves[-1]))))
     lag = 0.5 * float(np.max(np.abs(curves[0] - curves[1])))
     by_tap = 0.5 * (curves[0] + curves[1])
-    phase = np.empty(64)
-    for step in range(64):
-        _, tap = codes.split(64 * quadrant + step)
-        phase[step] = by_tap[tap]
-    return phase, lag, spread
+    return by_tap[quadrant_pins(quadrant)[1]], lag, spread
+
+
+def quadrant_pins(quadrant):
+    """The quadrant bits and the 64 taps that the logic drives for a quadrant's codes."""
+    pins = [codes.driven(64 * quadrant + step) for step in range(64)]
+    if any(code.quad != pins[0].quad for code in pins):
+        raise BenchFailure(f"quadrant {quadrant}: the logic drives more than one setting of the quadrant bits "
+                           "in its codes, which one sweep cannot measure")
+    return pins[0].quad, [code.tap for code in pins]
 
 
 def run_jobs(work):
@@ -582,12 +587,12 @@ def linear_table(levels, direct):
         first, last = 64 * quadrant, 64 * quadrant + 63
         if first not in direct or last not in direct:
             raise BenchFailure(f"quadrant {quadrant}: no direct phase at code {first} or {last}")
-        start, end = levels[codes.split(first)[1]], levels[codes.split(last)[1]]
+        start, end = levels[codes.driven(first).tap], levels[codes.driven(last).tap]
         if start == end:
             raise BenchFailure(f"quadrant {quadrant}: the DAC gives one level at both ends")
         span = (direct[last] - direct[first]) % PERIOD
         for code in range(first, last + 1):
-            fraction = (levels[codes.split(code)[1]] - start) / (end - start)
+            fraction = (levels[codes.driven(code).tap] - start) / (end - start)
             table[code] = direct[first] + fraction * span
     return table % PERIOD
 

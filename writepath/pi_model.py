@@ -491,14 +491,13 @@ def point_pieces(env, start, taps=HELD_TAPS, jobs=JOBS):
 
 
 def injection_deck(env, code, start, level, resistance, capacitance):
-    """The interpolator core at one code, its dac held at the tap's DC level by a bench source through the
-    DAC's output resistance, as in the composite sweeps."""
-    quadrant, _ = codes.split(code)
+    """The interpolator core at one code, its quadrant bits as the logic drives them and its dac held at the
+    tap's DC level by a bench source through the DAC's output resistance, as in the composite sweeps."""
     stop = INJECTION_CYCLES * PERIOD
     deck = Netlist(env, f"* interpolator core held at code {code}, {env.corner}")
     deck.controls(running=True)
     deck.supply("pi")
-    for bit, value in enumerate(codes.quadrant_bits(quadrant)):
+    for bit, value in enumerate(codes.driven(code).quad):
         deck.static(f"pi_quad{bit}", value)
         deck.static(f"pi_band{bit}", (start.band >> bit) & 1)
     deck.add(f"vhold hold_src 0 {level:.5f}", f"rhold hold_src pi_dac {resistance:.2f}")
@@ -588,7 +587,7 @@ def injection_runs(env, start, dac, jobs=JOBS):
     work = []
     capacitance = float(np.mean(dac.capacitance)) if getattr(dac, "capacitance", None) is not None else 0.0
     for code in INJECTION_CODES:
-        level = float(dac.levels[codes.split(code)[1]])
+        level = float(dac.levels[codes.driven(code).tap])
         text, probes = injection_deck(env, code, start, level, dac_resistance(dac), capacitance)
         work.append(lambda c=code, t=text, p=probes: simulate(env, f"model_code{c}", t, p, fallback=SOLVER_OPTIONS))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -599,14 +598,16 @@ def injection_runs(env, start, dac, jobs=JOBS):
 
 def with_injection(pieces, runs):
     """The pieces with the pulse delay and the even and odd injection offsets that put the model's phase at
-    each run's code on the run's measured phase."""
-    if sorted(codes.split(run.code)[0] % 2 for run in runs) != [0, 1]:
+    each run's code on the run's measured phase. A run's code is taken at the pins that its deck drove."""
+    held = {run.code: codes.selected(run.code) for run in runs}
+    if sorted(codes.split(code)[0] % 2 for code in held.values()) != [0, 1]:
         raise ModelError("the injection runs do not hold one even and one odd quadrant")
     delay = float(np.mean([run.pulse_delay for run in runs]))
     pieces = dataclasses.replace(pieces, pulse_delay=delay, offsets=(0.0, 0.0))
     offsets = [0.0, 0.0]
     for run in runs:
-        offsets[codes.split(run.code)[0] % 2] = float(wrap(run.phase - raw_phase(pieces, run.code)))
+        code = held[run.code]
+        offsets[codes.split(code)[0] % 2] = float(wrap(run.phase - raw_phase(pieces, code)))
     return dataclasses.replace(pieces, offsets=tuple(offsets),
                                ring_offsets=np.mean([run.ring_offsets for run in runs], axis=0))
 
