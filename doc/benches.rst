@@ -22,10 +22,10 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
      - the corner's model from the lane's own block runs, the byte's RTL around it at the corner's temperature, then the whole transistor lane with PRBS7 at the ZQ codes, band, DQ code and DQS code that the RTL found (about 180 bits, doc/lane.rst), with the model's noise-free eye and strobe offset beside its own
      - yes
    * - ``logic``
-     - fifteen cases of the byte's RTL in Icarus under cocotb around the model description ``tests/cases/model_tt.json``, and the reset test (doc/logic.rst); no corner
+     - sixteen cases of the byte's RTL in Icarus under cocotb around the model description ``tests/cases/model_tt.json``, and the reset test (doc/logic.rst); no corner
      - yes
    * - ``pi``
-     - the DAC's 64 taps by DC, the four boundaries stepped directly on the whole interpolator, the composite sweep of each quadrant on ``interpolator_core``, and INL and DNL from the composite with the direct boundary codes spliced in; the model's table from its block decks printed against the bench's
+     - the DAC's 64 taps by DC, the four boundaries stepped directly on the whole interpolator, each code on the taps and quadrant bits that ``code_walk`` drives for it in Icarus, the composite sweep of each quadrant on ``interpolator_core``, and INL and DNL from the composite with the direct boundary codes spliced in; the model's table from its block decks printed against the bench's
      - yes
    * - ``idle``
      - a survey of the retiming margin at four codes, then at the two codes with the least margin a settled reference run each, a long idle started from the idle levels with idle asserted and a short idle, both power-up states of ``clock_divider`` in every case, ph0 and the ramps checked still while idle

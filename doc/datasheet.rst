@@ -125,11 +125,11 @@ Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 
      - schematic
    * - logic bench: failures in its cases (RTL in Icarus, no corner)
      - 0
-     - 0 of 15
+     - 0 of 16
      - 
      - 
      - met
-     - RTL in Icarus
+     - RTL in Icarus, development run with the ``code_map`` case
    * - logic reset test: unknown outputs
      - 0
      - 0
@@ -166,7 +166,7 @@ Operation
 
 The logic writes 8-bit words on each rising edge of ``clk_div2`` (1.5 GHz, the interpolated ``ph0`` divided by two) into its output registers. ``ser2to1`` turns them into four 3 Gb/s streams, and ``ser4to1`` retimes these onto the four ring phases and sends 12 Gb/s. Bit d0 of a word leaves the 4:1 stage in the ninth UI after the ``ph0`` edge that launched it, and d1 to d7 follow in order. A second 4:1 stage with its select phases rotated by 90° gives the post-cursor stream, which drives k of the twelve driver slices inverted.
 
-The interpolator's 8-bit code is split into a quadrant (code[7:6]) and a DAC tap. The tap is 63 - code[5:0] in even quadrants and code[5:0] in odd ones, so the tap does not change across a quadrant boundary, and the phase of ``ph0`` moves later as the code rises. The quadrant reaches ``quad1 quad0`` Gray-coded (quadrants 0 to 3 as 00, 01, 11, 10), so every boundary changes exactly one bit. ``pi_quadrant`` samples both bits on ``ph0``, which is not in step with the logic's clock, and with a binary code a skew between two changing bits could select a third quadrant for one ring cycle.
+The interpolator's 8-bit code is split into a quadrant (code[7:6]) and a DAC tap. The tap is 63 - code[5:0] in even quadrants and code[5:0] in odd ones, because the comparators fire on the rising ramp in even quadrants, where a higher tap fires earlier. The tap therefore does not change across a quadrant boundary, and the phase of ``ph0`` moves later as the code rises. The quadrant reaches ``quad1 quad0`` Gray-coded (quadrants 0 to 3 as 00, 01, 11, 10), so every boundary changes exactly one bit. ``pi_quadrant`` samples both bits on ``ph0``, which is not in step with the logic's clock, and with a binary code a skew between two changing bits could select a third quadrant for one ring cycle. The logic applies this map. ``code_walk`` puts out each code as the interpolator's select word, bits [7:6] on ``quad1 quad0`` and bits [5:0] on ``tap5..tap0``, so the interpolator's pins carry a tap and never code[5:0]. A one-code step then changes either the tap or one quadrant bit, never both.
 
 Ports of the blocks
 -------------------
@@ -181,7 +181,7 @@ Every block ends its port list with ``vdd vss``. Static controls are CMOS levels
      - Notes
    * - ``interpolator``
      - clk_i clk_q clk_ib clk_qb tap0..tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault
-     - ``pi_dac`` and ``interpolator_core``; rst high holds the ring stopped with ph0 low and ph180 high; fault is latched high after a wrong-polarity lock until rst
+     - ``pi_dac`` and ``interpolator_core``; tap0..tap5 carry the DAC tap (63 - code[5:0] in even quadrants) and quad0 quad1 the Gray-coded quadrant, as the logic's select word drives them; rst high holds the ring stopped with ph0 low and ph180 high; fault is latched high after a wrong-polarity lock until rst
    * - ``interpolator_core``
      - clk_i clk_q clk_ib clk_qb dac quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault
      - every ``pi_*`` block but the DAC, whose level arrives on dac; the ``pi`` bench drives dac from a source
@@ -710,7 +710,7 @@ Logic and registers
 
 The byte's logic (``rtl/``, top ``write_byte``, doc/logic.rst) runs on ``clk_core`` at 750 MHz with a 16-bit word a lane a cycle and on each lane's ``clk_div2``. After reset it calibrates ZQ, searches the ring band with the injection blocked, releases every interpolator on one core edge and trains the byte: each DQ lane sweeps 320 codes from a failing code with its turn and code held as one position, takes the centre of its window with its carry, and the DQS code is walked within its quadrant to keep the DQ centres at least 8 codes from a quadrant boundary. Retracking then asks for the byte every ``RETRACK`` core cycles, probes both edges of every lane only while the controller grants it with writes withheld, and moves each lane by at most one code.
 
-In the clean-clone CI run of commit 5840442 the ``logic`` bench (doc/logic.rst) ran its 15 cases around the model description at tt with 0 failures, and the reset test found 0 unknown outputs (3.1 CPU minutes). Around each corner's own model, in ``blocks`` and ``lane``, the RTL found the ZQ codes, bands and codes tabled above (Statistical model and timing margin, Lane).
+In a development run with the select word that reverses the tap in even quadrants, the ``logic`` bench (doc/logic.rst) ran its 16 cases around the model description at tt with 0 failures, ``code_map_errors`` was 0, and the reset test found 0 unknown outputs (4.1 CPU minutes, with other runs sharing the machine). Around each corner's own model, in ``blocks`` and ``lane``, the RTL found the ZQ codes, bands and codes tabled above (Statistical model and timing margin, Lane).
 
 Registers
 ^^^^^^^^^

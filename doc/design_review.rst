@@ -364,3 +364,23 @@ The landed design with its corners closed was read as a designer reads it at a r
      - A base leg of 24 units on each side, always on, so the binary legs cover only the spread (doc/failures/driver_slice-zq-range.rst).
      - ``zq`` prints the distance to each end of the range at every corner: at least 10.9 % (ss) in the CI run of 15e4651, and DC sweeps put every crossing of ``make crossed`` at 16 % or more.
      - yes
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 20 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - L1
+     - The logic drove code[5:0] onto the DAC taps in every quadrant, so the phase ran backwards in quadrants 0 and 2.
+     - serious
+     - ``code_walk`` reverses the tap in even quadrants.
+     - Every interpolator deck takes its pins from the RTL; ``logic`` case ``code_map``.
+     - yes

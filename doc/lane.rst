@@ -16,7 +16,7 @@ The deck is written by ``writepath/lane.py`` from ``$SIGNOFF_HEADER`` (models, t
    * - input clocks I, Q, Ib, Qb
      - 3 GHz square waves made of their odd harmonics up to the 11th with Lanczos weights (14 ps from 20 to 80 %, 1.2 % overshoot) through 50 ohm, shared by both interpolators
    * - static codes (taps, quadrant, band, ZQ codes, FFE selects, ties)
-     - DC levels through kit inverters (``INVx1_ASAP7_75t_R``) on a bench supply
+     - DC levels through kit inverters (``INVx1_ASAP7_75t_R``) on a bench supply; each interpolator's taps and quadrant bits are those that ``code_walk`` drives for its code, read from the RTL in Icarus
    * - reset and idle
      - levels through kit inverters, released at 1 ns and 2 ns, so both rings start from their stopped state
    * - output registers of the logic

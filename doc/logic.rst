@@ -17,7 +17,7 @@ The logic serves one byte of eight DQ lanes and one DQS. It runs on ``clk_core``
    * - ``prbs_check``
      - the sent words delayed by ``CHECK_LATENCY`` against the sampled words, with a probe counter for training and a total counter for the registers
    * - ``code_walk``
-     - a position register (turn and code as one signed 12-bit number) walked to a target in steps of at most 4 codes, with the settle count after each step; the output code comes from its own register with the quadrant bits Gray-coded
+     - a position register (turn and code as one signed 12-bit number) walked to a target in steps of at most 4 codes, with the settle count after each step; the interpolator's select word for the code comes from its own register (see Outputs to the interpolators)
    * - ``lane_train``
      - one lane's sweep, edges and centre, and its retracking
    * - ``byte_train``
@@ -28,6 +28,33 @@ The logic serves one byte of eight DQ lanes and one DQS. It runs on ``clk_core``
      - the ZQ search against the replica and comparator, documented with the ``zq`` bench
    * - ``regs``
      - the register map
+
+Outputs to the interpolators
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Carries
+   * - ``dq_code``
+     - 8 x 8
+     - each lane's select word: [7:6] the quadrant code[7:6] Gray-coded onto ``quad1 quad0`` (00, 01, 11, 10), [5:0] the DAC tap onto ``tap5..tap0``, which is 63 - code[5:0] in quadrants 0 and 2 and code[5:0] in quadrants 1 and 3
+   * - ``dqs_code``
+     - 8
+     - the DQS interpolator's select word, as ``dq_code``
+   * - ``band``
+     - 2
+     - the ring band of every interpolator
+   * - ``pi_idle``
+     - 1
+     - idle of every interpolator
+   * - ``pi_rst``
+     - 9
+     - the rst of each DQ interpolator, bit 8 the DQS one
+
+The code itself (position modulo 256) is held only inside the logic and read back in the ``POSITION`` and ``DQS`` registers.
 
 Data path
 ---------
@@ -93,7 +120,7 @@ Testbench
 
 ``python3 -m writepath logic`` runs the cases below in Icarus under cocotb, each as a short simulation of its own with a fixed seed, two at a time. It reads the model description ``tests/cases/model_tt.json`` (written at tt by ``python3 -m writepath blocks``) through ``writepath.logic_model``. ``tb/tb_write_byte.sv`` holds the clocks, the controller (user writes, grants and the check of every stored word) and one ``tb/tb_lane.sv`` for each DQ lane.
 
-A lane's ``clk_div2`` rises at e * 666.667 ps + 1 ns + phase(position, T) - phase(32, 25 C), with e counted from time zero, so the release phase sits in the middle of the FIFO's window. The bench tracks each lane's position from its codes, the short way round, and counts any move of more than 4 codes. It holds ``clk_div2`` low while ``pi_rst`` is high, drops its edges while ``pi_idle`` is high, and runs it free at half the band's frequency from a fixed-seed phase while ``inj_block`` is high. A lane that goes back to injection without a reset comes back 0 or 333 ps and 0 or 167 ps late. Strobe n of the DRAM takes bit n + beat of the lane's stream and flips it with the model's error probability at the residual offset. Sixteen strobes make a word, returned on ``sampled`` 6 core cycles later. The bench sets phase, beat and error threshold only when a code, the temperature or a mode changes.
+A lane's ``clk_div2`` rises at e * 666.667 ps + 1 ns + phase(position, T) - phase(32, 25 C), with e counted from time zero, so the release phase sits in the middle of the FIFO's window. The bench decodes each select word into the interpolator's code by the interpolator's own map, and tracks each lane's position from these codes, the short way round, and counts any move of more than 4 codes. It holds ``clk_div2`` low while ``pi_rst`` is high, drops its edges while ``pi_idle`` is high, and runs it free at half the band's frequency from a fixed-seed phase while ``inj_block`` is high. A lane that goes back to injection without a reset comes back 0 or 333 ps and 0 or 167 ps late. Strobe n of the DRAM takes bit n + beat of the lane's stream and flips it with the model's error probability at the residual offset. Sixteen strobes make a word, returned on ``sampled`` 6 core cycles later. The bench sets phase, beat and error threshold only when a code, the temperature or a mode changes.
 
 ``writepath.logic.close_loops`` runs ZQ, band search and the byte's training around a description at one temperature and, where ``ramp_to`` is given, one retrack for each of ``intervals`` temperature steps. It returns the ZQ codes, the band, the DQS code, the trained positions and codes, the ramp's positions, each lane's last window and the (position, passed) trace of each lane's last sweep, and raises ``LogicError`` where training ends without codes.
 
@@ -131,10 +158,12 @@ Cases
      - reset in the middle of a training clears every status bit, then start-up and training complete with the same-latency checks
    * - ``polarity``
      - a wrong-polarity flag on lane 5 resets that lane alone, is booked, and the lane is retrained onto its old position with the same-latency checks
+   * - ``code_map``
+     - with the rings held, every code 0 to 255 written as the DQS start code gives the select word of the interpolator's map on all nine walks; after training, every lane's and the DQS code read back equal the codes that their select words set (``code_map_errors``, the count of both, is 0)
 
 Every case also checks that no code moved by more than 4 codes. A case that fails still counts in ``failures``. The planted fault ``tests/faults/training_carry.patch`` takes the centre from the 8-bit codes of the edges, and the ``wrap`` case fails under it.
 
-In the clean-clone CI run of commit 5840442 the bench ran 15 cases with 0 failures, the reset test found 0 unknown outputs, and the bench took 3.1 CPU minutes.
+In a development run with the tap reversed in the select word the bench ran 16 cases with 0 failures, ``code_map_errors`` was 0, the reset test found 0 unknown outputs, and the bench took 4.1 CPU minutes with other runs sharing the machine.
 
 Rules
 -----
@@ -161,7 +190,10 @@ The rules below bind the logic's design, because the blocks and the lane cannot 
      - every case, ``wrap``
    * - The quadrant bits of each interpolator code leave the logic Gray-coded (00, 01, 11, 10 for quadrants 0 to 3), from one register.
      - ``pi_quadrant`` samples ``quad0`` and ``quad1`` on the ring's ``ph0``, which is not in step with the logic, so only a code in which one bit changes at a boundary is sampled without a stray quadrant.
-     - every case (the bench decodes the Gray bits)
+     - ``code_map``, and every case (the bench decodes the Gray bits)
+   * - The DAC tap leaves the logic as 63 - code[5:0] in even quadrants and code[5:0] in odd ones.
+     - The comparators fire on the rising ramp in even quadrants, where a higher tap fires earlier, so with code[5:0] on the taps the phase runs backwards there and a boundary step moves the DAC through its span.
+     - ``code_map``, and every case (a step of more than 4 codes fails ``walk_steps``)
    * - Idle stops both FIFO pointers and restarts them in their reset relation once the ring has locked again.
      - With only the read clock stopped, an odd number of core cycles leaves the pointers one entry apart and the words 16 UI late.
      - ``idle_odd``, ``idle_even``

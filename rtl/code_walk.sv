@@ -20,9 +20,11 @@ module code_walk #(
     logic signed [11:0] next_position;
     logic [7:0]         wait_count;
 
-    // quadrant bits Gray-coded, so a boundary changes one bit
+    // the interpolator's select word: quadrant bits Gray-coded, so a boundary changes one bit, and the
+    // DAC tap reversed in even quadrants, so the tap holds across a boundary and the phase rises with
+    // the code
     function automatic logic [7:0] code_of(logic [7:0] value);
-        return {value[7], value[7] ^ value[6], value[5:0]};
+        return {value[7], value[7] ^ value[6], value[6] ? value[5:0] : ~value[5:0]};
     endfunction
 
     assign distance = $signed({goal[11], goal}) - $signed({position[11], position});
@@ -36,7 +38,7 @@ module code_walk #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             position <= '0;
-            code <= '0;
+            code <= code_of(8'd0);
             goal <= '0;
             busy <= 1'b0;
             wait_count <= '0;

@@ -4,7 +4,7 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 ```
  [byte logic, rtl/write_byte: ZQ, band search, training and retracking, PRBS7, FIFO 2x16, 16:8]
-        | ZQ codes, band, DQ and DQS codes, 8-bit words on each lane's clk_div2
+        | ZQ codes, band, DQ and DQS select words (Gray quadrant bits, DAC tap), 8-bit words on each lane's clk_div2
         v
  bench I, Q, Ib, Qb 3 GHz
         |
@@ -45,7 +45,8 @@ The figures below come from the clean-clone CI run of commit 5840442 (`bash .ci/
 | DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 1.49 ps | 1.89 ps | 1.90 ps | met |
 | phase error 15 ns after idle exit | 3 ps | 0.057 ps | 0.255 ps | 0.088 ps | met |
 | sampler offset, worst of 20 seeds | reported | 31.7 mV | 36.7 mV | 31.2 mV | reported |
-| logic bench: failures in its cases (RTL in Icarus, no corner) | 0 | 0 of 15 |  |  | met |
+| logic bench: failures in its cases (RTL in Icarus, no corner; development run) | 0 | 0 of 16 |  |  | met |
+| logic bench: codes whose select word is off the interpolator's code map (project row; development run) | 0 | 0 |  |  | met |
 | logic reset test: unknown outputs | 0 | 0 |  |  | met |
 | logic's OpenROAD flow: violations after routing (development run) | 0 | 0 |  |  | open: not in CI (`flow-cpu`) |
 | flow: setup / hold slack at slow, 5 % derate (development run) | 0 ns | +0.013 / +0.012 ns |  |  | open: not in CI (`flow-cpu`) |
@@ -86,7 +87,7 @@ Longer runs are make targets whose results are recorded in doc/: `make dev-decks
 | ngspice 45 with the BSIM-CMG OSDI model | every circuit simulation |
 | ASAP7 under `$PDK_ROOT` | device models and the kit cells (inverters and flip-flops in the benches) |
 | Python 3.11 with numpy, scipy, matplotlib, scikit-rf, pytest, cocotb | benches, measurements, the statistical model, the channel fit and the tests; cocotb drives the byte's logic in the `zq`, `logic`, `blocks` and `lane` benches |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic's simulation under cocotb |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the logic's simulation under cocotb, and the taps and quadrant bits that every interpolator deck takes from `code_walk` (`tb/code_pins.sv`) |
 | Verilator | `verilator --lint-only -Wall` of the RTL |
 | Yosys with its built-in `read_slang` | the synthesis test of the RTL and the flow's synthesis |
 | OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`, asap7 platform) | the logic's flow from synthesis to routing, and the `flow` bench's timing at the slow and fast corners |
