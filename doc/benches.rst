@@ -38,7 +38,7 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
      - yes (tt)
    * - ``flow``
      - the byte's logic through the kit's stock OpenROAD-flow-scripts on two threads (``flow/run.sh``), then the detailed router's remaining violations and the worst setup and hold slack of the routed design timed at the slow and fast corners, each in its own OpenROAD session with that corner's Liberty alone; no corner of the table
-     - no, ``make flow``: 110 to 116 CPU minutes would take CI over 100 minutes (signoff/pending, ``flow-cpu``)
+     - no, ``make flow``: 110 to 138 CPU minutes would take CI over 100 minutes (signoff/pending, ``flow-cpu``)
    * - ``crossed``
      - the shortest case of each interpolator bench (the pi bench's four boundary decks, the idle survey, one drift point) and the lane's clock run, at ss and 0 C, ff at 105 C and 0.665 V, and ss and ff devices with the other end's passives (doc/crossed.rst)
      - no, ``make crossed``

@@ -146,14 +146,14 @@ Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 
      - routed layout of the logic
    * - flow: setup / hold slack at slow, 5 % derate
      - 0 ns
-     - +0.013 / +0.012 ns
+     - +0.021 / +0.016 ns
      - 
      - 
      - open: met in a development run, not in CI (``flow-cpu``)
      - routed layout of the logic
    * - flow: setup / hold slack at fast, 5 % derate
      - 0 ns
-     - +0.252 / +0.008 ns
+     - +0.253 / +0.014 ns
      - 
      - 
      - open: met in a development run, not in CI (``flow-cpu``)
@@ -807,7 +807,7 @@ Logic implementation
 
 The byte's logic goes through the kit's stock OpenROAD-flow-scripts for asap7 (``flow/run.sh`` with ``flow/config.mk`` and ``flow/write_byte.sdc``). Synthesis reads the SystemVerilog with Yosys's ``read_slang`` and maps against the slow Liberty (``CORNER = WC``). Every later step loads the slow and fast corners (``CORNERS = slow fast``) and repairs hold to 10 ps at each. The SDC puts ``clk_core`` at 750 MHz and each lane's ``clk_div2`` at 1.5 GHz, with a 5 % derate on every delay. The ``flow`` bench (``make flow``) counts the detailed router's remaining violations and times the routed design (``6_final.odb`` with ``6_final.spef``) in a fresh OpenROAD session for each corner, with that corner's Liberty alone. The flow's LVS step is not used.
 
-Figures from a development run of the flow on two threads with the RTL, SDC and floorplan settings as committed, read by the ``flow`` bench's own readers (routed layout of the logic, not of an analog block):
+Figures from a development run of the flow on two threads with the RTL (the select word with the tap reversed in even quadrants), SDC and floorplan settings as committed, on a machine shared with a clean-clone CI run, read by the ``flow`` bench's own readers (routed layout of the logic, not of an analog block):
 
 .. list-table::
    :header-rows: 1
@@ -817,15 +817,15 @@ Figures from a development run of the flow on two threads with the RTL, SDC and 
    * - violations left after detailed routing
      - 0
    * - worst setup and hold slack at the slow corner, 5 % derate
-     - +0.013 ns, +0.012 ns
+     - +0.021 ns, +0.016 ns
    * - worst setup and hold slack at the fast corner, 5 % derate
-     - +0.252 ns, +0.008 ns
+     - +0.253 ns, +0.014 ns
    * - cells after routing, cell area, core area
-     - 35,835, 4482 um², 8001 um²
+     - 36,380, 4589 um², 8196 um²
    * - CPU time (detailed routing)
-     - 116 min (94 min)
+     - 138 min (101 min)
 
-The flow costs 110 to 116 CPU minutes against 20 in the plan, and with it in the sign-off the CI run would take over 100 minutes by an estimate from the CPU times, so the ``flow`` bench is not yet in the sign-off configuration and its five rows stand open in signoff/pending with these figures (``flow-cpu``). The planted fault that tells the flow only the slow corner (``tests/faults/flow_slow_only.patch``) is built but not caught: a run of a patched copy through the ``flow`` bench left 0 violations and a hold slack of +0.011 ns at the fast corner, because the hold repaired at slow with its 10 ps margin also holds at fast under the SDC's port constraints (signoff/pending, ``fault-flow-slow-only``).
+The flow costs 110 to 138 CPU minutes against 20 in the plan, and with it in the sign-off the CI run would take over 100 minutes by an estimate from the CPU times, so the ``flow`` bench is not yet in the sign-off configuration and its five rows stand open in signoff/pending with these figures (``flow-cpu``). The planted fault that tells the flow only the slow corner (``tests/faults/flow_slow_only.patch``) is built but not caught: a run of a patched copy through the ``flow`` bench left 0 violations and a hold slack of +0.011 ns at the fast corner, because the hold repaired at slow with its 10 ps margin also holds at fast under the SDC's port constraints (signoff/pending, ``fault-flow-slow-only``).
 
 Open items
 ----------

@@ -49,8 +49,8 @@ The figures below come from the clean-clone CI run of commit 5840442 (`bash .ci/
 | logic bench: codes whose select word is off the interpolator's code map (project row; development run) | 0 | 0 |  |  | met |
 | logic reset test: unknown outputs | 0 | 0 |  |  | met |
 | logic's OpenROAD flow: violations after routing (development run) | 0 | 0 |  |  | open: not in CI (`flow-cpu`) |
-| flow: setup / hold slack at slow, 5 % derate (development run) | 0 ns | +0.013 / +0.012 ns |  |  | open: not in CI (`flow-cpu`) |
-| flow: setup / hold slack at fast, 5 % derate (development run) | 0 ns | +0.252 / +0.008 ns |  |  | open: not in CI (`flow-cpu`) |
+| flow: setup / hold slack at slow, 5 % derate (development run) | 0 ns | +0.021 / +0.016 ns |  |  | open: not in CI (`flow-cpu`) |
+| flow: setup / hold slack at fast, 5 % derate (development run) | 0 ns | +0.253 / +0.014 ns |  |  | open: not in CI (`flow-cpu`) |
 
 The eye at tt (doc/eye_tt.png, drawn by the lane bench in the tt run above):
 
