@@ -65,11 +65,17 @@ def pins_word(code):
     return high << 7 | low << 6 | tap
 
 
-def code_of_word(word):
-    """The code that a select word of quad1, quad0, tap5..tap0 selects on the interpolator."""
+def pins_of_word(word):
+    """The pin levels of a select word of quad1, quad0, tap5..tap0."""
     if isinstance(word, bool) or not isinstance(word, int) or not 0 <= word < 256:
         raise ValueError(f"select word {word!r} is not 8 bits")
-    return joined(quadrant_of((word >> 6 & 1, word >> 7 & 1)), word & 0x3f)
+    return Pins(tap=word & 0x3f, quad=(word >> 6 & 1, word >> 7 & 1))
+
+
+def code_of_word(word):
+    """The code that a select word of quad1, quad0, tap5..tap0 selects on the interpolator."""
+    pins = pins_of_word(word)
+    return joined(quadrant_of(pins.quad), pins.tap)
 
 
 @functools.cache
@@ -110,18 +116,22 @@ def words_from_text(text):
     return tuple(found["hold"][code] for code in range(256))
 
 
+def driven_word(code):
+    """The select word that the logic drives for a code."""
+    index = None if isinstance(code, bool) else operator.index(code)
+    if index is None or not 0 <= index < 256:
+        raise ValueError(f"code {code!r} outside 0..255")
+    return driven_words()[index]
+
+
 def driven(code):
     """Pins of the interpolator as the logic drives them for a code."""
-    if isinstance(code, bool) or not 0 <= operator.index(code) < 256:
-        raise ValueError(f"code {code!r} outside 0..255")
-    word = driven_words()[operator.index(code)]
-    return Pins(tap=word & 0x3f, quad=(word >> 6 & 1, word >> 7 & 1))
+    return pins_of_word(driven_word(code))
 
 
 def selected(code):
     """The interpolator's own code at the pins that the logic drives for a code."""
-    pins = driven(code)
-    return joined(quadrant_of(pins.quad), pins.tap)
+    return code_of_word(driven_word(code))
 
 
 def initial_dq_code(dqs_code):

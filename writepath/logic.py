@@ -72,9 +72,10 @@ class LogicError(RuntimeError):
 def code_from_pins(value):
     """The interpolator code that a lane's select word (quad1, quad0, tap5..tap0) sets, by the
     interpolator's own map."""
-    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < CODES:
-        raise LogicError(f"select word {value!r} is not one of 0 to {CODES - 1}")
-    return codes.code_of_word(value)
+    try:
+        return codes.code_of_word(value)
+    except ValueError as error:
+        raise LogicError(str(error)) from None
 
 
 def signed12(value):
