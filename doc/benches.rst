@@ -16,7 +16,7 @@ Every bench is one Python entry point, ``python3 -m writepath BENCH``, run by ``
      - 20 fixed seeds of threshold mismatch on the sampler, each one's offset by a DC search of short clocked transients; the decision time at 5 and 50 mV at the corner and at 0 and 105 C
      - yes
    * - ``blocks``
-     - everything the model takes at the corner (the ZQ replica's curve by DC, the start point and band speeds, the pulse responses, the sampler seeds' offsets, the DQS receiver's delay and the interpolator's table by the model's equations at 0 and 105 C, the serialiser's phase offsets, the DQ-to-DQS reference), the model description, then the byte's RTL in Icarus around the model (ZQ, band search, training and retracking through the temperature ramp in both directions) with the timing margin at the codes it chose, and the model's own reference search beside it
+     - everything the model takes at the corner (the ZQ replica's curve by DC, the start point and band speeds, the pulse responses, the sampler seeds' offsets, the DQS receiver's delay and the interpolator's table by the model's equations at 0 and 105 C, the serialiser's phase offsets, the DQ-to-DQS reference), the model description, then the byte's RTL in Icarus around the model (ZQ, band search, training and retracking through the temperature ramp in both directions) with the timing margin at the codes it chose, and the model's own reference search beside it; beside the block runs, the band search on transistors: the DQ interpolator, its divider and the serialisers' phase loads at code 32 with ``inj_block`` high and ``pi_rst`` released, stepped through bands 0 to 3, the ring's speed in each band taken from ``clk_div2`` and held against the band's free-running speed from the bare-ring survey (``writepath/free_run.py``, row ``band_blocked``, at most 2 %)
      - yes
    * - ``lane``
      - the corner's model from the lane's own block runs, the byte's RTL around it at the corner's temperature, then the whole transistor lane with PRBS7 at the ZQ codes, band, DQ code and DQS code that the RTL found (about 180 bits, doc/lane.rst), with the model's noise-free eye and strobe offset beside its own

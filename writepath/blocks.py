@@ -6,7 +6,8 @@ from dataclasses import replace
 
 import numpy as np
 
-from . import drift, lane, logic_model, model, pi, pi_model, pulses, sampler, spice, startup, training, zq_curve
+from . import (drift, free_run, lane, logic_model, model, pi, pi_model, pulses, sampler, spice, startup, training,
+               zq_curve)
 from .bench import UI, Deck, figure, own_cpu_seconds
 from .deck import SOLVER_OPTIONS
 
@@ -179,6 +180,9 @@ def run(env):
         offsets_job = pool.submit(sampler.input_offsets, sampler_env)
         receiver_jobs = {temp: pool.submit(receiver_delay, points[temp]) for temp in RAMP_TEMPERATURES}
         start = startup.operating_point(env)
+        free_run_env = replace(env, folder=env.folder / "free_run")
+        free_run_env.folder.mkdir(parents=True, exist_ok=True)
+        free_run_job = pool.submit(free_run.measure, free_run_env, start)
         dac = pi.measure_dac(env)
         corner_pieces = pi_model.build(env, start, dac)
         curve = curve_job.result()
@@ -190,6 +194,12 @@ def run(env):
         receiver = {temp: job.result() for temp, job in receiver_jobs.items()}
         tables = {temp: job.result()[0] for temp, job in table_jobs.items()}
         pulse_run = pulse_job.result()
+        try:
+            blocked_bands, blocked_cpu = free_run_job.result()
+        except free_run.FreeRunError as error:
+            # the row then has no figure and fails; the other blocks are still measured
+            print(f"band search on transistors: {error}", file=sys.stderr, flush=True)
+            blocked_bands = None
 
     # what the model takes
     figure("zq_curve_pu_code", zq[0])
@@ -209,6 +219,8 @@ def run(env):
     figure("band", start.band)
     for band, frequency in enumerate(start.band_frequencies):
         figure(f"band{band}_ghz", frequency / 1e9)
+    if blocked_bands is not None:
+        free_run.report(blocked_bands, blocked_cpu)
 
     # statistical eye at 1e-12 with the samplers' common offset; a die's own offset is shown beside it
     # at the worst seed

@@ -89,15 +89,19 @@ class Netlist:
         self.static("tie_hi", 1)
         self.static("tie_lo", 0)
 
-    def interpolator(self, prefix, code, supply, start):
+    def interpolator(self, prefix, code, supply, start, bands=None):
         """One interpolator at a static code on the pins that the logic drives for it, started from start
-        (a startup.StartPoint)."""
+        (a startup.StartPoint), in the start point's band, or with bands given as (time, band) changes from
+        time zero, in each band from its time on."""
         pins = codes.driven(code)
         for bit in range(6):
             self.static(f"{prefix}_tap{bit}", (pins.tap >> bit) & 1)
         for bit, level in enumerate(pins.quad):
             self.static(f"{prefix}_quad{bit}", level)
-            self.static(f"{prefix}_band{bit}", (start.band >> bit) & 1)
+            if bands is None:
+                self.static(f"{prefix}_band{bit}", (start.band >> bit) & 1)
+            else:
+                self.stepped(f"{prefix}_band{bit}", [(time_at, (band >> bit) & 1) for time_at, band in bands])
         taps = " ".join(f"{prefix}_tap{bit}" for bit in range(6))
         phases = f"{prefix}_ph0 {prefix}_ph90 {prefix}_ph180 {prefix}_ph270"
         self.add(f"x{prefix}_pi clk_i clk_q clk_ib clk_qb {taps} {prefix}_quad0 {prefix}_quad1 "
