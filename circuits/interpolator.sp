@@ -1,4 +1,4 @@
-.subckt interpolator_core clk_i clk_q clk_ib clk_qb dac quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd vss
+.subckt interpolator_core clk_i clk_q clk_ib clk_qb dac quad0 quad1 band0 band1 idle inj_block rst ph0 ph90 ph180 ph270 fault vdd vss
 
 * bias and ramps
 Xbias clk_i clk_ib idle ramp_bias ring_bias vdd vss pi_bias
@@ -21,7 +21,7 @@ Xpulse2 pwm2 pulse2 vdd vss pi_pulse
 Xpulse3 pwm3 pulse3 vdd vss pi_pulse
 
 * rotation and ring
-Xquadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle rst ph0 ph90 ph180 ph270 ph315 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss pi_quadrant
+Xquadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle inj_block rst ph0 ph90 ph180 ph270 ph315 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss pi_quadrant
 Xring inj0 inj1 inj2 inj3 raw0 raw0b rst ring_bias band0 band1 run ph0 ph90 ph180 ph270 ph315 vdd vss pi_ring
 
 * wire load
@@ -52,8 +52,8 @@ Cw_inj2 inj2 vss {0.15f*cap_scale*pi_wire_scale}
 Cw_inj3 inj3 vss {0.15f*cap_scale*pi_wire_scale}
 .ends interpolator_core
 
-.subckt interpolator clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd vss
+.subckt interpolator clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle inj_block rst ph0 ph90 ph180 ph270 fault vdd vss
 Xdac tap0 tap1 tap2 tap3 tap4 tap5 dac vdd vss pi_dac
-Xcore clk_i clk_q clk_ib clk_qb dac quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd vss interpolator_core
+Xcore clk_i clk_q clk_ib clk_qb dac quad0 quad1 band0 band1 idle inj_block rst ph0 ph90 ph180 ph270 fault vdd vss interpolator_core
 Cw_dac dac vss {0.15f*cap_scale*pi_wire_scale}
 .ends interpolator

@@ -1,4 +1,4 @@
-.subckt pi_quadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle rst ph0 ph90 ph180 ph270 ph315 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss
+.subckt pi_quadrant pulse0 pulse1 pulse2 pulse3 quad0 quad1 dac clk_i clk_q clk_ib clk_qb idle inj_block rst ph0 ph90 ph180 ph270 ph315 inj0 inj1 inj2 inj3 raw0 raw0b polarity run ramp_stop fault vdd vss
 .subckt pi_quadrant_inv a y vdd vss fins=2
 Np y a vdd vdd pmos_lvt l=20n nfin={fins} $ 2 fins by default, more where a line is driven
 Nn y a vss vss nmos_lvt l=20n nfin={fins} $ fins set per use
@@ -43,13 +43,28 @@ Cw_m m vss {0.15f*cap_scale*pi_wire_scale}
 Cw_n n vss {0.15f*cap_scale*pi_wire_scale}
 .ends pi_quadrant_aoi21
 
+.subckt pi_quadrant_nand3_enable a b c en y vdd vss
+* y = not (a and b and c) while en is high, held high while en is low; en is static
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 $ minimum
+Npb y b vdd vdd pmos_lvt l=20n nfin=2 $ minimum
+Npc y c vdd vdd pmos_lvt l=20n nfin=2 $ minimum
+Npen y en vdd vdd pmos_lvt l=20n nfin=2 $ minimum: only holds y high while en is low
+Nna y a m1 vss nmos_lvt l=20n nfin=6 $ tripled for the stack
+Nnb m1 b m2 vss nmos_lvt l=20n nfin=6 $ tripled for the stack
+Nnc m2 c m3 vss nmos_lvt l=20n nfin=6 $ tripled for the stack
+Nnen m3 en vss vss nmos_lvt l=20n nfin=12 $ twice a stack device: the pull-down's resistance rises by a sixth
+Cw_m1 m1 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_m2 m2 vss {0.15f*cap_scale*pi_wire_scale}
+Cw_m3 m3 vss {0.15f*cap_scale*pi_wire_scale}
+.ends pi_quadrant_nand3_enable
+
 .subckt pi_quadrant_flop d ck ckb q qb vdd vss
 * qb is d taken at the rising edge of ck, q its complement on the slave's storage node
 Xmaster d ckb ck m mb vdd vss pi_latch
 Xslave mb ck ckb q qb vdd vss pi_latch
 .ends pi_quadrant_flop
 
-.subckt pi_quadrant_path p0 p1 p2 p3 s0 s1 s2 s3 sb0 sb1 sb2 sb3 open_a open_b raw rawb inj vdd vss
+.subckt pi_quadrant_path p0 p1 p2 p3 s0 s1 s2 s3 sb0 sb1 sb2 sb3 open_a open_b pass raw rawb inj vdd vss
 * pulse k passes while select (j - k) mod 4 is high; the ports are wired per output
 Nt0n p0 s0 raw vss nmos_lvt l=20n nfin=2 $ 2 fins: passes a 30 ps pulse with little loss
 Nt0p p0 sb0 raw vdd pmos_lvt l=20n nfin=2 $ pairs with the nmos
@@ -61,8 +76,8 @@ Nt3n p3 s3 raw vss nmos_lvt l=20n nfin=2 $ as t0
 Nt3p p3 sb3 raw vdd pmos_lvt l=20n nfin=2 $ as t0
 Xrawb raw rawb vdd vss pi_quadrant_inv
 
-* window of the node's own quarter of the ring period
-Xopen raw open_a open_b injb vdd vss pi_quadrant_nand3
+* window of the node's own quarter of the ring period, shut while the band search blocks injection
+Xopen raw open_a open_b pass injb vdd vss pi_quadrant_nand3_enable
 Xdrive injb inj vdd vss pi_quadrant_inv fins=6
 Cw_raw raw vss {0.15f*cap_scale*pi_wire_scale}
 Cw_rawb rawb vss {0.15f*cap_scale*pi_wire_scale}
@@ -96,10 +111,14 @@ Xselb3 sel3 selb3 vdd vss pi_quadrant_inv
 * rotation, inj (k + q) mod 4 = pulse k
 * a pulse reaches its node only inside that node's quarter period, between the two phases
 * before it, so the pulses that a polarity change makes on the other three paths are dropped
-Xinj0 pulse0 pulse1 pulse2 pulse3 sel0 sel3 sel2 sel1 selb0 selb3 selb2 selb1 ph180 ph270 raw0 raw0b inj0 vdd vss pi_quadrant_path
-Xinj1 pulse0 pulse1 pulse2 pulse3 sel1 sel0 sel3 sel2 selb1 selb0 selb3 selb2 ph270 ph0 raw1 raw1b inj1 vdd vss pi_quadrant_path
-Xinj2 pulse0 pulse1 pulse2 pulse3 sel2 sel1 sel0 sel3 selb2 selb1 selb0 selb3 ph0 ph90 raw2 raw2b inj2 vdd vss pi_quadrant_path
-Xinj3 pulse0 pulse1 pulse2 pulse3 sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 ph90 ph180 raw3 raw3b inj3 vdd vss pi_quadrant_path
+Xinj0 pulse0 pulse1 pulse2 pulse3 sel0 sel3 sel2 sel1 selb0 selb3 selb2 selb1 ph180 ph270 inj_pass raw0 raw0b inj0 vdd vss pi_quadrant_path
+Xinj1 pulse0 pulse1 pulse2 pulse3 sel1 sel0 sel3 sel2 selb1 selb0 selb3 selb2 ph270 ph0 inj_pass raw1 raw1b inj1 vdd vss pi_quadrant_path
+Xinj2 pulse0 pulse1 pulse2 pulse3 sel2 sel1 sel0 sel3 selb2 selb1 selb0 selb3 ph0 ph90 inj_pass raw2 raw2b inj2 vdd vss pi_quadrant_path
+Xinj3 pulse0 pulse1 pulse2 pulse3 sel3 sel2 sel1 sel0 selb3 selb2 selb1 selb0 ph90 ph180 inj_pass raw3 raw3b inj3 vdd vss pi_quadrant_path
+
+* band search: inj_block shuts all four paths, so the ring runs free at its band's speed while the
+* ph0-path pulses still reach the ring's stop latch and release it
+Xinj_pass inj_block inj_pass vdd vss pi_quadrant_inv
 
 * comparators fire on the falling segment in odd quadrants
 Xpolb sel1 sel3 polb vdd vss pi_quadrant_nor2
@@ -164,14 +183,17 @@ Xck_runt ck_runb ck_runt vdd vss pi_quadrant_inv
 Xrun run_cmd ck_runt ck_runb run_b run vdd vss pi_quadrant_flop
 
 * polarity check, the 315 degree tap must be high at the ph90-path pulse; a fault needs two
-* divided cycles in a row, so the extra pulse of a quadrant change cannot raise it.
+* divided cycles in a row, so the extra pulse of a quadrant change cannot raise it. It is armed only
+* while the ring runs and injection is not blocked, because a free-running ring has no polarity.
 * In lock the pulse straddles the rising edge of ph0, so ph0 itself left only about 45 ps
 * before the latch closed, and a slow ring at ss with doubled wire loads read a false fault
 * there. The 315 degree tap rises about 30 ps before the pulse and falls about 75 ps after it.
 Xwrong ph315 raw1 raw1b tap_seen wrong vdd vss pi_latch
 Xm_wrong wrong en_m en_mb wrong_m wrong_mb vdd vss pi_latch
 Xs_wrong wrong_mb en_s en_sb wrong_lastb wrong_last vdd vss pi_latch
-Xm_armed run_cmd en_m en_mb armed_m armed_mb vdd vss pi_latch
+Xarm_b run_cmd inj_pass arm_b vdd vss pi_quadrant_nand2
+Xarm arm_b arm_cmd vdd vss pi_quadrant_inv
+Xm_armed arm_cmd en_m en_mb armed_m armed_mb vdd vss pi_latch
 Xs_armed armed_mb en_s en_sb armedb armed vdd vss pi_latch
 Xfailb wrong wrong_last armed failb vdd vss pi_quadrant_nand3
 
@@ -224,6 +246,9 @@ Cw_ck_b ck_b vss {0.15f*cap_scale*pi_wire_scale}
 Cw_ck_run ck_run vss {0.15f*cap_scale*pi_wire_scale}
 Cw_ck_runb ck_runb vss {0.15f*cap_scale*pi_wire_scale}
 Cw_ck_runt ck_runt vss {0.15f*cap_scale*pi_wire_scale}
+Cw_inj_pass inj_pass vss {0.15f*cap_scale*pi_wire_scale}
+Cw_arm_b arm_b vss {0.15f*cap_scale*pi_wire_scale}
+Cw_arm_cmd arm_cmd vss {0.15f*cap_scale*pi_wire_scale}
 Cw_failb failb vss {0.15f*cap_scale*pi_wire_scale}
 Cw_fault_d fault_d vss {0.15f*cap_scale*pi_wire_scale}
 .ends pi_quadrant

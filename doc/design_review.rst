@@ -384,3 +384,9 @@ Later findings
      - ``code_walk`` reverses the tap in even quadrants.
      - Every interpolator deck takes its pins from the RTL; ``logic`` case ``code_map``.
      - yes
+   * - L2
+     - The interpolator had no ``inj_block`` input, so the band search counted locked rings at 3 GHz and kept band 0.
+     - moderate
+     - ``pi_quadrant`` shuts injection and disarms the polarity check while ``inj_block`` is high.
+     - ``blocks`` row ``band_blocked``; pytest ``test_ports``.
+     - yes

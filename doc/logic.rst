@@ -47,6 +47,9 @@ Outputs to the interpolators
    * - ``band``
      - 2
      - the ring band of every interpolator
+   * - ``inj_block``
+     - 1
+     - ``inj_block`` of every interpolator: high through the band search, which shuts every injection path and disarms the wrong-polarity check, so the rings run free
    * - ``pi_idle``
      - 1
      - idle of every interpolator
@@ -84,7 +87,7 @@ ZQ
 Band search
 ^^^^^^^^^^^
 
-``inj_block`` is raised and ``pi_rst`` released, so every ring runs free. For each band in turn the logic waits 64 core cycles and then counts, over 1024 core cycles, the toggles of bit 3 of a counter on lane 0's ``clk_div2``, brought into ``clk_core`` by two flops. A ring at 3 GHz gives 256 toggles. The band whose count is nearest 256 is kept (the lower band on a tie). Then every ``pi_rst`` bit is raised, ``inj_block`` falls while the rings are stopped, and after 8 core cycles all nine ``pi_rst`` bits fall on one core edge. A ring that went from free running back to injection without this reset would keep its divider in either state and could relock half a period off, which puts its lane up to a turn away from its neighbours.
+``inj_block`` is raised and ``pi_rst`` released, so every ring runs free: the interpolator's ``inj_block`` pin shuts its injection paths and disarms its wrong-polarity check, and the ``blocks`` bench runs this sequence on the transistor interpolator and divider against the bare rings' speeds (row ``band_blocked``). For each band in turn the logic waits 64 core cycles and then counts, over 1024 core cycles, the toggles of bit 3 of a counter on lane 0's ``clk_div2``, brought into ``clk_core`` by two flops. A ring at 3 GHz gives 256 toggles. The band whose count is nearest 256 is kept (the lower band on a tie). Then every ``pi_rst`` bit is raised, ``inj_block`` falls while the rings are stopped, and after 8 core cycles all nine ``pi_rst`` bits fall on one core edge. A ring that went from free running back to injection without this reset would keep its divider in either state and could relock half a period off, which puts its lane up to a turn away from its neighbours.
 
 Training
 ^^^^^^^^

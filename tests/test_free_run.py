@@ -25,7 +25,7 @@ def divided_clock(frequencies, rise_delay=3e-12, fall_delay=9e-12, step=0.5e-12)
         at = edge + (rise_delay if rising else fall_delay)
         # a 10 ps linear edge through its mid level at the edge's time
         volts += (VDD if rising else -VDD) * np.clip((time - at) / 10e-12 + 0.5, 0, 1)
-    return {"time": time, "clk_div2": volts}
+    return {"time": time, "clk_div2": volts, "fault": np.zeros_like(time)}
 
 
 def test_ring_speed_in_each_band_known_answer():
@@ -78,7 +78,8 @@ def test_band_steps_and_windows_follow_each_other():
 def test_ring_that_does_not_run_fails():
     time = np.linspace(0, free_run.STOP, 5000)
     with pytest.raises(FreeRunError, match="does not run"):
-        free_run.band_speeds({"time": time, "clk_div2": np.zeros_like(time)}, VDD, [3e9] * 4)
+        free_run.band_speeds({"time": time, "clk_div2": np.zeros_like(time), "fault": np.zeros_like(time)}, VDD,
+                             [3e9] * 4)
 
 
 def test_unsettled_ring_fails():
@@ -129,3 +130,27 @@ def test_deck_steps_the_band_through_the_search(tmp_path):
     assert f"{second:.5e} 0.7000 {second + 20e-12:.5e} 0.0000" in band1
     assert "vstatic_dq_band" not in text
     assert f"tran 1p {free_run.STOP:.5e}" in text
+
+
+def test_fault_raised_while_blocked_fails():
+    speeds = [2.73e9, 3.06e9, 3.35e9, 3.61e9]
+    waves = divided_clock(speeds)
+    waves["fault"] = np.where(waves["time"] > 5e-9, VDD, 0.0)
+    with pytest.raises(FreeRunError, match="wrong-polarity fault rose at 5.00 ns"):
+        free_run.band_speeds(waves, VDD, speeds)
+    # a fault signal that is not one waveform with the clock's time fails too
+    waves["fault"] = waves["fault"][:-1]
+    with pytest.raises(FreeRunError):
+        free_run.band_speeds(waves, VDD, speeds)
+
+
+def test_deck_blocks_the_injection_on_the_interpolator_pin(tmp_path):
+    from writepath.bench import Environment
+    from writepath.startup import LOOP_NETS, StartPoint
+    env = Environment("tt", 0.7, tmp_path / "header.spice", tmp_path / "netlist.spice", tmp_path)
+    start = StartPoint(1, {f"xcore.{net}": 0.3 for net in LOOP_NETS}, band_frequencies=(2.7e9, 3e9, 3.3e9, 3.6e9))
+    lines = free_run.free_run_deck(env, start).splitlines()
+    instance = next(line for line in lines if line.startswith("xdq_pi "))
+    assert " idle dq_inj_block rst " in instance and instance.endswith(" interpolator")
+    # a high bit through a kit inverter is a low source
+    assert "vstatic_dq_inj_block static_dq_inj_block 0 0.0" in lines

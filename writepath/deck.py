@@ -89,11 +89,12 @@ class Netlist:
         self.static("tie_hi", 1)
         self.static("tie_lo", 0)
 
-    def interpolator(self, prefix, code, supply, start, bands=None):
+    def interpolator(self, prefix, code, supply, start, bands=None, inj_block=0):
         """One interpolator at a static code on the pins that the logic drives for it, started from start
         (a startup.StartPoint), in the start point's band, or with bands given as (time, band) changes from
-        time zero, in each band from its time on."""
+        time zero, in each band from its time on; inj_block as the band search sets it, low outside it."""
         pins = codes.driven(code)
+        self.static(f"{prefix}_inj_block", inj_block)
         for bit in range(6):
             self.static(f"{prefix}_tap{bit}", (pins.tap >> bit) & 1)
         for bit, level in enumerate(pins.quad):
@@ -105,7 +106,7 @@ class Netlist:
         taps = " ".join(f"{prefix}_tap{bit}" for bit in range(6))
         phases = f"{prefix}_ph0 {prefix}_ph90 {prefix}_ph180 {prefix}_ph270"
         self.add(f"x{prefix}_pi clk_i clk_q clk_ib clk_qb {taps} {prefix}_quad0 {prefix}_quad1 "
-                 f"{prefix}_band0 {prefix}_band1 idle rst {phases} {prefix}_fault {supply} 0 interpolator")
+                 f"{prefix}_band0 {prefix}_band1 idle {prefix}_inj_block rst {phases} {prefix}_fault {supply} 0 interpolator")
         self.interpolator_start(f"x{prefix}_pi", pins.tap, start)
         return phases
 

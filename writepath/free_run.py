@@ -36,7 +36,7 @@ SETTLED = 0.005
 # the byte's count: toggles of bit 3 of a counter on clk_div2 over 1024 cycles of the 750 MHz core clock
 CORE_FREQUENCY = 750e6
 COUNT_CYCLES = 1024
-PROBES = {"clk_div2": "v(dq_div2)"}
+PROBES = {"clk_div2": "v(dq_div2)", "fault": "v(dq_fault)"}
 
 
 class FreeRunError(spice.SimulationError):
@@ -69,10 +69,8 @@ def free_run_deck(env, start):
     deck = Netlist(env, f"* interpolator and divider as the band search runs them, {env.corner}")
     deck.controls(running=True)
     deck.supply("dq")
-    # the byte's inj_block, high from before pi_rst falls to the end of the search; the interpolator has no
-    # pin that takes it
-    deck.static("dq_inj_block", 1)
-    deck.interpolator("dq", CODE, "vdd_dq", start, bands=changes())
+    # the byte's inj_block, high from before pi_rst falls to the end of the search
+    deck.interpolator("dq", CODE, "vdd_dq", start, bands=changes(), inj_block=1)
     pi.phase_loads(deck, "dq", "vdd_dq")
     deck.transient(STOP, PROBES, "free_run.dat")
     return deck.text()
@@ -99,9 +97,15 @@ def ring_frequency(time, volts, level, window):
 
 
 def band_speeds(waves, vdd, references):
-    """A Band for each band window of a run, against the survey's free-running speeds."""
+    """A Band for each band window of a run, against the survey's free-running speeds. A free-running ring
+    has no polarity, so the interpolator's wrong-polarity fault must stay low through the run: raised, it
+    would send the logic into a lane's recovery after the band search."""
     if len(references) != startup.BANDS:
         raise FreeRunError(f"{len(references)} free-running speeds for {startup.BANDS} bands")
+    time, fault = checked_waveform(waves["time"], waves["fault"], FreeRunError)
+    if np.any(fault > vdd / 2):
+        raised = time[np.argmax(fault > vdd / 2)]
+        raise FreeRunError(f"the wrong-polarity fault rose at {raised * 1e9:.2f} ns with the injection blocked")
     return [Band(ring_frequency(waves["time"], waves["clk_div2"], vdd / 2, window), float(reference))
             for window, reference in zip(windows(), references)]
 

@@ -266,7 +266,8 @@ def sweep_deck(env, quadrant, start, dac, low, high, stop_up, stop):
     # a buffered output looks inductive at 3 GHz, and a negative capacitor would not be a fair model of it
     if np.mean(dac.capacitance) > 0:
         deck.add(f"csweep pi_dac 0 {float(np.mean(dac.capacitance)):.4e}")
-    deck.add("xpi clk_i clk_q clk_ib clk_qb pi_dac pi_quad0 pi_quad1 pi_band0 pi_band1 idle rst "
+    deck.static("pi_inj_block", 0)
+    deck.add("xpi clk_i clk_q clk_ib clk_qb pi_dac pi_quad0 pi_quad1 pi_band0 pi_band1 idle pi_inj_block rst "
              "pi_ph0 pi_ph90 pi_ph180 pi_ph270 pi_fault vdd_pi 0 interpolator_core")
     phase_loads(deck, "pi", "vdd_pi")
     values = core_start(start, low, env.vdd)
@@ -309,7 +310,8 @@ def boundary_deck(env, boundary, start, dac, step=True):
         deck.stepped(f"pi_quad{bit}", [(time, code.quad[bit]) for time, code in zip(times, pins)])
         deck.static(f"pi_band{bit}", (start.band >> bit) & 1)
     taps = " ".join(f"pi_tap{bit}" for bit in range(6))
-    deck.add(f"xpi clk_i clk_q clk_ib clk_qb {taps} pi_quad0 pi_quad1 pi_band0 pi_band1 idle rst "
+    deck.static("pi_inj_block", 0)
+    deck.add(f"xpi clk_i clk_q clk_ib clk_qb {taps} pi_quad0 pi_quad1 pi_band0 pi_band1 idle pi_inj_block rst "
              "pi_ph0 pi_ph90 pi_ph180 pi_ph270 pi_fault vdd_pi 0 interpolator")
     phase_loads(deck, "pi", "vdd_pi")
     deck.interpolator_start("xpi", pins[0].tap, start, level=float(dac.levels[pins[0].tap]))

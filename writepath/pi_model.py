@@ -503,7 +503,8 @@ def injection_deck(env, code, start, level, resistance, capacitance):
     deck.add(f"vhold hold_src 0 {level:.5f}", f"rhold hold_src pi_dac {resistance:.2f}")
     if capacitance > 0:
         deck.add(f"chold pi_dac 0 {capacitance:.4e}")
-    deck.add("xpi clk_i clk_q clk_ib clk_qb pi_dac pi_quad0 pi_quad1 pi_band0 pi_band1 idle rst "
+    deck.static("pi_inj_block", 0)
+    deck.add("xpi clk_i clk_q clk_ib clk_qb pi_dac pi_quad0 pi_quad1 pi_band0 pi_band1 idle pi_inj_block rst "
              "pi_ph0 pi_ph90 pi_ph180 pi_ph270 pi_fault vdd_pi 0 interpolator_core")
     pi.phase_loads(deck, "pi", "vdd_pi")
     values = pi.core_start(start, level, env.vdd)

@@ -36,6 +36,8 @@ Vrst rst_src 0 pwl(0 {vdd} 0.5n {vdd} 0.52n 0)
 Vidle idle_src 0 pwl(0 {vdd} 1000p {1*vdd} 1020p {0*vdd} 6000p {0*vdd} 6020p {1*vdd} 8500p {1*vdd} 8520p {0*vdd})
 Rrst rst_src rst 200
 Ridle idle_src idle 200
+* injection not blocked: the band search is not run here
+Vinj_block inj_block 0 0
 Vband0 band0 0 {b0*vdd}
 Vband1 band1 0 {b1*vdd}
 
@@ -57,7 +59,7 @@ Rquad0 quad0_src quad0 200
 Vquad1 quad1_src 0 pwl(0 {0*vdd})
 Rquad1 quad1_src quad1 200
 
-Xinterp clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle rst ph0 ph90 ph180 ph270 fault vdd 0 interpolator
+Xinterp clk_i clk_q clk_ib clk_qb tap0 tap1 tap2 tap3 tap4 tap5 quad0 quad1 band0 band1 idle inj_block rst ph0 ph90 ph180 ph270 fault vdd 0 interpolator
 Xdivider ph0 rst clk_div2 vdd 0 clock_divider
 * serialiser stand-in
 Cl0 ph0 0 {3f*cap_scale}

@@ -4,7 +4,7 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 ```
  [byte logic, rtl/write_byte: ZQ, band search, training and retracking, PRBS7, FIFO 2x16, 16:8]
-        | ZQ codes, band, DQ and DQS select words (Gray quadrant bits, DAC tap), 8-bit words on each lane's clk_div2
+        | ZQ codes, band, inj_block, DQ and DQS select words (Gray quadrant bits, DAC tap), 8-bit words on each lane's clk_div2
         v
  bench I, Q, Ib, Qb 3 GHz
         |
