@@ -255,7 +255,7 @@ Interpolator
 
 978 devices (``pi_bias`` 33, ``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 356, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench. Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle, tied there by 12-fin switches, with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). The feed of ``pi_bias`` is four units of a ramp source, its error amplifier's input pair and mirror are stacks of wide devices, and each clock phase drives its switches through two inverters, so the ramps' common current error under mismatch is about 2.9 % a sigma against 6.4 % with one unit (doc/failures/pi_bias-mismatch.rst). The feed's always-on switch replica (16 slvt fins) and the ring reference's (20 slvt fins) run near the ramp switch's current a fin and threshold flavour, so the feed copies the ramp source a unit within 0.75 % at ss and within 0.14 % at tt and ff (``benches/dev/pi_bias_feed.sp``, schematic), where an 8-fin replica copied it 4.1 % low at ss (doc/failures/pi_bias-feed-copy.rst). Its loop is compensated by 2 pF, which damps it at ff, where 1 pF let it ring with a period of about 9 ns. Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). Its bands are 6, 7, 8 and 9 units of stage current, so the band nearest 3 GHz lies within about 6 % of it over a speed shift of 15 % either way: the CI run below measured 2.73, 3.05, 3.35 and 3.61 GHz at tt, 2.66, 2.89, 3.08 and 3.24 GHz at ss and 2.48, 2.82, 3.14 and 3.44 GHz at ff. A ring 13 % fast lost lock at a boundary with the earlier bands, because the injection windows of ``pi_quadrant`` close at the node's own edge (doc/failures/pi-mismatch-seeds.rst). The byte's band search counts each band with ``inj_block`` high, which opens a static device under the window gate of each of the four injection paths, pulls the gate's output high and disarms the wrong-polarity check, so the ring runs free while the ph0-path pulses still reach its stop latch and release it from rst. The ``blocks`` bench runs this search on the transistor interpolator and divider (row ``band_blocked``): in development runs of its deck (schematic) the ring ran at 2.737, 3.065, 3.360 and 3.624 GHz in bands 0 to 3 at tt, 2.666, 2.895, 3.085 and 3.245 GHz at ss and 2.489, 2.831, 3.155 and 3.459 GHz at ff, within 0.37 % of the bare rings' speeds, and the counts keep band 1 at tt and band 2 at ss and ff, the bands nearest 3 GHz (doc/failures/interpolator-inj-block.rst).
 
-Figures from the ``pi`` bench in the clean-clone CI run of commit 15e4651, schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in. The model's table is built by the model's own equations from block decks at the corner (doc/datasheet.rst, Statistical model) and compared after removing its mean.
+Figures from the ``pi`` bench in the clean-clone CI run of commit 15e4651, schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in, and INL is each code's deviation from the line of slope one LSB a code through the table's mean phase. The model's table is built by the model's own equations from block decks at the corner (doc/datasheet.rst, Statistical model) and compared after removing its mean.
 
 .. list-table::
    :header-rows: 1

@@ -390,3 +390,9 @@ Later findings
      - ``pi_quadrant`` shuts injection and disarms the polarity check while ``inj_block`` is high.
      - ``blocks`` row ``band_blocked``; pytest ``test_ports``.
      - yes
+   * - L3
+     - doc/logic.rst claimed a turn of FIFO room either side of the release phase, which only the testbench placed mid-window; INL's line was unstated.
+     - minor
+     - Claim withdrawn, the release phase stated as unmeasured; INL's line named.
+     - None: documents only.
+     - no

@@ -62,7 +62,7 @@ The code itself (position modulo 256) is held only inside the logic and read bac
 Data path
 ---------
 
-The FIFO entry written at a core edge is read on the next two ``clk_div2`` edges that follow the core edge by the lane's phase, low byte first, so a word is launched as bits 16k to 16k+15 of the lane's stream. The read of an entry stays between its write and its overwrite as long as the lane's ``clk_div2`` lags its core edge by 0 to 2 ns, which gives a sweep or a temperature ramp more than a turn (333 ps) of room either side of the release phase. A code never moves more than 4 codes at a time, so the read clock never jumps behind the FIFO's back.
+The FIFO entry written at a core edge is read on the next two ``clk_div2`` edges that follow the core edge by the lane's phase, low byte first, so a word is launched as bits 16k to 16k+15 of the lane's stream. The read of an entry stays between its write and its overwrite as long as the lane's ``clk_div2`` lags its core edge by 0 to 2 ns. Where the transistor interpolator's release phase lies within that window is not measured by the project's benches. A code never moves more than 4 codes at a time, so the read clock never jumps behind the FIFO's back.
 
 In pattern mode (training, retracking, or ``user_mode`` clear) each lane sends its PRBS7 stream. In user mode the lane sends ``wr_data`` while ``wr_ready`` is high and zeros when no word is offered. The checker compares the sampled word of every core cycle with the PRBS word sent ``CHECK_LATENCY`` cycles earlier (8 cycles, which is the testbench's strobe latency of 6 plus the input register and the compare), only for words that were sent in pattern mode. A bit that arrives a beat early or late is therefore an error, and a lane can pass only on the beat that the byte's latency fixes.
 
@@ -123,7 +123,7 @@ Testbench
 
 ``python3 -m writepath logic`` runs the cases below in Icarus under cocotb, each as a short simulation of its own with a fixed seed, two at a time. It reads the model description ``tests/cases/model_tt.json`` (written at tt by ``python3 -m writepath blocks``) through ``writepath.logic_model``. ``tb/tb_write_byte.sv`` holds the clocks, the controller (user writes, grants and the check of every stored word) and one ``tb/tb_lane.sv`` for each DQ lane.
 
-A lane's ``clk_div2`` rises at e * 666.667 ps + 1 ns + phase(position, T) - phase(32, 25 C), with e counted from time zero, so the release phase sits in the middle of the FIFO's window. The bench decodes each select word into the interpolator's code by the interpolator's own map, and tracks each lane's position from these codes, the short way round, and counts any move of more than 4 codes. It holds ``clk_div2`` low while ``pi_rst`` is high, drops its edges while ``pi_idle`` is high, and runs it free at half the band's frequency from a fixed-seed phase while ``inj_block`` is high. A lane that goes back to injection without a reset comes back 0 or 333 ps and 0 or 167 ps late. Strobe n of the DRAM takes bit n + beat of the lane's stream and flips it with the model's error probability at the residual offset. Sixteen strobes make a word, returned on ``sampled`` 6 core cycles later. The bench sets phase, beat and error threshold only when a code, the temperature or a mode changes.
+A lane's ``clk_div2`` rises at e * 666.667 ps + 1 ns + phase(position, T) - phase(32, 25 C), with e counted from time zero, so the release phase sits in the middle of the FIFO's window. That release phase is the bench's own choice, not the interpolator's. The bench decodes each select word into the interpolator's code by the interpolator's own map, and tracks each lane's position from these codes, the short way round, and counts any move of more than 4 codes. It holds ``clk_div2`` low while ``pi_rst`` is high, drops its edges while ``pi_idle`` is high, and runs it free at half the band's frequency from a fixed-seed phase while ``inj_block`` is high. A lane that goes back to injection without a reset comes back 0 or 333 ps and 0 or 167 ps late. Strobe n of the DRAM takes bit n + beat of the lane's stream and flips it with the model's error probability at the residual offset. Sixteen strobes make a word, returned on ``sampled`` 6 core cycles later. The bench sets phase, beat and error threshold only when a code, the temperature or a mode changes.
 
 ``writepath.logic.close_loops`` runs ZQ, band search and the byte's training around a description at one temperature and, where ``ramp_to`` is given, one retrack for each of ``intervals`` temperature steps. It returns the ZQ codes, the band, the DQS code, the trained positions and codes, the ramp's positions, each lane's last window and the (position, passed) trace of each lane's last sweep, and raises ``LogicError`` where training ends without codes.
 
