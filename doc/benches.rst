@@ -51,7 +51,7 @@ The lane's decks depend on one another and run one after another, so the lane is
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 5840442, with up to eight bench corners and their forked jobs sharing the machine.
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 0ecd424, with up to eight bench corners and their forked jobs sharing the machine. The same benches cost 30 to 40 % less in the clean-clone run of commit 5840442 (``pi`` 31.0 against 43.3 CPU minutes at tt, on circuits that differ by 16 of 978 interpolator devices), so CPU figures are compared within one run. ``blocks`` includes the band search on transistors, 4.6 to 4.8 CPU minutes a corner in this run.
 
 .. list-table::
    :header-rows: 1
@@ -62,37 +62,37 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - ff (CPU min)
      - Plan
    * - ``zq``
-     - 2.4
-     - 2.3
-     - 2.4
+     - 4.0
+     - 3.8
+     - 3.9
      - 3
    * - ``sampler``
-     - 1.9
-     - 1.9
-     - 1.8
+     - 2.4
+     - 2.4
+     - 2.3
      - 2
    * - ``blocks``
-     - 15.6
-     - 16.1
-     - 16.3
+     - 26.8
+     - 27.7
+     - 27.6
      - 25
    * - ``lane``
-     - 27.1
-     - 25.6
-     - 28.1
+     - 39.3
+     - 38.1
+     - 40.8
      - 25 after ``blocks``
    * - ``logic``
-     - 3.1 (no corner)
+     - 4.8 (no corner)
      - 
      - 
      - 5
    * - ``pi``
-     - 31.0
-     - 29.7
-     - 33.2
+     - 43.3
+     - 42.1
+     - 43.6
      - 40
    * - ``mismatch``
-     - 48.0
+     - 62.0
      - 
      - 
      - 60
@@ -102,18 +102,18 @@ The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of co
      - 
      - 20
    * - ``drift``
-     - 36.6
-     - 36.0
-     - 37.8
+     - 48.6
+     - 45.4
+     - 48.6
      - 35
    * - ``idle``
-     - 18.6
-     - 18.2
-     - 19.4
+     - 23.8
+     - 23.1
+     - 25.6
      - 30
 
 
-The whole ``.ci/run`` of commit 5840442 took 71 minutes on 8 cores (453 CPU minutes in the benches, then the three planted faults rerunning ``zq``, ``blocks`` and ``logic`` in 11.6 minutes), against the 100 minutes aimed for and the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``). It ended in SIGNOFF OPEN with every fault caught. The lane now builds its own corner's model and runs the RTL around it in place of its ZQ search and centring run, and ``blocks`` runs the RTL through both ramps beside the model's reference search.
+The whole ``.ci/run`` of commit 0ecd424 took 102 minutes on 8 cores (630 CPU minutes in the benches, then the three planted faults rerunning ``zq``, ``blocks`` and ``logic`` in 18.5 minutes), over the 100 minutes aimed for and the 30 minute aim of the specification, which is not met (signoff/pending, ``ci-time``), and ended in SIGNOFF OPEN with every fault caught. That of commit 5840442 took 71 minutes (453 CPU minutes, faults 11.6 minutes). The lane now builds its own corner's model and runs the RTL around it in place of its ZQ search and centring run, and ``blocks`` runs the RTL through both ramps beside the model's reference search.
 
 ``mismatch`` runs twelve boundary decks of 11.8 ns, three start points and one without mismatch, 31 DC decks of the DAC and two composite sweeps without mismatch. A deck that walked one seed through all four boundaries cost about a third less, but after each walk the ring phase drifted by more than the settling check allows (doc/failures/pi-mismatch-seeds.rst).
 

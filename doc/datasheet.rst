@@ -6,7 +6,7 @@ emmwritepath is the write path of one DQ bit of an LPDDR-style DRAM interface at
 Rows of the specification
 -------------------------
 
-Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 V 105 °C, ff 0.735 V 0 °C), from the clean-clone CI run of commit 5840442, which ended in SIGNOFF OPEN with only the rows on signoff/pending open. The clean-clone run of commit d8752b5, which adds the polarity check's repair (section Interpolator) and the lane's energy groups, reproduced the lane's, ``zq``'s and ``pi``'s figures at the corners where it had ended when this was written (the eye within 0.5 mV and 0.003 UI, DNL and INL the same to two decimals). In that run the timing margin at the RTL's codes was 0.417, 0.463 and 0.382 UI at tt, ss and ff, because the RTL's DQS walk now scores its candidates through two register stages for the flow (doc/failures/flow-dqs-score.rst). The From column says whether a figure is the schematic's, the model's, or from the logic's routed layout. A row's limit holds at the corners that the specification names (the eye at ss, energy at tt, mismatch and the logic at tt), and the other corners are printed beside it.
+Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 V 105 °C, ff 0.735 V 0 °C), from the clean-clone CI run of commit 0ecd424, the interpolator with its ``inj_block`` input, which ended in SIGNOFF OPEN with only the rows on signoff/pending open and every planted fault caught. Against the clean-clone run of commit 6e156bb, the same design before the injection enable, the eye moved by at most 0.4 mV, INL by at most 0.05 LSB, DNL by at most 0.01 LSB, the drift by at most 0.03 ps and the timing margin at the RTL's codes from 0.417, 0.463 and 0.382 UI to 0.431, 0.450 and 0.389 UI at tt, ss and ff; the idle exit error, last tabled from the run of commit 5840442 (0.057, 0.255 and 0.088 ps), was 0.118, 0.259 and 0.180 ps, against the 3 ps limit. The sections below name the run of each of their tables; those from runs before commit 78192e1 ran the interpolator without the enable. The From column says whether a figure is the schematic's, the model's, or from the logic's routed layout. A row's limit holds at the corners that the specification names (the eye at ss, energy at tt, mismatch and the logic at tt), and the other corners are printed beside it.
 
 .. list-table::
    :header-rows: 1
@@ -27,21 +27,21 @@ Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 
      - schematic
    * - eye height at the sampler input, aggressors active
      - 70 mV at ss
-     - 135.8 mV
-     - 122.2 mV
-     - 147.5 mV
+     - 136.0 mV
+     - 122.3 mV
+     - 147.2 mV
      - met
      - schematic
    * - eye width at the sampler input, aggressors active
      - 0.40 UI at ss
-     - 0.748 UI
-     - 0.744 UI
+     - 0.751 UI
+     - 0.747 UI
      - 0.742 UI
      - met
      - schematic
    * - energy, DQS at one eighth
      - 1.4 pJ/bit at tt
-     - 0.552 pJ/bit
+     - 0.553 pJ/bit
      - 0.512 pJ/bit
      - 0.634 pJ/bit
      - met (stretch 1.0 met)
@@ -62,30 +62,30 @@ Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 
      - schematic
    * - model against the lane, eye height / width
      - 20 %
-     - 8.4 / 10.8 %
-     - 12.3 / 15.7 %
-     - 6.5 / 9.5 %
+     - 8.3 / 10.4 %
+     - 12.2 / 15.2 %
+     - 6.6 / 9.4 %
      - met
      - model and schematic
    * - timing margin at 1e-12 through the 0 to 105 °C ramp, at the RTL's codes (model)
      - 0.25 UI
-     - 0.429 UI
-     - 0.462 UI
-     - 0.396 UI
+     - 0.431 UI
+     - 0.450 UI
+     - 0.389 UI
      - met
      - model
    * - interpolator DNL (pi bench), least
      - above -1 LSB
      - -0.27 LSB
-     - -0.24 LSB
+     - -0.25 LSB
      - -0.31 LSB
      - met
      - schematic
    * - interpolator INL (pi bench), largest
      - at most 8 LSB
-     - 5.24 LSB
-     - 5.93 LSB
-     - 5.71 LSB
+     - 5.29 LSB
+     - 5.92 LSB
+     - 5.75 LSB
      - met (stretch 3 LSB not met)
      - schematic
    * - interpolator DNL under mismatch, worst of 3 seeds
@@ -97,23 +97,30 @@ Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 
      - schematic
    * - interpolator INL under mismatch, worst of 3 seeds
      - at most 8 LSB
-     - 7.33 LSB
+     - 7.36 LSB
      - 
      - 
      - met
      - schematic
    * - DQ-to-DQS skew drift at a held code, at the pads
      - 8 ps
-     - 1.49 ps
+     - 1.55 ps
+     - 2.00 ps
      - 1.89 ps
-     - 1.90 ps
      - met
      - schematic
    * - phase error 15 ns after idle exit
      - 3 ps
-     - 0.057 ps
-     - 0.255 ps
-     - 0.088 ps
+     - 0.118 ps
+     - 0.259 ps
+     - 0.180 ps
+     - met
+     - schematic
+   * - band search on transistors: ring speed with the injection blocked against the bare ring, worst band (project row)
+     - 2 %
+     - 0.27 %
+     - 0.04 %
+     - 0.37 %
      - met
      - schematic
    * - sampler offset, worst of 20 seeds
@@ -129,7 +136,7 @@ Every binding and stretch row at each locked corner (tt 0.70 V 25 °C, ss 0.665 
      - 
      - 
      - met
-     - RTL in Icarus, development run with the ``code_map`` case
+     - RTL in Icarus, with the ``code_map`` case
    * - logic reset test: unknown outputs
      - 0
      - 0
@@ -167,6 +174,8 @@ Operation
 The logic writes 8-bit words on each rising edge of ``clk_div2`` (1.5 GHz, the interpolated ``ph0`` divided by two) into its output registers. ``ser2to1`` turns them into four 3 Gb/s streams, and ``ser4to1`` retimes these onto the four ring phases and sends 12 Gb/s. Bit d0 of a word leaves the 4:1 stage in the ninth UI after the ``ph0`` edge that launched it, and d1 to d7 follow in order. A second 4:1 stage with its select phases rotated by 90° gives the post-cursor stream, which drives k of the twelve driver slices inverted.
 
 The interpolator's 8-bit code is split into a quadrant (code[7:6]) and a DAC tap. The tap is 63 - code[5:0] in even quadrants and code[5:0] in odd ones, because the comparators fire on the rising ramp in even quadrants, where a higher tap fires earlier. The tap therefore does not change across a quadrant boundary, and the phase of ``ph0`` moves later as the code rises. The quadrant reaches ``quad1 quad0`` Gray-coded (quadrants 0 to 3 as 00, 01, 11, 10), so every boundary changes exactly one bit. ``pi_quadrant`` samples both bits on ``ph0``, which is not in step with the logic's clock, and with a binary code a skew between two changing bits could select a third quadrant for one ring cycle. The logic applies this map. ``code_walk`` puts out each code as the interpolator's select word, bits [7:6] on ``quad1 quad0`` and bits [5:0] on ``tap5..tap0``, so the interpolator's pins carry a tap and never code[5:0]. A one-code step then changes either the tap or one quadrant bit, never both.
+
+At start-up the logic's band search sets ``band1 band0`` of every interpolator with ``inj_block`` high, so each ring runs free at its band's speed while lane 0's ``clk_div2`` is counted, keeps the band nearest 3 GHz, then holds every ``rst`` and drops ``inj_block`` before releasing all interpolators on one core edge (doc/logic.rst, Band search).
 
 Ports of the blocks
 -------------------
@@ -253,9 +262,9 @@ The channel is the project's own model: a coupled three-line RLGC ladder with sk
 Interpolator
 ------------
 
-978 devices (``pi_bias`` 33, ``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 356, ``pi_ring`` 130). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench. Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle, tied there by 12-fin switches, with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). The feed of ``pi_bias`` is four units of a ramp source, its error amplifier's input pair and mirror are stacks of wide devices, and each clock phase drives its switches through two inverters, so the ramps' common current error under mismatch is about 2.9 % a sigma against 6.4 % with one unit (doc/failures/pi_bias-mismatch.rst). The feed's always-on switch replica (16 slvt fins) and the ring reference's (20 slvt fins) run near the ramp switch's current a fin and threshold flavour, so the feed copies the ramp source a unit within 0.75 % at ss and within 0.14 % at tt and ff (``benches/dev/pi_bias_feed.sp``, schematic), where an 8-fin replica copied it 4.1 % low at ss (doc/failures/pi_bias-feed-copy.rst). Its loop is compensated by 2 pF, which damps it at ff, where 1 pF let it ring with a period of about 9 ns. Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). Its bands are 6, 7, 8 and 9 units of stage current, so the band nearest 3 GHz lies within about 6 % of it over a speed shift of 15 % either way: the CI run below measured 2.73, 3.05, 3.35 and 3.61 GHz at tt, 2.66, 2.89, 3.08 and 3.24 GHz at ss and 2.48, 2.82, 3.14 and 3.44 GHz at ff. A ring 13 % fast lost lock at a boundary with the earlier bands, because the injection windows of ``pi_quadrant`` close at the node's own edge (doc/failures/pi-mismatch-seeds.rst). The byte's band search counts each band with ``inj_block`` high, which opens a static device under the window gate of each of the four injection paths, pulls the gate's output high and disarms the wrong-polarity check, so the ring runs free while the ph0-path pulses still reach its stop latch and release it from rst. The ``blocks`` bench runs this search on the transistor interpolator and divider (row ``band_blocked``): in development runs of its deck (schematic) the ring ran at 2.737, 3.065, 3.360 and 3.624 GHz in bands 0 to 3 at tt, 2.666, 2.895, 3.085 and 3.245 GHz at ss and 2.489, 2.831, 3.155 and 3.459 GHz at ff, within 0.37 % of the bare rings' speeds, and the counts keep band 1 at tt and band 2 at ss and ff, the bands nearest 3 GHz (doc/failures/interpolator-inj-block.rst).
+980 devices (``pi_bias`` 33, ``pi_dac`` 155, four ramps in two pairs, four comparators and pulse generators, ``pi_quadrant`` 356, ``pi_ring`` 132). The DAC's 64 taps span 0.188 VDD about half the supply, and its buffer's input pair and mirror are stacks of wide devices, so its offset under mismatch is 1.16 mV sigma at tt (``benches/dev/pi_dac_offset.sp``, each device's shift added in quadrature) and 0.94 mV over 30 seeds of DC runs in the ``mismatch`` bench. Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and sits at its common-mode level in idle, tied there by 12-fin switches, with its source and sink running into that node. The pair's common mode reaches the sink's gate through 27 fF from each ramp, and the sink's cascode takes its gate from the pair's mean through 2 x 100 kohm on 0.5 pF (doc/failures/pi-hold-settling.rst). The feed of ``pi_bias`` is four units of a ramp source, its error amplifier's input pair and mirror are stacks of wide devices, and each clock phase drives its switches through two inverters, so the ramps' common current error under mismatch is about 2.9 % a sigma against 6.4 % with one unit (doc/failures/pi_bias-mismatch.rst). The feed's always-on switch replica (16 slvt fins) and the ring reference's (20 slvt fins) run near the ramp switch's current a fin and threshold flavour, so the feed copies the ramp source a unit within 0.75 % at ss and within 0.14 % at tt and ff (``benches/dev/pi_bias_feed.sp``, schematic), where an 8-fin replica copied it 4.1 % low at ss (doc/failures/pi_bias-feed-copy.rst). Its loop is compensated by 2 pF, which damps it at ff, where 1 pF let it ring with a period of about 9 ns. Each comparator's falling-input path has a 5-fin inverter, so a rising and a falling input at 2 mV/ps come out within 1.4 ps of each other at tt, ss and ff (``benches/dev/pi_comparator_delay.sp``, schematic: -0.62, +1.38 and -1.08 ps). The ring's reference in ``pi_bias`` is four units (80 uA), which holds the ring's speed sigma under mismatch to 6.8 % at tt and 9.8 % at ff (doc/failures/pi_ring-lock-range.rst). Its bands are 6, 7, 8 and 9 units of stage current, so the band nearest 3 GHz lies within about 6 % of it over a speed shift of 15 % either way: the CI run below measured 2.73, 3.05, 3.35 and 3.61 GHz at tt, 2.66, 2.89, 3.08 and 3.24 GHz at ss and 2.48, 2.82, 3.14 and 3.44 GHz at ff. A ring 13 % fast lost lock at a boundary with the earlier bands, because the injection windows of ``pi_quadrant`` close at the node's own edge (doc/failures/pi-mismatch-seeds.rst). The byte's band search counts each band with ``inj_block`` high, which opens a static device under the window gate of each of the four injection paths, pulls the gate's output high and disarms the wrong-polarity check, so the ring runs free while the ph0-path pulses still reach its stop latch and release it from rst. The ``blocks`` bench runs this search on the transistor interpolator and divider (row ``band_blocked``): in the CI run of commit 0ecd424 (schematic) the ring ran at 2.737, 3.065, 3.360 and 3.624 GHz in bands 0 to 3 at tt, 2.666, 2.895, 3.085 and 3.245 GHz at ss and 2.489, 2.831, 3.155 and 3.459 GHz at ff, within 0.37 % of the bare rings' speeds, and the counts keep band 1 at tt and band 2 at ss and ff, the bands nearest 3 GHz (doc/failures/interpolator-inj-block.rst).
 
-Figures from the ``pi`` bench in the clean-clone CI run of commit 15e4651, schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in, and INL is each code's deviation from the line of slope one LSB a code through the table's mean phase. The model's table is built by the model's own equations from block decks at the corner (doc/datasheet.rst, Statistical model) and compared after removing its mean.
+Figures from the ``pi`` bench in the clean-clone CI run of commit 0ecd424, schematic. DNL and INL are taken from one table, the composite sweeps with the directly stepped boundary codes spliced in, and INL is each code's deviation from the line of slope one LSB a code through the table's mean phase. The model's table is built by the model's own equations from block decks at the corner (doc/datasheet.rst, Statistical model) and compared after removing its mean.
 
 .. list-table::
    :header-rows: 1
@@ -265,45 +274,45 @@ Figures from the ``pi`` bench in the clean-clone CI run of commit 15e4651, schem
      - ss
      - ff
    * - direct boundary steps 63/64, 127/128, 191/192, 255/0 (LSB)
-     - +7.18, +7.50, +7.18, +7.30
-     - +9.64, +6.98, +9.60, +6.91
-     - +5.76, +6.60, +5.71, +6.31
+     - +7.17, +7.58, +7.19, +7.23
+     - +9.64, +6.99, +9.58, +6.91
+     - +5.69, +6.53, +5.77, +6.40
    * - DNL, least (LSB)
      - -0.27
-     - -0.24
+     - -0.25
      - -0.31
    * - INL, largest magnitude (LSB)
-     - 5.24
-     - 5.93
-     - 5.71
+     - 5.29
+     - 5.92
+     - 5.75
    * - model's table against the bench's, largest and rms difference (LSB)
-     - 0.28, 0.12
-     - 0.29, 0.12
-     - 0.33, 0.13
+     - 0.35, 0.15
+     - 0.29, 0.13
+     - 0.34, 0.13
    * - model's boundary steps 63/64, 127/128 (LSB; 191/192 and 255/0 equal them)
-     - +7.31, +7.42
-     - +9.90, +7.09
-     - +5.96, +6.19
+     - +7.25, +7.48
+     - +9.88, +7.10
+     - +5.88, +6.27
    * - composite against direct phase at the boundary codes
-     - 1.23 ps
-     - 0.83 ps
-     - 1.45 ps
+     - 1.30 ps
+     - 0.82 ps
+     - 1.51 ps
    * - INL error of a table linear in the DAC level between the direct codes
-     - 1.99 LSB
+     - 2.00 LSB
      - 1.50 LSB
-     - 2.79 LSB
+     - 2.78 LSB
    * - largest transient phase error while a boundary is crossed
-     - 0.21 ps
-     - 1.07 ps
-     - 0.43 ps
+     - 0.22 ps
+     - 1.09 ps
+     - 0.38 ps
    * - injection pulses lost, doubled at the four boundaries
      - 1, 0
      - 1, 0
      - 2, 0
    * - ring phase still to move at the end of the least settled hold (bound 0.1 LSB)
-     - 0.031 LSB
-     - 0.088 LSB
-     - 0.084 LSB
+     - 0.033 LSB
+     - 0.091 LSB
+     - 0.093 LSB
    * - one-code step settled to 0.5 % (cycles, counted on the couplers' level)
      - 8
      - 10
@@ -317,9 +326,9 @@ Figures from the ``pi`` bench in the clean-clone CI run of commit 15e4651, schem
      - 2
      - 2
    * - bench CPU time
-     - 33.1 min
-     - 32.1 min
-     - 35.7 min
+     - 43.3 min
+     - 42.1 min
+     - 43.6 min
 
 ``pi_dnl`` and ``pi_inl`` are met at tt, ss and ff. The INL stretch row (3 LSB) is not met: the boundary steps of +5.7 to +9.6 LSB, which a span loop would narrow, give most of the INL. A one-code step settles within the 10 cycles aimed for at every corner, at ss on the last of them. The hold check starts one and a half periods after a boundary's code change, because ``pi_quadrant`` retimes the new quadrant on a ring tap and the last edge of the old code can come a period and a quarter after the change; with the new feed at ss that edge came 1.2 ps after one period (doc/failures/pi_bias-feed-copy.rst).
 
@@ -334,20 +343,20 @@ Under mismatch the ``mismatch`` bench (same CI run, tt, three fixed seeds with d
      - DNL, INL (LSB)
    * - 1
      - 1, 3.06 GHz
-     - +10.54, +11.13, +9.39, +10.52
-     - -0.30, 7.24
+     - +10.57, +11.13, +9.41, +10.56
+     - -0.30, 7.27
    * - 2
      - 0, 3.10 GHz
-     - +7.12, +7.69, +7.88, +6.80
-     - -0.26, 5.34
+     - +7.09, +7.68, +7.91, +6.89
+     - -0.26, 5.39
    * - 3
-     - 0, 3.03 GHz
-     - +9.54, +7.23, +12.39, +7.52
-     - -0.29, 7.33
+     - 0, 3.04 GHz
+     - +9.54, +7.20, +12.41, +7.51
+     - -0.29, 7.36
 
-Every seed kept lock through all four boundaries, and the least settled hold left 0.046 LSB. ``pi_dnl_mismatch`` (-0.30 LSB) and ``pi_inl_mismatch`` (7.33 LSB) are met. A seed still moves every boundary step by up to about 4 LSB, mostly through the common ramp current that ``pi_bias`` sets, and a span loop that cancels it is not built (signoff/pending, ``pi-span-loop``). The DAC's offset sigma over 30 seeds of DC runs was 0.94 mV.
+Every seed kept lock through all four boundaries, and the least settled hold left 0.045 LSB. ``pi_dnl_mismatch`` (-0.30 LSB) and ``pi_inl_mismatch`` (7.36 LSB) are met. A seed still moves every boundary step by up to about 4 LSB, mostly through the common ramp current that ``pi_bias`` sets, and a span loop that cancels it is not built (signoff/pending, ``pi-span-loop``). The DAC's offset sigma over 30 seeds of DC runs was 0.94 mV.
 
-The DNL and INL of the spliced tables with the polarity check's repair (``python3 -m writepath.inl`` on the bench's ``pi_phases.txt``): tt and ss from the clean-clone CI run of commit d8752b5, ff from a ``pi`` run of the same circuits, whose steps, DNL and INL equal those above:
+The DNL and INL of the spliced tables with the polarity check's repair (``python3 -m writepath.inl`` on the bench's ``pi_phases.txt``): tt and ss from the clean-clone CI run of commit d8752b5, ff from a ``pi`` run of the same circuits, before the injection enable; their steps, DNL and INL differ from those above by at most 0.09 LSB:
 
 .. image:: pi_dnl_inl.png
 
@@ -652,7 +661,7 @@ Idle stops the ramps and the ring and keeps the ZQ, FFE, band and interpolator c
 
 Each ramp pair stops and restarts one gate after the clock a quarter period after its own, where a running ramp passes its mean, and in idle its ramps are tied to the pair's common-mode level while the source and sink run on into that node, so the bias loop and the ramps' levels do not move across idle.
 
-The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 5840442:
+The ``idle`` bench surveys four codes for the retiming margin of stop and release and runs the two codes with the least. Each has a reference run from the running operating point, left to settle, whose phase is the pre-idle value. The code with the least margin takes a long idle, started from the operating point with idle asserted and its slow nodes at their idle levels (measured in an idle replica of the ramp pairs and couplers), and the other code a short idle of 8 clock periods. The phase is compared with the reference 15 ns after exit, and the bench fails if ph0 has an edge while the ring is stopped or a ramp moves more than 5 mV while the ramps are stopped. The short idle's ramps are judged from two clock periods after ``ramp_stop`` rises, the long idle's from 2 ns, once the deck's start has settled at the couplers, until its exit at 3.4 ns. Every case carries both power-up states of ``clock_divider``. Schematic figures from the clean-clone CI run of commit 0ecd424:
 
 .. list-table::
    :header-rows: 1
@@ -666,17 +675,17 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
      - 191, 63
      - 64, 192
    * - phase error 15 ns after exit, long idle (limit 3 ps)
-     - 0.030 ps
-     - 0.255 ps
-     - 0.088 ps
+     - 0.060 ps
+     - 0.259 ps
+     - 0.087 ps
    * - phase error 15 ns after exit, short idle
-     - -0.057 ps
-     - 0.180 ps
-     - -0.038 ps
+     - -0.118 ps
+     - 0.203 ps
+     - -0.180 ps
    * - ``clk_div2`` slip after exit, largest
-     - 0.001 UI
-     - 0.004 UI
      - 0.002 UI
+     - 0.003 UI
+     - 0.004 UI
    * - ph0 edges while the ring is stopped
      - 0
      - 0
@@ -690,13 +699,13 @@ The ``idle`` bench surveys four codes for the retiming margin of stop and releas
      - 1.70 mV
      - 0.83 mV
    * - least retiming margin of stop and release
-     - 54.1 ps
-     - 57.0 ps
-     - 45.3 ps
+     - 54.8 ps
+     - 56.9 ps
+     - 45.9 ps
    * - bench CPU time
-     - 18.6 min
-     - 18.2 min
-     - 19.4 min
+     - 23.8 min
+     - 23.1 min
+     - 25.6 min
 
 ``idle_exit`` is met at every corner. The retiming margin is below the ~100 ps aimed for in the plan.
 
@@ -710,7 +719,7 @@ Logic and registers
 
 The byte's logic (``rtl/``, top ``write_byte``, doc/logic.rst) runs on ``clk_core`` at 750 MHz with a 16-bit word a lane a cycle and on each lane's ``clk_div2``. After reset it calibrates ZQ, searches the ring band with the injection blocked, releases every interpolator on one core edge and trains the byte: each DQ lane sweeps 320 codes from a failing code with its turn and code held as one position, takes the centre of its window with its carry, and the DQS code is walked within its quadrant to keep the DQ centres at least 8 codes from a quadrant boundary. Retracking then asks for the byte every ``RETRACK`` core cycles, probes both edges of every lane only while the controller grants it with writes withheld, and moves each lane by at most one code.
 
-In a development run with the select word that reverses the tap in even quadrants, the ``logic`` bench (doc/logic.rst) ran its 16 cases around the model description at tt with 0 failures, ``code_map_errors`` was 0, and the reset test found 0 unknown outputs (4.1 CPU minutes, with other runs sharing the machine). Around each corner's own model, in ``blocks`` and ``lane``, the RTL found the ZQ codes, bands and codes tabled above (Statistical model and timing margin, Lane).
+In the CI run of commit 0ecd424 the ``logic`` bench (doc/logic.rst) ran its 16 cases around the model description at tt with 0 failures, ``code_map_errors`` was 0, and the reset test found 0 unknown outputs (4.8 CPU minutes). Around each corner's own model, in ``blocks`` and ``lane``, the RTL found the ZQ codes, bands and codes tabled above (Statistical model and timing margin, Lane).
 
 Registers
 ^^^^^^^^^

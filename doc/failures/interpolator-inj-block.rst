@@ -43,7 +43,16 @@ blocked, because a free-running ring has no polarity and its check would raise a
 which the logic would take for a wrong-polarity lock and answer with a lane's recovery. The
 ``band_blocked`` deck fails if the fault rises.
 
-After the fix (development runs of the deck, schematic) the ring ran at 2.737, 3.065, 3.360 and
+After the fix (development runs of the deck, and the same figures in the clean-clone CI run of commit 0ecd424, schematic) the ring ran at 2.737, 3.065, 3.360 and
 3.624 GHz at tt, 2.666, 2.895, 3.085 and 3.245 GHz at ss and 2.489, 2.831, 3.155 and 3.459 GHz at
 ff, within 0.37 % of the bare rings, and the counts keep band 1 at tt and band 2 at ss and ff, the
 bands nearest 3 GHz.
+
+The foot device moved the ``pi`` bench's figures little. In the CI run of commit 0ecd424 INL was
+5.29, 5.92 and 5.75 LSB at tt, ss and ff against 5.24, 5.93 and 5.71 LSB in the run of commit
+6e156bb, and DNL moved by at most 0.01 LSB. The ring phase left to move at the end of the least
+settled boundary hold was 0.033, 0.091 and 0.093 LSB against 0.031, 0.088 and 0.084 LSB in the
+table of the run of commit 15e4651; the hold check allows 0.1 LSB, so ff now has 7 % of it left.
+With the interpolator's wire loads doubled at ss (``pi`` alone, development run) the bench still
+stops on the first hold of the 127/128 deck with 0.126 LSB left to move, the figure it had before
+the enable (signoff/pending, ``wire2x-pi-ss-hold``); ``make wire2x`` was not rerun as a whole.

@@ -26,33 +26,34 @@ emmwritepath is the controller-side write path of one DQ bit of an LPDDR-style D
 
 The sign-off of this design is `signoff run signoff/writepath.toml`. Only a run whose last line is SIGNOFF PASS is signed off. Every row that is not met yet stands in [signoff/pending](signoff/pending) with its reason, so the run ends in SIGNOFF OPEN.
 
-The figures below come from the clean-clone CI run of commit 5840442 (`bash .ci/run` with an empty HOME, 2026-12-22), through `signoff` at each locked corner. They are schematic figures (pre-layout) unless the row says model; no figure comes from an extracted layout. That run ended in SIGNOFF OPEN, with every planted fault caught and only the rows on signoff/pending open. The flow rows come from a development run of the flow (doc/datasheet.rst, Logic implementation), and the interpolator's figures with its wire loads doubled are in doc/wire2x.rst. The lane ran at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around its corner's model (doc/lane.rst), and the timing margin is taken at the codes that the RTL chose through the temperature ramp (doc/datasheet.rst).
+The figures below come from the clean-clone CI run of commit 0ecd424 (`bash .ci/run` with an empty HOME, 2026-12-24), through `signoff` at each locked corner. They are schematic figures (pre-layout) unless the row says model; no figure comes from an extracted layout. That run ended in SIGNOFF OPEN, with every planted fault caught and only the rows on signoff/pending open. The flow rows come from a development run of the flow (doc/datasheet.rst, Logic implementation), and the interpolator's figures with its wire loads doubled are in doc/wire2x.rst. The lane ran at the ZQ codes, band, DQ code and DQS code that the byte's RTL found around its corner's model (doc/lane.rst), and the timing margin is taken at the codes that the RTL chose through the temperature ramp (doc/datasheet.rst).
 
 | Row | Limit | tt (0.70 V, 25 °C) | ss (0.665 V, 105 °C) | ff (0.735 V, 0 °C) | Status |
 |---|---|---|---|---|---|
 | PRBS7 bit errors | 0 | 0 of 137 | 0 of 138 | 0 of 136 | met |
-| eye height at the sampler input, aggressors active | 70 mV at ss | 135.8 mV | 122.2 mV | 147.5 mV | met |
-| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.748 UI | 0.744 UI | 0.742 UI | met |
-| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.552 pJ/bit | 0.512 pJ/bit | 0.634 pJ/bit | met (stretch 1.0 met) |
+| eye height at the sampler input, aggressors active | 70 mV at ss | 136.0 mV | 122.3 mV | 147.2 mV | met |
+| eye width at the sampler input, aggressors active | 0.40 UI at ss | 0.751 UI | 0.747 UI | 0.742 UI | met |
+| energy, DQS at one eighth | 1.4 pJ/bit at tt | 0.553 pJ/bit | 0.512 pJ/bit | 0.634 pJ/bit | met (stretch 1.0 met) |
 | driver impedance after ZQ, pull-up / pull-down | 36 to 44 ohm | 40.0 / 40.2 | 40.1 / 40.2 | 40.3 / 40.6 | met |
 | driver impedance at the reset code (untrimmed) | reported | 39.6 / 40.5 | 55.6 / 52.9 | 30.3 / 32.4 | reported |
-| model against the lane, eye height / width | 20 % | 8.4 / 10.8 % | 12.3 / 15.7 % | 6.5 / 9.5 % | met |
-| timing margin at 1e-12 through the 0 to 105 °C ramp, at the RTL's codes (model) | 0.25 UI | 0.429 UI | 0.462 UI | 0.396 UI | met |
-| interpolator DNL (pi bench), least | above -1 LSB | -0.27 LSB | -0.24 LSB | -0.31 LSB | met |
-| interpolator INL (pi bench), largest | at most 8 LSB | 5.24 LSB | 5.93 LSB | 5.71 LSB | met (stretch 3 LSB not met) |
+| model against the lane, eye height / width | 20 % | 8.3 / 10.4 % | 12.2 / 15.2 % | 6.6 / 9.4 % | met |
+| timing margin at 1e-12 through the 0 to 105 °C ramp, at the RTL's codes (model) | 0.25 UI | 0.431 UI | 0.450 UI | 0.389 UI | met |
+| interpolator DNL (pi bench), least | above -1 LSB | -0.27 LSB | -0.25 LSB | -0.31 LSB | met |
+| interpolator INL (pi bench), largest | at most 8 LSB | 5.29 LSB | 5.92 LSB | 5.75 LSB | met (stretch 3 LSB not met) |
 | interpolator DNL under mismatch, worst of 3 seeds | above -1 LSB | -0.30 LSB |  |  | met |
-| interpolator INL under mismatch, worst of 3 seeds | at most 8 LSB | 7.33 LSB |  |  | met |
-| DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 1.49 ps | 1.89 ps | 1.90 ps | met |
-| phase error 15 ns after idle exit | 3 ps | 0.057 ps | 0.255 ps | 0.088 ps | met |
+| interpolator INL under mismatch, worst of 3 seeds | at most 8 LSB | 7.36 LSB |  |  | met |
+| DQ-to-DQS skew drift at a held code, at the pads | 8 ps | 1.55 ps | 2.00 ps | 1.89 ps | met |
+| phase error 15 ns after idle exit | 3 ps | 0.118 ps | 0.259 ps | 0.180 ps | met |
+| band search on transistors: ring speed with the injection blocked against the bare ring, worst band (project row) | 2 % | 0.27 % | 0.04 % | 0.37 % | met |
 | sampler offset, worst of 20 seeds | reported | 31.7 mV | 36.7 mV | 31.2 mV | reported |
-| logic bench: failures in its cases (RTL in Icarus, no corner; development run) | 0 | 0 of 16 |  |  | met |
-| logic bench: codes whose select word is off the interpolator's code map (project row; development run) | 0 | 0 |  |  | met |
+| logic bench: failures in its cases (RTL in Icarus, no corner) | 0 | 0 of 16 |  |  | met |
+| logic bench: codes whose select word is off the interpolator's code map (project row) | 0 | 0 |  |  | met |
 | logic reset test: unknown outputs | 0 | 0 |  |  | met |
 | logic's OpenROAD flow: violations after routing (development run) | 0 | 0 |  |  | open: not in CI (`flow-cpu`) |
 | flow: setup / hold slack at slow, 5 % derate (development run) | 0 ns | +0.021 / +0.016 ns |  |  | open: not in CI (`flow-cpu`) |
 | flow: setup / hold slack at fast, 5 % derate (development run) | 0 ns | +0.253 / +0.014 ns |  |  | open: not in CI (`flow-cpu`) |
 
-The eye at tt (doc/eye_tt.png, drawn by the lane bench in the tt run above):
+The eye at tt (doc/eye_tt.png, drawn by the lane bench at tt in the clean-clone CI run of commit 5840442, before the injection enable; the eye of the run above is 0.2 mV taller and 0.003 UI wider):
 
 ![eye at tt](doc/eye_tt.png)
 
@@ -75,7 +76,7 @@ Two commands then run everything. Each first installs the Python packages where 
 | `make lane` | runs the whole transistor lane at the typical corner and prints its table |
 | `make test` | runs the unit tests, `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-`bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The clean-clone run of commit 5840442 took 71 minutes on 8 cores (453 CPU minutes in the benches), so the 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
+`bash .ci/run` installs make where it is missing and runs `make test`. The corners and benches run in parallel; the CPU time of each bench is tabled in doc/benches.rst. The clean-clone run of commit 0ecd424 took 102 minutes on 8 cores (630 CPU minutes in the benches, then 18.5 minutes for the planted faults), over the 100 minutes aimed for, and the 30 minute aim of the specification is not met (signoff/pending, `ci-time`).
 
 Longer runs are make targets whose results are recorded in doc/: `make dev-decks` runs every development deck under benches/dev once at tt, `make mismatch` runs the mismatch bench of the sign-off alone at tt, `make drift` runs the drift bench of the sign-off alone at three corners, `make flow` runs the logic's OpenROAD flow bench alone, `make crossed` runs the shortest case of each interpolator bench at the crossings of the specification's ranges (doc/crossed.rst), and `make wire2x` runs every bench whose deck holds an interpolator with its wire loads doubled, beside the last `make signoff` run (doc/wire2x.rst).
 
