@@ -20,11 +20,11 @@ from .deck import RESET_RELEASE, SOLVER_OPTIONS, Netlist
 
 # the start code of every lane, which the code walks hold from reset through the band search
 CODE = lane.DQS_CODE
-# band 0 from time zero; the ring's first ph0 edge comes about 1.9 ns after pi_rst falls at tt, when the
-# released run command has passed the divided-clock latches and met a ph0-path pulse
+# band 0 from time zero; the first clk_div2 edge came 2.2 ns after pi_rst fell at tt (development run), once
+# the released run command had passed the divided-clock latches and met a ph0-path pulse
 FIRST_BAND = RESET_RELEASE + 2.5e-9
-# each band's stretch: the ring's bias settles within a few tens of ps of a band change, the window then
-# holds at least four periods of the slowest band at every corner
+# each band's stretch: the ring's period settled within one clk_div2 period of a band change at tt (development run),
+# and the window holds five periods of the slowest band measured, 2.49 GHz at ff
 BAND_TIME = 2.5e-9
 SETTLE = 0.5e-9
 STOP = FIRST_BAND + startup.BANDS * BAND_TIME
