@@ -51,7 +51,7 @@ The lane's decks depend on one another and run one after another, so the lane is
 CPU time
 --------
 
-The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 0ecd424, with up to eight bench corners and their forked jobs sharing the machine. The same benches cost 30 to 40 % less in the clean-clone run of commit 5840442 (``pi`` 31.0 against 43.3 CPU minutes at tt, on circuits that differ by 16 of 978 interpolator devices), so CPU figures are compared within one run. ``blocks`` includes the band search on transistors, 4.6 to 4.8 CPU minutes a corner in this run.
+The figures are each bench's own ``cpu_seconds`` in the clean-clone CI run of commit 0ecd424, with up to eight bench corners and their forked jobs sharing the machine. The same benches cost 30 to 40 % less in the clean-clone run of commit 5840442 (``pi`` 31.0 against 43.3 CPU minutes at tt, on circuits that differ by 16 of 980 interpolator devices), so CPU figures are compared within one run. ``blocks`` includes the band search on transistors, 4.6 to 4.8 CPU minutes a corner in this run.
 
 .. list-table::
    :header-rows: 1

@@ -24,7 +24,7 @@ CODE = lane.DQS_CODE
 # the released run command had passed the divided-clock latches and met a ph0-path pulse
 FIRST_BAND = RESET_RELEASE + 2.5e-9
 # each band's stretch: the ring's period settled within one clk_div2 period of a band change at tt (development run),
-# and the window holds five periods of the slowest band measured, 2.49 GHz at ff
+# and the 2 ns window holds about five periods of the slowest band measured, 2.49 GHz at ff
 BAND_TIME = 2.5e-9
 SETTLE = 0.5e-9
 STOP = FIRST_BAND + startup.BANDS * BAND_TIME
